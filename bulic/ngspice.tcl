@@ -1,0 +1,275 @@
+# ---------------------------------------------------------------------------
+# ngspice.tcl : worker pool, result cache and log parser
+# ---------------------------------------------------------------------------
+
+package require sha256
+
+namespace eval bulic::ngspice {
+    variable version   ""
+    variable running   0
+    variable queue     {}
+    variable pending   {}
+    variable results   {}
+    variable decks     {}
+    variable simulated 0
+    variable cpu       0.0
+
+    # ngspice lines that void the point or run they fall in
+    variable error_pattern {(?i)(\merror\M|timestep too small|aborted|fatal|singular matrix|no convergence)}
+}
+
+# ---------------------------------------------------------------------------
+# Tool, workers and cache
+# ---------------------------------------------------------------------------
+
+proc bulic::ngspice::version {} {
+    variable version
+    if {$version ne ""} {
+        return $version
+    }
+    if {[auto_execok ngspice] eq ""} {
+        bulic::fail "ngspice is not on PATH"
+    }
+    catch {exec ngspice -v 2>@1} text
+    foreach line [split $text \n] {
+        if {[regexp {ngspice-[0-9]+} $line]} {
+            set version [string trim [string trimleft $line "* "]]
+            return $version
+        }
+    }
+    bulic::fail "ngspice -v printed no version line"
+}
+
+proc bulic::ngspice::jobs {} {
+    if {[info exists ::env(BULIC_JOBS)] && $::env(BULIC_JOBS) ne ""} {
+        set count $::env(BULIC_JOBS)
+    } elseif {[catch {exec nproc} count]} {
+        bulic::fail "nproc failed and BULIC_JOBS is not set"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        bulic::fail "worker count '$count' is not a positive integer"
+    }
+    return $count
+}
+
+proc bulic::ngspice::key {deck} {
+    return [sha2::sha256 -hex "$deck\n[version]"]
+}
+
+proc bulic::ngspice::build_dir {args} {
+    return [file join [bulic::root] build {*}$args]
+}
+
+proc bulic::ngspice::cache_path {key} {
+    return [build_dir cache [string range $key 0 1] $key.tcl]
+}
+
+proc bulic::ngspice::cache_read {key} {
+    set path [cache_path $key]
+    if {![file readable $path]} {
+        return {}
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {dict size $text}] || ![dict exists $text status]} {
+        bulic::fail "cache entry $path is garbled"
+    }
+    return $text
+}
+
+proc bulic::ngspice::cache_write {key result} {
+    set path [cache_path $key]
+    file mkdir [file dirname $path]
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $result
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# ---------------------------------------------------------------------------
+# Log parser
+# ---------------------------------------------------------------------------
+
+# A point is the text between its begin and end lines. It passes when the
+# session said so, no error line fell inside it and every printed figure is
+# a number. An error line outside every point, or a point that never ended,
+# makes the whole run an error.
+proc bulic::ngspice::parse {log exit_code} {
+    variable error_pattern
+    set points {}
+    set errors {}
+    set current ""
+    set ended {}
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {[regexp {^bulic point ([0-9]+) begin$} $line -> index]} {
+            if {$current ne ""} {
+                lappend errors "point $current has no end line"
+            }
+            set current $index
+            dict set points $index [dict create status fail figures {} errors {} said ""]
+            continue
+        }
+        if {[regexp {^bulic point ([0-9]+) end$} $line -> index]} {
+            if {$index ne $current} {
+                lappend errors "end of point $index outside it"
+            } else {
+                lappend ended $index
+            }
+            set current ""
+            continue
+        }
+        if {[regexp {^bulic point ([0-9]+) (pass|fail)$} $line -> index verdict]} {
+            if {$index ne $current} {
+                lappend errors "verdict of point $index outside it"
+            } else {
+                dict set points $index said $verdict
+            }
+            continue
+        }
+        if {$current ne "" && [regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                dict update points $current point {
+                    dict lappend point errors "figure $name is not a number: $value"
+                }
+            } else {
+                dict set points $current figures $name $value
+            }
+            continue
+        }
+        if {[regexp $error_pattern $line]} {
+            if {$current ne ""} {
+                dict update points $current point {
+                    dict lappend point errors $line
+                }
+            } else {
+                lappend errors $line
+            }
+        }
+    }
+    if {$current ne ""} {
+        lappend errors "point $current has no end line"
+    }
+    if {$exit_code != 0} {
+        lappend errors "ngspice exited with code $exit_code"
+    }
+    if {[dict size $points] == 0} {
+        lappend errors "no point was reported"
+    }
+    dict for {index point} $points {
+        if {[dict get $point said] eq "pass" && [dict get $point errors] eq {}
+                && $index in $ended} {
+            dict set points $index status pass
+        }
+    }
+    set status [expr {$errors eq {} ? "ok" : "error"}]
+    return [dict create status $status errors $errors points $points]
+}
+
+# ---------------------------------------------------------------------------
+# Pool
+# ---------------------------------------------------------------------------
+
+# DECKS is a dict name -> deck text. Returns name -> parsed result. Decks
+# already in the cache start no process.
+proc bulic::ngspice::run_all {decks_in} {
+    variable queue
+    variable pending
+    variable results
+    variable decks
+    variable running
+
+    set decks $decks_in
+    set results {}
+    set queue {}
+    dict for {name deck} $decks {
+        set cached [cache_read [key $deck]]
+        if {$cached ne {}} {
+            dict set results $name $cached
+        } else {
+            lappend queue $name
+        }
+    }
+    set pending [llength $queue]
+    set workers [expr {min([jobs], max(1, [llength $queue]))}]
+    for {set worker 0} {$worker < $workers} {incr worker} {
+        start $worker
+    }
+    while {$pending > 0} {
+        vwait [namespace current]::pending
+    }
+    return $results
+}
+
+proc bulic::ngspice::start {worker} {
+    variable queue
+    variable decks
+    if {$queue eq {}} {
+        return
+    }
+    set queue [lassign $queue name]
+    set folder [build_dir runs w$worker]
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel [dict get $decks $name]
+    close $channel
+
+    set ::env(OMP_NUM_THREADS) 1
+    set command [list /bin/sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder]
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0 -translation auto
+    set state [dict create name $name log "" worker $worker folder $folder \
+        start [clock milliseconds]]
+    fileevent $pipe readable [list [namespace current]::collect $pipe $state]
+}
+
+proc bulic::ngspice::collect {pipe state} {
+    variable pending
+    variable results
+    variable decks
+    variable simulated
+
+    dict append state log [read $pipe]
+    if {![eof $pipe]} {
+        fileevent $pipe readable [list [namespace current]::collect $pipe $state]
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set code 0
+    if {[catch {close $pipe} message options]} {
+        set details [dict get $options -errorcode]
+        if {[lindex $details 0] eq "CHILDSTATUS"} {
+            set code [lindex $details 2]
+        } else {
+            set code 1
+            dict append state log "\nerror: $message"
+        }
+    }
+    set name [dict get $state name]
+    set log [dict get $state log]
+    set folder [dict get $state folder]
+    set channel [open [file join $folder ngspice.log] w]
+    puts -nonewline $channel $log
+    close $channel
+
+    set result [parse $log $code]
+    set deck [dict get $decks $name]
+    if {[dict get $result status] eq "ok"} {
+        cache_write [key $deck] $result
+    } else {
+        file mkdir [build_dir failed]
+        file copy -force [file join $folder ngspice.log] [build_dir failed $name.log]
+        file copy -force [file join $folder deck.sp] [build_dir failed $name.sp]
+    }
+    incr simulated
+    dict set results $name $result
+    start [dict get $state worker]
+    incr pending -1
+}
+
+# Number of ngspice processes this bench has started
+proc bulic::ngspice::simulated {} {
+    variable simulated
+    return $simulated
+}

@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# measure.test : delay, slew and capacitance against hand calculations
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require bulic
+
+# ---------------------------------------------------------------------------
+# Hand circuits
+# ---------------------------------------------------------------------------
+
+# Thresholds of the hand header are made up for these circuits, with
+# unequal rise and fall values so a swapped edge shows.
+set header [dict create \
+    input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
+    output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
+    slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
+    slew_lower_threshold_pct_fall 30.0 slew_upper_threshold_pct_fall 70.0 \
+    slew_derate_from_library 1.0]
+
+set models [makeFile ".lib tt\n.endl tt\n" hand_models.lib]
+set corner [dict create name hand kit_corner hand process tt temperature 25 \
+    models $models header $header rails {LOW 1.2 VPWR 1.8 VGND 0}]
+
+set resistance 1e3
+set capacitance 100e-15
+
+proc hand_cell {name input_rail} {
+    return [dict create name $name ports {A LOW VPWR VGND X} \
+        pg_pins {LOW {pg_type primary_power voltage_name LOW}
+                 VPWR {pg_type primary_power voltage_name VPWR}
+                 VGND {pg_type primary_ground voltage_name VGND}} \
+        inputs [dict create A [dict create power $input_rail ground VGND]] \
+        outputs {X {power VPWR ground VGND}} \
+        arcs {{from A to X sense positive_unate when "" side {}}}]
+}
+
+# RC low pass behind an ideal gain of VPWR over the input rail, so a ramp on
+# LOW arrives at X as a full VPWR swing with no delay of its own.
+set rc_netlist [join [list \
+    ".subckt sky130_fd_sc_hd__hand_rc A LOW VPWR VGND X" \
+    "B1 Y VGND V=v(A)*v(VPWR)/v(LOW)" \
+    "R1 Y X $resistance" \
+    "C1 X VGND $capacitance" \
+    ".ends"] \n]
+set rc_cell [hand_cell hand_rc LOW]
+
+# Ramp of full length T into an RC, at FRACTION of the swing, by bisection
+proc ramp_rc_crossing {ramp tau fraction} {
+    set low 0.0
+    set high [expr {$ramp + 40.0 * $tau}]
+    for {set step 0} {$step < 200} {incr step} {
+        set time [expr {($low + $high) / 2.0}]
+        if {$time <= $ramp} {
+            set value [expr {($time - $tau * (1.0 - exp(-$time / $tau))) / $ramp}]
+        } else {
+            set value [expr {1.0 - $tau / $ramp * (exp($ramp / $tau) - 1.0) * exp(-$time / $tau)}]
+        }
+        if {$value < $fraction} {
+            set low $time
+        } else {
+            set high $time
+        }
+    }
+    return $time
+}
+
+proc hand_sizing {delay slew} {
+    set corners [list $delay $delay $delay $delay]
+    set slews [list $slew $slew $slew $slew]
+    return [dict create slews {1e-12 1e-9} loads {1e-15 1e-12} \
+        rise [dict create delay $corners slew $slews] \
+        fall [dict create delay $corners slew $slews]]
+}
+
+proc hand_point {slew} {
+    global header resistance capacitance
+    set tau [expr {$resistance * $capacitance}]
+    set sizing [hand_sizing [expr {0.7 * $tau}] [expr {1.4 * $tau}]]
+    set timing [bulic::decks::timing $header $sizing positive_unate $slew 1e-15]
+    return [dict merge $timing [dict create slew $slew load 1e-15]]
+}
+
+proc run_one {name deck} {
+    set results [bulic::ngspice::run_all [dict create $name $deck]]
+    return [dict get $results $name]
+}
+
+proc relative {value expected} {
+    return [expr {abs($value - $expected) / abs($expected)}]
+}
+
+# ---------------------------------------------------------------------------
+# Delay and slew
+# ---------------------------------------------------------------------------
+
+set slew 1.5e-9
+set point [hand_point $slew]
+set deck [bulic::decks::arc $rc_cell $corner plain $rc_netlist [lindex [dict get $rc_cell arcs] 0] [list $point]]
+set result [run_one hand_rc $deck]
+set figures [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+    [dict get $result points 0 figures]]
+
+# the load capacitor of the deck sits in parallel with C1
+set tau [expr {$resistance * ($capacitance + [dict get $point load])}]
+set ramp_rise [bulic::decks::ramp $header $slew rise]
+set ramp_fall [bulic::decks::ramp $header $slew fall]
+
+test measure-rc-1 {RC rise delay from the input's own rail equals the hand value} -body {
+    set expected [expr {[ramp_rc_crossing $ramp_rise $tau 0.5] - $ramp_rise / 2.0}]
+    expr {[relative [dict get $figures cell_rise] $expected] < 0.002}
+} -result 1
+
+test measure-rc-2 {RC fall delay equals the hand value} -body {
+    set expected [expr {[ramp_rc_crossing $ramp_fall $tau 0.5] - $ramp_fall / 2.0}]
+    expr {[relative [dict get $figures cell_fall] $expected] < 0.002}
+} -result 1
+
+test measure-rc-3 {RC rise slew between 20 and 80 percent equals the hand value} -body {
+    set expected [expr {[ramp_rc_crossing $ramp_rise $tau 0.8] - [ramp_rc_crossing $ramp_rise $tau 0.2]}]
+    expr {[relative [dict get $figures rise_transition] $expected] < 0.002}
+} -result 1
+
+test measure-rc-4 {RC fall slew uses the fall thresholds, not the rise ones} -body {
+    set expected [expr {[ramp_rc_crossing $ramp_fall $tau 0.7] - [ramp_rc_crossing $ramp_fall $tau 0.3]}]
+    set swapped [expr {[ramp_rc_crossing $ramp_fall $tau 0.8] - [ramp_rc_crossing $ramp_fall $tau 0.2]}]
+    list [expr {[relative [dict get $figures fall_transition] $expected] < 0.002}] \
+         [expr {[relative [dict get $figures fall_transition] $swapped] > 0.1}]
+} -result {1 1}
+
+test measure-rc-5 {the input threshold is 50 percent of LOW, not of VPWR} -body {
+    regexp {trig v\(A\) val=([0-9.]+) rise=1} $deck -> level
+    set level
+} -result 0.6
+
+# The deck is copied with the input threshold taken on VPWR, as a measurement
+# on the wrong rail would do. The delay moves by a quarter of the ramp.
+test measure-rc-6 {a threshold on the wrong rail gives another delay and misses the hand value} -body {
+    set wrong [string map {"trig v(A) val=0.6 rise=1" "trig v(A) val=0.9 rise=1"} $deck]
+    set result [run_one hand_rc_wrong_rail $wrong]
+    set moved [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+        [dict get $result points 0 figures]]
+    set expected [expr {[ramp_rc_crossing $ramp_rise $tau 0.5] - $ramp_rise / 2.0}]
+    set shift [expr {[dict get $figures cell_rise] - [dict get $moved cell_rise]}]
+    list [expr {[relative [dict get $moved cell_rise] $expected] < 0.002}] \
+         [expr {abs($shift - $ramp_rise / 4.0) < 1e-12}]
+} -result {0 1}
+
+# ---------------------------------------------------------------------------
+# Capacitance
+# ---------------------------------------------------------------------------
+
+set cap_netlist [join [list \
+    ".subckt sky130_fd_sc_hd__hand_cap A LOW VPWR VGND X" \
+    "C1 A VGND 2f" \
+    "R1 X VGND 1k" \
+    ".ends"] \n]
+set cap_cell [hand_cell hand_cap LOW]
+
+test measure-cap-1 {a linear 2 fF capacitor gives 2 fF on both edges and as the mean} -body {
+    set arc [lindex [dict get $cap_cell arcs] 0]
+    set deck [bulic::decks::capacitance $cap_cell $corner plain $cap_netlist $arc 100e-12 1e-15 1e-9]
+    set result [run_one hand_cap $deck]
+    set values [bulic::measure::capacitance $cap_cell $corner A [dict get $result points 0 figures]]
+    lmap name {rise_capacitance fall_capacitance capacitance} {
+        expr {[relative [dict get $values $name] 2e-15] < 0.001}
+    }
+} -result {1 1 1}
+
+test measure-cap-2 {a missing charge figure fails} -body {
+    bulic::measure::capacitance $cap_cell $corner A {charge_rise -1.2e-15}
+} -returnCodes error -match glob -result {*charge_fall missing*}
+
+test measure-cap-3 {a charge of the wrong sign fails} -body {
+    bulic::measure::capacitance $cap_cell $corner A {charge_rise 1.2e-15 charge_fall 1.2e-15}
+} -returnCodes error -match glob -result {*not positive*}
+
+# ---------------------------------------------------------------------------
+# Point figures
+# ---------------------------------------------------------------------------
+
+set good {delay_rise 1e-10 delay_fall 2e-10 slew_rise 3e-11 slew_fall 4e-11
+          settle_first 1.8 settle_last 0.0}
+
+test measure-point-1 {settled figures convert to library tables} -body {
+    dict get [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] $good] fall_transition
+} -result 4e-11
+
+test measure-point-2 {an output just outside the settling band fails} -body {
+    bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+        [dict replace $good settle_first 1.7819]
+} -returnCodes error -match glob -result {*not settled*}
+
+test measure-point-3 {an output just inside the settling band passes} -body {
+    dict get [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+        [dict replace $good settle_last 0.0179]] cell_rise
+} -result 1e-10
+
+test measure-point-4 {a missing figure fails} -body {
+    bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+        [dict remove $good slew_fall]
+} -returnCodes error -match glob -result {*slew_fall missing*}
+
+cleanupTests
