@@ -12,7 +12,10 @@ proc bulic::cells::names {} {
     variable folder
     set names {}
     foreach path [glob -nocomplain -types f -directory $folder *.tcl] {
-        lappend names [file rootname [file tail $path]]
+        set name [file rootname [file tail $path]]
+        if {$name ne "sets"} {
+            lappend names $name
+        }
     }
     return [lsort $names]
 }
@@ -56,4 +59,29 @@ proc bulic::cells::load {name} {
             [dict get $cell netlist]"
     }
     return $cell
+}
+
+# Named sets of cells, corners and variants from cells/sets.tcl
+proc bulic::cells::set_named {name} {
+    variable folder
+    set path [file join $folder sets.tcl]
+    if {![file readable $path]} {
+        bulic::fail "cell sets file $path not found"
+    }
+    set child [interp create -safe]
+    set code [catch {interp invokehidden $child source $path} sets]
+    interp delete $child
+    if {$code} {
+        bulic::fail "cell sets file $path failed: $sets"
+    }
+    if {![dict exists $sets $name]} {
+        bulic::fail "no cell set named $name"
+    }
+    set entry [dict get $sets $name]
+    foreach key {corners variants cells} {
+        if {![dict exists $entry $key] || [dict get $entry $key] eq {}} {
+            bulic::fail "cell set $name has no $key"
+        }
+    }
+    return $entry
 }

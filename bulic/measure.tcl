@@ -52,7 +52,7 @@ proc bulic::measure::arc_lines {cell corner arc} {
         }
     }
     lappend lines "meas tran settle_first find v($to) at=\$&first_end"
-    lappend lines "meas tran settle_last find v($to) at=\$&stop"
+    lappend lines "meas tran settle_last find v($to) at=\$&last_end"
 
     # in-session verdict: every figure present and the output settled
     lassign [settled_levels $cell $corner $arc] first last

@@ -5,6 +5,12 @@
 namespace eval bulic::tables {
     variable kit sky130_fd_sc_hd
     variable groups {cell_rise cell_fall rise_transition fall_transition}
+
+    # Interpolation bound and refinement limits, by count
+    variable bound_pct  5.0
+    variable bound_time 2e-12
+    variable rounds     4
+    variable axis_limit 16
 }
 
 # ---------------------------------------------------------------------------
@@ -116,15 +122,21 @@ proc bulic::tables::sizing {cell corner arc slews loads result} {
         slews [list [lindex $slews 0] [lindex $slews end]] \
         loads [list [lindex $loads 0] [lindex $loads end]]]
     set points [dict get $result points]
+    set columns {}
     for {set index 0} {$index < 4} {incr index} {
         if {![dict exists $points $index] || [dict get $points $index status] ne "pass"} {
             bulic::fail "sizing point $index of [arc_name $arc] failed"
         }
         set figures [bulic::measure::arc_point $cell $corner $arc [dict get $points $index figures]]
-        dict lappend sizing rise delay [dict get $figures cell_rise]
-        dict lappend sizing rise slew [dict get $figures rise_transition]
-        dict lappend sizing fall delay [dict get $figures cell_fall]
-        dict lappend sizing fall slew [dict get $figures fall_transition]
+        foreach {edge what group} {rise delay cell_rise rise slew rise_transition
+                                   fall delay cell_fall fall slew fall_transition} {
+            dict lappend columns $edge.$what [dict get $figures $group]
+        }
+    }
+    foreach edge {rise fall} {
+        foreach what {delay slew} {
+            dict set sizing $edge $what [dict get $columns $edge.$what]
+        }
     }
     return $sizing
 }
@@ -147,13 +159,136 @@ proc bulic::tables::retry_point {point} {
 }
 
 # ---------------------------------------------------------------------------
+# Interpolation and refinement
+# ---------------------------------------------------------------------------
+
+# Bilinear interpolation as OpenSTA does it, extrapolating linearly past the
+# ends. VALUES runs over index_2 fastest.
+proc bulic::tables::interpolate {index_1 index_2 values x y} {
+    lassign [bracket $index_1 $x] i fx
+    lassign [bracket $index_2 $y] j fy
+    set columns [llength $index_2]
+    set v00 [lindex $values [expr {$i * $columns + $j}]]
+    set v01 [lindex $values [expr {$i * $columns + $j + 1}]]
+    set v10 [lindex $values [expr {($i + 1) * $columns + $j}]]
+    set v11 [lindex $values [expr {($i + 1) * $columns + $j + 1}]]
+    return [expr {(1 - $fx) * (1 - $fy) * $v00 + (1 - $fx) * $fy * $v01
+                  + $fx * (1 - $fy) * $v10 + $fx * $fy * $v11}]
+}
+
+# Lower index of the interval around VALUE and the fraction into it
+proc bulic::tables::bracket {index value} {
+    set count [llength $index]
+    if {$count < 2} {
+        bulic::fail "an index needs two values to interpolate"
+    }
+    set lower 0
+    while {$lower < $count - 2 && $value > [lindex $index $lower+1]} {
+        incr lower
+    }
+    set low [lindex $index $lower]
+    set high [lindex $index $lower+1]
+    if {$high <= $low} {
+        bulic::fail "index values must increase ($low then $high)"
+    }
+    return [list $lower [expr {($value - $low) / double($high - $low)}]]
+}
+
+# Error bound of a delay or slew: 5 % or 2 ps, whichever is larger
+proc bulic::tables::bound {value} {
+    variable bound_pct
+    variable bound_time
+    return [expr {max(abs($value) * $bound_pct / 100.0, $bound_time)}]
+}
+
+proc bulic::tables::midpoint {index lower} {
+    return [index_value [expr {([lindex $index $lower] + [lindex $index $lower+1]) / 2.0}]]
+}
+
+# Midpoints of every interval on both axes and the centre of every cell
+proc bulic::tables::midpoints {slews loads} {
+    set points {}
+    for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+        foreach load $loads {
+            lappend points [list [midpoint $slews $i] $load]
+        }
+        for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+            lappend points [list [midpoint $slews $i] [midpoint $loads $j]]
+        }
+    }
+    for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+        foreach slew $slews {
+            lappend points [list $slew [midpoint $loads $j]]
+        }
+    }
+    return $points
+}
+
+# Intervals to split, per axis: those holding a midpoint whose error exceeds
+# half the bound in any of the four tables. STORE maps "slew load" to the
+# point's library figures.
+proc bulic::tables::misses {slews loads store} {
+    variable groups
+    set tables [table_values $slews $loads $store]
+    set split_slews {}
+    set split_loads {}
+    set worst 0.0
+    foreach point [midpoints $slews $loads] {
+        lassign $point slew load
+        set figures [dict get $store $point]
+        foreach group $groups {
+            set value [dict get $figures $group]
+            set estimate [interpolate $slews $loads [dict get $tables $group] $slew $load]
+            set ratio [expr {abs($estimate - $value) / [bound $value]}]
+            set worst [expr {max($worst, $ratio)}]
+            if {$ratio <= 0.5} {
+                continue
+            }
+            if {$slew ni $slews} {
+                lappend split_slews [lindex [bracket $slews $slew] 0]
+            }
+            if {$load ni $loads} {
+                lappend split_loads [lindex [bracket $loads $load] 0]
+            }
+        }
+    }
+    return [list [lsort -unique -integer $split_slews] [lsort -unique -integer $split_loads] $worst]
+}
+
+proc bulic::tables::table_values {slews loads store} {
+    variable groups
+    set tables {}
+    foreach group $groups {
+        set values {}
+        foreach slew $slews {
+            foreach load $loads {
+                lappend values [dict get $store [list $slew $load] $group]
+            }
+        }
+        dict set tables $group $values
+    }
+    return $tables
+}
+
+proc bulic::tables::split {index intervals} {
+    set result $index
+    foreach lower $intervals {
+        lappend result [midpoint $index $lower]
+    }
+    return [lsort -real -unique $result]
+}
+
+# ---------------------------------------------------------------------------
 # Characterisation of a set of cells at one corner
 # ---------------------------------------------------------------------------
 
 # CELLS is a list of cell names. Returns a dict cell -> result with arcs,
-# pins and failures. Every session of one phase runs in one pool.
+# pins and failures. Each phase runs every session of every cell in one pool.
 proc bulic::tables::characterise {cells corner variant} {
     variable groups
+    variable rounds
+    variable axis_limit
+    set header [dict get $corner header]
     set work {}
     foreach name $cells {
         set cell [bulic::cells::load $name]
@@ -166,47 +301,43 @@ proc bulic::tables::characterise {cells corner variant} {
     # sizing sessions
     set decks {}
     dict for {name entry} $work {
-        dict with entry {}
-        set header [dict get $corner header]
+        set cell [dict get $entry cell]
         foreach arc [dict get $cell arcs] {
-            lassign [kit_grid $corner $kit_cell $arc] slews loads
+            lassign [kit_grid $corner [dict get $entry kit_cell] $arc] slews loads
             set slews [lmap value $slews {index_value $value}]
             set loads [lmap value $loads {index_value $value}]
-            set tag "$name.[arc_name $arc]"
-            dict set work $name arcs [arc_name $arc] [dict create arc $arc slews $slews loads $loads]
-            dict set decks $tag.sizing [bulic::decks::arc $cell $corner $variant $netlist $arc \
-                [sizing_points $header $slews $loads]]
+            dict set work $name arcs [arc_name $arc] [dict create arc $arc slews $slews \
+                loads $loads store {} round 0 state grid]
+            dict set decks $name.[arc_name $arc].sizing [bulic::decks::arc $cell $corner \
+                $variant [dict get $entry netlist] $arc [sizing_points $header $slews $loads]]
         }
     }
     set results [bulic::ngspice::run_all $decks]
+    dict for {name entry} $work {
+        dict for {arc_name record} [dict get $entry arcs] {
+            set result [dict get $results $name.$arc_name.sizing]
+            if {[dict get $result status] ne "ok"} {
+                fail_arc work $name $arc_name "sizing run failed: [join [dict get $result errors] {; }]"
+                continue
+            }
+            if {[catch {sizing [dict get $entry cell] $corner [dict get $record arc] \
+                    [dict get $record slews] [dict get $record loads] $result} sizing]} {
+                fail_arc work $name $arc_name $sizing
+                continue
+            }
+            dict set work $name arcs $arc_name sizing $sizing
+        }
+    }
 
-    # grid and capacitance sessions
+    # capacitance sessions
     set decks {}
     dict for {name entry} $work {
         set cell [dict get $entry cell]
-        set netlist [dict get $entry netlist]
-        set header [dict get $corner header]
-        dict for {arc_name record} [dict get $entry arcs] {
-            set arc [dict get $record arc]
-            set result [dict get $results $name.$arc_name.sizing]
-            if {[dict get $result status] ne "ok"} {
-                dict lappend work $name failures "$arc_name: sizing run failed: [join [dict get $result errors] {; }]"
-                continue
-            }
-            if {[catch {sizing $cell $corner $arc [dict get $record slews] [dict get $record loads] $result} sizing]} {
-                dict lappend work $name failures "$arc_name: $sizing"
-                continue
-            }
-            set points [grid_points $header $sizing [dict get $arc sense] \
-                [dict get $record slews] [dict get $record loads]]
-            dict set work $name arcs $arc_name sizing $sizing
-            dict set work $name arcs $arc_name points $points
-            dict set decks $name.$arc_name.grid [bulic::decks::arc $cell $corner $variant $netlist $arc $points]
-        }
         foreach pin [dict keys [dict get $cell inputs]] {
             set arc [capacitance_arc $cell $pin]
             set record [dict get $work $name arcs [arc_name $arc]]
             if {![dict exists $record sizing]} {
+                dict lappend work $name failures "pin $pin: no sizing run for its capacitance"
                 continue
             }
             set slews [dict get $record slews]
@@ -216,78 +347,50 @@ proc bulic::tables::characterise {cells corner variant} {
             set window [expr {[dict get $timing fall_start] - [dict get $timing rise_start] - [dict get $timing rise_ramp]}]
             dict set work $name pins $pin [dict create slew $slew load $load]
             dict set decks $name.$pin.capacitance [bulic::decks::capacitance $cell $corner $variant \
-                $netlist $arc $slew $load $window]
+                [dict get $entry netlist] $arc $slew $load $window]
         }
     }
-    set results [bulic::ngspice::run_all $decks]
+    set capacitances [bulic::ngspice::run_all $decks]
 
-    # retries of failed points, each alone
-    set decks {}
-    dict for {name entry} $work {
-        set cell [dict get $entry cell]
-        dict for {arc_name record} [dict get $entry arcs] {
-            if {![dict exists $record points]} {
-                continue
-            }
-            set result [dict get $results $name.$arc_name.grid]
-            if {[dict get $result status] ne "ok"} {
-                dict lappend work $name failures "$arc_name: grid run failed: [join [dict get $result errors] {; }]"
-                dict unset work $name arcs $arc_name points
-                continue
-            }
-            set index 0
-            foreach point [dict get $record points] {
-                if {![point_passes $cell $corner [dict get $record arc] $result $index]} {
-                    dict set decks $name.$arc_name.retry$index [bulic::decks::arc $cell $corner $variant \
-                        [dict get $entry netlist] [dict get $record arc] [list [retry_point $point]]]
+    # grid, midpoint and refinement rounds until every arc is done or failed
+    while 1 {
+        set wanted {}
+        dict for {name entry} $work {
+            dict for {arc_name record} [dict get $entry arcs] {
+                if {[dict get $record state] in {done failed}} {
+                    continue
                 }
-                incr index
+                set points [next_points work $name $arc_name]
+                if {$points ne {}} {
+                    dict set wanted $name.$arc_name $points
+                }
             }
         }
+        if {$wanted eq {}} {
+            break
+        }
+        simulate work $corner $variant $wanted
     }
-    set retries [bulic::ngspice::run_all $decks]
 
     # tables
     dict for {name entry} $work {
-        set cell [dict get $entry cell]
         dict for {arc_name record} [dict get $entry arcs] {
-            if {![dict exists $record points]} {
+            if {[dict get $record state] ne "done"} {
                 continue
             }
-            set arc [dict get $record arc]
-            set result [dict get $results $name.$arc_name.grid]
-            set values {}
-            set missing {}
-            set index 0
-            foreach point [dict get $record points] {
-                set source $result
-                set slot $index
-                if {[dict exists $retries $name.$arc_name.retry$index]} {
-                    set source [dict get $retries $name.$arc_name.retry$index]
-                    set slot 0
-                }
-                if {[dict get $source status] ne "ok" || ![point_passes $cell $corner $arc $source $slot]} {
-                    lappend missing [format "slew %.4g ns load %.4g fF" \
-                        [expr {[dict get $point slew] * 1e9}] [expr {[dict get $point load] * 1e15}]]
-                } else {
-                    lappend values [bulic::measure::arc_point $cell $corner $arc \
-                        [dict get $source points $slot figures]]
-                }
-                incr index
-            }
-            if {$missing ne {}} {
-                dict lappend work $name failures "$arc_name: points failed twice: [join $missing {, }]"
-                continue
-            }
+            set slews [dict get $record slews]
+            set loads [dict get $record loads]
+            set values [table_values $slews $loads [dict get $record store]]
             set tables {}
             foreach group $groups {
-                dict set tables $group [dict create index_1 [dict get $record slews] \
-                    index_2 [dict get $record loads] values [lmap value $values {dict get $value $group}]]
+                dict set tables $group [dict create index_1 $slews index_2 $loads \
+                    values [dict get $values $group]]
             }
             dict set work $name arcs $arc_name tables $tables
         }
+        set cell [dict get $entry cell]
         dict for {pin record} [dict get $entry pins] {
-            set result [dict get $results $name.$pin.capacitance]
+            set result [dict get $capacitances $name.$pin.capacitance]
             if {[dict get $result status] ne "ok" || ![dict exists $result points 0]
                     || [dict get $result points 0 status] ne "pass"} {
                 dict lappend work $name failures "pin $pin: capacitance run failed"
@@ -304,6 +407,154 @@ proc bulic::tables::characterise {cells corner variant} {
     return $work
 }
 
+proc bulic::tables::fail_arc {work_name name arc_name reason} {
+    upvar 1 $work_name work
+    dict set work $name arcs $arc_name state failed
+    dict lappend work $name failures "$arc_name: $reason"
+}
+
+# Points an arc still needs: its grid first, then the midpoints of the grid.
+# When both are in, the midpoints decide whether a round of refinement
+# splits intervals, and the arc is done when no midpoint misses.
+proc bulic::tables::next_points {work_name name arc_name} {
+    variable rounds
+    variable axis_limit
+    upvar 1 $work_name work
+    set record [dict get $work $name arcs $arc_name]
+    set store [dict get $record store]
+    while 1 {
+        set slews [dict get $record slews]
+        set loads [dict get $record loads]
+        set missing {}
+        foreach slew $slews {
+            foreach load $loads {
+                if {![dict exists $store [list $slew $load]]} {
+                    lappend missing [list $slew $load]
+                }
+            }
+        }
+        if {$missing ne {}} {
+            return $missing
+        }
+        foreach point [midpoints $slews $loads] {
+            if {![dict exists $store $point]} {
+                lappend missing $point
+            }
+        }
+        if {$missing ne {}} {
+            return $missing
+        }
+        lassign [misses $slews $loads $store] split_slews split_loads worst
+        dict set work $name arcs $arc_name worst_midpoint $worst
+        if {$split_slews eq {} && $split_loads eq {}} {
+            dict set work $name arcs $arc_name state done
+            return {}
+        }
+        set round [expr {[dict get $record round] + 1}]
+        set slews [split $slews $split_slews]
+        set loads [split $loads $split_loads]
+        if {$round > $rounds || [llength $slews] > $axis_limit || [llength $loads] > $axis_limit} {
+            fail_arc work $name $arc_name [format \
+                "midpoints still miss by %.2f of the bound after %d rounds" $worst [expr {$round - 1}]]
+            return {}
+        }
+        dict set record round $round
+        dict set record slews $slews
+        dict set record loads $loads
+        dict set work $name arcs $arc_name $record
+    }
+}
+
+# Simulates the wanted points of every arc, one session an arc, and retries
+# each failed point alone with a tenfold smaller step. A point that fails
+# twice fails its arc by name.
+proc bulic::tables::simulate {work_name corner variant wanted} {
+    upvar 1 $work_name work
+    set header [dict get $corner header]
+    set decks {}
+    set plans {}
+    dict for {tag points} $wanted {
+        lassign [split_tag $tag] name arc_name
+        set entry [dict get $work $name]
+        set record [dict get $entry arcs $arc_name]
+        set arc [dict get $record arc]
+        set plan {}
+        foreach point $points {
+            lassign $point slew load
+            set timing [bulic::decks::timing $header [dict get $record sizing] [dict get $arc sense] $slew $load]
+            lappend plan [dict merge $timing [dict create slew $slew load $load]]
+        }
+        dict set plans $tag $plan
+        dict set decks $tag [bulic::decks::arc [dict get $entry cell] $corner $variant \
+            [dict get $entry netlist] $arc $plan]
+    }
+    set results [bulic::ngspice::run_all $decks]
+
+    set retries {}
+    dict for {tag plan} $plans {
+        lassign [split_tag $tag] name arc_name
+        set entry [dict get $work $name]
+        set arc [dict get $entry arcs $arc_name arc]
+        set result [dict get $results $tag]
+        if {[dict get $result status] ne "ok"} {
+            fail_arc work $name $arc_name "run failed: [join [dict get $result errors] {; }]"
+            continue
+        }
+        set index 0
+        foreach point $plan {
+            if {[catch {point_figures [dict get $entry cell] $corner $arc $result $index} figures]} {
+                dict set retries $tag.retry$index [bulic::decks::arc [dict get $entry cell] $corner \
+                    $variant [dict get $entry netlist] $arc [list [retry_point $point]]]
+            } else {
+                dict set work $name arcs $arc_name store \
+                    [list [dict get $point slew] [dict get $point load]] $figures
+            }
+            incr index
+        }
+    }
+    set second [bulic::ngspice::run_all $retries]
+    dict for {tag plan} $plans {
+        lassign [split_tag $tag] name arc_name
+        set entry [dict get $work $name]
+        set arc [dict get $entry arcs $arc_name arc]
+        set index 0
+        set missing {}
+        foreach point $plan {
+            if {[dict exists $second $tag.retry$index]} {
+                set result [dict get $second $tag.retry$index]
+                if {[dict get $result status] ne "ok"
+                        || [catch {point_figures [dict get $entry cell] $corner $arc $result 0} figures]} {
+                    lappend missing [format "slew %.4g ns load %.4g fF" \
+                        [expr {[dict get $point slew] * 1e9}] [expr {[dict get $point load] * 1e15}]]
+                } else {
+                    dict set work $name arcs $arc_name store \
+                        [list [dict get $point slew] [dict get $point load]] $figures
+                }
+            }
+            incr index
+        }
+        if {$missing ne {} && [dict get $work $name arcs $arc_name state] ne "failed"} {
+            fail_arc work $name $arc_name "points failed twice: [join $missing {, }]"
+        }
+    }
+}
+
+proc bulic::tables::split_tag {tag} {
+    set dot [string first . $tag]
+    return [list [string range $tag 0 $dot-1] [string range $tag $dot+1 end]]
+}
+
+proc bulic::tables::point_figures {cell corner arc result index} {
+    if {![dict exists $result points $index]} {
+        bulic::fail "point $index was not reported"
+    }
+    set point [dict get $result points $index]
+    if {[dict get $point status] ne "pass"} {
+        bulic::fail "point $index failed: [join [dict get $point errors] {; }]"
+    }
+    return [bulic::measure::arc_point $cell $corner $arc [dict get $point figures]]
+}
+
 # Only the plain variant is built so far
 proc bulic::tables::netlist_text {cell variant} {
     switch -- $variant {
@@ -314,17 +565,6 @@ proc bulic::tables::netlist_text {cell variant} {
             bulic::fail "netlist variant $variant is not built"
         }
     }
-}
-
-proc bulic::tables::point_passes {cell corner arc result index} {
-    if {![dict exists $result points $index]} {
-        return 0
-    }
-    set point [dict get $result points $index]
-    if {[dict get $point status] ne "pass"} {
-        return 0
-    }
-    return [expr {![catch {bulic::measure::arc_point $cell $corner $arc [dict get $point figures]}]}]
 }
 
 # The arc whose side state sensitises PIN, used for its capacitance

@@ -62,6 +62,7 @@ while k <= {{count}}
     let step = point_step[k]
     let stop = point_stop[k]
     let first_end = point_fall[k]
+    let last_end = point_stop[k] - point_step[k]
     tran $&step $&stop 0 $&step
 
 {{measures}}

@@ -1,0 +1,119 @@
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The architecture was reviewed against the specification before design work
+began. Each finding below was shown on a concrete case and fixed in the
+architecture, and finding 9 comes from a later review of the plan. The table
+gives each finding with its fix and the test or run that covers it, or the key
+that holds it in ``signoff/pending`` where that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 7 25 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1 Switching energy taken off one edge only
+     - lpflow_isobufsrc_1, A to X at tt, slew 0.053 ns, load 6.42 fF. Taking
+       one half C V squared off the rise alone leaves 20.1 fJ of rise plus
+       fall internal energy where signoff counts 9.7 fJ, a ratio of 2.1
+       against its 1.35 (7.3 at the largest load of lpflow_lsbuf_lh_isowell_4).
+     - high
+     - The switching part is C V squared on an output rise, booked on the rail
+       that charges the load, and zero on a fall (report Standard Cell
+       Characterization And Packaging, Table 5.4).
+     - Not built yet. The hand case is held by ``plan:check:hand_power`` and
+       the shifter case by ``plan:check:energy_sum``.
+   * - 2 signoff simulates another netlist than the one characterised
+     - Plain lpflow_lsbuf_lh_isowell_4 on signoff's default netlist. The
+       shipped SPICE holds X near 0.43 V, so logic and arcs fail on a correct
+       library. In the extracted variant, an extraction of signoff's own can
+       differ from the bench's by up to 15 %.
+     - high
+     - Plain sets ``schematic`` to the kit's CDL for that cell. Extracted
+       points ``netlist`` at the bench's Magic output. The converter keeps m,
+       because the output stage is drawn as m=4.
+     - Plain: ``tests/netlist.test`` (device count, width per type, m kept,
+       ``tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp``) and
+       ``signoff run signoff/bulic.toml`` in CI. Extracted: not built yet,
+       ``plan:variant:extracted`` and ``plan:variant:extracted_signoff``.
+   * - 3 Yosys cannot map onto a library of these cells alone
+     - ``abc -liberty`` on ``y = a & ~b`` and ``z = a | ~c`` stops with
+       "cannot detect the invertor gate". ABC never places a buffer (X = A).
+     - high
+     - The design instantiates the shifters and lpflow_clkbufkapwr_2 by name.
+       ABC maps the isolation logic with the kit's inv_1 as a second Liberty
+       that is only read, and only BULIC cells are counted.
+     - Not built yet, ``plan:check:map``.
+   * - 4 An inverted isolation ``when`` cannot fail leakage at tt
+     - lpflow_isobufsrc_1 states span 0.55 pW to 3.99 pW in the kit, under
+       the 5 pW floor. With the enable inverted, A to X does not switch,
+       which is a failed measurement rather than a value.
+     - medium
+     - Leakage is judged at ss_100C_1v60, where the states differ by
+       nanowatts, by ``bulic check direct``, and timing by signoff arcs.
+     - Not built yet, ``plan:fault:inverted_isolation_when_direct``,
+       ``plan:fault:inverted_isolation_when_arcs``,
+       ``plan:corner:hot_leakage``.
+   * - 5 One aborted point at the hot corner sinks a whole table
+     - lpflow_isobufsrc_1 at ss_100C_1v60, slew 5 ns, load 0.169 pF. ngspice
+       stops with "timestep too small" on the falling ramp, and the 49-point
+       session returns no figure.
+     - high
+     - Every point reports pass or fail. An aborted point is rerun alone with
+       a tenfold smaller maximum step, and one that fails again is named and
+       its table left out.
+     - Per-point pass or fail and the single-point retry in
+       ``bulic/ngspice.tcl`` and ``bulic/tables.tcl`` (``tests/ngspice.test``).
+       The hot-corner case is not built yet, ``plan:corner:hot``.
+   * - 6 Refinement and enable arcs exceed the planned budgets
+     - SLEEP to X of lpflow_isobufsrc_1 grows to about 12 by 10 values (338
+       transients). The smallest sample feeding every gate costs about 31
+       CPU-minutes against 20 planned, and the hot corner adds about 50.
+     - high
+     - Budgets per arc (6 CPU-minutes at tt, 12 at ss_100C_1v60), the CI
+       sample in one file measured by ``make bench``, CI within 45 minutes.
+     - ``make bench`` measures one arc session at tt. The CI sample and its
+       figures are not built yet, ``plan:check:ci_sample`` and
+       ``plan:report:budgets``.
+   * - 7 Bilinear interpolation misses on enable arcs
+     - lpflow_isobufsrc_8, SLEEP to X fall, slew 1.5 ns. The delay crosses
+       zero between 14.5 fF and 44.5 fF, and the midpoint misses the linear
+       value by 6.1 ps at tt and 11.2 ps at ff.
+     - high
+     - Each round adds one index value at the interval with the worst ratio
+       of error to bound, up to 16 per axis. A table that still misses is
+       left out and listed with its error.
+     - Not built yet, ``plan:check:refinement`` and ``plan:check:unseen``.
+   * - 8 Time step differs between sessions
+     - At tt, slew 10 ps, load 0.5 fF, a 10 ps maximum step moves the fall
+       transition from 3.70 ps to 4.19 ps, which would count against the
+       2 ps bound if grid and unseen sessions sized steps differently.
+     - medium
+     - One rule sets stop time and maximum step for every session.
+     - The rule in ``bulic/decks.tcl`` depends only on the point and the
+       arc's sizing run (``tests/decks.test``). Unseen sessions are not
+       built yet, ``plan:check:unseen``.
+   * - 9 No CI run judges a level shifter with unequal rails
+     - At tt LOWLVPWR equals VPWR, so timing A on VPWR passes every check.
+       With LOWLVPWR at 1.2 V and a 1.5 ns slew (2.5 ns ramp), A crosses
+       0.9 V at 1.875 ns but must be timed at 0.6 V at 1.25 ns, so the delay
+       would be 625 ps wrong where shifters are used.
+     - high
+     - The input threshold is taken on the pin's own rail. The shifted LH
+       corner (lpflow_lsbuf_lh_isowell_4) and the shifted HL corner
+       (lpflow_lsbuf_lh_hl_isowell_tap_1, own signoff configuration) join the
+       CI sample, and the timed path runs with unequal rails.
+     - ``tests/measure.test`` (measure-rc-5 and measure-rc-6, 1.2 V input rail
+       and 1.5 ns slew, where a threshold on the wrong rail moves the delay by
+       a quarter of the ramp and misses the hand value) and
+       ``tests/shifted.test`` (lpflow_lsbuf_lh_isowell_4 at LOWLVPWR 1.2 V).
+       Not built yet, ``plan:corner:shifted_lh``, ``plan:corner:shifted_hl``,
+       ``plan:check:unequal_rails``.
