@@ -12,7 +12,8 @@ namespace eval bulic::ngspice {
     variable results   {}
     variable decks     {}
     variable simulated 0
-    variable cpu       0.0
+    variable usage     {}
+    variable cache_folder ""
 
     # ngspice lines that void the point or run they fall in
     variable error_pattern {(?i)(\merror\M|timestep too small|aborted|fatal|singular matrix|no convergence)}
@@ -60,8 +61,13 @@ proc bulic::ngspice::build_dir {args} {
     return [file join [bulic::root] build {*}$args]
 }
 
+# The cache folder can be moved, so make bench measures runs from scratch
 proc bulic::ngspice::cache_path {key} {
-    return [build_dir cache [string range $key 0 1] $key.tcl]
+    variable cache_folder
+    if {$cache_folder eq ""} {
+        set cache_folder [build_dir cache]
+    }
+    return [file join $cache_folder [string range $key 0 1] $key.tcl]
 }
 
 proc bulic::ngspice::cache_read {key} {
@@ -216,7 +222,9 @@ proc bulic::ngspice::start {worker} {
     close $channel
 
     set ::env(OMP_NUM_THREADS) 1
-    set command [list /bin/sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder]
+    # the shell reports its child's CPU seconds, which make bench adds up
+    file delete [file join $folder cpu.txt]
+    set command [list /bin/sh -c {cd "$1" && ngspice -b deck.sp; code=$?; times > cpu.txt; exit $code} sh $folder]
     set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0 -translation auto
     set state [dict create name $name log "" worker $worker folder $folder \
@@ -254,6 +262,7 @@ proc bulic::ngspice::collect {pipe state} {
     close $channel
 
     set result [parse $log $code]
+    record_usage $name $folder [dict size [dict get $result points]]
     set deck [dict get $decks $name]
     if {[dict get $result status] eq "ok"} {
         cache_write [key $deck] $result
@@ -272,4 +281,28 @@ proc bulic::ngspice::collect {pipe state} {
 proc bulic::ngspice::simulated {} {
     variable simulated
     return $simulated
+}
+
+# CPU seconds of one finished run, from the second line of the shell's times
+proc bulic::ngspice::record_usage {name folder points} {
+    variable usage
+    set path [file join $folder cpu.txt]
+    if {![file readable $path]} {
+        bulic::fail "run $name left no CPU figure"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {![regexp {^([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s$} [lindex $lines end] \
+            -> user_minutes user_seconds system_minutes system_seconds]} {
+        bulic::fail "run $name: CPU figure not understood: [lindex $lines end]"
+    }
+    set seconds [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
+    lappend usage [dict create name $name cpu $seconds points $points]
+}
+
+# Runs started by this process: name, CPU seconds and point count
+proc bulic::ngspice::usage {} {
+    variable usage
+    return $usage
 }

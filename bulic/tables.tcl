@@ -360,9 +360,9 @@ proc bulic::tables::characterise {cells corner variant} {
                 if {[dict get $record state] in {done failed}} {
                     continue
                 }
-                set points [next_points work $name $arc_name]
+                lassign [next_points work $name $arc_name] label points
                 if {$points ne {}} {
-                    dict set wanted $name.$arc_name $points
+                    dict set wanted $name.$arc_name.$label $points
                 }
             }
         }
@@ -433,8 +433,9 @@ proc bulic::tables::next_points {work_name name arc_name} {
                 }
             }
         }
+        set round [dict get $record round]
         if {$missing ne {}} {
-            return $missing
+            return [list grid$round $missing]
         }
         foreach point [midpoints $slews $loads] {
             if {![dict exists $store $point]} {
@@ -442,7 +443,7 @@ proc bulic::tables::next_points {work_name name arc_name} {
             }
         }
         if {$missing ne {}} {
-            return $missing
+            return [list midpoints$round $missing]
         }
         lassign [misses $slews $loads $store] split_slews split_loads worst
         dict set work $name arcs $arc_name worst_midpoint $worst
@@ -539,9 +540,9 @@ proc bulic::tables::simulate {work_name corner variant wanted} {
     }
 }
 
+# Cell and arc of a session tag CELL.ARC.PHASE
 proc bulic::tables::split_tag {tag} {
-    set dot [string first . $tag]
-    return [list [string range $tag 0 $dot-1] [string range $tag $dot+1 end]]
+    return [lrange [::split $tag .] 0 1]
 }
 
 proc bulic::tables::point_figures {cell corner arc result index} {
