@@ -25,6 +25,20 @@ proc bulic::cells::subckt {name} {
     return ${kit}__$name
 }
 
+# Runs a description file in a safe interpreter and returns its dict
+proc bulic::cells::description {path what} {
+    set child [interp create -safe]
+    set status [catch {interp invokehidden $child source $path} result]
+    interp delete $child
+    if {$status} {
+        bulic::fail "$what: [file tail $path] does not load: $result"
+    }
+    if {[catch {dict size $result}]} {
+        bulic::fail "$what: [file tail $path] does not return a dict"
+    }
+    return $result
+}
+
 proc bulic::cells::load {name} {
     variable folder
     variable keys
@@ -33,19 +47,9 @@ proc bulic::cells::load {name} {
     if {![file isfile $path]} {
         bulic::fail "cell $name has no description ($path)"
     }
-
-    # run the description
-    set child [interp create -safe]
-    set status [catch {interp invokehidden $child source $path} cell]
-    interp delete $child
-    if {$status} {
-        bulic::fail "cell $name: [file tail $path] does not load: $cell"
-    }
+    set cell [description $path "cell $name"]
 
     # check the dict
-    if {[catch {dict size $cell}]} {
-        bulic::fail "cell $name: [file tail $path] does not return a dict"
-    }
     foreach key $keys {
         if {![dict exists $cell $key]} {
             bulic::fail "cell $name: [file tail $path] has no key $key"
@@ -68,12 +72,7 @@ proc bulic::cells::set_named {name} {
     if {![file readable $path]} {
         bulic::fail "cell sets file $path not found"
     }
-    set child [interp create -safe]
-    set code [catch {interp invokehidden $child source $path} sets]
-    interp delete $child
-    if {$code} {
-        bulic::fail "cell sets file $path failed: $sets"
-    }
+    set sets [description $path "cell sets"]
     if {![dict exists $sets $name]} {
         bulic::fail "no cell set named $name"
     }

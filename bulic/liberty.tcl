@@ -63,6 +63,7 @@ proc bulic::liberty::text {corner variant results command} {
     foreach name {process voltage temperature} {
         lappend out "        $name : [number [dict get $conditions $name]];"
     }
+    lappend out "        tree_type : \"[dict get $conditions tree_type]\";"
     lappend out "    \}"
     lappend out "    default_operating_conditions : \"$conditions_name\";"
     dict for {rail volts} [dict get $corner rails] {

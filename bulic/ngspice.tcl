@@ -15,8 +15,12 @@ namespace eval bulic::ngspice {
     variable usage     {}
     variable cache_folder ""
 
-    # ngspice lines that void the point or run they fall in
-    variable error_pattern {(?i)(\merror\M|timestep too small|aborted|fatal|singular matrix|no convergence)}
+    # ngspice lines that void the point or run they fall in. An unknown
+    # .control command is only reported, so it must count as an error.
+    variable error_pattern {(?i)(\merror\M|timestep too small|aborted|fatal|singular matrix|no convergence|no such command)}
+
+    # Tcl takes nan, inf and hex for doubles, so figures must match this
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ---------------------------------------------------------------------------
@@ -53,8 +57,13 @@ proc bulic::ngspice::jobs {} {
     return $count
 }
 
+# The cache holds parsed results, so the parser's own text is part of the
+# key, and a change to it cannot leave results parsed the old way behind.
 proc bulic::ngspice::key {deck} {
-    return [sha2::sha256 -hex "$deck\n[version]"]
+    variable error_pattern
+    variable number_pattern
+    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern]
+    return [sha2::sha256 -hex "$deck\n[version]\n$parser"]
 }
 
 proc bulic::ngspice::build_dir {args} {
@@ -78,7 +87,9 @@ proc bulic::ngspice::cache_read {key} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {[catch {dict size $text}] || ![dict exists $text status]} {
+    if {[catch {dict size $text}]
+            || ![dict exists $text status] || ![dict exists $text errors] || ![dict exists $text points]
+            || [dict get $text status] ni {ok error}} {
         bulic::fail "cache entry $path is garbled"
     }
     return $text
@@ -103,6 +114,7 @@ proc bulic::ngspice::cache_write {key result} {
 # makes the whole run an error.
 proc bulic::ngspice::parse {log exit_code} {
     variable error_pattern
+    variable number_pattern
     set points {}
     set errors {}
     set current ""
@@ -135,7 +147,7 @@ proc bulic::ngspice::parse {log exit_code} {
             continue
         }
         if {$current ne "" && [regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![regexp $number_pattern $value]} {
                 dict update points $current point {
                     dict lappend point errors "figure $name is not a number: $value"
                 }

@@ -182,15 +182,19 @@ proc bulic::tables::bracket {index value} {
     if {$count < 2} {
         bulic::fail "an index needs two values to interpolate"
     }
+    for {set next 1} {$next < $count} {incr next} {
+        set low [lindex $index $next-1]
+        set high [lindex $index $next]
+        if {$high <= $low} {
+            bulic::fail "index values must increase ($low then $high)"
+        }
+    }
     set lower 0
     while {$lower < $count - 2 && $value > [lindex $index $lower+1]} {
         incr lower
     }
     set low [lindex $index $lower]
     set high [lindex $index $lower+1]
-    if {$high <= $low} {
-        bulic::fail "index values must increase ($low then $high)"
-    }
     return [list $lower [expr {($value - $low) / double($high - $low)}]]
 }
 
@@ -244,15 +248,37 @@ proc bulic::tables::misses {slews loads store} {
             if {$ratio <= 0.5} {
                 continue
             }
-            if {$slew ni $slews} {
-                lappend split_slews [lindex [bracket $slews $slew] 0]
-            }
-            if {$load ni $loads} {
+            if {$slew in $slews} {
                 lappend split_loads [lindex [bracket $loads $load] 0]
+            } elseif {$load in $loads} {
+                lappend split_slews [lindex [bracket $slews $slew] 0]
+            } else {
+                lassign [centre_axes $slews $loads $store $group $slew $load] by_slew by_load
+                if {$by_slew || !$by_load} {
+                    lappend split_slews [lindex [bracket $slews $slew] 0]
+                }
+                if {$by_load || !$by_slew} {
+                    lappend split_loads [lindex [bracket $loads $load] 0]
+                }
             }
         }
     }
     return [list [lsort -unique -integer $split_slews] [lsort -unique -integer $split_loads] $worst]
+}
+
+# A cell centre that misses splits the axis along which the edge midpoints
+# beside it still miss it, so that curvature in slew alone does not split
+# loads. When neither axis explains the miss, both are split.
+proc bulic::tables::centre_axes {slews loads store group slew load} {
+    set value [dict get $store [list $slew $load] $group]
+    lassign [bracket $slews $slew] i fx
+    lassign [bracket $loads $load] j fy
+    set along_slew [expr {(1 - $fx) * [dict get $store [list [lindex $slews $i] $load] $group]
+                          + $fx * [dict get $store [list [lindex $slews $i+1] $load] $group]}]
+    set along_load [expr {(1 - $fy) * [dict get $store [list $slew [lindex $loads $j]] $group]
+                          + $fy * [dict get $store [list $slew [lindex $loads $j+1]] $group]}]
+    return [list [expr {abs($along_slew - $value) / [bound $value] > 0.5}] \
+                 [expr {abs($along_load - $value) / [bound $value] > 0.5}]]
 }
 
 proc bulic::tables::table_values {slews loads store} {
@@ -270,7 +296,7 @@ proc bulic::tables::table_values {slews loads store} {
     return $tables
 }
 
-proc bulic::tables::split {index intervals} {
+proc bulic::tables::split_index {index intervals} {
     set result $index
     foreach lower $intervals {
         lappend result [midpoint $index $lower]
@@ -337,7 +363,7 @@ proc bulic::tables::characterise {cells corner variant} {
             set arc [capacitance_arc $cell $pin]
             set record [dict get $work $name arcs [arc_name $arc]]
             if {![dict exists $record sizing]} {
-                dict lappend work $name failures "pin $pin: no sizing run for its capacitance"
+                add_failure work $name "pin $pin: no sizing run for its capacitance"
                 continue
             }
             set slews [dict get $record slews]
@@ -393,12 +419,12 @@ proc bulic::tables::characterise {cells corner variant} {
             set result [dict get $capacitances $name.$pin.capacitance]
             if {[dict get $result status] ne "ok" || ![dict exists $result points 0]
                     || [dict get $result points 0 status] ne "pass"} {
-                dict lappend work $name failures "pin $pin: capacitance run failed"
+                add_failure work $name "pin $pin: capacitance run failed"
                 continue
             }
             if {[catch {bulic::measure::capacitance $cell $corner $pin \
                     [dict get $result points 0 figures]} capacitance]} {
-                dict lappend work $name failures "pin $pin: $capacitance"
+                add_failure work $name "pin $pin: $capacitance"
                 continue
             }
             dict set work $name pins $pin [dict merge $record $capacitance]
@@ -410,7 +436,15 @@ proc bulic::tables::characterise {cells corner variant} {
 proc bulic::tables::fail_arc {work_name name arc_name reason} {
     upvar 1 $work_name work
     dict set work $name arcs $arc_name state failed
-    dict lappend work $name failures "$arc_name: $reason"
+    add_failure work $name "$arc_name: $reason"
+}
+
+# dict lappend takes a single key, so the cell's entry is opened first
+proc bulic::tables::add_failure {work_name name text} {
+    upvar 1 $work_name work
+    dict update work $name entry {
+        dict lappend entry failures $text
+    }
 }
 
 # Points an arc still needs: its grid first, then the midpoints of the grid.
@@ -452,8 +486,8 @@ proc bulic::tables::next_points {work_name name arc_name} {
             return {}
         }
         set round [expr {[dict get $record round] + 1}]
-        set slews [split $slews $split_slews]
-        set loads [split $loads $split_loads]
+        set slews [split_index $slews $split_slews]
+        set loads [split_index $loads $split_loads]
         if {$round > $rounds || [llength $slews] > $axis_limit || [llength $loads] > $axis_limit} {
             fail_arc work $name $arc_name [format \
                 "midpoints still miss by %.2f of the bound after %d rounds" $worst [expr {$round - 1}]]

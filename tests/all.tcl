@@ -7,12 +7,17 @@
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 
+# scratch files of the tests go under build/, never into the work tree
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+cd $scratch
+
 set passed 0
 set failed 0
 set skipped 0
 foreach path [lsort [glob -directory $here $pattern]] {
     set name [file tail $path]
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $path -tmpdir $scratch 2>@1} output]
     puts $output
     if {[regexp -line {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
             $output -> total file_passed file_skipped file_failed]} {

@@ -68,10 +68,12 @@ set cellsFolder $bulic::cells::folder
 # Names
 # ===========================================================================
 
-test cells-1.1 {names lists every description, sorted} -body {
+test cells-1.1 {names lists every description but the sets file, sorted} -body {
     set files {}
     foreach path [glob -directory [file join [bulic::root] cells] *.tcl] {
-        lappend files [file rootname [file tail $path]]
+        if {[file tail $path] ne "sets.tcl"} {
+            lappend files [file rootname [file tail $path]]
+        }
     }
     expr {[bulic::cells::names] eq [lsort $files] && [llength $files] > 0}
 } -result 1
@@ -200,5 +202,38 @@ test cells-6.7 {description with a script error fails} -setup {
     set bulic::cells::folder $cellsFolder
     removeDirectory cells_bad
 } -match glob -result {BULIC {*does not load*}}
+
+# ---------------------------------------------------------------------------
+# Sets
+# ---------------------------------------------------------------------------
+
+test cells-7.1 {the CI sample names described cells and kit corners} -body {
+    set sample [bulic::cells::set_named ci]
+    set unknown {}
+    foreach name [dict get $sample cells] {
+        if {$name ni [bulic::cells::names]} {
+            lappend unknown $name
+        }
+    }
+    foreach corner [dict get $sample corners] {
+        bulic::kit::libfile sky130_fd_sc_hd $corner
+    }
+    set unknown
+} -result {}
+
+test cells-7.2 {an unknown set fails} -body {
+    failure {bulic::cells::set_named nokit_set}
+} -match glob -result {BULIC {no cell set named nokit_set}}
+
+test cells-7.3 {a set without cells fails} -setup {
+    set folder [makeDirectory cells_sets]
+    writeCell $folder sets {dict create ci {corners tt_025C_1v80 variants plain cells {}}}
+    set bulic::cells::folder $folder
+} -body {
+    failure {bulic::cells::set_named ci}
+} -cleanup {
+    set bulic::cells::folder $cellsFolder
+    removeDirectory cells_sets
+} -match glob -result {BULIC {cell set ci has no cells}}
 
 cleanupTests

@@ -1,0 +1,436 @@
+# ---------------------------------------------------------------------------
+# liberty.test : library text from hand-made results, read by OpenSTA
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require bulic
+
+set corner  [bulic::tables::corner tt_025C_1v80]
+set libfile [dict get $corner libfile]
+set header  [bulic::kit::header $libfile]
+set time    [bulic::tables::unit_scale [dict get $header time_unit]]
+set load    [bulic::tables::unit_scale [dict get $header capacitive_load_unit]]
+
+# ---------------------------------------------------------------------------
+# Reading the written text
+# ---------------------------------------------------------------------------
+
+# Lists of numbers equal to within a part in 1e9
+proc nearList {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got]} {
+            return 0
+        }
+        if {abs($want - $got) > max(abs($want) * 1e-9, 1e-30)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Bodies of the groups KIND at the top level of TEXT, as name body pairs
+proc groups {text kind} {
+    set found {}
+    set depth 0
+    set start 0
+    set length [string length $text]
+    for {set at 0} {$at < $length} {incr at} {
+        set char [string index $text $at]
+        if {$char eq "\{"} {
+            if {$depth == 0} {
+                set head [string range $text $start $at-1]
+                set open $at
+            }
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                if {[regexp "(?:^|\[;\\s\])$kind\\s*\\(\\s*\"?(\[^\")\]*)\"?\\s*\\)\\s*\$" $head -> name]} {
+                    lappend found $name [string range $text $open+1 $at-1]
+                }
+                set start [expr {$at + 1}]
+            }
+        } elseif {$char eq ";" && $depth == 0} {
+            set start [expr {$at + 1}]
+        }
+    }
+    return $found
+}
+
+proc group {text kind name} {
+    set found [groups $text $kind]
+    if {![dict exists $found $name]} {
+        error "no $kind group $name"
+    }
+    return [dict get $found $name]
+}
+
+# TEXT with every nested group taken out
+proc topLevel {text} {
+    set kept ""
+    set depth 0
+    foreach char [split $text ""] {
+        if {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+        } elseif {$depth == 0} {
+            append kept $char
+        }
+    }
+    return $kept
+}
+
+# Values of simple attribute NAME at the top level of TEXT, unquoted
+proc attributes {text name} {
+    set values {}
+    foreach {- value} [regexp -all -inline "(?:^|\[;\\s\])$name\\s*:\\s*(\[^;\]*);" [topLevel $text]] {
+        lappend values [string trim [string trim $value] \"]
+    }
+    return $values
+}
+
+# Arguments of complex attribute NAME at the top level of TEXT
+proc complexes {text name} {
+    set values {}
+    foreach {- value} [regexp -all -inline "(?:^|\[;\\s\])$name\\s*\\((\[^)\]*)\\)\\s*;" [topLevel $text]] {
+        lappend values [lmap part [split $value ,] {string trim [string trim $part] \"}]
+    }
+    return $values
+}
+
+# Rows of a table group's values, each a list of numbers
+proc tableRows {table} {
+    regexp {values\s*\((.*)\)\s*;} $table -> values
+    set rows {}
+    foreach {- row} [regexp -all -inline {"([^"]*)"} $values] {
+        lappend rows [lmap value [split $row ,] {string trim $value}]
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------------------
+# Hand-made results
+# ---------------------------------------------------------------------------
+
+# Tables are in seconds, listed over index_2 fastest, so the first three
+# values of each form the row of the first slew.
+proc handArc {arc offset} {
+    set slews {1e-11 1.5e-10}
+    set loads {1e-15 1e-14 5e-14}
+    set tables {}
+    set shift 0.0
+    foreach group {cell_rise cell_fall rise_transition fall_transition} {
+        set values {}
+        foreach value {1.5e-10 2e-10 4e-10 2.5e-10 3e-10 5e-10} {
+            lappend values [expr {$value + $offset + $shift}]
+        }
+        dict set tables $group [dict create index_1 $slews index_2 $loads values $values]
+        set shift [expr {$shift + 1e-11}]
+    }
+    return [dict create arc $arc slews $slews loads $loads tables $tables]
+}
+
+proc handResult {name} {
+    global libfile
+    set cell [bulic::cells::load $name]
+    set kit_cell [bulic::kit::cell $libfile [bulic::cells::subckt $name]]
+    set arcs {}
+    set offset 0.0
+    foreach arc [dict get $cell arcs] {
+        dict set arcs [bulic::tables::arc_name $arc] [handArc $arc $offset]
+        set offset [expr {$offset + 1e-10}]
+    }
+    set pins {}
+    foreach pin [dict keys [dict get $cell inputs]] {
+        dict set pins $pin [dict create capacitance 2e-15 \
+            rise_capacitance 2.2e-15 fall_capacitance 1.8e-15]
+    }
+    return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins failures {}]
+}
+
+set isolation lpflow_isobufsrc_1
+set shifter   lpflow_lsbuf_lh_isowell_4
+set results [dict create \
+    $isolation [handResult $isolation] \
+    $shifter   [handResult $shifter]]
+set text [bulic::liberty::text $corner plain $results "liberty.test"]
+
+set library [lindex [groups $text library] 1]
+
+proc cellText {name} {
+    global library
+    return [group $library cell [bulic::cells::subckt $name]]
+}
+
+# ---------------------------------------------------------------------------
+# Header
+# ---------------------------------------------------------------------------
+
+test liberty-1.1 {thresholds, derate, units and nominal values are the kit's} -body {
+    set wrong {}
+    dict for {name value} $header {
+        if {$name in {library operating_conditions default_operating_conditions
+                      voltage_map capacitive_load_unit}} {
+            continue
+        }
+        set written [attributes $library $name]
+        if {[llength $written] != 1} {
+            lappend wrong "$name written [llength $written] times"
+        } elseif {[string is double -strict $value] ? $written != $value : $written ne $value} {
+            lappend wrong "$name $written, kit $value"
+        }
+    }
+    lassign [dict get $header capacitive_load_unit] amount unit
+    lassign [complexes $library capacitive_load_unit] written
+    if {[llength $written] != 2 || [lindex $written 0] != $amount
+            || [lindex $written 1] ne $unit} {
+        lappend wrong "capacitive_load_unit $written"
+    }
+    set wrong
+} -result {}
+
+test liberty-1.2 {operating conditions are the kit's} -body {
+    set name [dict get $header default_operating_conditions]
+    set conditions [group $library operating_conditions $name]
+    set wrong {}
+    dict for {field value} [dict get $header operating_conditions $name] {
+        set written [attributes $conditions $field]
+        if {[string is double -strict $value] ? $written != $value : $written ne $value} {
+            lappend wrong "$field '$written', kit $value"
+        }
+    }
+    list [attributes $library default_operating_conditions] \
+        [dict size [groups $library operating_conditions]] $wrong
+} -result [list [dict get $header default_operating_conditions] 1 {}]
+
+test liberty-1.3 {one voltage_map for each of the kit's} -body {
+    set written {}
+    foreach entry [complexes $library voltage_map] {
+        lassign $entry rail volts
+        dict lappend written $rail $volts
+    }
+    set wrong {}
+    dict for {rail volts} [dict get $header voltage_map] {
+        if {![dict exists $written $rail] || [dict get $written $rail] != $volts} {
+            lappend wrong $rail
+        }
+    }
+    list [llength [complexes $library voltage_map]] $wrong
+} -result [list [dict size [dict get $header voltage_map]] {}]
+
+# The bench's own kit reader must take the written header as a kit header
+test liberty-1.4 {written header reads back as the kit header} -body {
+    set written [bulic::kit::header [makeFile $text liberty_header.lib]]
+    expr {[dict remove $written library] == [dict remove $header library]}
+} -cleanup {
+    removeFile liberty_header.lib
+} -result 1
+
+# ---------------------------------------------------------------------------
+# Level shifter and isolation cell
+# ---------------------------------------------------------------------------
+
+test liberty-2.1 {level shifter cell attributes} -body {
+    set cell [cellText $shifter]
+    set kit_cell [dict get $results $shifter kit_cell]
+    set ranges {}
+    foreach name {input_voltage_range output_voltage_range} {
+        set written [lindex [complexes $cell $name] 0]
+        lappend ranges [expr {[llength $written] == 2
+            && [lindex $written 0] == [lindex [dict get $kit_cell $name] 0]
+            && [lindex $written 1] == [lindex [dict get $kit_cell $name] 1]}]
+    }
+    list [attributes $cell is_level_shifter] [attributes $cell level_shifter_type] {*}$ranges
+} -result {true LH 1 1}
+
+test liberty-2.2 {level shifter input and output pins} -body {
+    set cell [cellText $shifter]
+    set input [group $cell pin A]
+    set output [group $cell pin X]
+    list [attributes $input input_signal_level] \
+        [attributes $input level_shifter_data_pin] \
+        [attributes $input related_power_pin] \
+        [attributes $output related_power_pin] \
+        [attributes $output power_down_function]
+} -result [list LOWLVPWR true LOWLVPWR VPWR \
+    [dict get [bulic::cells::load lpflow_lsbuf_lh_isowell_4] outputs X power_down]]
+
+test liberty-2.3 {isolation cell pins} -body {
+    set cell [cellText $isolation]
+    list [attributes $cell is_isolation_cell] \
+        [attributes [group $cell pin SLEEP] isolation_cell_enable_pin] \
+        [attributes [group $cell pin SLEEP] isolation_cell_data_pin] \
+        [attributes [group $cell pin A] isolation_cell_data_pin] \
+        [attributes [group $cell pin A] isolation_cell_enable_pin]
+} -result {true true {} true {}}
+
+test liberty-2.4 {isolation arcs carry their side state} -body {
+    set when {}
+    foreach {- timing} [groups [group [cellText $isolation] pin X] timing] {
+        lappend when [attributes $timing related_pin] [attributes $timing when]
+    }
+    set when
+} -result {A !SLEEP SLEEP A}
+
+test liberty-2.5 {every signal pin has related supply pins} -body {
+    set missing {}
+    foreach name [list $isolation $shifter] {
+        set cell [dict get $results $name cell]
+        set pins [groups [cellText $name] pin]
+        foreach pin [concat [dict keys [dict get $cell inputs]] [dict keys [dict get $cell outputs]]] {
+            if {![dict exists $pins $pin]} {
+                lappend missing "$name $pin"
+                continue
+            }
+            foreach related {related_power_pin related_ground_pin} {
+                if {[attributes [dict get $pins $pin] $related] eq ""} {
+                    lappend missing "$name $pin $related"
+                }
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test liberty-2.6 {every supply pin of the description has a pg_pin} -body {
+    set wrong {}
+    foreach name [list $isolation $shifter] {
+        set written [groups [cellText $name] pg_pin]
+        set expected [dict get $results $name cell pg_pins]
+        if {[lsort [dict keys $written]] ne [lsort [dict keys $expected]]} {
+            lappend wrong "$name pg_pins [dict keys $written]"
+            continue
+        }
+        dict for {pin facts} $expected {
+            set body [dict get $written $pin]
+            if {[attributes $body pg_type] ne [dict get $facts pg_type]
+                    || [attributes $body voltage_name] ne [dict get $facts voltage_name]} {
+                lappend wrong "$name $pin"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# ---------------------------------------------------------------------------
+# Tables and library units
+# ---------------------------------------------------------------------------
+
+test liberty-3.1 {values in library units with the kit's 1ns and 1pF} -body {
+    set table [group [lindex [groups [group [cellText $shifter] pin X] timing] 1] \
+        cell_rise delay_2x3]
+    list [dict get $header time_unit] [dict get $header capacitive_load_unit] \
+        [lindex [tableRows $table] 0 0] \
+        [attributes [group [cellText $shifter] pin A] capacitance]
+} -result {1ns {1.0 pf} 0.15 0.002}
+
+test liberty-3.2 {every table keeps its shape, rows over index_1} -body {
+    set wrong {}
+    foreach name [list $isolation $shifter] {
+        set timings [groups [group [cellText $name] pin X] timing]
+        dict for {arc_name record} [dict get $results $name arcs] {
+            set timing {}
+            foreach {- body} $timings {
+                if {[attributes $body related_pin] eq [dict get $record arc from]} {
+                    set timing $body
+                }
+            }
+            dict for {table_name table} [dict get $record tables] {
+                set written [groups $timing $table_name]
+                if {[llength $written] != 2} {
+                    lappend wrong "$name $arc_name $table_name missing"
+                    continue
+                }
+                lassign $written template body
+                set index_1 [lindex [complexes $body index_1] 0]
+                set index_2 [lindex [complexes $body index_2] 0]
+                set rows [tableRows $body]
+                set expected {}
+                foreach row {0 1} {
+                    lappend expected [lmap value [lrange [dict get $table values] \
+                        [expr {$row * 3}] [expr {$row * 3 + 2}]] {expr {$value / $time}}]
+                }
+                if {$template ne "delay_2x3"
+                        || [llength $rows] != 2 || [llength [lindex $rows 0]] != 3
+                        || [llength [lindex $rows 1]] != 3
+                        || ![nearList [concat {*}$expected] [concat {*}$rows]]
+                        || ![nearList [lmap value [dict get $table index_1] {expr {$value / $time}}] $index_1]
+                        || ![nearList [lmap value [dict get $table index_2] {expr {$value / $load}}] $index_2]} {
+                    lappend wrong "$name $arc_name $table_name"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test liberty-3.3 {one template for the 2x3 tables} -body {
+    set template [group $library lu_table_template delay_2x3]
+    list [dict size [groups $library lu_table_template]] \
+        [attributes $template variable_1] [attributes $template variable_2] \
+        [llength [lindex [complexes $template index_1] 0]] \
+        [llength [lindex [complexes $template index_2] 0]]
+} -result {1 input_net_transition total_output_net_capacitance 2 3}
+
+test liberty-3.4 {pin capacitances in library units} -body {
+    set wrong {}
+    foreach name [list $isolation $shifter] {
+        dict for {pin figures} [dict get $results $name pins] {
+            set body [group [cellText $name] pin $pin]
+            dict for {field value} $figures {
+                if {![nearList [expr {$value / $load}] [attributes $body $field]]} {
+                    lappend wrong "$name $pin $field"
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# ---------------------------------------------------------------------------
+# Failed cells
+# ---------------------------------------------------------------------------
+
+test liberty-4.1 {a cell with a failure is left out} -body {
+    set failed $results
+    dict set failed $isolation failures [list "A_X: run failed"]
+    set cells [groups [lindex [groups [bulic::liberty::text $corner plain $failed \
+        "liberty.test"] library] 1] cell]
+    dict keys $cells
+} -result [list [bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]]
+
+# ---------------------------------------------------------------------------
+# OpenSTA
+# ---------------------------------------------------------------------------
+
+# A missing sta is an error of exec, so the test fails instead of skipping
+test liberty-5.1 {OpenSTA reads the text with no warning} -body {
+    set path [makeFile $text liberty_sta.lib]
+    set script [makeFile [format {read_liberty %s
+foreach cell [get_lib_cells */*] {
+    puts "cell [get_full_name $cell]"
+}} [list $path]] liberty_sta.tcl]
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
+        error "sta failed: $output"
+    }
+    set complaints [regexp -all -inline -line {^.*(?:Warning|Error).*$} $output]
+    list $complaints [lsort [regexp -all -inline -line {^cell \S+$} $output]]
+} -cleanup {
+    removeFile liberty_sta.lib
+    removeFile liberty_sta.tcl
+} -result [list {} [lsort [list \
+    "cell [bulic::liberty::library_name $corner plain]/[bulic::cells::subckt lpflow_isobufsrc_1]" \
+    "cell [bulic::liberty::library_name $corner plain]/[bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]"]]]
+
+foreach name {groups group topLevel attributes complexes tableRows nearList
+              handArc handResult cellText} {
+    rename $name {}
+}
+unset corner libfile header time load isolation shifter results text library
+cleanupTests

@@ -1,0 +1,292 @@
+# ---------------------------------------------------------------------------
+# tables.test : interpolation, refinement, units and corners
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require bulic
+
+set kit sky130_fd_sc_hd
+
+# Lists of numbers equal to within a part in 1e9
+proc nearList {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got]} {
+            return 0
+        }
+        if {abs($want - $got) > max(abs($want) * 1e-9, 1e-30)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near nearList
+
+# ---------------------------------------------------------------------------
+# Interpolation
+# ---------------------------------------------------------------------------
+
+# Not a plane, because of the x*y and x*x terms, and no two grid values equal
+proc surface {x y} {
+    return [expr {1.0 + 3.0 * $x + 0.2 * $y + 0.05 * $x * $y + 0.4 * $x * $x}]
+}
+
+set index_1 {1.0 2.0 4.0}
+set index_2 {10.0 20.0 30.0 50.0}
+set values {}
+foreach x $index_1 {
+    foreach y $index_2 {
+        lappend values [surface $x $y]
+    }
+}
+
+# Bilinear formula on the cell with corners x0 x1 and y0 y1, also valid
+# outside the cell
+proc handBilinear {x0 x1 y0 y1 x y} {
+    set v00 [surface $x0 $y0]
+    set v01 [surface $x0 $y1]
+    set v10 [surface $x1 $y0]
+    set v11 [surface $x1 $y1]
+    return [expr {($v00 * ($x1 - $x) * ($y1 - $y) + $v10 * ($x - $x0) * ($y1 - $y)
+                   + $v01 * ($x1 - $x) * ($y - $y0) + $v11 * ($x - $x0) * ($y - $y0))
+                  / (($x1 - $x0) * ($y1 - $y0))}]
+}
+
+test tables-1.1 {grid values all differ} -body {
+    llength [lsort -unique -real $values]
+} -result 12
+
+test tables-1.2 {off the grid in both axes} -body {
+    set got [bulic::tables::interpolate $index_1 $index_2 $values 1.5 25.0]
+    list $got [expr {$got != [surface 1.5 25.0]}]
+} -match near -result [list [handBilinear 1.0 2.0 20.0 30.0 1.5 25.0] 1]
+
+test tables-1.3 {last interval of each axis} -body {
+    bulic::tables::interpolate $index_1 $index_2 $values 3.0 40.0
+} -match near -result [handBilinear 2.0 4.0 30.0 50.0 3.0 40.0]
+
+test tables-1.4 {grid point is exact} -body {
+    expr {[bulic::tables::interpolate $index_1 $index_2 $values 2.0 30.0]
+          == [surface 2.0 30.0]}
+} -result 1
+
+test tables-1.5 {past the last index value extrapolates} -body {
+    bulic::tables::interpolate $index_1 $index_2 $values 5.0 60.0
+} -match near -result [handBilinear 2.0 4.0 30.0 50.0 5.0 60.0]
+
+test tables-1.6 {before the first index value extrapolates} -body {
+    bulic::tables::interpolate $index_1 $index_2 $values 0.5 5.0
+} -match near -result [handBilinear 1.0 2.0 10.0 20.0 0.5 5.0]
+
+# The bad pair is away from the interval that holds the value, so the
+# whole index has to be checked.
+test tables-2.1 {index that turns back} -body {
+    bulic::tables::bracket {1.0 3.0 2.0 4.0} 3.5
+} -returnCodes error -errorCode BULIC -match glob -result {*must increase*}
+
+test tables-2.2 {index with a repeated value} -body {
+    bulic::tables::bracket {1.0 2.0 2.0 3.0} 2.5
+} -returnCodes error -errorCode BULIC -match glob -result {*must increase*}
+
+test tables-2.3 {index of one value} -body {
+    bulic::tables::bracket {1.0} 1.0
+} -returnCodes error -errorCode BULIC -match glob -result {*needs two values*}
+
+# ---------------------------------------------------------------------------
+# Error bound
+# ---------------------------------------------------------------------------
+
+test tables-3.1 {floor below the switch-over} -body {
+    expr {[bulic::tables::bound 10e-12] == 2e-12}
+} -result 1
+
+test tables-3.2 {percentage above the switch-over} -body {
+    bulic::tables::bound 100e-12
+} -match near -result 5e-12
+
+test tables-3.3 {switch-over is exactly the floor} -body {
+    expr {[bulic::tables::bound 40e-12] == 2e-12}
+} -result 1
+
+test tables-3.4 {negative delay uses its magnitude} -body {
+    list [bulic::tables::bound -100e-12] [bulic::tables::bound -10e-12]
+} -match near -result {5e-12 2e-12}
+
+# ---------------------------------------------------------------------------
+# Midpoints and misses on synthetic stores
+# ---------------------------------------------------------------------------
+
+set groups {cell_rise cell_fall rise_transition fall_transition}
+set slews  [lmap value {10e-12 50e-12 200e-12 800e-12} {bulic::tables::index_value $value}]
+set loads  [lmap value {1e-15 5e-15 20e-15 80e-15} {bulic::tables::index_value $value}]
+
+# Grid and midpoint figures of SURFACE, a command taking group, slew, load
+proc surfaceStore {slews loads surface} {
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend points [list $slew $load]
+        }
+    }
+    lappend points {*}[bulic::tables::midpoints $slews $loads]
+    set store {}
+    foreach point $points {
+        lassign $point slew load
+        foreach group $::groups {
+            dict set store $point $group [{*}$surface $group $slew $load]
+        }
+    }
+    return $store
+}
+
+proc planeSurface {group slew load} {
+    set coefficients {
+        cell_rise       {40e-12 0.30 2e3}
+        cell_fall       {35e-12 0.25 1.5e3}
+        rise_transition {20e-12 0.10 4e3}
+        fall_transition {15e-12 0.08 3e3}
+    }
+    lassign [dict get $coefficients $group] base per_slew per_load
+    return [expr {$base + $per_slew * $slew + $per_load * $load}]
+}
+
+# Midpoint errors 0.4, 5.6 and 90 ps against bounds of about 2.8, 4.5
+# and 10 ps, so the upper two slew intervals miss
+proc slewCurveSurface {group slew load} {
+    return [expr {[planeSurface $group $slew $load] + 1e9 * $slew * $slew}]
+}
+
+# A fall delay that crosses zero at the longest slew between the second and
+# third load, with a kink there that fades out towards the slew below. The
+# load midpoint of that row misses by 2.5 fF * KINK and the centre of the
+# cell by half of it, while every other midpoint is exact.
+proc kinkSurface {kink group slew load} {
+    if {$group ne "cell_fall"} {
+        return [planeSurface $group $slew $load]
+    }
+    set weight [expr {max(0.0, ($slew - 200e-12) / 600e-12)}]
+    return [expr {30e-12 - 0.05 * $slew + 1e3 * $load
+                  + $kink * $weight * max(0.0, $load - 10e-15)}]
+}
+
+test tables-4.1 {midpoints of every interval and every cell centre} -body {
+    lsort [bulic::tables::midpoints {1e-11 3e-11} {1e-15 3e-15 5e-15}]
+} -result [lsort {
+    {2e-11 1e-15} {2e-11 3e-15} {2e-11 5e-15}
+    {2e-11 2e-15} {2e-11 4e-15}
+    {1e-11 2e-15} {3e-11 2e-15} {1e-11 4e-15} {3e-11 4e-15}
+}]
+
+test tables-4.2 {plane splits nothing} -body {
+    lassign [bulic::tables::misses $slews $loads \
+        [surfaceStore $slews $loads planeSurface]] split_slews split_loads worst
+    list $split_slews $split_loads [expr {$worst < 1e-6}]
+} -result {{} {} 1}
+
+test tables-4.3 {curvature in slew splits slew intervals only} -body {
+    lrange [bulic::tables::misses $slews $loads \
+        [surfaceStore $slews $loads slewCurveSurface]] 0 1
+} -result {{1 2} {}}
+
+test tables-4.4 {zero-crossing kink just past half the bound} -body {
+    lrange [bulic::tables::misses $slews $loads \
+        [surfaceStore $slews $loads [list kinkSurface [expr {1.01e-12 / 2.5e-15}]]]] 0 1
+} -result {{} 1}
+
+test tables-4.5 {zero-crossing kink just inside half the bound} -body {
+    lrange [bulic::tables::misses $slews $loads \
+        [surfaceStore $slews $loads [list kinkSurface [expr {0.99e-12 / 2.5e-15}]]]] 0 1
+} -result {{} {}}
+
+# Here the cell centre misses too, by 2 ps, and must still split only the
+# load interval.
+test tables-4.6 {large kink splits only its load interval} -body {
+    lrange [bulic::tables::misses $slews $loads \
+        [surfaceStore $slews $loads [list kinkSurface [expr {4e-12 / 2.5e-15}]]]] 0 1
+} -result {{} 1}
+
+# Two midpoints below 40 ps, so both bounds are 2 ps
+proc twoErrors {first second} {
+    set store [surfaceStore $::slews $::loads planeSurface]
+    set slew_point [list [bulic::tables::midpoint $::slews 0] [lindex $::loads 0]]
+    set load_point [list [lindex $::slews 0] [bulic::tables::midpoint $::loads 0]]
+    dict set store $slew_point rise_transition \
+        [expr {[dict get $store $slew_point rise_transition] + $first}]
+    dict set store $load_point fall_transition \
+        [expr {[dict get $store $load_point fall_transition] + $second}]
+    return [bulic::tables::misses $::slews $::loads $store]
+}
+
+test tables-4.7 {worst ratio when the first midpoint is worse} -body {
+    lassign [twoErrors 0.7e-12 0.4e-12] split_slews split_loads worst
+    list [llength $split_slews] [llength $split_loads] $worst
+} -match near -result {0 0 0.35}
+
+test tables-4.8 {worst ratio when the second midpoint is worse} -body {
+    lassign [twoErrors 0.4e-12 0.7e-12] split_slews split_loads worst
+    list [llength $split_slews] [llength $split_loads] $worst
+} -match near -result {0 0 0.35}
+
+# ---------------------------------------------------------------------------
+# Splitting
+# ---------------------------------------------------------------------------
+
+test tables-5.1 {split inserts midpoints and keeps the index sorted} -body {
+    bulic::tables::split_index {1e-11 2.5e-11 1e-10} {1 0}
+} -result {1e-11 1.75e-11 2.5e-11 6.25e-11 1e-10}
+
+test tables-5.2 {split midpoints have six significant digits} -body {
+    set index [bulic::tables::split_index {1e-11 2.30506e-11 5.31329e-11} {0 1}]
+    list $index [expr {$index eq [lmap value $index {bulic::tables::index_value $value}]}]
+} -result {{1e-11 1.65253e-11 2.30506e-11 3.80918e-11 5.31329e-11} 1}
+
+test tables-5.3 {index values are rounded once} -body {
+    list [bulic::tables::index_value 1.234567891e-11] \
+        [bulic::tables::index_value [bulic::tables::index_value 1.234567891e-11]]
+} -result {1.23457e-11 1.23457e-11}
+
+# ---------------------------------------------------------------------------
+# Units and corners
+# ---------------------------------------------------------------------------
+
+test tables-6.1 {Liberty units in SI} -body {
+    lmap unit {1ns {1.0 pf} 1kohm 1nW 1mA 1V} {bulic::tables::unit_scale $unit}
+} -match near -result {1e-9 1e-12 1e3 1e-9 1e-3 1.0}
+
+test tables-6.2 {unit with an unknown suffix} -body {
+    bulic::tables::unit_scale {1 parsec}
+} -returnCodes error -errorCode BULIC -match glob -result {*not understood*}
+
+test tables-6.3 {unit with no number} -body {
+    bulic::tables::unit_scale abc
+} -returnCodes error -errorCode BULIC -match glob -result {*not understood*}
+
+test tables-7.1 {tt corner follows the kit header} -body {
+    set header [bulic::kit::header [bulic::kit::libfile $kit tt_025C_1v80]]
+    set conditions [dict get $header operating_conditions \
+        [dict get $header default_operating_conditions]]
+    set corner [bulic::tables::corner tt_025C_1v80]
+    list [dict get $corner process] \
+        [expr {[dict get $corner temperature] == [dict get $conditions temperature]}] \
+        [expr {[dict get $corner voltage] == [dict get $conditions voltage]}] \
+        [expr {[dict get $corner rails] eq [dict get $header voltage_map]}]
+} -result {tt 1 1 1}
+
+test tables-7.2 {override of a rail the kit lacks} -body {
+    bulic::tables::corner tt_025C_1v80 {nokit_rail 1.2}
+} -returnCodes error -errorCode BULIC -match glob -result {*no rail nokit_rail*}
+
+rename nearList         {}
+rename surface          {}
+rename handBilinear     {}
+rename surfaceStore     {}
+rename planeSurface     {}
+rename slewCurveSurface {}
+rename kinkSurface      {}
+rename twoErrors        {}
+unset kit index_1 index_2 values groups slews loads
+cleanupTests
