@@ -70,9 +70,11 @@ that holds it in ``signoff/pending`` where that is not built yet.
      - Every point reports pass or fail. An aborted point is rerun alone with
        a tenfold smaller maximum step, and one that fails again is named and
        its table left out.
-     - Per-point pass or fail and the single-point retry in
-       ``bulic/ngspice.tcl`` and ``bulic/tables.tcl`` (``tests/ngspice.test``).
-       The hot-corner case is not built yet, ``plan:corner:hot``.
+     - ``tests/ngspice.test``: ngspice-parse-1 to 12 for the per-point
+       verdict, and ngspice-retry-1 to 3, where a point that fails twice is
+       named with its slew and load, its arc is left out, and only that point
+       was rerun with a tenfold smaller step. The hot-corner case is not built
+       yet, ``plan:corner:hot``.
    * - 6 Refinement and enable arcs exceed the planned budgets
      - SLEEP to X of lpflow_isobufsrc_1 grows to about 12 by 10 values (338
        transients). The smallest sample feeding every gate costs about 31
@@ -90,16 +92,25 @@ that holds it in ``signoff/pending`` where that is not built yet.
      - high
      - Each round adds one index value at the interval with the worst ratio
        of error to bound, up to 16 per axis. A table that still misses is
-       left out and listed with its error.
-     - Not built yet, ``plan:check:refinement`` and ``plan:check:unseen``.
+       left out and listed with its error. The first form built now splits
+       every interval whose midpoint or cell centre misses by more than half
+       the bound in one round, up to 4 rounds and 16 values per axis.
+     - ``tests/tables.test`` (tables-4.1 to 4.8, including a zero-crossing
+       kink just past and just inside half the bound) and the between-point
+       items of signoff arcs in CI. The one-value-per-round rule and the
+       unseen gate are not built yet, ``plan:check:refinement`` and
+       ``plan:check:unseen``.
    * - 8 Time step differs between sessions
      - At tt, slew 10 ps, load 0.5 fF, a 10 ps maximum step moves the fall
        transition from 3.70 ps to 4.19 ps, which would count against the
        2 ps bound if grid and unseen sessions sized steps differently.
      - medium
-     - One rule sets stop time and maximum step for every session.
-     - The rule in ``bulic/decks.tcl`` depends only on the point and the
-       arc's sizing run (``tests/decks.test``). Unseen sessions are not
+     - One rule sets stop time and maximum step for every session. The
+       estimates behind it come from a sizing run at the four corners of the
+       arc's grid, not from the previous point of the row, because an unseen
+       point is simulated alone and has no previous point.
+     - ``tests/decks.test`` (decks-step-1 to 3: a point's step and stop are
+       equal in a 49-point grid deck and alone). Unseen sessions are not
        built yet, ``plan:check:unseen``.
    * - 9 No CI run judges a level shifter with unequal rails
      - At tt LOWLVPWR equals VPWR, so timing A on VPWR passes every check.
