@@ -2,8 +2,6 @@
 # ngspice.tcl : worker pool, result cache and log parser
 # ---------------------------------------------------------------------------
 
-package require sha256
-
 namespace eval bulic::ngspice {
     variable version   ""
     variable running   0
@@ -14,6 +12,8 @@ namespace eval bulic::ngspice {
     variable simulated 0
     variable usage     {}
     variable cache_folder ""
+    variable digests
+    array set digests {}
 
     # ngspice lines that void the point or run they fall in. An unknown
     # .control command is only reported, so it must count as an error.
@@ -59,11 +59,85 @@ proc bulic::ngspice::jobs {} {
 
 # The cache holds parsed results, so the parser's own text is part of the
 # key, and a change to it cannot leave results parsed the old way behind.
+# The model files a deck reads are hashed too, because the deck names them
+# only by path and a kit updated in place would otherwise reuse old results.
 proc bulic::ngspice::key {deck} {
     variable error_pattern
     variable number_pattern
     set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern]
-    return [sha2::sha256 -hex "$deck\n[version]\n$parser"]
+    return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]"]
+}
+
+# File named by an .include line or a two-word .lib line. A one-word .lib
+# line opens a section and names no file.
+proc bulic::ngspice::included_file {line} {
+    if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path]} {
+        return $path
+    }
+    if {[regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+\S+} $line -> path]} {
+        return $path
+    }
+    return ""
+}
+
+# SHA-256 of every file that the deck's .lib and .include lines reach
+proc bulic::ngspice::model_digest {deck} {
+    variable digests
+    set files {}
+    set queue {}
+    foreach line [split $deck \n] {
+        set path [included_file $line]
+        if {$path ne ""} {
+            lappend queue [file normalize $path]
+        }
+    }
+    while {$queue ne {}} {
+        set queue [lassign $queue path]
+        if {$path in $files} {
+            continue
+        }
+        if {![file isfile $path]} {
+            bulic::fail "model file $path named by a deck does not exist"
+        }
+        lappend files $path
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            set included [included_file $line]
+            if {$included ne ""} {
+                lappend queue [file normalize [file join [file dirname $path] $included]]
+            }
+        }
+    }
+    set unread {}
+    foreach path $files {
+        if {![info exists digests($path)]} {
+            lappend unread $path
+        }
+    }
+    if {$unread ne {}} {
+        foreach line [split [exec sha256sum -- {*}$unread] \n] {
+            if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> sum path]} {
+                bulic::fail "sha256sum printed a line not understood: $line"
+            }
+            set digests($path) $sum
+        }
+    }
+    set sums {}
+    foreach path [lsort $files] {
+        lappend sums $digests($path)
+    }
+    return [join $sums " "]
+}
+
+# SHA-256 of a text, from coreutils, which is many times faster than Tcl
+proc bulic::ngspice::sha256 {text} {
+    set sum [exec sha256sum << $text]
+    if {![regexp {^([0-9a-f]{64})\s} $sum -> hex]} {
+        bulic::fail "sha256sum printed no sum"
+    }
+    return $hex
 }
 
 proc bulic::ngspice::build_dir {args} {

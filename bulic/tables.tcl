@@ -253,11 +253,11 @@ proc bulic::tables::misses {slews loads store} {
             } elseif {$load in $loads} {
                 lappend split_slews [lindex [bracket $slews $slew] 0]
             } else {
-                lassign [centre_axes $slews $loads $store $group $slew $load] by_slew by_load
-                if {$by_slew || !$by_load} {
+                lassign [centre_axes $slews $loads $store $group $slew $load] along_slew along_load
+                if {$along_slew > 0.5 || ($along_load <= 0.5 && $along_slew >= $along_load)} {
                     lappend split_slews [lindex [bracket $slews $slew] 0]
                 }
-                if {$by_load || !$by_slew} {
+                if {$along_load > 0.5 || ($along_slew <= 0.5 && $along_load > $along_slew)} {
                     lappend split_loads [lindex [bracket $loads $load] 0]
                 }
             }
@@ -266,9 +266,12 @@ proc bulic::tables::misses {slews loads store} {
     return [list [lsort -unique -integer $split_slews] [lsort -unique -integer $split_loads] $worst]
 }
 
-# A cell centre that misses splits the axis along which the edge midpoints
-# beside it still miss it, so that curvature in slew alone does not split
-# loads. When neither axis explains the miss, both are split.
+# Errors, as shares of the bound, of a cell centre interpolated along slew
+# from the load midpoints beside it, and along load from the slew midpoints.
+# A centre that misses splits each axis whose share passes half the bound,
+# so that curvature in slew alone does not split loads. When neither does,
+# the larger share alone is split, because splitting both grows the table
+# past the axis limit on enable arcs.
 proc bulic::tables::centre_axes {slews loads store group slew load} {
     set value [dict get $store [list $slew $load] $group]
     lassign [bracket $slews $slew] i fx
@@ -277,8 +280,8 @@ proc bulic::tables::centre_axes {slews loads store group slew load} {
                           + $fx * [dict get $store [list [lindex $slews $i+1] $load] $group]}]
     set along_load [expr {(1 - $fy) * [dict get $store [list $slew [lindex $loads $j]] $group]
                           + $fy * [dict get $store [list $slew [lindex $loads $j+1]] $group]}]
-    return [list [expr {abs($along_slew - $value) / [bound $value] > 0.5}] \
-                 [expr {abs($along_load - $value) / [bound $value] > 0.5}]]
+    return [list [expr {abs($along_slew - $value) / [bound $value]}] \
+                 [expr {abs($along_load - $value) / [bound $value]}]]
 }
 
 proc bulic::tables::table_values {slews loads store} {

@@ -196,6 +196,24 @@ test ngspice-cache-0 {the key changes when the parser changes} -setup {
     set bulic::ngspice::error_pattern $saved
 } -result 1
 
+test ngspice-cache-4 {the key changes when a model file the deck reads changes} -setup {
+    set models [makeFile ".lib tt\n.include ngspice_digest_inner.spice\n.endl tt\n" ngspice_digest.lib]
+    set inner [makeFile "* first\n" ngspice_digest_inner.spice]
+} -body {
+    set deck "* digest\n.lib \"$models\" tt\n.end\n"
+    set before [bulic::ngspice::key $deck]
+    array unset bulic::ngspice::digests
+    makeFile "* second\n" ngspice_digest_inner.spice
+    expr {[bulic::ngspice::key $deck] ne $before}
+} -cleanup {
+    removeFile ngspice_digest.lib
+    removeFile ngspice_digest_inner.spice
+} -result 1
+
+test ngspice-cache-5 {a model file that does not exist fails the key} -body {
+    bulic::ngspice::key "* digest\n.include \"/nonexistent/nokit.spice\"\n.end\n"
+} -returnCodes error -match glob -result {*does not exist*}
+
 test ngspice-cache-1 {the key changes when the deck changes by one character} -body {
     set deck [probe_deck "ngspice.test key"]
     set other [string map {"r1 a 0 1k" "r1 a 0 2k"} $deck]

@@ -209,6 +209,34 @@ test tables-4.6 {large kink splits only its load interval} -body {
         [surfaceStore $slews $loads [list kinkSurface [expr {4e-12 / 2.5e-15}]]]] 0 1
 } -result {{} 1}
 
+# Separable curvature in the last interval of each axis, below 40 ps so the
+# bound is 2 ps. The slew midpoints miss by 0.9 ps (0.45 of the bound), the
+# load midpoints by 0.6 ps (0.30), and the centre of the last cell by their
+# sum, 1.5 ps (0.75). Neither axis explains the centre alone.
+proc sharedCurveSurface {group slew load} {
+    if {$group ne "cell_rise"} {
+        return 10e-12
+    }
+    return [expr {10e-12 + 1e7 * max(0.0, $slew - 200e-12) ** 2
+                  + 6.6667e14 * max(0.0, $load - 20e-15) ** 2}]
+}
+
+test tables-4.9 {a centre no axis explains alone splits only the axis that explains more} -body {
+    lrange [bulic::tables::misses $slews $loads [surfaceStore $slews $loads sharedCurveSurface]] 0 1
+} -result {2 {}}
+
+proc sharedCurveSwapped {group slew load} {
+    if {$group ne "cell_rise"} {
+        return 10e-12
+    }
+    return [expr {10e-12 + 6.6667e6 * max(0.0, $slew - 200e-12) ** 2
+                  + 1e15 * max(0.0, $load - 20e-15) ** 2}]
+}
+
+test tables-4.10 {the same with the larger share on the load axis} -body {
+    lrange [bulic::tables::misses $slews $loads [surfaceStore $slews $loads sharedCurveSwapped]] 0 1
+} -result {{} 2}
+
 # Two midpoints below 40 ps, so both bounds are 2 ps
 proc twoErrors {first second} {
     set store [surfaceStore $::slews $::loads planeSurface]

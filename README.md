@@ -21,7 +21,8 @@ The table below lists what the bench and its sign-off need on the machine.
 
 | Tool | Use |
 |---|---|
-| tclsh 8.6 with tcllib (sha256) and tcltest | the bench and its tests |
+| tclsh 8.6 with tcltest | the bench and its tests |
+| sha256sum | cache keys of decks and of the model files they read |
 | ngspice | every simulation |
 | $PDK_ROOT/sky130A | kit Liberty headers, SPICE, CDL and the combined model library |
 | signoff | sign-off of the written libraries |
