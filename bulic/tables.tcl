@@ -125,7 +125,7 @@ proc bulic::tables::sizing {cell corner arc slews loads result} {
     set columns {}
     for {set index 0} {$index < 4} {incr index} {
         if {![dict exists $points $index] || [dict get $points $index status] ne "pass"} {
-            bulic::fail "sizing point $index of [arc_name $arc] failed"
+            bulic::fail "sizing point $index of [arc_name $arc] failed twice"
         }
         set figures [bulic::measure::arc_point $cell $corner $arc [dict get $points $index figures]]
         foreach {edge what group} {rise delay cell_rise rise slew rise_transition
@@ -342,6 +342,34 @@ proc bulic::tables::characterise {cells corner variant} {
         }
     }
     set results [bulic::ngspice::run_all $decks]
+
+    # a sizing point that failed is rerun alone with a tenfold smaller step
+    set retries {}
+    dict for {name entry} $work {
+        dict for {arc_name record} [dict get $entry arcs] {
+            set result [dict get $results $name.$arc_name.sizing]
+            if {[dict get $result status] ne "ok"} {
+                continue
+            }
+            set index 0
+            foreach point [sizing_points $header [dict get $record slews] [dict get $record loads]] {
+                if {[catch {point_figures [dict get $entry cell] $corner [dict get $record arc] $result $index}]} {
+                    dict set retries $name.$arc_name.sizing.$index [bulic::decks::arc [dict get $entry cell] \
+                        $corner $variant [dict get $entry netlist] [dict get $record arc] \
+                        [list [retry_point $point]]]
+                }
+                incr index
+            }
+        }
+    }
+    set second [bulic::ngspice::run_all $retries]
+    dict for {tag retry} $second {
+        lassign [::split $tag .] name arc_name - index
+        if {[dict get $retry status] eq "ok" && [dict exists $retry points 0]} {
+            dict set results $name.$arc_name.sizing points $index [dict get $retry points 0]
+        }
+    }
+
     dict for {name entry} $work {
         dict for {arc_name record} [dict get $entry arcs] {
             set result [dict get $results $name.$arc_name.sizing]

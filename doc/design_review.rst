@@ -7,7 +7,10 @@ Design review
 
 The architecture was reviewed against the specification before design work
 began. Each finding below was shown on a concrete case and fixed in the
-architecture, and finding 9 comes from a later review of the plan. The table
+architecture. Finding 9 comes from a later review of the plan, and findings
+10 to 15 from a review of the step rule, refinement, retry and cache as first
+built, which worked the hot corner and lpflow_isobufsrc_8 in short ngspice
+runs on plain netlists. The table
 gives each finding with its fix and the test or run that covers it, or the key
 that holds it in ``signoff/pending`` where that is not built yet.
 
@@ -128,3 +131,56 @@ that holds it in ``signoff/pending`` where that is not built yet.
        ``tests/shifted.test`` (lpflow_lsbuf_lh_isowell_4 at LOWLVPWR 1.2 V).
        Not built yet, ``plan:corner:shifted_lh``, ``plan:corner:shifted_hl``,
        ``plan:check:unequal_rails``.
+   * - 10 Cell centres split both axes and drop enable arcs at the cap
+     - A centre that misses, with neither axis missing alone, split both
+       axes. lpflow_isobufsrc_8 SLEEP to X at tt grew from 7 by 7 to 11 by
+       11 and then asked for 15 by 17, and lpflow_isobufsrc_1 SLEEP to X at
+       ss_100C_1v60 asked for 14 by 18, so both arcs were left out.
+     - high
+     - Such a centre splits only the axis whose interpolation explains more
+       of its error. With this rule the two arcs converged at 13 by 15 and
+       15 by 12.
+     - ``tests/tables.test`` (tables-4.9 and 4.10, the larger share on
+       either axis). Neither arc is in this step, ``plan:cell:isobufsrc_8``
+       and ``plan:corner:hot``.
+   * - 11 The same centre rule inflates the hot-corner A to X table
+     - lpflow_isobufsrc_1 A to X at ss_100C_1v60 split four load intervals on
+       centres alone, 10 by 11 and 403 transients, where 10 by 8 and 289
+       suffice.
+     - medium
+     - The fix of finding 10.
+     - As finding 10. The hot corner is not built yet, ``plan:corner:hot``.
+   * - 12 lpflow_isobufsrc_8 SLEEP to X exceeds the tt budget
+     - Converged, the arc took 538 CPU seconds over 16 short sessions, about
+       7.3 CPU-minutes in the bench's 6 sessions, against 6 at tt. A
+       transient of this cell costs about 0.85 s.
+     - medium
+     - None yet, because the cell is not in this step. Windows end at least
+       10.3 tau after the output's 50 % crossing where 3.9 tau reaches 1 %,
+       so the estimate gain or the step after the input ramp can be cut.
+     - ``plan:cell:isobufsrc_8``, measured by ``make bench`` when the cell
+       is added.
+   * - 13 The cost figures of the architecture no longer hold
+     - With cell centres, a 7 by 7 grid has 120 midpoints, not 84, and a
+       16 by 16 table with its midpoints is 961 transients, not about 740.
+     - low
+     - Budgets are taken from ``make bench``, never from the plan's counts.
+     - ``reports/bench.md``.
+   * - 14 The cache key named the model library by path only
+     - A kit updated in place would reuse cached results, failed points
+       included, and a parser change reused results parsed the old way.
+     - low
+     - The key holds the SHA-256 of every model file that the deck's .lib
+       and .include lines reach, and the parser's own text.
+     - ``tests/ngspice.test`` (ngspice-cache-0, 4 and 5).
+   * - 15 Retries do not reach every failure
+     - A sizing point that failed failed its arc with no retry, and a
+       session that crashes or prints an error outside its points fails the
+       whole arc with no point retried alone.
+     - medium
+     - Sizing points are now retried alone like grid points. A failed
+       session is still not split into single points, because its error may
+       come from the deck rather than one point; the arc is left out and
+       named.
+     - ``tests/characterise.test`` for the sizing retry. The session case
+       stands as a known weakness, with no test that it recovers.

@@ -53,5 +53,6 @@ The repository is laid out as below.
 | decks/ | SPICE deck templates |
 | signoff/ | bulic.toml, the generated corner list, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
+| extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
