@@ -156,14 +156,9 @@ proc bulic::liberty::cell_text {corner result time load} {
         foreach name {capacitance rise_capacitance fall_capacitance} {
             lappend out "            $name : [number [expr {[dict get $capacitance $name] / $load}]];"
         }
-        set slews {}
-        dict for {arc_name record} [dict get $result arcs] {
-            if {[dict get $record arc from] eq $pin} {
-                lappend slews [lindex [dict get $record slews] end]
-            }
-        }
-        if {$slews ne {}} {
-            lappend out "            max_transition : [number [expr {[tcl::mathfunc::min {*}$slews] / $time}]];"
+        set slew [index_limit $result from $pin slews]
+        if {$slew ne ""} {
+            lappend out "            max_transition : [number [expr {$slew / $time}]];"
         }
         if {[dict exists $cell level_shifter]} {
             set shifter [dict get $cell level_shifter]
@@ -192,14 +187,9 @@ proc bulic::liberty::cell_text {corner result time load} {
         lappend out "            power_down_function : \"[dict get $facts power_down]\";"
         lappend out "            related_power_pin : \"[dict get $facts power]\";"
         lappend out "            related_ground_pin : \"[dict get $facts ground]\";"
-        set loads {}
-        dict for {arc_name record} [dict get $result arcs] {
-            if {[dict get $record arc to] eq $pin} {
-                lappend loads [lindex [dict get $record loads] end]
-            }
-        }
-        if {$loads ne {}} {
-            lappend out "            max_capacitance : [number [expr {[tcl::mathfunc::min {*}$loads] / $load}]];"
+        set capacitance [index_limit $result to $pin loads]
+        if {$capacitance ne ""} {
+            lappend out "            max_capacitance : [number [expr {$capacitance / $load}]];"
         }
         dict for {arc_name record} [dict get $result arcs] {
             set arc [dict get $record arc]
@@ -223,6 +213,21 @@ proc bulic::liberty::cell_text {corner result time load} {
     }
     lappend out "    \}"
     return $out
+}
+
+# Largest index value that every arc starting (from) or ending (to) at PIN
+# was characterised up to, or empty when no arc touches the pin
+proc bulic::liberty::index_limit {result end pin axis} {
+    set limits {}
+    dict for {arc_name record} [dict get $result arcs] {
+        if {[dict get $record arc $end] eq $pin} {
+            lappend limits [lindex [dict get $record $axis] end]
+        }
+    }
+    if {$limits eq {}} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$limits]
 }
 
 proc bulic::liberty::table_text {group table time load} {

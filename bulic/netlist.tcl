@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval bulic::netlist {
+    variable kit     sky130_fd_sc_hd
     variable library sky130_fd_pr
 
     # FET parameters passed through
@@ -37,21 +38,8 @@ namespace eval bulic::netlist {
 # ===========================================================================
 
 proc bulic::netlist::KitPath {what} {
-    if {[llength [info commands ::bulic::kit::path]]} {
-        return [bulic::kit::path sky130_fd_sc_hd $what]
-    }
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        bulic::fail "PDK_ROOT is not set, so the sky130A kit cannot be found"
-    }
-    set pdk     [file join $::env(PDK_ROOT) sky130A]
-    set library [file join $pdk libs.ref sky130_fd_sc_hd]
-    switch -- $what {
-        spice   {return [file join $library spice sky130_fd_sc_hd.spice]}
-        cdl     {return [file join $library cdl sky130_fd_sc_hd.cdl]}
-        models  {return [file join $pdk libs.tech combined sky130.lib.spice]}
-        mag     {return [file join $library mag]}
-        default {bulic::fail "unknown kit file $what (spice, cdl, models, mag)"}
-    }
+    variable kit
+    return [bulic::kit::path $kit $what]
 }
 
 # ===========================================================================

@@ -95,61 +95,6 @@ proc stallDeck {cell folder} {
 }
 
 # ===========================================================================
-# Kit paths
-# ===========================================================================
-
-test netlist-1.1 {KitPath fallback builds the kit's paths from PDK_ROOT} -setup {
-    set kitPath [expr {[llength [info commands ::bulic::kit::path]] > 0}]
-    if {$kitPath} {
-        rename ::bulic::kit::path ::bulic::kit::path_aside
-    }
-} -body {
-    set sky130A [file join $::env(PDK_ROOT) sky130A]
-    set library [file join $sky130A libs.ref sky130_fd_sc_hd]
-    list \
-        [expr {[bulic::netlist::KitPath spice]
-            eq [file join $library spice sky130_fd_sc_hd.spice]}] \
-        [expr {[bulic::netlist::KitPath cdl]
-            eq [file join $library cdl sky130_fd_sc_hd.cdl]}] \
-        [expr {[bulic::netlist::KitPath models]
-            eq [file join $sky130A libs.tech combined sky130.lib.spice]}] \
-        [expr {[bulic::netlist::KitPath mag] eq [file join $library mag]}]
-} -cleanup {
-    if {$kitPath} {
-        rename ::bulic::kit::path_aside ::bulic::kit::path
-    }
-} -result {1 1 1 1}
-
-test netlist-1.2 {KitPath fallback fails without PDK_ROOT} -setup {
-    set kitPath [expr {[llength [info commands ::bulic::kit::path]] > 0}]
-    if {$kitPath} {
-        rename ::bulic::kit::path ::bulic::kit::path_aside
-    }
-    set pdkRoot $::env(PDK_ROOT)
-    unset ::env(PDK_ROOT)
-} -body {
-    failure {bulic::netlist::KitPath cdl}
-} -cleanup {
-    set ::env(PDK_ROOT) $pdkRoot
-    if {$kitPath} {
-        rename ::bulic::kit::path_aside ::bulic::kit::path
-    }
-} -match glob -result {BULIC {PDK_ROOT is not set*}}
-
-testConstraint kitPath [llength [info commands ::bulic::kit::path]]
-
-test netlist-1.3 {KitPath agrees with kit::path when that is loaded} -constraints {
-    kitPath
-} -body {
-    set same {}
-    foreach what {spice cdl models mag} {
-        lappend same [expr {[bulic::netlist::KitPath $what]
-            eq [bulic::kit::path sky130_fd_sc_hd $what]}]
-    }
-    set same
-} -result {1 1 1 1}
-
-# ===========================================================================
 # Subckt text and ports
 # ===========================================================================
 
