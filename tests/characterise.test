@@ -1,0 +1,337 @@
+# ---------------------------------------------------------------------------
+# characterise.test : whole characterisation of hand cells in ngspice
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require bulic
+
+# ---------------------------------------------------------------------------
+# Hand corner
+# ---------------------------------------------------------------------------
+
+set header [dict create \
+    input_threshold_pct_rise      50.0  input_threshold_pct_fall      50.0 \
+    output_threshold_pct_rise     50.0  output_threshold_pct_fall     50.0 \
+    slew_lower_threshold_pct_rise 20.0  slew_lower_threshold_pct_fall 20.0 \
+    slew_upper_threshold_pct_rise 80.0  slew_upper_threshold_pct_fall 80.0 \
+    slew_derate_from_library      1.0 \
+    nom_process                   1.0   nom_temperature               25.0 \
+    nom_voltage                   1.8 \
+    time_unit                     1ns   voltage_unit                  1V \
+    current_unit                  1mA   leakage_power_unit            1nW \
+    pulling_resistance_unit       1kohm capacitive_load_unit          {1 pf} \
+    default_operating_conditions  tt_hand \
+    operating_conditions {
+        tt_hand {process 1.0 voltage 1.8 temperature 25.0 tree_type balanced_tree}
+    } \
+    voltage_map                   {VPWR 1.8 VGND 0.0}]
+
+set models [makeFile ".lib tt\n.endl tt\n" characterise_models.lib]
+set corner [dict create name hand kit_corner hand libfile hand.lib header $header \
+    process tt temperature 25.0 voltage 1.8 rails {VPWR 1.8 VGND 0.0} models $models]
+
+set time_scale [bulic::tables::unit_scale [dict get $header time_unit]]
+set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit]]
+
+# ---------------------------------------------------------------------------
+# Hand cells
+# ---------------------------------------------------------------------------
+
+# Each cell is an ideal buffer driving X through an RC, so X follows A. The
+# kit grid is in ns and pF. The slow cell settles in picoseconds at its
+# smallest load and in microseconds at its largest, where the sizing window
+# is far too short. The curved cell has a time constant of 0.2 ns to 0.6 ns
+# against ramps of 17 ps to 0.33 ns, so its delay and slew bend along the
+# slew axis and its first grid needs one round of refinement.
+set cells {
+    hand_good   {resistance 1k   capacitance 10f input 1f
+                 slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02}}
+    hand_slow   {resistance 1meg capacitance 0   input 0
+                 slews {0.1 0.4 1.0}   loads {0.0001 0.001 0.5}}
+    hand_curved {resistance 20k  capacitance 10f input 1f
+                 slews {0.01 0.05 0.2} loads {0.001 0.005 0.02}}
+}
+
+set cells_folder [makeDirectory characterise_cells]
+dict for {name facts} $cells {
+    makeFile [list dict create name $name kind buffer netlist spice \
+        ports {A VPWR VGND X} \
+        pg_pins {VPWR {pg_type primary_power voltage_name VPWR}
+                 VGND {pg_type primary_ground voltage_name VGND}} \
+        inputs {A {power VPWR ground VGND}} \
+        outputs {X {power VPWR ground VGND function A power_down (!VPWR+VGND)}} \
+        arcs {{from A to X sense positive_unate when "" side {}}}] \
+        $name.tcl $cells_folder
+}
+
+# Subckt of a hand cell
+proc hand_netlist {name} {
+    set facts [dict get $::cells $name]
+    set lines [list ".subckt [bulic::cells::subckt $name] A VPWR VGND X"]
+    if {[dict get $facts input] ne "0"} {
+        lappend lines "C1 A VGND [dict get $facts input]"
+    }
+    lappend lines "B1 Y VGND V=v(A,VGND)" "R1 Y X [dict get $facts resistance]"
+    if {[dict get $facts capacitance] ne "0"} {
+        lappend lines "C2 X VGND [dict get $facts capacitance]"
+    }
+    lappend lines ".ends"
+    return [join $lines \n]
+}
+
+# Kit cell with one cell_rise table that holds the grid
+proc hand_kit_cell {libfile subckt} {
+    foreach name [dict keys $::cells] {
+        if {[bulic::cells::subckt $name] eq $subckt} {
+            set facts [dict get $::cells $name]
+            set table [dict create pin X related_pin A group cell_rise kind timing \
+                index_1 [dict get $facts slews] index_2 [dict get $facts loads]]
+            return [dict create name $subckt area 5.0 input_voltage_range {} \
+                output_voltage_range {} max_capacitance {} max_transition {} \
+                tables [list $table]]
+        }
+    }
+    bulic::fail "cell $subckt not in $libfile"
+}
+
+# Kit grid of a hand cell as characterise rounds it, in seconds and farads
+proc kit_index {name axis scale} {
+    lmap value [dict get $::cells $name $axis] {
+        bulic::tables::index_value [expr {$value * $scale}]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Stand-ins for the kit
+# ---------------------------------------------------------------------------
+
+# The kit Liberty and netlists are replaced for the run, so that no kit
+# model is read and every session lasts a fraction of a second.
+proc use_hand_kit {} {
+    set ::saved_folder $bulic::cells::folder
+    set bulic::cells::folder $::cells_folder
+    rename bulic::tables::netlist_text saved_netlist_text
+    proc bulic::tables::netlist_text {cell variant} {
+        return [hand_netlist [dict get $cell name]]
+    }
+    rename bulic::kit::cell saved_kit_cell
+    proc bulic::kit::cell {libfile subckt} {
+        return [hand_kit_cell $libfile $subckt]
+    }
+    set ::submitted {}
+    trace add execution bulic::ngspice::run_all enter record_decks
+}
+
+proc restore_kit {} {
+    trace remove execution bulic::ngspice::run_all enter record_decks
+    rename bulic::kit::cell {}
+    rename saved_kit_cell bulic::kit::cell
+    rename bulic::tables::netlist_text {}
+    rename saved_netlist_text bulic::tables::netlist_text
+    set bulic::cells::folder $::saved_folder
+}
+
+proc record_decks {command operation} {
+    lappend ::submitted [lindex $command 1]
+}
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
+}
+
+proc relative {value expected} {
+    return [expr {abs($value - $expected) / abs($expected)}]
+}
+
+# Values of one compose column line of a deck, the unused leading 0 dropped
+proc deck_column {deck column} {
+    if {![regexp -line "^compose $column\\s+values\\s+0\\s+(.*)\$" $deck -> values]} {
+        return -code error "deck has no compose line for $column"
+    }
+    return $values
+}
+
+# Every deck submitted under a name that matches PATTERN, as name deck pairs
+proc submitted_decks {pattern} {
+    set found {}
+    foreach decks $::submitted {
+        dict for {name deck} $decks {
+            if {[string match $pattern $name]} {
+                lappend found $name $deck
+            }
+        }
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+test characterise-run-1 {the three hand cells characterise in one call} -setup {
+    use_hand_kit
+} -body {
+    set results [bulic::tables::characterise [dict keys $cells] $corner plain]
+    lsort [dict keys $results]
+} -cleanup {
+    restore_kit
+} -result {hand_curved hand_good hand_slow}
+
+# ---------------------------------------------------------------------------
+# A good cell
+# ---------------------------------------------------------------------------
+
+test characterise-good-1 {the good cell has no failures and its arc is done} -body {
+    list [dict get $results hand_good failures] [dict get $results hand_good arcs A_X state]
+} -result {{} done}
+
+test characterise-good-2 {the arc has the four tables} -body {
+    lsort [dict keys [dict get $results hand_good arcs A_X tables]]
+} -result {cell_fall cell_rise fall_transition rise_transition}
+
+# No midpoint of this grid misses, so the index is the kit grid itself
+test characterise-good-3 {each table is indexed by the kit grid in seconds and farads} -body {
+    set slews [kit_index hand_good slews $time_scale]
+    set loads [kit_index hand_good loads $load_scale]
+    set found {}
+    dict for {group table} [dict get $results hand_good arcs A_X tables] {
+        lappend found [expr {[dict get $table index_1] eq $slews}] \
+                      [expr {[dict get $table index_2] eq $loads}]
+    }
+    list $slews $loads $found
+} -result {{1e-10 4e-10 1e-09} {1e-15 5e-15 2e-14} {1 1 1 1 1 1 1 1}}
+
+test characterise-good-4 {every table value is a finite positive time} -body {
+    set found {}
+    dict for {group table} [dict get $results hand_good arcs A_X tables] {
+        set good 0
+        foreach value [dict get $table values] {
+            if {[finite $value] && $value > 0} {
+                incr good
+            }
+        }
+        lappend found $group $good
+    }
+    lsort -stride 2 $found
+} -result {cell_fall 9 cell_rise 9 fall_transition 9 rise_transition 9}
+
+# Once the ramp is several time constants long, X trails A by R C
+test characterise-good-5 {slow-edge rise delay is the RC time constant} -body {
+    set table [dict get $results hand_good arcs A_X tables cell_rise]
+    set tau [expr {1e3 * (10e-15 + [lindex [dict get $table index_2] 0])}]
+    expr {[relative [lindex [dict get $table values] end-2] $tau] < 0.01}
+} -result 1
+
+test characterise-good-6 {the input pin carries its 1 fF on both edges} -body {
+    set pin [dict get $results hand_good pins A]
+    lmap name {rise_capacitance fall_capacitance capacitance} {
+        expr {[relative [dict get $pin $name] 1e-15] < 0.02}
+    }
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------
+# An output that never settles in the sizing window
+# ---------------------------------------------------------------------------
+
+# 1 Mohm gives 100 ps into 0.1 fF and 0.5 us into 0.5 pF. X must come within
+# the settling share of its rail before the window ends, which takes
+# tau ln(1/share), about 0.5 ns and 2.3 us.
+test characterise-sizing-1 {the slow cell settles at its smallest load only} -body {
+    set settle [expr {log(1.0 / $bulic::measure::settle_share)}]
+    lmap load [dict get $cells hand_slow loads] {
+        expr {1e6 * $load * $load_scale * $settle < $bulic::decks::sizing_window}
+    }
+} -result {1 1 0}
+
+test characterise-sizing-2 {the sizing failure names the arc and the point} -body {
+    dict get $results hand_slow failures
+} -result {{A_X: sizing point 1 of A_X failed twice} {pin A: no sizing run for its capacitance}}
+
+test characterise-sizing-3 {the failed arc has no tables and no grid run} -body {
+    set record [dict get $results hand_slow arcs A_X]
+    list [dict get $record state] [dict exists $record tables] [dict get $record store] \
+        [dict keys [submitted_decks hand_slow.A_X.grid*]]
+} -result {failed 0 {} {}}
+
+test characterise-sizing-4 {only the points at the largest load are rerun, each alone} -body {
+    set found {}
+    foreach {name deck} [submitted_decks hand_slow.A_X.sizing.*] {
+        lappend found $name [deck_column $deck point_load] [deck_column $deck point_slew]
+    }
+    set found
+} -result {hand_slow.A_X.sizing.1 5e-13 1e-10 hand_slow.A_X.sizing.3 5e-13 1e-09}
+
+test characterise-sizing-5 {a rerun point has a tenth of the sizing step} -body {
+    set sizing_step [dict get [bulic::decks::sizing_timing $header 1e-10] step]
+    set found {}
+    foreach {name deck} [submitted_decks hand_slow.A_X.sizing.*] {
+        lappend found [expr {[relative [deck_column $deck point_step] [expr {$sizing_step / 10.0}]] < 1e-3}]
+    }
+    set found
+} -result {1 1}
+
+test characterise-sizing-6 {the cells that pass take no rerun} -body {
+    dict keys [submitted_decks *.sizing.*]
+} -result {hand_slow.A_X.sizing.1 hand_slow.A_X.sizing.3}
+
+test characterise-sizing-7 {the Liberty text leaves out the failed cell only} -body {
+    set text [bulic::liberty::text $corner plain $results characterise.test]
+    lmap name {hand_good hand_curved hand_slow} {
+        string first "cell (\"[bulic::cells::subckt $name]\")" $text
+    }
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* -1$}
+
+# ---------------------------------------------------------------------------
+# Refinement
+# ---------------------------------------------------------------------------
+
+test characterise-refine-1 {the curved cell is refined and ends within half the bound} -body {
+    set record [dict get $results hand_curved arcs A_X]
+    list [dict get $results hand_curved failures] [dict get $record state] \
+        [expr {[dict get $record round] >= 1}] \
+        [expr {[llength [dict get $record slews]] + [llength [dict get $record loads]] > 6}] \
+        [expr {[dict get $record worst_midpoint] <= 0.5}]
+} -result {{} done 1 1 1}
+
+test characterise-refine-2 {the refined tables keep the kit grid and fill every point} -body {
+    set table [dict get $results hand_curved arcs A_X tables cell_rise]
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    set kept {}
+    foreach index [list $index_1 $index_2] axis {slews loads} scale [list $time_scale $load_scale] {
+        foreach value [kit_index hand_curved $axis $scale] {
+            lappend kept [expr {$value in $index}]
+        }
+    }
+    set filled 0
+    foreach value [dict get $table values] {
+        incr filled [finite $value]
+    }
+    list $kept [expr {$filled == [llength $index_1] * [llength $index_2]}] \
+        [expr {[lsort -real $index_1] eq $index_1 && [lsort -real $index_2] eq $index_2}]
+} -result {{1 1 1 1 1 1} 1 1}
+
+# The values a round inserts were midpoints of the round before, so a round
+# simulates new midpoints only and no point is run twice.
+test characterise-refine-3 {refinement reruns no point} -body {
+    set decks [concat [submitted_decks hand_curved.A_X.grid*] [submitted_decks hand_curved.A_X.midpoints*]]
+    set seen {}
+    set repeated 0
+    foreach {name deck} $decks {
+        foreach slew [deck_column $deck point_slew] load [deck_column $deck point_load] {
+            if {[list $slew $load] in $seen} {
+                incr repeated
+            }
+            lappend seen [list $slew $load]
+        }
+    }
+    list [dict keys $decks] $repeated
+} -result {{hand_curved.A_X.grid0 hand_curved.A_X.midpoints0 hand_curved.A_X.midpoints1} 0}
+
+cleanupTests
