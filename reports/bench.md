@@ -21,4 +21,4 @@ Every session of a cell is listed below: the sizing run at the four grid corners
 
 SLEEP to X of lpflow_isobufsrc_1 is the costliest arc at 138 CPU seconds over 579 points. It needed two refinement rounds and ended at 13 slews by 12 loads. Both cells stay inside the budget of 6 CPU-minutes per arc at tt.
 
-The two cells make up the CI sample of this release step, about 5.4 CPU-minutes in all. `.ci/run` on a clean clone with BULIC_JOBS=2 and an empty HOME took 321 s at commit 42bf306, tests included.
+The two cells make up the CI sample of this release step, about 5.4 CPU-minutes in all. `.ci/run` on a clean clone with BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it took 318 s at commit 645ea0a on the same machine, its 184 tests included.
