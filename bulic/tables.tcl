@@ -141,15 +141,29 @@ proc bulic::tables::sizing {cell corner arc slews loads result} {
     return $sizing
 }
 
-proc bulic::tables::grid_points {header sizing sense slews loads} {
+# Step-rule plan of each {slew load} pair, as the arc deck takes it
+proc bulic::tables::plan_points {header sizing sense pairs} {
     set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            set timing [bulic::decks::timing $header $sizing $sense $slew $load]
-            lappend points [dict merge $timing [dict create slew $slew load $load]]
-        }
+    foreach pair $pairs {
+        lassign $pair slew load
+        set timing [bulic::decks::timing $header $sizing $sense $slew $load]
+        lappend points [dict merge $timing [dict create slew $slew load $load]]
     }
     return $points
+}
+
+# Decks that rerun each failed point of RESULT alone, keyed TAG.retryINDEX
+proc bulic::tables::retry_decks {entry corner variant arc plan result tag} {
+    set decks {}
+    set index 0
+    foreach point $plan {
+        if {[catch {point_figures [dict get $entry cell] $corner $arc $result $index}]} {
+            dict set decks $tag.retry$index [bulic::decks::arc [dict get $entry cell] $corner \
+                $variant [dict get $entry netlist] $arc [list [retry_point $point]]]
+        }
+        incr index
+    }
+    return $decks
 }
 
 # A point retried alone gets a tenfold smaller maximum step
@@ -315,8 +329,6 @@ proc bulic::tables::split_index {index intervals} {
 # pins and failures. Each phase runs every session of every cell in one pool.
 proc bulic::tables::characterise {cells corner variant} {
     variable groups
-    variable rounds
-    variable axis_limit
     set header [dict get $corner header]
     set work {}
     foreach name $cells {
@@ -351,20 +363,15 @@ proc bulic::tables::characterise {cells corner variant} {
             if {[dict get $result status] ne "ok"} {
                 continue
             }
-            set index 0
-            foreach point [sizing_points $header [dict get $record slews] [dict get $record loads]] {
-                if {[catch {point_figures [dict get $entry cell] $corner [dict get $record arc] $result $index}]} {
-                    dict set retries $name.$arc_name.sizing.$index [bulic::decks::arc [dict get $entry cell] \
-                        $corner $variant [dict get $entry netlist] [dict get $record arc] \
-                        [list [retry_point $point]]]
-                }
-                incr index
-            }
+            set plan [sizing_points $header [dict get $record slews] [dict get $record loads]]
+            set retries [dict merge $retries [retry_decks $entry $corner $variant \
+                [dict get $record arc] $plan $result $name.$arc_name.sizing]]
         }
     }
     set second [bulic::ngspice::run_all $retries]
     dict for {tag retry} $second {
-        lassign [::split $tag .] name arc_name - index
+        lassign [::split $tag .] name arc_name - retry_index
+        set index [string range $retry_index 5 end]
         if {[dict get $retry status] eq "ok" && [dict exists $retry points 0]} {
             dict set results $name.$arc_name.sizing points $index [dict get $retry points 0]
         }
@@ -544,12 +551,7 @@ proc bulic::tables::simulate {work_name corner variant wanted} {
         set entry [dict get $work $name]
         set record [dict get $entry arcs $arc_name]
         set arc [dict get $record arc]
-        set plan {}
-        foreach point $points {
-            lassign $point slew load
-            set timing [bulic::decks::timing $header [dict get $record sizing] [dict get $arc sense] $slew $load]
-            lappend plan [dict merge $timing [dict create slew $slew load $load]]
-        }
+        set plan [plan_points $header [dict get $record sizing] [dict get $arc sense] $points]
         dict set plans $tag $plan
         dict set decks $tag [bulic::decks::arc [dict get $entry cell] $corner $variant \
             [dict get $entry netlist] $arc $plan]
@@ -566,14 +568,12 @@ proc bulic::tables::simulate {work_name corner variant wanted} {
             fail_arc work $name $arc_name "run failed: [join [dict get $result errors] {; }]"
             continue
         }
+        set retries [dict merge $retries [retry_decks $entry $corner $variant $arc $plan $result $tag]]
         set index 0
         foreach point $plan {
-            if {[catch {point_figures [dict get $entry cell] $corner $arc $result $index} figures]} {
-                dict set retries $tag.retry$index [bulic::decks::arc [dict get $entry cell] $corner \
-                    $variant [dict get $entry netlist] $arc [list [retry_point $point]]]
-            } else {
-                dict set work $name arcs $arc_name store \
-                    [list [dict get $point slew] [dict get $point load]] $figures
+            if {![dict exists $retries $tag.retry$index]} {
+                dict set work $name arcs $arc_name store [list [dict get $point slew] [dict get $point load]] \
+                    [point_figures [dict get $entry cell] $corner $arc $result $index]
             }
             incr index
         }

@@ -265,7 +265,7 @@ test characterise-sizing-4 {only the points at the largest load are rerun, each 
         lappend found $name [deck_column $deck point_load] [deck_column $deck point_slew]
     }
     set found
-} -result {hand_slow.A_X.sizing.1 5e-13 1e-10 hand_slow.A_X.sizing.3 5e-13 1e-09}
+} -result {hand_slow.A_X.sizing.retry1 5e-13 1e-10 hand_slow.A_X.sizing.retry3 5e-13 1e-09}
 
 test characterise-sizing-5 {a rerun point has a tenth of the sizing step} -body {
     set sizing_step [dict get [bulic::decks::sizing_timing $header 1e-10] step]
@@ -278,7 +278,7 @@ test characterise-sizing-5 {a rerun point has a tenth of the sizing step} -body 
 
 test characterise-sizing-6 {the cells that pass take no rerun} -body {
     dict keys [submitted_decks *.sizing.*]
-} -result {hand_slow.A_X.sizing.1 hand_slow.A_X.sizing.3}
+} -result {hand_slow.A_X.sizing.retry1 hand_slow.A_X.sizing.retry3}
 
 test characterise-sizing-7 {the Liberty text leaves out the failed cell only} -body {
     set text [bulic::liberty::text $corner plain $results characterise.test]

@@ -159,7 +159,13 @@ set grid_sizing [dict create slews {1e-11 1.5e-09} loads {5e-16 2.06e-13} \
 
 proc hand_deck {slews loads} {
     global header grid_sizing hand_cell hand_corner hand_netlist hand_arc
-    set points [bulic::tables::grid_points $header $grid_sizing positive_unate $slews $loads]
+    set pairs {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend pairs [list $slew $load]
+        }
+    }
+    set points [bulic::tables::plan_points $header $grid_sizing positive_unate $pairs]
     return [bulic::decks::arc $hand_cell $hand_corner plain $hand_netlist $hand_arc $points]
 }
 
