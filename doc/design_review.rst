@@ -10,7 +10,9 @@ began. Each finding below was shown on a concrete case and fixed in the
 architecture. Finding 9 comes from a later review of the plan, and findings
 10 to 15 from a review of the step rule, refinement, retry and cache as first
 built, which worked the hot corner and lpflow_isobufsrc_8 in short ngspice
-runs on plain netlists. The table
+runs on plain netlists at commit dcc3450, with the bench's own procedures
+driven from scratch scripts that are not kept. Their figures come from those
+runs. The table
 gives each finding with its fix and the test or run that covers it, or the key
 that holds it in ``signoff/pending`` where that is not built yet.
 
