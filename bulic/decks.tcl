@@ -97,33 +97,44 @@ proc bulic::decks::pin_swing {cell corner pin} {
     bulic::fail "pin $pin is not a signal pin of [dict get $cell name]"
 }
 
-proc bulic::decks::side_sources {cell corner side} {
+# Constant level of every input but FROM, as the arc's side state gives it.
+# Each group sets every input, because an altered source keeps its wave
+# into the groups that follow.
+proc bulic::decks::side_lines {cell corner from side} {
     set lines {}
-    dict for {pin level} $side {
+    foreach pin [dict keys [dict get $cell inputs]] {
+        if {$pin eq $from} {
+            continue
+        }
+        if {![dict exists $side $pin]} {
+            bulic::fail "[dict get $cell name]: input $pin has no side level when $from switches"
+        }
         lassign [pin_swing $cell $corner $pin] low high
-        set volts [expr {$level ? $high : $low}]
-        lappend lines [format "v%-9s %-9s 0 %s" $pin $pin $volts]
+        set volts [expr {[dict get $side $pin] ? $high : $low}]
+        lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
     }
     if {$lines eq {}} {
-        return "* none"
+        return "* no side inputs"
     }
     return [join $lines \n]
 }
 
-proc bulic::decks::common_fields {cell corner variant netlist} {
-    variable options
-    return [dict create \
-        cell        [dict get $cell name] \
-        corner      [dict get $corner name] \
-        variant     $variant \
-        models      [dict get $corner models] \
-        process     [dict get $corner process] \
-        temperature [dict get $corner temperature] \
-        options     $options \
-        netlist     [string trim $netlist] \
-        rails       [rail_sources $cell $corner] \
-        ports       [dict get $cell ports] \
-        subckt      [bulic::cells::subckt [dict get $cell name]]]
+# One source per signal input, at its low level until a group sets it
+proc bulic::decks::input_sources {cell corner} {
+    set lines {}
+    foreach pin [dict keys [dict get $cell inputs]] {
+        lassign [pin_swing $cell $corner $pin] low high
+        lappend lines [format "v%-9s %-9s 0 pwl(0 %s 1 %s)" $pin $pin $low $low]
+    }
+    return [join $lines \n]
+}
+
+proc bulic::decks::output_pin {cell} {
+    set outputs [dict keys [dict get $cell outputs]]
+    if {[llength $outputs] != 1} {
+        bulic::fail "[dict get $cell name] has [llength $outputs] outputs, and a session loads exactly one"
+    }
+    return [lindex $outputs 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -214,20 +225,81 @@ proc bulic::decks::sizing_timing {header slew} {
         fall_start $fall_start rise_ramp $ramp_rise fall_ramp $ramp_fall]
 }
 
+# Capacitance points run each edge alone from its operating point, with the
+# same lead time as the arc decks and a step of a fiftieth of the ramp.
+proc bulic::decks::capacitance_timing {header slew} {
+    variable lead_time
+    set ramp_rise [ramp $header $slew rise]
+    set ramp_fall [ramp $header $slew fall]
+    set start [round $lead_time 3]
+    set step [round [expr {min($ramp_rise, $ramp_fall) / 50.0}] 3]
+    return [dict create step $step start $start rise_ramp $ramp_rise fall_ramp $ramp_fall \
+        rise_stop [round [expr {$start + 1.1 * $ramp_rise}] 3] \
+        fall_stop [round [expr {$start + 1.1 * $ramp_fall}] 3]]
+}
+
 # ---------------------------------------------------------------------------
-# Arc deck
+# Session deck
 # ---------------------------------------------------------------------------
+
+# GROUPS run in turn in one ngspice session, so the model library is loaded
+# once. Each is a dict with kind (arc or capacitance), arc and points; a
+# capacitance group also names its pin. Points are numbered through the
+# session in group order.
+proc bulic::decks::session {cell corner variant netlist title groups} {
+    variable options
+    set texts {}
+    set first 0
+    foreach group $groups {
+        set points [dict get $group points]
+        switch -- [dict get $group kind] {
+            arc {
+                lappend texts [arc_group $cell $corner [dict get $group arc] $points $first]
+            }
+            capacitance {
+                if {[llength $points] != 1} {
+                    bulic::fail "a capacitance group holds one point, not [llength $points]"
+                }
+                lappend texts [capacitance_group $cell $corner [dict get $group arc] \
+                    [dict get $group pin] [lindex $points 0] $first]
+            }
+            default {
+                bulic::fail "unknown session group [dict get $group kind]"
+            }
+        }
+        incr first [llength $points]
+    }
+    if {$first == 0} {
+        bulic::fail "session $title of [dict get $cell name] has no points"
+    }
+    return [fill [template session] [dict create \
+        title       $title \
+        cell        [dict get $cell name] \
+        corner      [dict get $corner name] \
+        variant     $variant \
+        models      [dict get $corner models] \
+        process     [dict get $corner process] \
+        temperature [dict get $corner temperature] \
+        options     $options \
+        netlist     [string trim $netlist] \
+        rails       [rail_sources $cell $corner] \
+        inputs      [input_sources $cell $corner] \
+        ports       [dict get $cell ports] \
+        subckt      [bulic::cells::subckt [dict get $cell name]] \
+        output      [output_pin $cell] \
+        groups      [string trim [join $texts \n\n]]]]
+}
 
 # POINTS is a list of dicts {slew load step stop rise_start fall_start
 # rise_ramp fall_ramp}, in seconds and farads.
-proc bulic::decks::arc {cell corner variant netlist arc points} {
+proc bulic::decks::arc_group {cell corner arc points first} {
     set from [dict get $arc from]
     set to [dict get $arc to]
     lassign [pin_swing $cell $corner $from] low high
 
     set columns {slews slew loads load rise_starts rise_start fall_starts fall_start
                  rise_ramps rise_ramp fall_ramps fall_ramp stops stop steps step}
-    set fields [common_fields $cell $corner $variant $netlist]
+    set fields {}
     foreach {column key} $columns {
         set values {}
         foreach point $points {
@@ -236,43 +308,48 @@ proc bulic::decks::arc {cell corner variant netlist arc points} {
         dict set fields $column [join $values " "]
     }
     dict set fields count     [llength $points]
+    dict set fields first     $first
+    dict set fields last      [expr {$first + [llength $points] - 1}]
     dict set fields from      $from
     dict set fields to        $to
     dict set fields from_low  $low
     dict set fields from_high $high
-    dict set fields sides     [side_sources $cell $corner [dict get $arc side]]
+    dict set fields sides     [side_lines $cell $corner $from [dict get $arc side]]
     dict set fields measures  [bulic::measure::arc_lines $cell $corner $arc]
     return [fill [template arc] $fields]
 }
 
-# ---------------------------------------------------------------------------
-# Capacitance deck
-# ---------------------------------------------------------------------------
-
-# The pin is driven through one rise and one fall at SLEW into the arc's side
-# state, with the output loaded by LOAD.
-proc bulic::decks::capacitance {cell corner variant netlist arc slew load window} {
-    set pin [dict get $arc from]
+# The pin is driven through one rise and one fall at the point's slew into
+# the arc's side state, with the output loaded by the point's load.
+proc bulic::decks::capacitance_group {cell corner arc pin point index} {
     lassign [pin_swing $cell $corner $pin] low high
-    set header [dict get $corner header]
-    set ramp_rise [ramp $header $slew rise]
-    set ramp_fall [ramp $header $slew fall]
-    set rise_start [round 20e-12 3]
-    set fall_start [round [expr {$rise_start + $ramp_rise + $window}] 3]
-    set stop [round [expr {$fall_start + $ramp_fall + $window}] 3]
-    set step [round [expr {min($ramp_rise, $ramp_fall) / 50.0}] 3]
-    set wave [list 0 $low $rise_start $low [expr {$rise_start + $ramp_rise}] $high \
-                  $fall_start $high [expr {$fall_start + $ramp_fall}] $low]
+    set start [dict get $point start]
+    set rise_end [expr {$start + [dict get $point rise_ramp]}]
+    set fall_end [expr {$start + [dict get $point fall_ramp]}]
+    return [fill [template capacitance] [dict create \
+        pin           $pin \
+        index         $index \
+        sides         [side_lines $cell $corner $pin [dict get $arc side]] \
+        load          [dict get $point load] \
+        step          [dict get $point step] \
+        rise_stop     [dict get $point rise_stop] \
+        fall_stop     [dict get $point fall_stop] \
+        rise_wave     [format "0 %s %s %s %.9e %s" $low $start $low $rise_end $high] \
+        fall_wave     [format "0 %s %s %s %.9e %s" $high $start $high $fall_end $low] \
+        rise_measures [bulic::measure::capacitance_line $cell $corner $pin rise $start [dict get $point rise_ramp]] \
+        fall_measures [bulic::measure::capacitance_line $cell $corner $pin fall $start [dict get $point fall_ramp]]]]
+}
 
-    set fields [common_fields $cell $corner $variant $netlist]
-    dict set fields pin      $pin
-    dict set fields to       [dict get $arc to]
-    dict set fields sides    [side_sources $cell $corner [dict get $arc side]]
-    dict set fields wave     [join $wave " "]
-    dict set fields load     $load
-    dict set fields step     $step
-    dict set fields stop     $stop
-    dict set fields measures [bulic::measure::capacitance_lines $cell $corner $pin \
-        $rise_start $ramp_rise $fall_start $ramp_fall]
-    return [fill [template capacitance] $fields]
+# A session of one arc group, as tests and single runs use it
+proc bulic::decks::arc {cell corner variant netlist arc points} {
+    return [session $cell $corner $variant $netlist arc \
+        [list [dict create kind arc arc $arc points $points]]]
+}
+
+# A session of one capacitance point of PIN at SLEW and LOAD
+proc bulic::decks::capacitance {cell corner variant netlist arc slew load} {
+    set point [dict merge [capacitance_timing [dict get $corner header] $slew] \
+        [dict create slew $slew load $load]]
+    return [session $cell $corner $variant $netlist capacitance \
+        [list [dict create kind capacitance arc $arc pin [dict get $arc from] points [list $point]]]]
 }

@@ -249,9 +249,60 @@ proc bulic::liberty::table_text {group table time load} {
     return $out
 }
 
+# Written beside the target and renamed only when complete, so a reader
+# never sees half a library
 proc bulic::liberty::write {path text} {
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    if {[catch {
+        set channel [open $path.tmp w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force -- $path.tmp $path
+    } message]} {
+        catch {close $channel}
+        file delete -- $path.tmp
+        bulic::fail "library $path not written: $message"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+
+# Characterises CELLS at one corner and variant and writes the library to
+# OUT. Returns the number of timing tables left out. A build in which no
+# cell passes writes nothing and fails.
+proc bulic::liberty::build {corner variant cells out} {
+    set results [bulic::tables::characterise $cells $corner $variant]
+
+    dict for {name result} $results {
+        dict for {arc_name record} [dict get $result arcs] {
+            if {[dict exists $record tables]} {
+                puts [format "%-28s %-8s %2d slews x %2d loads, %d refinement rounds, worst midpoint %.2f of the bound" \
+                    $name $arc_name [llength [dict get $record slews]] [llength [dict get $record loads]] \
+                    [dict get $record round] [dict get $record worst_midpoint]]
+            }
+        }
+    }
+
+    # a cell that misses is left out and named, never given a default
+    set left_out 0
+    set written 0
+    dict for {name result} $results {
+        if {[dict get $result failures] eq {}} {
+            incr written
+            continue
+        }
+        incr left_out [expr {4 * [dict size [dict get $result arcs]]}]
+        foreach failure [dict get $result failures] {
+            puts "left out $name at [dict get $corner name] ($variant): $failure"
+        }
+    }
+    if {$written == 0} {
+        bulic::fail "no cell of [dict get $corner name] ($variant) was characterised, so no library is written"
+    }
+    set command "bin/bulic lib --corner [dict get $corner name] --variant $variant"
+    write $out [text $corner $variant $results $command]
+    puts "wrote $out"
+    return $left_out
 }

@@ -134,28 +134,27 @@ proc bulic::measure::arc_point {cell corner arc figures} {
 
 # Charge into the pin while its own ramp runs between the capacitance
 # thresholds, which are the library's slew thresholds on the pin's rail.
-proc bulic::measure::capacitance_lines {cell corner pin rise_start ramp_rise fall_start ramp_fall} {
+# The ramp of EDGE starts at START and lasts RAMP.
+proc bulic::measure::capacitance_line {cell corner pin edge start ramp} {
     set header [dict get $corner header]
-    set lines {}
-    foreach edge {rise fall} start [list $rise_start $fall_start] ramp [list $ramp_rise $ramp_fall] {
-        set lower [dict get $header slew_lower_threshold_pct_$edge]
-        set upper [dict get $header slew_upper_threshold_pct_$edge]
-        if {$edge eq "rise"} {
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    switch -- $edge {
+        rise {
             set from [expr {$start + $ramp * $lower / 100.0}]
             set to [expr {$start + $ramp * $upper / 100.0}]
-        } else {
+        }
+        fall {
             set from [expr {$start + $ramp * (100.0 - $upper) / 100.0}]
             set to [expr {$start + $ramp * (100.0 - $lower) / 100.0}]
         }
-        lappend lines [format "meas tran charge_%s integ i(v%s) from=%.9e to=%.9e" $edge $pin $from $to]
+        default {
+            bulic::fail "edge $edge is neither rise nor fall"
+        }
     }
-    lappend lines "print charge_rise" "print charge_fall"
-    lappend lines "if length(charge_rise) > 0" \
-        "    if length(charge_fall) > 0" \
-        "        echo \"bulic point 0 pass\"" \
-        "    end" \
-        "end"
-    return [join $lines \n]
+    return [join [list \
+        [format "meas tran charge_%s integ i(v%s) from=%.9e to=%.9e" $edge $pin $from $to] \
+        "print charge_$edge"] \n]
 }
 
 # rise_capacitance, fall_capacitance and their mean, in farads. The source

@@ -102,7 +102,7 @@ proc bulic::tables::index_value {value} {
 }
 
 # ---------------------------------------------------------------------------
-# Sessions
+# Plans
 # ---------------------------------------------------------------------------
 
 proc bulic::tables::sizing_points {header slews loads} {
@@ -116,27 +116,17 @@ proc bulic::tables::sizing_points {header slews loads} {
     return $points
 }
 
-# Sizing estimates from the four corner points, or an error naming the point
-proc bulic::tables::sizing {cell corner arc slews loads result} {
+# Sizing estimates from the library figures of the four corner points
+proc bulic::tables::sizing {slews loads figures} {
     set sizing [dict create \
         slews [list [lindex $slews 0] [lindex $slews end]] \
         loads [list [lindex $loads 0] [lindex $loads end]]]
-    set points [dict get $result points]
-    set columns {}
-    for {set index 0} {$index < 4} {incr index} {
-        if {![dict exists $points $index] || [dict get $points $index status] ne "pass"} {
-            bulic::fail "sizing point $index of [arc_name $arc] failed twice"
-        }
-        set figures [bulic::measure::arc_point $cell $corner $arc [dict get $points $index figures]]
-        foreach {edge what group} {rise delay cell_rise rise slew rise_transition
-                                   fall delay cell_fall fall slew fall_transition} {
-            dict lappend columns $edge.$what [dict get $figures $group]
-        }
+    if {[llength $figures] != 4} {
+        bulic::fail "sizing needs four corner points, not [llength $figures]"
     }
-    foreach edge {rise fall} {
-        foreach what {delay slew} {
-            dict set sizing $edge $what [dict get $columns $edge.$what]
-        }
+    foreach {edge what group} {rise delay cell_rise rise slew rise_transition
+                               fall delay cell_fall fall slew fall_transition} {
+        dict set sizing $edge $what [lmap point $figures {dict get $point $group}]
     }
     return $sizing
 }
@@ -152,24 +142,158 @@ proc bulic::tables::plan_points {header sizing sense pairs} {
     return $points
 }
 
-# Decks that rerun each failed point of RESULT alone, keyed TAG.retryINDEX
-proc bulic::tables::retry_decks {entry corner variant arc plan result tag} {
-    set decks {}
-    set index 0
-    foreach point $plan {
-        if {[catch {point_figures [dict get $entry cell] $corner $arc $result $index}]} {
-            dict set decks $tag.retry$index [bulic::decks::arc [dict get $entry cell] $corner \
-                $variant [dict get $entry netlist] $arc [list [retry_point $point]]]
-        }
-        incr index
-    }
-    return $decks
-}
-
 # A point retried alone gets a tenfold smaller maximum step
 proc bulic::tables::retry_point {point} {
     dict set point step [bulic::decks::round [expr {[dict get $point step] / 10.0}] 3]
     return $point
+}
+
+proc bulic::tables::point_name {point} {
+    return [format "slew %.4g ns load %.4g fF" \
+        [expr {[dict get $point slew] * 1e9}] [expr {[dict get $point load] * 1e15}]]
+}
+
+# ---------------------------------------------------------------------------
+# Sessions
+# ---------------------------------------------------------------------------
+
+# SESSIONS maps a tag to {cell NAME title TEXT groups GROUPS}, with groups
+# as bulic::decks::session takes them. Every session runs in one pool. A
+# session that fails as a whole ends the command, naming the session. A
+# point that fails is run once more alone with a tenfold smaller step.
+# Returns tag -> one list per group of one outcome per point, either
+# {pass FIGURES} with library figures or {fail REASON}.
+proc bulic::tables::run_sessions {work corner variant sessions} {
+    set decks {}
+    set labels {}
+    dict for {tag session} $sessions {
+        set name [dict get $session cell]
+        set entry [dict get $work $name]
+        set groups [dict get $session groups]
+        dict set decks $tag [bulic::decks::session [dict get $entry cell] $corner $variant \
+            [dict get $entry netlist] [dict get $session title] $groups]
+        dict set labels $tag [session_label $name [dict get $session title] $groups $corner $variant]
+    }
+    set results [bulic::ngspice::run_all $decks $labels]
+    session_errors $results $labels
+
+    # first outcomes, and a lone retry deck for every point that failed
+    set outcomes {}
+    set retries {}
+    set retry_labels {}
+    dict for {tag session} $sessions {
+        set name [dict get $session cell]
+        set entry [dict get $work $name]
+        set index 0
+        set lists {}
+        foreach group [dict get $session groups] {
+            set list {}
+            foreach point [dict get $group points] {
+                set outcome [point_outcome [dict get $entry cell] $corner $group \
+                    [dict get $results $tag] $index]
+                if {[lindex $outcome 0] ne "pass"} {
+                    set retry [dict replace $group points [list [retry_point $point]]]
+                    dict set retries $tag.retry$index [bulic::decks::session [dict get $entry cell] \
+                        $corner $variant [dict get $entry netlist] "[dict get $session title] retry" \
+                        [list $retry]]
+                    dict set retry_labels $tag.retry$index [session_label $name \
+                        "[dict get $session title] retry of point $index" [list $retry] $corner $variant]
+                }
+                lappend list $outcome
+                incr index
+            }
+            lappend lists $list
+        }
+        dict set outcomes $tag $lists
+    }
+    if {$retries eq {}} {
+        return $outcomes
+    }
+
+    set second [bulic::ngspice::run_all $retries $retry_labels]
+    session_errors $second $retry_labels
+    dict for {tag session} $sessions {
+        set name [dict get $session cell]
+        set entry [dict get $work $name]
+        set index 0
+        set lists [dict get $outcomes $tag]
+        set group_index 0
+        foreach group [dict get $session groups] {
+            set point_index 0
+            foreach point [dict get $group points] {
+                if {[dict exists $second $tag.retry$index]} {
+                    set outcome [point_outcome [dict get $entry cell] $corner $group \
+                        [dict get $second $tag.retry$index] 0]
+                    if {[lindex $outcome 0] ne "pass"} {
+                        set outcome [list fail "[point_name $point]: [lindex $outcome 1]"]
+                    }
+                    lset lists $group_index $point_index $outcome
+                }
+                incr point_index
+                incr index
+            }
+            incr group_index
+        }
+        dict set outcomes $tag $lists
+    }
+    return $outcomes
+}
+
+proc bulic::tables::session_label {name title groups corner variant} {
+    set arcs {}
+    set pins {}
+    set count 0
+    foreach group $groups {
+        if {[dict get $group kind] eq "arc"} {
+            lappend arcs [arc_name [dict get $group arc]]
+        } else {
+            lappend pins [dict get $group pin]
+        }
+        incr count [llength [dict get $group points]]
+    }
+    set parts [list $name $title]
+    if {$arcs ne {}} {
+        lappend parts [join $arcs " "]
+    }
+    if {$pins ne {}} {
+        lappend parts "pins [join $pins { }]"
+    }
+    return "[join $parts {, }], [dict get $corner name] $variant, $count points"
+}
+
+proc bulic::tables::session_errors {results labels} {
+    dict for {tag result} $results {
+        if {[dict get $result status] ne "ok"} {
+            bulic::fail "session [dict get $labels $tag] failed:\
+                [join [dict get $result errors] {; }]"
+        }
+    }
+}
+
+# Library figures of one point of a session, or the reason it has none
+proc bulic::tables::point_outcome {cell corner group result index} {
+    set points [dict get $result points]
+    if {![dict exists $points $index]} {
+        return [list fail "point $index was not reported"]
+    }
+    set point [dict get $points $index]
+    if {[dict get $point status] ne "pass"} {
+        set errors [dict get $point errors]
+        if {$errors eq {}} {
+            set errors [list "the session did not pass it"]
+        }
+        return [list fail [join $errors {; }]]
+    }
+    set figures [dict get $point figures]
+    if {[dict get $group kind] eq "arc"} {
+        set status [catch {bulic::measure::arc_point $cell $corner [dict get $group arc] $figures} value]
+    } else {
+        set status [catch {bulic::measure::capacitance $cell $corner [dict get $group pin] $figures} value]
+    }
+    if {$status} {
+        return [list fail $value]
+    }
+    return [list pass $value]
 }
 
 # ---------------------------------------------------------------------------
@@ -326,7 +450,9 @@ proc bulic::tables::split_index {index intervals} {
 # ---------------------------------------------------------------------------
 
 # CELLS is a list of cell names. Returns a dict cell -> result with arcs,
-# pins and failures. Each phase runs every session of every cell in one pool.
+# pins and failures. Sizing and capacitance run in one session a cell, each
+# arc's grid with its first midpoints in one session, and each later round
+# of refinement in one session a cell.
 proc bulic::tables::characterise {cells corner variant} {
     variable groups
     set header [dict get $corner header]
@@ -337,103 +463,127 @@ proc bulic::tables::characterise {cells corner variant} {
         set netlist [netlist_text $cell $variant]
         dict set work $name [dict create cell $cell kit_cell $kit_cell netlist $netlist \
             arcs {} pins {} failures {}]
-    }
-
-    # sizing sessions
-    set decks {}
-    dict for {name entry} $work {
-        set cell [dict get $entry cell]
         foreach arc [dict get $cell arcs] {
-            lassign [kit_grid $corner [dict get $entry kit_cell] $arc] slews loads
+            lassign [kit_grid $corner $kit_cell $arc] slews loads
             set slews [lmap value $slews {index_value $value}]
             set loads [lmap value $loads {index_value $value}]
             dict set work $name arcs [arc_name $arc] [dict create arc $arc slews $slews \
                 loads $loads store {} round 0 state grid]
-            dict set decks $name.[arc_name $arc].sizing [bulic::decks::arc $cell $corner \
-                $variant [dict get $entry netlist] $arc [sizing_points $header $slews $loads]]
-        }
-    }
-    set results [bulic::ngspice::run_all $decks]
-
-    # a sizing point that failed is rerun alone with a tenfold smaller step
-    set retries {}
-    dict for {name entry} $work {
-        dict for {arc_name record} [dict get $entry arcs] {
-            set result [dict get $results $name.$arc_name.sizing]
-            if {[dict get $result status] ne "ok"} {
-                continue
-            }
-            set plan [sizing_points $header [dict get $record slews] [dict get $record loads]]
-            set retries [dict merge $retries [retry_decks $entry $corner $variant \
-                [dict get $record arc] $plan $result $name.$arc_name.sizing]]
-        }
-    }
-    set second [bulic::ngspice::run_all $retries]
-    dict for {tag retry} $second {
-        lassign [::split $tag .] name arc_name - retry_index
-        set index [string range $retry_index 5 end]
-        if {[dict get $retry status] eq "ok" && [dict exists $retry points 0]} {
-            dict set results $name.$arc_name.sizing points $index [dict get $retry points 0]
         }
     }
 
-    dict for {name entry} $work {
-        dict for {arc_name record} [dict get $entry arcs] {
-            set result [dict get $results $name.$arc_name.sizing]
-            if {[dict get $result status] ne "ok"} {
-                fail_arc work $name $arc_name "sizing run failed: [join [dict get $result errors] {; }]"
-                continue
-            }
-            if {[catch {sizing [dict get $entry cell] $corner [dict get $record arc] \
-                    [dict get $record slews] [dict get $record loads] $result} sizing]} {
-                fail_arc work $name $arc_name $sizing
-                continue
-            }
-            dict set work $name arcs $arc_name sizing $sizing
-        }
-    }
-
-    # capacitance sessions
-    set decks {}
+    # sizing and capacitance, one session a cell
+    set sessions {}
     dict for {name entry} $work {
         set cell [dict get $entry cell]
+        set session_groups {}
+        dict for {arc_name record} [dict get $entry arcs] {
+            lappend session_groups [dict create kind arc arc [dict get $record arc] \
+                points [sizing_points $header [dict get $record slews] [dict get $record loads]]]
+        }
         foreach pin [dict keys [dict get $cell inputs]] {
             set arc [capacitance_arc $cell $pin]
-            set record [dict get $work $name arcs [arc_name $arc]]
-            if {![dict exists $record sizing]} {
-                add_failure work $name "pin $pin: no sizing run for its capacitance"
-                continue
-            }
+            set record [dict get $entry arcs [arc_name $arc]]
             set slews [dict get $record slews]
             set slew [lindex $slews [expr {[llength $slews] / 2}]]
             set load [lindex [dict get $record loads] 0]
-            set timing [bulic::decks::timing $header [dict get $record sizing] [dict get $arc sense] $slew $load]
-            set window [expr {[dict get $timing fall_start] - [dict get $timing rise_start] - [dict get $timing rise_ramp]}]
+            set point [dict merge [bulic::decks::capacitance_timing $header $slew] \
+                [dict create slew $slew load $load]]
+            lappend session_groups [dict create kind capacitance arc $arc pin $pin points [list $point]]
             dict set work $name pins $pin [dict create slew $slew load $load]
-            dict set decks $name.$pin.capacitance [bulic::decks::capacitance $cell $corner $variant \
-                [dict get $entry netlist] $arc $slew $load $window]
+        }
+        dict set sessions $name.sizing [dict create cell $name title sizing groups $session_groups]
+    }
+    set outcomes [run_sessions $work $corner $variant $sessions]
+    dict for {tag session} $sessions {
+        set name [dict get $session cell]
+        foreach group [dict get $session groups] list [dict get $outcomes $tag] {
+            set failed {}
+            set figures {}
+            foreach outcome $list {
+                lassign $outcome verdict value
+                if {$verdict eq "pass"} {
+                    lappend figures $value
+                } else {
+                    lappend failed $value
+                }
+            }
+            if {[dict get $group kind] eq "arc"} {
+                set arc_name [arc_name [dict get $group arc]]
+                if {$failed ne {}} {
+                    fail_arc work $name $arc_name "sizing points failed twice: [join $failed {, }]"
+                    continue
+                }
+                set record [dict get $work $name arcs $arc_name]
+                dict set work $name arcs $arc_name sizing \
+                    [sizing [dict get $record slews] [dict get $record loads] $figures]
+            } else {
+                set pin [dict get $group pin]
+                if {$failed ne {}} {
+                    add_failure work $name "pin $pin: capacitance point failed twice: [join $failed {, }]"
+                    dict unset work $name pins $pin
+                    continue
+                }
+                dict set work $name pins $pin [dict merge [dict get $work $name pins $pin] \
+                    [lindex $figures 0]]
+            }
         }
     }
-    set capacitances [bulic::ngspice::run_all $decks]
 
-    # grid, midpoint and refinement rounds until every arc is done or failed
+    # grid and refinement rounds until every arc is done or failed
+    set round 0
     while 1 {
-        set wanted {}
+        set sessions {}
         dict for {name entry} $work {
+            set refinement {}
             dict for {arc_name record} [dict get $entry arcs] {
                 if {[dict get $record state] in {done failed}} {
                     continue
                 }
-                lassign [next_points work $name $arc_name] label points
-                if {$points ne {}} {
-                    dict set wanted $name.$arc_name.$label $points
+                set points [next_points work $name $arc_name]
+                if {$points eq {}} {
+                    continue
+                }
+                set record [dict get $work $name arcs $arc_name]
+                set arc [dict get $record arc]
+                set group [dict create kind arc arc $arc \
+                    points [plan_points $header [dict get $record sizing] [dict get $arc sense] $points]]
+                if {$round == 0} {
+                    dict set sessions $name.$arc_name.grid [dict create cell $name title grid \
+                        groups [list $group]]
+                } else {
+                    lappend refinement $group
+                }
+            }
+            if {$refinement ne {}} {
+                dict set sessions $name.round$round [dict create cell $name \
+                    title "refinement round $round" groups $refinement]
+            }
+        }
+        if {$sessions eq {}} {
+            break
+        }
+        set outcomes [run_sessions $work $corner $variant $sessions]
+        dict for {tag session} $sessions {
+            set name [dict get $session cell]
+            foreach group [dict get $session groups] list [dict get $outcomes $tag] {
+                set arc_name [arc_name [dict get $group arc]]
+                set failed {}
+                foreach point [dict get $group points] outcome $list {
+                    lassign $outcome verdict value
+                    if {$verdict eq "pass"} {
+                        dict set work $name arcs $arc_name store \
+                            [list [dict get $point slew] [dict get $point load]] $value
+                    } else {
+                        lappend failed $value
+                    }
+                }
+                if {$failed ne {}} {
+                    fail_arc work $name $arc_name "points failed twice: [join $failed {, }]"
                 }
             }
         }
-        if {$wanted eq {}} {
-            break
-        }
-        simulate work $corner $variant $wanted
+        incr round
     }
 
     # tables
@@ -451,21 +601,6 @@ proc bulic::tables::characterise {cells corner variant} {
                     values [dict get $values $group]]
             }
             dict set work $name arcs $arc_name tables $tables
-        }
-        set cell [dict get $entry cell]
-        dict for {pin record} [dict get $entry pins] {
-            set result [dict get $capacitances $name.$pin.capacitance]
-            if {[dict get $result status] ne "ok" || ![dict exists $result points 0]
-                    || [dict get $result points 0 status] ne "pass"} {
-                add_failure work $name "pin $pin: capacitance run failed"
-                continue
-            }
-            if {[catch {bulic::measure::capacitance $cell $corner $pin \
-                    [dict get $result points 0 figures]} capacitance]} {
-                add_failure work $name "pin $pin: $capacitance"
-                continue
-            }
-            dict set work $name pins $pin [dict merge $record $capacitance]
         }
     }
     return $work
@@ -485,9 +620,11 @@ proc bulic::tables::add_failure {work_name name text} {
     }
 }
 
-# Points an arc still needs: its grid first, then the midpoints of the grid.
-# When both are in, the midpoints decide whether a round of refinement
-# splits intervals, and the arc is done when no midpoint misses.
+# Points an arc still needs: its grid and the midpoints of the grid, which
+# are known before the grid runs. When all are in, the midpoints decide
+# whether a round of refinement splits intervals, and the arc is done when
+# no midpoint misses. A split interval's new grid points were midpoints of
+# the round before, so a later round asks for new midpoints only.
 proc bulic::tables::next_points {work_name name arc_name} {
     variable rounds
     variable axis_limit
@@ -505,17 +642,13 @@ proc bulic::tables::next_points {work_name name arc_name} {
                 }
             }
         }
-        set round [dict get $record round]
-        if {$missing ne {}} {
-            return [list grid$round $missing]
-        }
         foreach point [midpoints $slews $loads] {
             if {![dict exists $store $point]} {
                 lappend missing $point
             }
         }
         if {$missing ne {}} {
-            return [list midpoints$round $missing]
+            return $missing
         }
         lassign [misses $slews $loads $store] split_slews split_loads worst
         dict set work $name arcs $arc_name worst_midpoint $worst
@@ -536,89 +669,6 @@ proc bulic::tables::next_points {work_name name arc_name} {
         dict set record loads $loads
         dict set work $name arcs $arc_name $record
     }
-}
-
-# Simulates the wanted points of every arc, one session an arc, and retries
-# each failed point alone with a tenfold smaller step. A point that fails
-# twice fails its arc by name.
-proc bulic::tables::simulate {work_name corner variant wanted} {
-    upvar 1 $work_name work
-    set header [dict get $corner header]
-    set decks {}
-    set plans {}
-    dict for {tag points} $wanted {
-        lassign [split_tag $tag] name arc_name
-        set entry [dict get $work $name]
-        set record [dict get $entry arcs $arc_name]
-        set arc [dict get $record arc]
-        set plan [plan_points $header [dict get $record sizing] [dict get $arc sense] $points]
-        dict set plans $tag $plan
-        dict set decks $tag [bulic::decks::arc [dict get $entry cell] $corner $variant \
-            [dict get $entry netlist] $arc $plan]
-    }
-    set results [bulic::ngspice::run_all $decks]
-
-    set retries {}
-    dict for {tag plan} $plans {
-        lassign [split_tag $tag] name arc_name
-        set entry [dict get $work $name]
-        set arc [dict get $entry arcs $arc_name arc]
-        set result [dict get $results $tag]
-        if {[dict get $result status] ne "ok"} {
-            fail_arc work $name $arc_name "run failed: [join [dict get $result errors] {; }]"
-            continue
-        }
-        set retries [dict merge $retries [retry_decks $entry $corner $variant $arc $plan $result $tag]]
-        set index 0
-        foreach point $plan {
-            if {![dict exists $retries $tag.retry$index]} {
-                dict set work $name arcs $arc_name store [list [dict get $point slew] [dict get $point load]] \
-                    [point_figures [dict get $entry cell] $corner $arc $result $index]
-            }
-            incr index
-        }
-    }
-    set second [bulic::ngspice::run_all $retries]
-    dict for {tag plan} $plans {
-        lassign [split_tag $tag] name arc_name
-        set entry [dict get $work $name]
-        set arc [dict get $entry arcs $arc_name arc]
-        set index 0
-        set missing {}
-        foreach point $plan {
-            if {[dict exists $second $tag.retry$index]} {
-                set result [dict get $second $tag.retry$index]
-                if {[dict get $result status] ne "ok"
-                        || [catch {point_figures [dict get $entry cell] $corner $arc $result 0} figures]} {
-                    lappend missing [format "slew %.4g ns load %.4g fF" \
-                        [expr {[dict get $point slew] * 1e9}] [expr {[dict get $point load] * 1e15}]]
-                } else {
-                    dict set work $name arcs $arc_name store \
-                        [list [dict get $point slew] [dict get $point load]] $figures
-                }
-            }
-            incr index
-        }
-        if {$missing ne {} && [dict get $work $name arcs $arc_name state] ne "failed"} {
-            fail_arc work $name $arc_name "points failed twice: [join $missing {, }]"
-        }
-    }
-}
-
-# Cell and arc of a session tag CELL.ARC.PHASE
-proc bulic::tables::split_tag {tag} {
-    return [lrange [::split $tag .] 0 1]
-}
-
-proc bulic::tables::point_figures {cell corner arc result index} {
-    if {![dict exists $result points $index]} {
-        bulic::fail "point $index was not reported"
-    }
-    set point [dict get $result points $index]
-    if {[dict get $point status] ne "pass"} {
-        bulic::fail "point $index failed: [join [dict get $point errors] {; }]"
-    }
-    return [bulic::measure::arc_point $cell $corner $arc [dict get $point figures]]
 }
 
 # Only the plain variant is built so far

@@ -1,30 +1,10 @@
-* BULIC arc {{cell}} {{from}} to {{to}} at {{corner}}, {{variant}} netlist
 * -----------------------------------------------------------------------------
 * arc.sp : one timing arc, both output edges, every index point
 * -----------------------------------------------------------------------------
+* Arc {{from}} to {{to}}, points {{first}} to {{last}}
 
-.lib "{{models}}" {{process}}
-.temp {{temperature}}
-.option {{options}}
-
-* Cell netlist
-{{netlist}}
-
-* Rails, one source per pg_pin
-{{rails}}
-
-* Side inputs
+destroy all
 {{sides}}
-
-* Stimulus and load
-v{{from}} {{from}} 0 pwl(0 {{from_low}} 1 {{from_low}})
-xdut {{ports}} {{subckt}}
-vload {{to}} load 0
-cload load 0 1f
-
-.control
-set num_threads=1
-set numdgt=10
 
 * Index points and the step rule, one column a point. Each column starts
 * with an unused 0, because ngspice will not index a vector of length one.
@@ -41,7 +21,7 @@ compose point_step  values 0 {{steps}}
 let k = 1
 while k <= {{count}}
     destroy all
-    let index = k - 1
+    let index = k - 1 + {{first}}
     echo "bulic point $&index begin"
     alter cload = point_load[k]
 
@@ -69,6 +49,3 @@ while k <= {{count}}
     echo "bulic point $&index end"
     let k = k + 1
 end
-quit
-.endc
-.end

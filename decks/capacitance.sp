@@ -1,36 +1,32 @@
-* BULIC capacitance {{cell}} pin {{pin}} at {{corner}}, {{variant}} netlist
 * -----------------------------------------------------------------------------
 * capacitance.sp : input pin charge between the capacitance thresholds
 * -----------------------------------------------------------------------------
+* Pin {{pin}}, point {{index}}
 
-.lib "{{models}}" {{process}}
-.temp {{temperature}}
-.option {{options}}
-
-* Cell netlist
-{{netlist}}
-
-* Rails, one source per pg_pin
-{{rails}}
-
-* Side inputs
-{{sides}}
-
-* Stimulus and load
-v{{pin}} {{pin}} 0 pwl({{wave}})
-xdut {{ports}} {{subckt}}
-vload {{to}} load 0
-cload load 0 {{load}}
-
-.control
-set num_threads=1
-set numdgt=10
+* Each edge starts from the operating point of its initial level, which is
+* the settled state of the edge before it, so no settling window is needed.
 destroy all
-echo "bulic point 0 begin"
-tran {{step}} {{stop}} 0 {{step}}
+{{sides}}
+set charge_rise_found = 0
+echo "bulic point {{index}} begin"
+alter cload = {{load}}
 
-{{measures}}
-echo "bulic point 0 end"
-quit
-.endc
-.end
+* Rising edge
+alter @v{{pin}}[pwl] = [ {{rise_wave}} ]
+tran {{step}} {{rise_stop}} 0 {{step}}
+{{rise_measures}}
+if length(charge_rise) > 0
+    set charge_rise_found = 1
+end
+destroy all
+
+* Falling edge
+alter @v{{pin}}[pwl] = [ {{fall_wave}} ]
+tran {{step}} {{fall_stop}} 0 {{step}}
+{{fall_measures}}
+if length(charge_fall) > 0
+    if $charge_rise_found = 1
+        echo "bulic point {{index}} pass"
+    end
+end
+echo "bulic point {{index}} end"

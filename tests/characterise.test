@@ -249,36 +249,54 @@ test characterise-sizing-1 {the slow cell settles at its smallest load only} -bo
     }
 } -result {1 1 0}
 
-test characterise-sizing-2 {the sizing failure names the arc and the point} -body {
-    dict get $results hand_slow failures
-} -result {{A_X: sizing point 1 of A_X failed twice} {pin A: no sizing run for its capacitance}}
+test characterise-sizing-2 {the sizing failure names the arc and both points at the largest load} -body {
+    set failures [dict get $results hand_slow failures]
+    list [llength $failures] \
+        [string match "A_X: sizing points failed twice: slew 0.1 ns load 500 fF: *, slew 1 ns load 500 fF: *" \
+            [lindex $failures 0]] \
+        [string match "pin A: capacitance point failed twice: *not positive*" [lindex $failures 1]]
+} -result {2 1 1}
 
 test characterise-sizing-3 {the failed arc has no tables and no grid run} -body {
     set record [dict get $results hand_slow arcs A_X]
     list [dict get $record state] [dict exists $record tables] [dict get $record store] \
-        [dict keys [submitted_decks hand_slow.A_X.grid*]]
+        [dict keys [submitted_decks hand_slow.*grid*]]
 } -result {failed 0 {} {}}
 
-test characterise-sizing-4 {only the points at the largest load are rerun, each alone} -body {
+# Points 0 to 3 are the sizing corners, slew low then high and load low then
+# high within each slew, and point 4 is the capacitance of A. hand_slow has
+# no input capacitor, so its capacitance point fails too.
+test characterise-sizing-4 {only the points that failed are rerun, each alone} -body {
     set found {}
-    foreach {name deck} [submitted_decks hand_slow.A_X.sizing.*] {
-        lappend found $name [deck_column $deck point_load] [deck_column $deck point_slew]
+    foreach {name deck} [submitted_decks hand_slow.sizing.*] {
+        if {[catch {deck_column $deck point_load} load]} {
+            set load capacitance
+            set slew {}
+        } else {
+            set slew [deck_column $deck point_slew]
+        }
+        lappend found $name $load $slew
     }
     set found
-} -result {hand_slow.A_X.sizing.retry1 5e-13 1e-10 hand_slow.A_X.sizing.retry3 5e-13 1e-09}
+} -result {hand_slow.sizing.retry1 5e-13 1e-10 hand_slow.sizing.retry3 5e-13 1e-09 hand_slow.sizing.retry4 capacitance {}}
 
-test characterise-sizing-5 {a rerun point has a tenth of the sizing step} -body {
+test characterise-sizing-5 {a rerun point has a tenth of its first step} -body {
     set sizing_step [dict get [bulic::decks::sizing_timing $header 1e-10] step]
     set found {}
-    foreach {name deck} [submitted_decks hand_slow.A_X.sizing.*] {
+    foreach {name deck} [submitted_decks hand_slow.sizing.retry\[13\]] {
         lappend found [expr {[relative [deck_column $deck point_step] [expr {$sizing_step / 10.0}]] < 1e-3}]
     }
-    set found
-} -result {1 1}
+    set slews [kit_index hand_slow slews $time_scale]
+    set capacitance_step [dict get [bulic::decks::capacitance_timing $header \
+        [lindex $slews [expr {[llength $slews] / 2}]]] step]
+    set deck [dict get [submitted_decks hand_slow.sizing.retry4] hand_slow.sizing.retry4]
+    regexp -line {^tran (\S+) } $deck -> step
+    lappend found [expr {[relative $step [expr {$capacitance_step / 10.0}]] < 1e-3}]
+} -result {1 1 1}
 
 test characterise-sizing-6 {the cells that pass take no rerun} -body {
-    dict keys [submitted_decks *.sizing.*]
-} -result {hand_slow.A_X.sizing.retry1 hand_slow.A_X.sizing.retry3}
+    dict keys [submitted_decks *.retry*]
+} -result {hand_slow.sizing.retry1 hand_slow.sizing.retry3 hand_slow.sizing.retry4}
 
 test characterise-sizing-7 {the Liberty text leaves out the failed cell only} -body {
     set text [bulic::liberty::text $corner plain $results characterise.test]
@@ -320,7 +338,7 @@ test characterise-refine-2 {the refined tables keep the kit grid and fill every 
 # The values a round inserts were midpoints of the round before, so a round
 # simulates new midpoints only and no point is run twice.
 test characterise-refine-3 {refinement reruns no point} -body {
-    set decks [concat [submitted_decks hand_curved.A_X.grid*] [submitted_decks hand_curved.A_X.midpoints*]]
+    set decks [concat [submitted_decks hand_curved.*.grid] [submitted_decks hand_curved.round*]]
     set seen {}
     set repeated 0
     foreach {name deck} $decks {
@@ -331,7 +349,27 @@ test characterise-refine-3 {refinement reruns no point} -body {
             lappend seen [list $slew $load]
         }
     }
-    list [dict keys $decks] $repeated
-} -result {{hand_curved.A_X.grid0 hand_curved.A_X.midpoints0 hand_curved.A_X.midpoints1} 0}
+    list [lsort [dict keys $decks]] $repeated
+} -match regexp -result {^\{hand_curved.A_X.grid (hand_curved.round[1-4] )*hand_curved.round[1-4]\} 0$}
+
+# ---------------------------------------------------------------------------
+# Sessions
+# ---------------------------------------------------------------------------
+
+# A 3 by 3 grid has 12 interval midpoints and 4 cell centres
+test characterise-session-1 {each cell's sizing and capacitance share one session} -body {
+    set found {}
+    foreach name [lsort [dict keys $cells]] {
+        set deck [dict get [submitted_decks $name.sizing] $name.sizing]
+        lappend found $name [deck_column $deck point_load] [regexp -all {capacitance.sp :} $deck]
+    }
+    set found
+} -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 1 hand_good {1e-15 2e-14 1e-15 2e-14} 1\
+    hand_slow {1e-16 5e-13 1e-16 5e-13} 1}
+
+test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
+    set deck [dict get [submitted_decks hand_good.A_X.grid] hand_good.A_X.grid]
+    list [llength [deck_column $deck point_slew]] [llength [submitted_decks hand_good.*]]
+} -result {25 4}
 
 cleanupTests

@@ -161,7 +161,7 @@ set cap_cell [hand_cell hand_cap LOW]
 
 test measure-cap-1 {a linear 2 fF capacitor gives 2 fF on both edges and as the mean} -body {
     set arc [lindex [dict get $cap_cell arcs] 0]
-    set deck [bulic::decks::capacitance $cap_cell $corner plain $cap_netlist $arc 100e-12 1e-15 1e-9]
+    set deck [bulic::decks::capacitance $cap_cell $corner plain $cap_netlist $arc 100e-12 1e-15]
     set result [run_one hand_cap $deck]
     set values [bulic::measure::capacitance $cap_cell $corner A [dict get $result points 0 figures]]
     lmap name {rise_capacitance fall_capacitance capacitance} {

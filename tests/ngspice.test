@@ -304,81 +304,4 @@ test ngspice-outside-3 {an unknown .control command before the point gives an er
     file delete {*}[failed_copies ngspice_test_control_command]
 } -result {error 1 1}
 
-# ---------------------------------------------------------------------------
-# A point that fails twice
-# ---------------------------------------------------------------------------
-
-set header [dict create \
-    input_threshold_pct_rise 50.0 input_threshold_pct_fall 50.0 \
-    output_threshold_pct_rise 50.0 output_threshold_pct_fall 50.0 \
-    slew_lower_threshold_pct_rise 20.0 slew_upper_threshold_pct_rise 80.0 \
-    slew_lower_threshold_pct_fall 20.0 slew_upper_threshold_pct_fall 80.0 \
-    slew_derate_from_library 1.0]
-
-set models [makeFile ".lib tt\n.endl tt\n" ngspice_models.lib]
-set corner [dict create name hand kit_corner hand process tt temperature 25 \
-    models $models header $header rails {VPWR 1.8 VGND 0}]
-
-# RC behind an ideal buffer. Its sizing holds for a small load, so at 1 pF
-# the time constant is ten times the one the window was sized for and X
-# does not settle in any session.
-set resistance 1e3
-set capacitance 100e-15
-set netlist [log_text \
-    ".subckt sky130_fd_sc_hd__hand_slow A VPWR VGND X" \
-    "B1 Y VGND V=v(A)" \
-    "R1 Y X $resistance" \
-    "C1 X VGND $capacitance" \
-    ".ends"]
-set cell [dict create name hand_slow ports {A VPWR VGND X} \
-    pg_pins {VPWR {pg_type primary_power voltage_name VPWR}
-             VGND {pg_type primary_ground voltage_name VGND}} \
-    inputs {A {power VPWR ground VGND}} \
-    outputs {X {power VPWR ground VGND}} \
-    arcs {{from A to X sense positive_unate when "" side {}}}]
-set arc [lindex [dict get $cell arcs] 0]
-
-set tau [expr {$resistance * $capacitance}]
-set delays [lrepeat 4 [expr {0.7 * $tau}]]
-set slews [lrepeat 4 [expr {1.4 * $tau}]]
-set sizing [dict create slews {1e-10 1e-09} loads {1e-15 1e-12} \
-    rise [dict create delay $delays slew $slews] \
-    fall [dict create delay $delays slew $slews]]
-
-set work [dict create hand_slow [dict create cell $cell netlist $netlist failures {} \
-    arcs [dict create A_X [dict create arc $arc sizing $sizing slews {1e-10} \
-        loads {1e-15 1e-12} store {} round 0 state grid]]]]
-
-set submitted {}
-proc record_decks {command operation} {
-    lappend ::submitted [lindex $command 1]
-}
-trace add execution bulic::ngspice::run_all enter record_decks
-bulic::tables::simulate work $corner plain [dict create hand_slow.A_X {{1e-10 1e-15} {1e-10 1e-12}}]
-trace remove execution bulic::ngspice::run_all enter record_decks
-set record [dict get $work hand_slow arcs A_X]
-
-test ngspice-retry-1 {the good point is stored and the point that failed twice is not} -body {
-    set store [dict get $record store]
-    list [dict keys $store] [expr {[dict get $store {1e-10 1e-15} cell_rise] > 0}]
-} -result {{{1e-10 1e-15}} 1}
-
-test ngspice-retry-2 {a point that failed twice fails its arc by name and leaves no table} -body {
-    list [dict get $record state] [dict exists $record tables] [dict get $work hand_slow failures]
-} -result {failed 0 {{A_X: points failed twice: slew 0.1 ns load 1000 fF}}}
-
-test ngspice-retry-3 {only the failed point is retried, with a tenfold smaller step} -body {
-    set timing [bulic::decks::timing $header $sizing positive_unate 1e-10 1e-12]
-    set point [dict merge $timing {slew 1e-10 load 1e-12}]
-    set retried [dict get [bulic::tables::retry_point $point] step]
-    lassign $submitted grid retries
-    set retry_deck [dict get $retries hand_slow.A_X.retry1]
-    list [dict keys $retries] \
-        [expr {[lindex [deck_column [dict get $grid hand_slow.A_X] point_step] 1] == [dict get $timing step]}] \
-        [expr {[deck_column $retry_deck point_step] == $retried}] \
-        [expr {abs($retried * 10.0 / [dict get $timing step] - 1.0) < 1e-3}] \
-        [expr {[deck_column $retry_deck point_stop] == [dict get $timing stop]}] \
-        [deck_column $retry_deck point_load]
-} -result {hand_slow.A_X.retry1 1 1 1 1 1e-12}
-
 cleanupTests

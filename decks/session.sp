@@ -1,0 +1,34 @@
+* BULIC {{title}} {{cell}} at {{corner}}, {{variant}} netlist
+* -----------------------------------------------------------------------------
+* session.sp : one ngspice session of a cell, its groups in turn
+* -----------------------------------------------------------------------------
+
+.lib "{{models}}" {{process}}
+.temp {{temperature}}
+.option {{options}}
+
+* Cell netlist
+{{netlist}}
+
+* Rails, one source per pg_pin
+{{rails}}
+
+* Signal inputs, each set by every group
+{{inputs}}
+
+* Cell and load
+xdut {{ports}} {{subckt}}
+vload {{output}} load 0
+cload load 0 1f
+
+.control
+set num_threads=1
+set numdgt=10
+
+{{groups}}
+
+* Transient seconds of the whole session, for make bench
+rusage trantime
+quit
+.endc
+.end
