@@ -11,7 +11,9 @@ namespace eval bulic::netlist {
     # is 0.65 um, the same device as the kit SPICE's 650000u, and values are
     # copied as written. Note that sa, sb and sd switch on the models' stress
     # terms, which the kit SPICE leaves off. At 1.8 V this moves the drive
-    # current by about -6 % (nfet, w=0.65) and +16 % (pfet_hvt, w=1).
+    # current by about -6 % (nfet, w=0.65) and +16 % (pfet_hvt, w=1). The
+    # CDL of lpflow_lsbuf_lh_hl_isowell_tap_1 is in extracted form, with ad,
+    # as, pd and ps instead.
     variable kept {w l m ad as pd ps nrd nrs sa sb sd}
 
     # The FET subckts do not declare these. ngspice would ignore them
@@ -251,22 +253,9 @@ proc bulic::netlist::cdl_to_ngspice {text} {
 
 proc bulic::netlist::plain {cell} {
     set subckt [bulic::cells::subckt [dict get $cell name]]
-    switch -- [dict get $cell netlist] {
-        spice {
-            set file   [KitPath spice]
-            set text   [subckt_text $file $subckt]
-            set source "kit SPICE"
-        }
-        cdl {
-            set file   [KitPath cdl]
-            set text   [cdl_to_ngspice [subckt_text $file $subckt]]
-            set source "kit CDL, converted"
-        }
-        default {
-            bulic::fail "cell [dict get $cell name]: netlist must be spice or cdl"
-        }
-    }
-    return "* $subckt from $source ([file tail $file])\n$text"
+    set file   [KitPath cdl]
+    set text   [cdl_to_ngspice [subckt_text $file $subckt]]
+    return "* $subckt from kit CDL, converted ([file tail $file])\n$text"
 }
 
 # ===========================================================================

@@ -24,6 +24,19 @@ proc cdlText {name} {
     bulic::netlist::subckt_text [bulic::netlist::KitPath cdl] [bulic::cells::subckt $name]
 }
 
+# Parameters of each device line, as a name -> parameters dict with the
+# device letter dropped from the name
+proc deviceParameters {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[string toupper [string index $line 0]] in {M X}} {
+            lassign [bulic::netlist::Device $line] name nodes model parameters
+            dict set found [string range $name 1 end] $parameters
+        }
+    }
+    return $found
+}
+
 # Device summaries agree when counts match and widths agree to rounding.
 proc sameDevices {left right} {
     if {[lsort [dict keys $left]] ne [lsort [dict keys $right]]} {
@@ -57,13 +70,12 @@ proc withinBounds {bounds values} {
 }
 customMatch within withinBounds
 
-# Fills the committed deck, runs it once and returns the DC level of X for
-# A low and A high.
-proc stallDeck {cell folder} {
-    set kind    [dict get $cell netlist]
+# Fills the committed deck with one netlist of the lsbuf, runs it once and
+# returns the DC level of X for A low and A high.
+proc stallDeck {kind text folder} {
     set netlist [file join $folder lsbuf_lh_isowell_4_$kind.sp]
     set channel [open $netlist w]
-    puts $channel [bulic::netlist::plain $cell]
+    puts $channel $text
     close $channel
 
     set template [file join $::casesFolder lsbuf_lh_isowell_4_shipped_spice_stalls.sp]
@@ -249,15 +261,74 @@ test netlist-4.3 {summary of a line that is not a device fails} -body {
 # Plain netlists
 # ===========================================================================
 
-foreach {name source} {
-    lpflow_isobufsrc_1        {kit SPICE}
-    lpflow_lsbuf_lh_isowell_4 {kit CDL, converted}
-} {
-    test netlist-5.$name "plain netlist comes from the $source" -body {
-        set lines [split [bulic::netlist::plain [bulic::cells::load $name]] \n]
-        list [lindex $lines 0] [lindex $lines 1 1] [lindex $lines end 0]
-    } -match glob -result [list "* sky130_fd_sc_hd__$name from $source *" \
-        sky130_fd_sc_hd__$name .ends]
+foreach name [bulic::cells::names] {
+    test netlist-5.$name "plain netlist is the kit CDL, converted" -body {
+        set text  [bulic::netlist::plain [bulic::cells::load $name]]
+        set lines [split $text \n]
+        list [lindex $lines 0] [lindex $lines 1 1] [lindex $lines end 0] \
+            [expr {[join [lrange $lines 1 end] \n] eq [bulic::netlist::cdl_to_ngspice [cdlText $name]]}]
+    } -match glob -result [list \
+        "* sky130_fd_sc_hd__$name from kit CDL, converted (sky130_fd_sc_hd.cdl)" \
+        sky130_fd_sc_hd__$name .ends 1]
+}
+
+# ===========================================================================
+# The six cells of the specification in the kit CDL
+# ===========================================================================
+
+# Five cells carry the stress terms sa, sb and sd. The CDL of the tap_1
+# shifter is in extracted form, with junction areas and perimeters instead.
+set stress    {area l m mult perim sa sb sd topography w}
+set extracted {ad as l pd ps w}
+foreach {name carried kept} [list \
+    lpflow_lsbuf_lh_isowell_4        $stress    {l m sa sb sd w} \
+    lpflow_lsbuf_lh_hl_isowell_tap_1 $extracted {ad as l pd ps w} \
+    lpflow_isobufsrc_1               $stress    {l m sa sb sd w} \
+    lpflow_isobufsrc_8               $stress    {l m sa sb sd w} \
+    lpflow_inputiso1n_1              $stress    {l m sa sb sd w} \
+    lpflow_clkbufkapwr_2             $stress    {l m sa sb sd w} \
+] {
+    test netlist-7.1.$name "every device in the kit CDL carries {$carried}" -body {
+        set sets {}
+        dict for {device parameters} [deviceParameters [cdlText $name]] {
+            lappend sets [lsort [dict keys $parameters]]
+        }
+        lsort -unique $sets
+    } -result [list $carried]
+
+    test netlist-7.2.$name "conversion keeps {$kept} as the CDL writes them" -body {
+        set cdl       [deviceParameters [cdlText $name]]
+        set converted [deviceParameters [bulic::netlist::cdl_to_ngspice [cdlText $name]]]
+        set changed {}
+        dict for {device parameters} $cdl {
+            set expected [dict remove $parameters mult topography area perim]
+            if {![dict exists $converted $device]
+                    || [dict get $converted $device] ne $expected} {
+                lappend changed $device
+            }
+        }
+        set sets {}
+        dict for {device parameters} $converted {
+            lappend sets [lsort [dict keys $parameters]]
+        }
+        list [expr {[dict size $converted] == [dict size $cdl]}] $changed [lsort -unique $sets]
+    } -result [list 1 {} [list $kept]]
+
+    test netlist-7.3.$name "conversion keeps device count, width per type and m" -body {
+        set cdl       [cdlText $name]
+        set converted [bulic::netlist::cdl_to_ngspice $cdl]
+        set multipliers {}
+        foreach text [list $cdl $converted] {
+            set found {}
+            dict for {device parameters} [deviceParameters $text] {
+                lappend found $device [expr {[dict exists $parameters m]
+                    ? [dict get $parameters m] : "none"}]
+            }
+            lappend multipliers $found
+        }
+        list [expr {[bulic::netlist::devices $cdl] eq [bulic::netlist::devices $converted]}] \
+            [expr {[lindex $multipliers 0] eq [lindex $multipliers 1]}]
+    } -result {1 1}
 }
 
 # ===========================================================================
@@ -267,9 +338,9 @@ foreach {name source} {
 test netlist-6.1 {shipped SPICE holds X near 0.43 V with A low} -setup {
     set folder [makeDirectory stall_spice]
 } -body {
-    set cell [bulic::cells::load lpflow_lsbuf_lh_isowell_4]
-    dict set cell netlist spice
-    dict get [stallDeck $cell $folder] x_low
+    set text [bulic::netlist::subckt_text [bulic::netlist::KitPath spice] \
+        sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4]
+    dict get [stallDeck spice $text $folder] x_low
 } -cleanup {
     removeDirectory stall_spice
 } -match within -result {{0.2 0.7}}
@@ -277,9 +348,8 @@ test netlist-6.1 {shipped SPICE holds X near 0.43 V with A low} -setup {
 test netlist-6.2 {converted CDL drives X to both rails} -setup {
     set folder [makeDirectory stall_cdl]
 } -body {
-    set cell [bulic::cells::load lpflow_lsbuf_lh_isowell_4]
-    dict set cell netlist cdl
-    set levels [stallDeck $cell $folder]
+    set text [bulic::netlist::plain [bulic::cells::load lpflow_lsbuf_lh_isowell_4]]
+    set levels [stallDeck cdl $text $folder]
     list [dict get $levels x_low] [dict get $levels x_high]
 } -cleanup {
     removeDirectory stall_cdl

@@ -36,10 +36,21 @@ The cells built so far are listed below. The other cells, corners and the extrac
 
 | Cell | Function | Rails | Netlist |
 |---|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 | X = A, level shifter LH | LOWLVPWR, VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice with m kept |
-| lpflow_isobufsrc_1 | X = A & !SLEEP, isolation clamp 0 | VPWR, VGND, VPB, VNB | kit SPICE |
+| lpflow_lsbuf_lh_isowell_4 | X = A, level shifter LH | LOWLVPWR, VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
+| lpflow_isobufsrc_1 | X = A & !SLEEP, isolation clamp 0 | VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
 
-The kit's SPICE of lpflow_lsbuf_lh_isowell_4 ties the sources of its output NMOS to an internal net, so X stalls near 0.43 V with A low at tt. tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp shows this, and the CDL is characterised instead.
+The plain netlist of every cell is its subckt in the kit's CDL, converted to ngspice by one procedure that turns each M device into an instance of its sky130_fd_pr model and keeps the device parameters that the CDL gives. Only mult (always 1), topography, area and perim are dropped, because the models do not take them. The table below gives the device parameters that the CDL carries for each of the six cells of the specification, and tests/netlist.test holds each cell to its set.
+
+| Cell | Device parameters in the kit CDL | Kept for ngspice |
+|---|---|---|
+| lpflow_lsbuf_lh_isowell_4 | w, l, m, mult, sa, sb, sd, topography, area, perim | w, l, m, sa, sb, sd |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | w, l, ad, as, pd, ps (extracted form) | w, l, ad, as, pd, ps |
+| lpflow_isobufsrc_1 | w, l, m, mult, sa, sb, sd, topography, area, perim | w, l, m, sa, sb, sd |
+| lpflow_isobufsrc_8 | w, l, m, mult, sa, sb, sd, topography, area, perim | w, l, m, sa, sb, sd |
+| lpflow_inputiso1n_1 | w, l, m, mult, sa, sb, sd, topography, area, perim | w, l, m, sa, sb, sd |
+| lpflow_clkbufkapwr_2 | w, l, m, mult, sa, sb, sd, topography, area, perim | w, l, m, sa, sb, sd |
+
+The kit's SPICE gives its devices only w and l, so it leaves out the stress terms and junction geometry that the CDL carries. The kit's SPICE of lpflow_lsbuf_lh_isowell_4 also ties the sources of its output NMOS to an internal net, so X stalls near 0.43 V with A low at tt. tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp shows this.
 
 ## 4 Layout
 
