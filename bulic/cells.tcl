@@ -4,8 +4,18 @@
 
 namespace eval bulic::cells {
     variable folder [file join [bulic::root] cells]
-    variable keys   {name kind netlist ports pg_pins inputs outputs arcs}
     variable kit    sky130_fd_sc_hd
+
+    # Keys of each part of a description, required then optional
+    variable fields {
+        cell          {{name kind ports pg_pins inputs outputs arcs} {isolation level_shifter}}
+        pg_pin        {{pg_type voltage_name}                         {related_bias_pin}}
+        input         {{power ground}                                 {role}}
+        output        {{power ground function power_down}             {}}
+        arc           {{from to sense when side}                      {}}
+        isolation     {{enable data clamp}                            {}}
+        level_shifter {{type data input_rail}                         {}}
+    }
 }
 
 proc bulic::cells::names {} {
@@ -39,28 +49,112 @@ proc bulic::cells::description {path what} {
     return $result
 }
 
+# Ports of the cell's subckt in the kit CDL, which is the plain netlist
+proc bulic::cells::kit_ports {name} {
+    variable kit
+    return [bulic::netlist::ports [bulic::kit::path $kit cdl] [subckt $name]]
+}
+
+proc bulic::cells::Dict {where value} {
+    if {[catch {dict size $value} size] || 2 * $size != [llength $value]} {
+        bulic::fail "$where is not a dict with distinct keys"
+    }
+}
+
+# Fails unless the dict holds every required key of its part and no other
+proc bulic::cells::Keys {where value part} {
+    variable fields
+    lassign [dict get $fields $part] required optional
+    Dict $where $value
+    foreach key [dict keys $value] {
+        if {$key ni $required && $key ni $optional} {
+            bulic::fail "$where has unknown key $key"
+        }
+    }
+    foreach key $required {
+        if {![dict exists $value $key]} {
+            bulic::fail "$where has no key $key"
+        }
+    }
+}
+
 proc bulic::cells::load {name} {
     variable folder
-    variable keys
 
     set path [file join $folder $name.tcl]
     if {![file isfile $path]} {
         bulic::fail "cell $name has no description ($path)"
     }
-    set cell [description $path "cell $name"]
+    set cell  [description $path "cell $name"]
+    set where "cell $name: [file tail $path]"
 
-    # check the dict
-    foreach key $keys {
-        if {![dict exists $cell $key]} {
-            bulic::fail "cell $name: [file tail $path] has no key $key"
+    # keys
+    Keys $where $cell cell
+    if {[dict get $cell name] ne $name} {
+        bulic::fail "$where is named [dict get $cell name]"
+    }
+    foreach {group part} {pg_pins pg_pin inputs input outputs output} {
+        Dict "$where $group" [dict get $cell $group]
+        dict for {pin facts} [dict get $cell $group] {
+            Keys "$where $part $pin" $facts $part
         }
     }
-    if {[dict get $cell name] ne $name} {
-        bulic::fail "cell $name: [file tail $path] is named [dict get $cell name]"
+    if {[catch {llength [dict get $cell arcs]}]} {
+        bulic::fail "$where arcs is not a list"
     }
-    if {[dict get $cell netlist] ni {spice cdl}} {
-        bulic::fail "cell $name: netlist must be spice or cdl, not\
-            [dict get $cell netlist]"
+    set number 0
+    foreach arc [dict get $cell arcs] {
+        Keys "$where arc [incr number]" $arc arc
+    }
+    foreach part {isolation level_shifter} {
+        if {[dict exists $cell $part]} {
+            Keys "$where $part" [dict get $cell $part] $part
+        }
+    }
+
+    # ports against the kit
+    set ports [dict get $cell ports]
+    if {[catch {lrange $ports 0 end} ports]} {
+        bulic::fail "$where ports is not a list"
+    }
+    set expected [kit_ports $name]
+    if {$ports ne $expected} {
+        bulic::fail "$where lists ports {$ports}, the kit CDL has {$expected}"
+    }
+
+    # one class per port
+    foreach {group part} {pg_pins pg_pin inputs input outputs output} {
+        foreach pin [dict keys [dict get $cell $group]] {
+            if {$pin ni $ports} {
+                bulic::fail "$where $part $pin is not a port"
+            }
+        }
+    }
+    foreach port $ports {
+        set classes {}
+        foreach {group part} {pg_pins pg_pin inputs input outputs output} {
+            if {[dict exists $cell $group $port]} {
+                lappend classes $part
+            }
+        }
+        if {[llength $classes] == 0} {
+            bulic::fail "$where port $port is no pg_pin, input or output"
+        }
+        if {[llength $classes] > 1} {
+            bulic::fail "$where port $port is listed as [join $classes { and }]"
+        }
+    }
+
+    # rails of the signal pins
+    foreach {group part} {inputs input outputs output} {
+        dict for {pin facts} [dict get $cell $group] {
+            foreach rail {power ground} {
+                if {![dict exists $cell pg_pins [dict get $facts $rail]]} {
+                    bulic::fail "$where $part $pin has $rail\
+                        [dict get $facts $rail], which is not a pg_pin"
+                }
+            }
+        }
     }
     return $cell
 }

@@ -5,7 +5,6 @@
 dict create \
     name      lpflow_isobufsrc_1 \
     kind      isolation \
-    netlist   spice \
     ports     {A SLEEP VGND VNB VPB VPWR X} \
     pg_pins {
         VPWR {pg_type primary_power  voltage_name VPWR related_bias_pin VPB}

@@ -2,12 +2,9 @@
 # lpflow_lsbuf_lh_isowell_4.tcl : low-to-high level shifter, LOWLVPWR in
 # ---------------------------------------------------------------------------
 
-# The kit's SPICE ties the output NMOS sources to an internal net, so X
-# stalls near 0.43 V. The CDL view is characterised instead.
 dict create \
     name      lpflow_lsbuf_lh_isowell_4 \
     kind      level_shifter \
-    netlist   cdl \
     ports     {A LOWLVPWR VGND VNB VPB VPWR X} \
     pg_pins {
         LOWLVPWR {pg_type primary_power  voltage_name LOWLVPWR}

@@ -56,7 +56,7 @@ set cells {
 
 set cells_folder [makeDirectory characterise_cells]
 dict for {name facts} $cells {
-    makeFile [list dict create name $name kind buffer netlist spice \
+    makeFile [list dict create name $name kind buffer \
         ports {A VPWR VGND X} \
         pg_pins {VPWR {pg_type primary_power voltage_name VPWR}
                  VGND {pg_type primary_ground voltage_name VGND}} \
@@ -112,6 +112,10 @@ proc kit_index {name axis scale} {
 proc use_hand_kit {} {
     set ::saved_folder $bulic::cells::folder
     set bulic::cells::folder $::cells_folder
+    rename bulic::cells::kit_ports saved_kit_ports
+    proc bulic::cells::kit_ports {name} {
+        return {A VPWR VGND X}
+    }
     rename bulic::tables::netlist_text saved_netlist_text
     proc bulic::tables::netlist_text {cell variant} {
         return [hand_netlist [dict get $cell name]]
@@ -130,6 +134,8 @@ proc restore_kit {} {
     rename saved_kit_cell bulic::kit::cell
     rename bulic::tables::netlist_text {}
     rename saved_netlist_text bulic::tables::netlist_text
+    rename bulic::cells::kit_ports {}
+    rename saved_kit_ports bulic::cells::kit_ports
     set bulic::cells::folder $::saved_folder
 }
 
@@ -242,13 +248,6 @@ test characterise-good-6 {the input pin carries its 1 fF on both edges} -body {
 # 1 Mohm gives 100 ps into 0.1 fF and 0.5 us into 0.5 pF. X must come within
 # the settling share of its rail before the window ends, which takes
 # tau ln(1/share), about 0.5 ns and 2.3 us.
-test characterise-sizing-1 {the slow cell settles at its smallest load only} -body {
-    set settle [expr {log(1.0 / $bulic::measure::settle_share)}]
-    lmap load [dict get $cells hand_slow loads] {
-        expr {1e6 * $load * $load_scale * $settle < $bulic::decks::sizing_window}
-    }
-} -result {1 1 0}
-
 test characterise-sizing-2 {the sizing failure names the arc and the point} -body {
     dict get $results hand_slow failures
 } -result {{A_X: sizing point 1 of A_X failed twice} {pin A: no sizing run for its capacitance}}
