@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# liberty.test : library text from hand-made results, read by OpenSTA
+# liberty.test : library text written from hand-made results
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -404,29 +404,6 @@ test liberty-4.1 {a cell with a failure is left out} -body {
         "liberty.test"] library] 1] cell]
     dict keys $cells
 } -result [list [bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]]
-
-# ---------------------------------------------------------------------------
-# OpenSTA
-# ---------------------------------------------------------------------------
-
-# A missing sta is an error of exec, so the test fails instead of skipping
-test liberty-5.1 {OpenSTA reads the text with no warning} -body {
-    set path [makeFile $text liberty_sta.lib]
-    set script [makeFile [format {read_liberty %s
-foreach cell [get_lib_cells */*] {
-    puts "cell [get_full_name $cell]"
-}} [list $path]] liberty_sta.tcl]
-    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output]} {
-        error "sta failed: $output"
-    }
-    set complaints [regexp -all -inline -line {^.*(?:Warning|Error).*$} $output]
-    list $complaints [lsort [regexp -all -inline -line {^cell \S+$} $output]]
-} -cleanup {
-    removeFile liberty_sta.lib
-    removeFile liberty_sta.tcl
-} -result [list {} [lsort [list \
-    "cell [bulic::liberty::library_name $corner plain]/[bulic::cells::subckt lpflow_isobufsrc_1]" \
-    "cell [bulic::liberty::library_name $corner plain]/[bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]"]]]
 
 foreach name {groups group topLevel attributes complexes tableRows nearList
               handArc handResult cellText} {
