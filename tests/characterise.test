@@ -44,7 +44,9 @@ set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit
 # smallest load and in microseconds at its largest, where the sizing window
 # is far too short. The curved cell has a time constant of 0.2 ns to 0.6 ns
 # against ramps of 17 ps to 0.33 ns, so its delay and slew bend along the
-# slew axis and its first grid needs one round of refinement.
+# slew axis and its first grid needs one round of refinement. The pair cell
+# is the curved cell behind an ideal AND of A and B, so both of its arcs
+# refine in the same rounds.
 set cells {
     hand_good   {resistance 1k   capacitance 10f input 1f
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02}}
@@ -52,28 +54,52 @@ set cells {
                  slews {0.1 0.4 1.0}   loads {0.0001 0.001 0.5}}
     hand_curved {resistance 20k  capacitance 10f input 1f
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02}}
+    hand_pair   {resistance 20k  capacitance 10f input 1f
+                 slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} pair 1}
+}
+
+proc hand_ports {name} {
+    if {[dict exists $::cells $name pair]} {
+        return {A B VPWR VGND X}
+    }
+    return {A VPWR VGND X}
 }
 
 set cells_folder [makeDirectory characterise_cells]
 dict for {name facts} $cells {
+    set inputs {A {power VPWR ground VGND}}
+    set function A
+    set arcs {{from A to X sense positive_unate when "" side {}}}
+    if {[dict exists $facts pair]} {
+        set inputs {A {power VPWR ground VGND} B {power VPWR ground VGND}}
+        set function (A&B)
+        set arcs {{from A to X sense positive_unate when "B" side {B 1}}
+                  {from B to X sense positive_unate when "A" side {A 1}}}
+    }
     makeFile [list dict create name $name kind buffer \
-        ports {A VPWR VGND X} \
+        ports [hand_ports $name] \
         pg_pins {VPWR {pg_type primary_power voltage_name VPWR}
                  VGND {pg_type primary_ground voltage_name VGND}} \
-        inputs {A {power VPWR ground VGND}} \
-        outputs {X {power VPWR ground VGND function A power_down (!VPWR+VGND)}} \
-        arcs {{from A to X sense positive_unate when "" side {}}}] \
+        inputs $inputs \
+        outputs [list X [list power VPWR ground VGND function $function power_down (!VPWR+VGND)]] \
+        arcs $arcs] \
         $name.tcl $cells_folder
 }
 
 # Subckt of a hand cell
 proc hand_netlist {name} {
     set facts [dict get $::cells $name]
-    set lines [list ".subckt [bulic::cells::subckt $name] A VPWR VGND X"]
+    set lines [list ".subckt [bulic::cells::subckt $name] [hand_ports $name]"]
     if {[dict get $facts input] ne "0"} {
         lappend lines "C1 A VGND [dict get $facts input]"
     }
-    lappend lines "B1 Y VGND V=v(A,VGND)" "R1 Y X [dict get $facts resistance]"
+    if {[dict exists $facts pair]} {
+        lappend lines "C3 B VGND [dict get $facts input]"
+        lappend lines "B1 Y VGND V=v(A,VGND)*v(B,VGND)/1.8"
+    } else {
+        lappend lines "B1 Y VGND V=v(A,VGND)"
+    }
+    lappend lines "R1 Y X [dict get $facts resistance]"
     if {[dict get $facts capacitance] ne "0"} {
         lappend lines "C2 X VGND [dict get $facts capacitance]"
     }
@@ -86,11 +112,14 @@ proc hand_kit_cell {libfile subckt} {
     foreach name [dict keys $::cells] {
         if {[bulic::cells::subckt $name] eq $subckt} {
             set facts [dict get $::cells $name]
-            set table [dict create pin X related_pin A group cell_rise kind timing \
-                index_1 [dict get $facts slews] index_2 [dict get $facts loads]]
+            set tables {}
+            foreach pin [lrange [hand_ports $name] 0 end-3] {
+                lappend tables [dict create pin X related_pin $pin group cell_rise kind timing \
+                    index_1 [dict get $facts slews] index_2 [dict get $facts loads]]
+            }
             return [dict create name $subckt area 5.0 input_voltage_range {} \
                 output_voltage_range {} max_capacitance {} max_transition {} \
-                tables [list $table]]
+                tables $tables]
         }
     }
     bulic::fail "cell $subckt not in $libfile"
@@ -114,7 +143,7 @@ proc use_hand_kit {} {
     set bulic::cells::folder $::cells_folder
     rename bulic::cells::kit_ports saved_kit_ports
     proc bulic::cells::kit_ports {name} {
-        return {A VPWR VGND X}
+        return [hand_ports $name]
     }
     rename bulic::tables::netlist_text saved_netlist_text
     proc bulic::tables::netlist_text {cell variant} {
@@ -187,7 +216,7 @@ test characterise-run-1 {the three hand cells characterise in one call} -setup {
     lsort [dict keys $results]
 } -cleanup {
     restore_kit
-} -result {hand_curved hand_good hand_slow}
+} -result {hand_curved hand_good hand_pair hand_slow}
 
 # ---------------------------------------------------------------------------
 # A good cell
@@ -364,11 +393,24 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
     }
     set found
 } -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 1 hand_good {1e-15 2e-14 1e-15 2e-14} 1\
-    hand_slow {1e-16 5e-13 1e-16 5e-13} 1}
+    hand_pair {1e-15 2e-14 1e-15 2e-14} 2 hand_slow {1e-16 5e-13 1e-16 5e-13} 1}
 
 test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
     set deck [dict get [submitted_decks hand_good.A_X.grid] hand_good.A_X.grid]
     list [llength [deck_column $deck point_slew]] [llength [submitted_decks hand_good.*]]
 } -result {25 4}
+
+test characterise-session-3 {each round of refinement runs every arc of a cell in one session} -body {
+    set decks [submitted_decks hand_pair.*]
+    set rounds {}
+    foreach {name deck} $decks {
+        if {[string match hand_pair.round* $name]} {
+            lappend rounds [regexp -all -line {^\* Arc (\S+) to X} $deck]
+        }
+    }
+    list [lsort [lsearch -all -inline -not -glob [dict keys $decks] hand_pair.round*]] \
+        [expr {[llength $rounds] >= 1}] [lsort -unique $rounds] \
+        [dict get $results hand_pair failures]
+} -result {{hand_pair.A_X.grid hand_pair.B_X.grid hand_pair.sizing} 1 2 {}}
 
 cleanupTests
