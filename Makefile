@@ -22,10 +22,9 @@ corners:
 test:
 	$(TCLSH) tests/all.tcl
 
-# CPU seconds and point count of each session of one cell at tt
+# points, ngspice CPU and transient seconds of every session at tt
 bench:
-	$(TCLSH) bin/bulic bench --cell lpflow_lsbuf_lh_isowell_4
-	$(TCLSH) bin/bulic bench --cell lpflow_isobufsrc_1
+	$(TCLSH) bin/bulic bench
 
 signoff:
 	signoff run signoff/bulic.toml -D variant=$(VARIANT)

@@ -11,9 +11,13 @@ Two commands set the bench to work.
     make lib     # characterise the default set and write build/lib/VARIANT/CORNER/*.lib
     make test    # run the tests; the last line reads "N passed, N failed"
 
-`make bench` prints the CPU seconds and point count of every ngspice session of one cell at tt, from an empty cache. `make signoff` judges the written libraries.
+`make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff` judges the written libraries.
 
-The number of ngspice workers is `nproc`, or BULIC_JOBS when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text and the ngspice version line.
+The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser and the model files. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
+
+A session loads the model library once and runs several groups of points. The sizing points of every arc and the capacitance of every input pin of a cell share one session, each arc's grid runs with its first midpoints, and each later round of refinement runs the midpoints of every arc of a cell together. `bulic lib` prints a line on stderr as each session starts and ends, and a closing line with the sessions run, the sessions served from the cache and the tables left out.
+
+`bulic lib` removes each library that it is asked to build before its first session and writes the new one by rename, so a failed build leaves no library. A session that fails as a whole (models that do not load, a crash, an error line outside the points) ends the command with a non-zero exit and names the session. A point that fails is run once more alone with a tenfold smaller step, and a point that fails again leaves its cell out of the library, named on the terminal. A build in which no cell passes writes no library and exits non-zero.
 
 ## 2 Required tools
 
@@ -61,7 +65,7 @@ The repository is laid out as below.
 | bin/bulic | command entry point: lib, corners, bench |
 | bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, report |
 | cells/ | one description per cell, and sets.tcl with the default set and the CI sample |
-| decks/ | SPICE deck templates |
+| decks/ | SPICE deck templates: the session frame and its arc and capacitance groups |
 | signoff/ | bulic.toml, the generated corner list, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
