@@ -4,12 +4,17 @@
 
 namespace eval bulic::ngspice {
     variable version   ""
-    variable running   0
     variable queue     {}
-    variable pending   {}
+    variable pending   0
+    variable wake      0
+    variable fault     ""
+    variable active    {}
     variable results   {}
     variable decks     {}
+    variable keys      {}
+    variable labels    {}
     variable simulated 0
+    variable served    0
     variable usage     {}
     variable cache_folder ""
     variable digests
@@ -21,10 +26,13 @@ namespace eval bulic::ngspice {
 
     # Tcl takes nan, inf and hex for doubles, so figures must match this
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # printed by rusage trantime, summed over every tran of the session
+    variable transient_pattern {^Transient analysis time\s*=\s*(.*)$}
 }
 
 # ---------------------------------------------------------------------------
-# Tool, workers and cache
+# Tool, workers and folders
 # ---------------------------------------------------------------------------
 
 proc bulic::ngspice::version {} {
@@ -45,17 +53,56 @@ proc bulic::ngspice::version {} {
     bulic::fail "ngspice -v printed no version line"
 }
 
+# Decimal digits only, because Tcl would read 010 as octal 8
 proc bulic::ngspice::jobs {} {
     if {[info exists ::env(BULIC_JOBS)] && $::env(BULIC_JOBS) ne ""} {
-        set count $::env(BULIC_JOBS)
-    } elseif {[catch {exec nproc} count]} {
+        set text $::env(BULIC_JOBS)
+        set source BULIC_JOBS
+    } elseif {[catch {exec nproc} text]} {
         bulic::fail "nproc failed and BULIC_JOBS is not set"
+    } else {
+        set source "nproc"
     }
-    if {![string is integer -strict $count] || $count < 1} {
-        bulic::fail "worker count '$count' is not a positive integer"
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
+        bulic::fail "$source '$text' is not a positive decimal worker count"
     }
-    return $count
+    return [scan $text %d]
 }
+
+proc bulic::ngspice::build_dir {args} {
+    return [file join [bulic::root] build {*}$args]
+}
+
+# The cache folder can be moved, so make bench measures runs from scratch
+proc bulic::ngspice::cache_root {} {
+    variable cache_folder
+    if {$cache_folder eq ""} {
+        set cache_folder [build_dir cache]
+    }
+    return $cache_folder
+}
+
+# Creates FOLDER and writes and deletes a probe file in it. The probe is
+# real, because file writable is true for root whatever the mode bits say.
+proc bulic::ngspice::writable {folder} {
+    set probe [file join $folder .bulic-probe-[pid]]
+    if {[catch {
+        file mkdir $folder
+        set channel [open $probe w]
+        close $channel
+        file delete $probe
+    }]} {
+        bulic::fail "build folder $folder is not writable"
+    }
+}
+
+proc bulic::ngspice::say {line} {
+    puts stderr $line
+}
+
+# ---------------------------------------------------------------------------
+# Cache
+# ---------------------------------------------------------------------------
 
 # The cache holds parsed results, so the parser's own text is part of the
 # key, and a change to it cannot leave results parsed the old way behind.
@@ -64,7 +111,8 @@ proc bulic::ngspice::jobs {} {
 proc bulic::ngspice::key {deck} {
     variable error_pattern
     variable number_pattern
-    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern]
+    variable transient_pattern
+    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern $transient_pattern]
     return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]"]
 }
 
@@ -80,10 +128,12 @@ proc bulic::ngspice::included_file {line} {
     return ""
 }
 
-# SHA-256 of every file that the deck's .lib and .include lines reach
+# SHA-256 of every file that the deck's .lib and .include lines reach. The
+# result is kept by the set of files the deck itself names, so the model
+# files are read and hashed once per command, since every deck of a run
+# names the same combined library.
 proc bulic::ngspice::model_digest {deck} {
     variable digests
-    set files {}
     set queue {}
     foreach line [split $deck \n] {
         set path [included_file $line]
@@ -91,6 +141,13 @@ proc bulic::ngspice::model_digest {deck} {
             lappend queue [file normalize $path]
         }
     }
+    set named [lsort -unique $queue]
+    if {[info exists digests($named)]} {
+        return $digests($named)
+    }
+
+    # every file reached
+    set files {}
     while {$queue ne {}} {
         set queue [lassign $queue path]
         if {$path in $files} {
@@ -110,25 +167,29 @@ proc bulic::ngspice::model_digest {deck} {
             }
         }
     }
-    set unread {}
-    foreach path $files {
-        if {![info exists digests($path)]} {
-            lappend unread $path
-        }
-    }
-    if {$unread ne {}} {
-        foreach line [split [exec sha256sum -- {*}$unread] \n] {
+
+    # one sum per file, in path order
+    set sums {}
+    if {$files ne {}} {
+        foreach line [split [exec sha256sum -- {*}$files] \n] {
             if {![regexp {^([0-9a-f]{64})  (.+)$} $line -> sum path]} {
                 bulic::fail "sha256sum printed a line not understood: $line"
             }
-            set digests($path) $sum
+            dict set sums $path $sum
         }
     }
-    set sums {}
+    set digest {}
     foreach path [lsort $files] {
-        lappend sums $digests($path)
+        lappend digest [dict get $sums $path]
     }
-    return [join $sums " "]
+    set digests($named) [join $digest " "]
+    return $digests($named)
+}
+
+# Drops the model digests, so files changed since are hashed again
+proc bulic::ngspice::forget_models {} {
+    variable digests
+    array unset digests
 }
 
 # SHA-256 of a text, from coreutils, which is many times faster than Tcl
@@ -140,31 +201,87 @@ proc bulic::ngspice::sha256 {text} {
     return $hex
 }
 
-proc bulic::ngspice::build_dir {args} {
-    return [file join [bulic::root] build {*}$args]
-}
-
-# The cache folder can be moved, so make bench measures runs from scratch
 proc bulic::ngspice::cache_path {key} {
-    variable cache_folder
-    if {$cache_folder eq ""} {
-        set cache_folder [build_dir cache]
-    }
-    return [file join $cache_folder [string range $key 0 1] $key.tcl]
+    return [file join [cache_root] [string range $key 0 1] $key.tcl]
 }
 
+# Result of the entry for KEY, or an empty string when there is none. A
+# damaged entry is removed and named, and the deck is then simulated again.
 proc bulic::ngspice::cache_read {key} {
     set path [cache_path $key]
-    if {![file readable $path]} {
+    if {![file exists $path]} {
         return {}
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[catch {dict size $text}]
-            || ![dict exists $text status] || ![dict exists $text errors] || ![dict exists $text points]
-            || [dict get $text status] ni {ok error}} {
-        bulic::fail "cache entry $path is garbled"
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        bulic::fail "cache entry $path can't be read: $message"
+    }
+    set reason [cache_damage $key $text]
+    if {$reason eq ""} {
+        return [dict get $text result]
+    }
+    if {[catch {file delete $path} message]} {
+        bulic::fail "damaged cache entry $path can't be removed: $message"
+    }
+    say "removed damaged cache entry $path: $reason"
+    return {}
+}
+
+# Why the entry TEXT can't be served for KEY, or an empty string
+proc bulic::ngspice::cache_damage {key text} {
+    variable number_pattern
+    if {[catch {dict size $text}]} {
+        return "not a dict"
+    }
+    if {![dict exists $text key] || ![dict exists $text sha256] || ![dict exists $text result]} {
+        return "no key, SHA-256 and result"
+    }
+    if {[dict get $text key] ne $key} {
+        return "key of another deck"
+    }
+    set result [dict get $text result]
+    if {[sha256 $result] ne [dict get $text sha256]} {
+        return "result does not match its SHA-256"
+    }
+
+    # the result as parse gives it
+    if {[catch {dict size $result}]
+            || [lsort [dict keys $result]] ne {errors points status transient}
+            || [dict get $result status] ne "ok" || [dict get $result errors] ne {}
+            || [catch {dict size [dict get $result points]}]} {
+        return "result is not a parsed session"
+    }
+    set transient [dict get $result transient]
+    if {$transient ne "" && ![regexp $number_pattern $transient]} {
+        return "transient time is not a number: [shorten $transient]"
+    }
+    dict for {index point} [dict get $result points] {
+        if {[catch {dict size $point}] || ![dict exists $point status]} {
+            return "point [shorten $index] has no status"
+        }
+        if {[dict get $point status] ni {pass fail}} {
+            return "point [shorten $index] has status [shorten [dict get $point status]]"
+        }
+        if {![dict exists $point figures] || [catch {dict size [dict get $point figures]}]} {
+            return "point [shorten $index] has no figures"
+        }
+        dict for {name value} [dict get $point figures] {
+            if {![regexp $number_pattern $value]} {
+                return "figure [shorten $name] of point [shorten $index] is not a number: [shorten $value]"
+            }
+        }
+    }
+    return ""
+}
+
+# Garbled text cut to one short line for a message
+proc bulic::ngspice::shorten {text} {
+    set text [string map {\n " " \r " "} $text]
+    if {[string length $text] > 40} {
+        set text "[string range $text 0 39]..."
     }
     return $text
 }
@@ -173,7 +290,7 @@ proc bulic::ngspice::cache_write {key result} {
     set path [cache_path $key]
     file mkdir [file dirname $path]
     set channel [open $path.tmp w]
-    puts -nonewline $channel $result
+    puts -nonewline $channel [dict create key $key sha256 [sha256 $result] result $result]
     close $channel
     file rename -force $path.tmp $path
 }
@@ -185,16 +302,25 @@ proc bulic::ngspice::cache_write {key result} {
 # A point is the text between its begin and end lines. It passes when the
 # session said so, no error line fell inside it and every printed figure is
 # a number. An error line outside every point, or a point that never ended,
-# makes the whole run an error.
+# makes the whole run an error. The transient time is the last one that
+# rusage printed, and stays empty when it printed none.
 proc bulic::ngspice::parse {log exit_code} {
     variable error_pattern
     variable number_pattern
+    variable transient_pattern
     set points {}
     set errors {}
     set current ""
     set ended {}
+    set transient ""
+    set timed 0
     foreach line [split $log \n] {
         set line [string trim $line]
+        if {[regexp $transient_pattern $line -> seconds]} {
+            set transient $seconds
+            set timed 1
+            continue
+        }
         if {[regexp {^bulic point ([0-9]+) begin$} $line -> index]} {
             if {$current ne ""} {
                 lappend errors "point $current has no end line"
@@ -255,81 +381,161 @@ proc bulic::ngspice::parse {log exit_code} {
             dict set points $index status pass
         }
     }
+    if {$timed && ![regexp $number_pattern $transient]} {
+        lappend errors "transient analysis time is not a number: $transient"
+    }
     set status [expr {$errors eq {} ? "ok" : "error"}]
-    return [dict create status $status errors $errors points $points]
+    return [dict create status $status errors $errors points $points transient $transient]
 }
 
 # ---------------------------------------------------------------------------
 # Pool
 # ---------------------------------------------------------------------------
 
-# DECKS is a dict name -> deck text. Returns name -> parsed result. Decks
-# already in the cache start no process.
-proc bulic::ngspice::run_all {decks_in} {
+# DECKS is a dict name -> deck text, LABELS an optional dict name -> label
+# for the progress lines. Returns name -> parsed result. Decks already in
+# the cache start no process. A fault that is no session's own stops every
+# running session and fails the run.
+proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     variable queue
     variable pending
+    variable wake
+    variable fault
+    variable active
     variable results
     variable decks
-    variable running
+    variable keys
+    variable labels
+    variable served
 
     set decks $decks_in
+    set labels $labels_in
     set results {}
+    set keys {}
     set queue {}
+    set active {}
+    set fault ""
+    if {[dict size $decks] == 0} {
+        return {}
+    }
+    foreach folder [list [cache_root] [build_dir runs] [build_dir failed]] {
+        writable $folder
+    }
+
+    # cache hits
     dict for {name deck} $decks {
-        set cached [cache_read [key $deck]]
+        set key [key $deck]
+        dict set keys $name $key
+        set cached [cache_read $key]
         if {$cached ne {}} {
+            incr served
             dict set results $name $cached
+            say "cache  [label $name]: [summary $cached]"
         } else {
             lappend queue $name
         }
     }
+
+    # sessions
     set pending [llength $queue]
     set workers [expr {min([jobs], max(1, [llength $queue]))}]
-    for {set worker 0} {$worker < $workers} {incr worker} {
-        start $worker
+    if {[catch {
+        for {set worker 0} {$worker < $workers} {incr worker} {
+            start $worker
+        }
+        while {$pending > 0 && $fault eq ""} {
+            vwait [namespace current]::wake
+        }
+    } message]} {
+        set fault $message
     }
-    while {$pending > 0} {
-        vwait [namespace current]::pending
+    if {$fault ne ""} {
+        set message $fault
+        stop_all
+        bulic::fail $message
     }
     return $results
 }
 
+proc bulic::ngspice::label {name} {
+    variable labels
+    if {[dict exists $labels $name]} {
+        return [dict get $labels $name]
+    }
+    return $name
+}
+
+# Point count of a result, with the failed points if any
+proc bulic::ngspice::summary {result} {
+    set failed 0
+    dict for {index point} [dict get $result points] {
+        if {[dict get $point status] ne "pass"} {
+            incr failed
+        }
+    }
+    set count [dict size [dict get $result points]]
+    set text [expr {$count == 1 ? "1 point" : "$count points"}]
+    if {$failed > 0} {
+        append text " ($failed failed)"
+    }
+    return $text
+}
+
+# ngspice writes its log into the run folder, so the pipe carries only what
+# the shell itself prints and its end marks the end of the session
 proc bulic::ngspice::start {worker} {
     variable queue
     variable decks
+    variable active
     if {$queue eq {}} {
         return
     }
     set queue [lassign $queue name]
     set folder [build_dir runs w$worker]
     file mkdir $folder
+    file delete [file join $folder cpu.txt] [file join $folder ngspice.log]
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [dict get $decks $name]
     close $channel
 
-    set ::env(OMP_NUM_THREADS) 1
     # the shell reports its child's CPU seconds, which make bench adds up
-    file delete [file join $folder cpu.txt]
-    set command [list /bin/sh -c {cd "$1" && ngspice -b deck.sp; code=$?; times > cpu.txt; exit $code} sh $folder]
-    set pipe [open |[concat $command [list 2>@1]] r]
+    set ::env(OMP_NUM_THREADS) 1
+    set script {cd "$1" || exit 125; ngspice -b deck.sp > ngspice.log 2>&1; code=$?; times > cpu.txt; exit $code}
+    set pipe [open |[list /bin/sh -c $script sh $folder 2>@1] r]
     fconfigure $pipe -blocking 0 -translation auto
-    set state [dict create name $name log "" worker $worker folder $folder \
-        start [clock milliseconds]]
-    fileevent $pipe readable [list [namespace current]::collect $pipe $state]
+    dict set active $pipe [dict create name $name worker $worker folder $folder said ""]
+    fileevent $pipe readable [list [namespace current]::event $pipe]
+    say "start  [label $name]"
 }
 
-proc bulic::ngspice::collect {pipe state} {
+# An error in a handler would only reach bgerror and leave vwait waiting,
+# so it is kept and run_all raises it
+proc bulic::ngspice::event {pipe} {
+    variable fault
+    variable wake
+    if {[catch {collect $pipe} message] && $fault eq ""} {
+        set fault $message
+        incr wake
+    }
+}
+
+proc bulic::ngspice::collect {pipe} {
     variable pending
+    variable wake
+    variable active
     variable results
-    variable decks
+    variable keys
     variable simulated
 
-    dict append state log [read $pipe]
+    set said [read $pipe]
+    dict set active $pipe said "[dict get $active $pipe said]$said"
     if {![eof $pipe]} {
-        fileevent $pipe readable [list [namespace current]::collect $pipe $state]
         return
     }
+    set session [dict get $active $pipe]
+    set active [dict remove $active $pipe]
     fconfigure $pipe -blocking 1
+    set said [dict get $session said]
     set code 0
     if {[catch {close $pipe} message options]} {
         set details [dict get $options -errorcode]
@@ -337,30 +543,71 @@ proc bulic::ngspice::collect {pipe state} {
             set code [lindex $details 2]
         } else {
             set code 1
-            dict append state log "\nerror: $message"
+            append said "\nerror: $message"
         }
     }
-    set name [dict get $state name]
-    set log [dict get $state log]
-    set folder [dict get $state folder]
-    set channel [open [file join $folder ngspice.log] w]
-    puts -nonewline $channel $log
-    close $channel
+
+    # log, with anything the shell printed added at its end
+    set name [dict get $session name]
+    set folder [dict get $session folder]
+    set path [file join $folder ngspice.log]
+    set log ""
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set log [read $channel]
+        close $channel
+    }
+    if {$said ne ""} {
+        set channel [open $path a]
+        puts -nonewline $channel $said
+        close $channel
+        append log $said
+    }
 
     set result [parse $log $code]
-    record_usage $name $folder [dict size [dict get $result points]]
-    set deck [dict get $decks $name]
+    set cpu [record_usage $name $folder $result]
     if {[dict get $result status] eq "ok"} {
-        cache_write [key $deck] $result
+        cache_write [dict get $keys $name] $result
+        say "end    [label $name]: [summary $result], [format %.1f $cpu] CPU s"
     } else {
-        file mkdir [build_dir failed]
-        file copy -force [file join $folder ngspice.log] [build_dir failed $name.log]
+        file copy -force $path [build_dir failed $name.log]
         file copy -force [file join $folder deck.sp] [build_dir failed $name.sp]
+        say "failed [label $name]: [lindex [dict get $result errors] 0]"
     }
     incr simulated
     dict set results $name $result
-    start [dict get $state worker]
+    start [dict get $session worker]
     incr pending -1
+    incr wake
+}
+
+# Stops every running session, the shell and its ngspice alike
+proc bulic::ngspice::stop_all {} {
+    variable active
+    variable queue
+    foreach pipe [dict keys $active] {
+        stop $pipe
+    }
+    set active {}
+    set queue {}
+}
+
+# The shell is held first, so it can't start ngspice while its children are
+# looked up. With ngspice killed it is let go, so it reaps ngspice and ends.
+proc bulic::ngspice::stop {pipe} {
+    set shell [lindex [pid $pipe] 0]
+    catch {exec kill -STOP $shell}
+    if {[catch {exec pgrep -P $shell} children]} {
+        set children {}
+    }
+    if {$children ne {}} {
+        catch {exec kill -KILL {*}$children}
+        catch {exec kill -CONT $shell}
+    } else {
+        catch {exec kill -KILL $shell}
+    }
+    fconfigure $pipe -blocking 1
+    catch {close $pipe}
 }
 
 # Number of ngspice processes this bench has started
@@ -369,8 +616,16 @@ proc bulic::ngspice::simulated {} {
     return $simulated
 }
 
-# CPU seconds of one finished run, from the second line of the shell's times
-proc bulic::ngspice::record_usage {name folder points} {
+# Sessions simulated and sessions served from the cache by this process
+proc bulic::ngspice::counts {} {
+    variable simulated
+    variable served
+    return [dict create run $simulated cache $served]
+}
+
+# CPU seconds of one finished run, from the second line of the shell's
+# times, kept with its label, transient time and point count
+proc bulic::ngspice::record_usage {name folder result} {
     variable usage
     set path [file join $folder cpu.txt]
     if {![file readable $path]} {
@@ -384,10 +639,13 @@ proc bulic::ngspice::record_usage {name folder points} {
         bulic::fail "run $name: CPU figure not understood: [lindex $lines end]"
     }
     set seconds [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
-    lappend usage [dict create name $name cpu $seconds points $points]
+    lappend usage [dict create name $name label [label $name] cpu $seconds \
+        transient [dict get $result transient] points [dict size [dict get $result points]]]
+    return $seconds
 }
 
-# Runs started by this process: name, CPU seconds and point count
+# Sessions started by this process: name, label, CPU seconds, transient
+# seconds and point count
 proc bulic::ngspice::usage {} {
     variable usage
     return $usage

@@ -18,6 +18,56 @@ proc failure {script} {
     return [list [dict get $options -errorcode] $message]
 }
 
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Change of each count of bulic::ngspice::counts
+proc count_change {before after} {
+    dict map {name value} $after {
+        expr {$value - [dict get $before $name]}
+    }
+}
+
+# Lines that SCRIPT writes on stderr, kept off the terminal
+namespace eval capture {
+    variable text ""
+    namespace export initialize finalize write
+    namespace ensemble create
+}
+
+proc capture::initialize {handle mode} {
+    return {initialize finalize write}
+}
+
+proc capture::finalize {handle} {}
+
+proc capture::write {handle buffer} {
+    variable text
+    append text $buffer
+    return ""
+}
+
+proc stderr_lines {script} {
+    set capture::text ""
+    chan push stderr capture
+    set code [catch {uplevel 1 $script} message options]
+    chan pop stderr
+    if {$code} {
+        return -options $options $message
+    }
+    return [split [string trimright $capture::text \n] \n]
+}
+
 proc point_of {result index} {
     return [dict get $result points $index]
 }
@@ -138,6 +188,32 @@ test ngspice-parse-12 {an empty log is an error} -body {
     list [dict get $result status] [dict get $result errors] [dict get $result points]
 } -result {error {{no point was reported}} {}}
 
+# rusage trantime prints the total of every tran run so far
+test ngspice-parse-13 {the transient time is the last one printed, whichever is greater} -body {
+    lmap order {{0.053 0.118} {0.118 0.053}} {
+        lassign $order first last
+        set log [log_text $clean "Transient analysis time = $first" "Transient analysis time = $last"]
+        set result [bulic::ngspice::parse $log 0]
+        list [dict get $result status] [dict get $result transient]
+    }
+} -result {{ok 0.118} {ok 0.053}}
+
+test ngspice-parse-14 {a log without a transient time gives an empty one and no error} -body {
+    set result [bulic::ngspice::parse $clean 0]
+    list [dict get $result status] [dict get $result transient]
+} -result {ok {}}
+
+test ngspice-parse-15 {a transient time that is not a number makes the run an error} -body {
+    lmap value {abc nan {} 0.1s} {
+        set result [bulic::ngspice::parse [log_text $clean "Transient analysis time = $value"] 0]
+        list [dict get $result status] [dict get $result errors]
+    }
+} -result [list \
+    {error {{transient analysis time is not a number: abc}}} \
+    {error {{transient analysis time is not a number: nan}}} \
+    {error {{transient analysis time is not a number: }}} \
+    {error {{transient analysis time is not a number: 0.1s}}}]
+
 # ---------------------------------------------------------------------------
 # Worker count
 # ---------------------------------------------------------------------------
@@ -152,27 +228,42 @@ test ngspice-jobs-1 {BULIC_JOBS sets the worker count} -body {
     array set ::env $saved_jobs
 } -result 3
 
-test ngspice-jobs-2 {BULIC_JOBS of 0 or of a word fails} -body {
-    lmap value {0 two} {
+# Tcl reads 010 as octal, and takes signs, spaces and hex for integers
+test ngspice-jobs-2 {BULIC_JOBS takes decimal digits only} -body {
+    set ::env(BULIC_JOBS) 010
+    bulic::ngspice::jobs
+} -cleanup {
+    unset -nocomplain ::env(BULIC_JOBS)
+    array set ::env $saved_jobs
+} -result 10
+
+test ngspice-jobs-3 {BULIC_JOBS of 0, with a sign, a space, hex or a word fails} -body {
+    lmap value {0 -2 +2 0x4 " 2" "2 " two} {
         set ::env(BULIC_JOBS) $value
         failure {bulic::ngspice::jobs}
     }
 } -cleanup {
     unset -nocomplain ::env(BULIC_JOBS)
     array set ::env $saved_jobs
-} -result {{BULIC {worker count '0' is not a positive integer}}\
-    {BULIC {worker count 'two' is not a positive integer}}}
+} -result [list \
+    {BULIC {BULIC_JOBS '0' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS '-2' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS '+2' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS '0x4' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS ' 2' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS '2 ' is not a positive decimal worker count}} \
+    {BULIC {BULIC_JOBS 'two' is not a positive decimal worker count}}]
 
 # ---------------------------------------------------------------------------
 # Cache
 # ---------------------------------------------------------------------------
 
 # Small deck that reports one passing point from an operating point
-proc probe_deck {title} {
+proc probe_deck {title {volts 1}} {
     return [log_text \
         "* $title" \
         "r1 a 0 1k" \
-        "v1 a 0 1" \
+        "v1 a 0 $volts" \
         ".control" \
         "op" \
         "echo \"bulic point 0 begin\"" \
@@ -196,19 +287,37 @@ test ngspice-cache-0 {the key changes when the parser changes} -setup {
     set bulic::ngspice::error_pattern $saved
 } -result 1
 
+# forget_models stands for the start of a new command
 test ngspice-cache-4 {the key changes when a model file the deck reads changes} -setup {
     set models [makeFile ".lib tt\n.include ngspice_digest_inner.spice\n.endl tt\n" ngspice_digest.lib]
     set inner [makeFile "* first\n" ngspice_digest_inner.spice]
 } -body {
     set deck "* digest\n.lib \"$models\" tt\n.end\n"
     set before [bulic::ngspice::key $deck]
-    array unset bulic::ngspice::digests
+    bulic::ngspice::forget_models
     makeFile "* second\n" ngspice_digest_inner.spice
     expr {[bulic::ngspice::key $deck] ne $before}
 } -cleanup {
     removeFile ngspice_digest.lib
     removeFile ngspice_digest_inner.spice
 } -result 1
+
+test ngspice-cache-6 {the model files are hashed once per command} -setup {
+    set models [makeFile ".lib tt\n.include ngspice_once_inner.spice\n.endl tt\n" ngspice_once.lib]
+    set inner [makeFile "* first\n" ngspice_once_inner.spice]
+} -body {
+    set deck "* digest once\n.lib \"$models\" tt\n.end\n"
+    set other "* another deck on the same library\n.lib \"$models\" tt\n.end\n"
+    set before [bulic::ngspice::model_digest $deck]
+    makeFile "* second\n" ngspice_once_inner.spice
+    set unchanged [list [bulic::ngspice::model_digest $deck] [bulic::ngspice::model_digest $other]]
+    bulic::ngspice::forget_models
+    list [expr {$unchanged eq [list $before $before]}] \
+        [expr {[bulic::ngspice::model_digest $deck] ne $before}]
+} -cleanup {
+    removeFile ngspice_once.lib
+    removeFile ngspice_once_inner.spice
+} -result {1 1}
 
 test ngspice-cache-5 {a model file that does not exist fails the key} -body {
     bulic::ngspice::key "* digest\n.include \"/nonexistent/nokit.spice\"\n.end\n"
@@ -222,38 +331,123 @@ test ngspice-cache-1 {the key changes when the deck changes by one character} -b
          [expr {[string length $deck] == [string length $other]}]
 } -result {1 0 1}
 
-test ngspice-cache-2 {a deck run twice starts ngspice once} -setup {
+test ngspice-cache-2 {a deck run twice starts ngspice once and counts one hit} -setup {
     set deck [probe_deck "ngspice.test cache"]
     file delete [bulic::ngspice::cache_path [bulic::ngspice::key $deck]]
 } -body {
-    set before [bulic::ngspice::simulated]
+    set before [bulic::ngspice::counts]
     set first [dict get [bulic::ngspice::run_all [dict create probe $deck]] probe]
-    set between [bulic::ngspice::simulated]
+    set between [bulic::ngspice::counts]
     set second [dict get [bulic::ngspice::run_all [dict create probe $deck]] probe]
-    list [expr {$between - $before}] [expr {[bulic::ngspice::simulated] - $between}] \
+    set after [bulic::ngspice::counts]
+    list [count_change $before $between] [count_change $between $after] \
         [dict get $first status] [dict get [point_of $first 0] figures] \
         [expr {$first eq $second}]
-} -result {1 0 ok {level 1.000000e+00} 1}
+} -result {{run 1 cache 0} {run 0 cache 1} ok {level 1.000000e+00} 1}
 
-# Junk of both kinds: text that is not a dict, and a dict without the
-# parser's points and errors, as an entry of an older format would be.
-test ngspice-cache-3 {a garbled cache entry fails instead of giving a result} -setup {
-    set deck [probe_deck "ngspice.test garbled cache entry"]
+# ---------------------------------------------------------------------------
+# Damaged cache entries
+# ---------------------------------------------------------------------------
+
+# Runs DECK into a fresh entry, replaces the entry's text by what EDIT gives
+# for it and runs the deck twice more. Gives the sessions simulated by the
+# first of these, its figures, the stderr lines naming the entry (as ENTRY)
+# and whether the last run was served the same result from the cache.
+proc damaged_rerun {deck edit} {
     set path [bulic::ngspice::cache_path [bulic::ngspice::key $deck]]
-    file mkdir [file dirname $path]
-} -body {
-    lmap junk {"status ok points \{0" "status ok"} {
-        set channel [open $path w]
-        puts -nonewline $channel $junk
-        close $channel
-        set before [bulic::ngspice::simulated]
-        set outcome [failure {bulic::ngspice::run_all [dict create probe $deck]}]
-        list [lindex $outcome 0] [string match "*garbled*" [lindex $outcome 1]] \
-            [expr {[bulic::ngspice::simulated] - $before}]
-    }
-} -cleanup {
     file delete $path
-} -result {{BULIC 1 0} {BULIC 1 0}}
+    bulic::ngspice::run_all [dict create probe $deck]
+    write_text $path [{*}$edit [read_text $path]]
+
+    set before [bulic::ngspice::simulated]
+    set lines [stderr_lines {
+        set result [dict get [bulic::ngspice::run_all [dict create probe $deck]] probe]
+    }]
+    set simulated [expr {[bulic::ngspice::simulated] - $before}]
+    set again [dict get [bulic::ngspice::run_all [dict create probe $deck]] probe]
+    set named {}
+    foreach line $lines {
+        if {[string first $path $line] >= 0} {
+            lappend named [string map [list $path ENTRY] $line]
+        }
+    }
+    return [list $simulated [dict get [point_of $result 0] figures] $named \
+        [expr {$again eq $result && [bulic::ngspice::simulated] - $before == 1}]]
+}
+
+proc changed_figure {text} {
+    set changed [string map {1.000000e+00 1.100000e+00} $text]
+    if {$changed eq $text} {
+        return -code error "entry holds no figure 1.000000e+00"
+    }
+    return $changed
+}
+
+# The figure and the point are changed with the SHA-256 made to match
+proc word_figure {text} {
+    dict set text result points 0 figures level abc
+    dict set text sha256 [bulic::ngspice::sha256 [dict get $text result]]
+    return $text
+}
+
+proc statusless_point {text} {
+    dict unset text result points 0 status
+    dict set text sha256 [bulic::ngspice::sha256 [dict get $text result]]
+    return $text
+}
+
+proc cut_short {text} {
+    return [string range $text 0 end-20]
+}
+
+# The entry of another deck, written fresh, in place of the own one
+proc entry_of {deck text} {
+    set path [bulic::ngspice::cache_path [bulic::ngspice::key $deck]]
+    file delete $path
+    bulic::ngspice::run_all [dict create other $deck]
+    return [read_text $path]
+}
+
+# An entry as release 1 wrote it: the parsed result alone
+proc bare_result {text} {
+    return [dict get $text result]
+}
+
+proc constant {value text} {
+    return $value
+}
+
+test ngspice-damage-1 {an entry with a changed figure is removed, named and simulated again} -body {
+    damaged_rerun [probe_deck "ngspice.test changed figure"] changed_figure
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: result does not match its SHA-256}} 1}
+
+test ngspice-damage-2 {an entry with abc for a figure and a matching SHA-256 is simulated again} -body {
+    damaged_rerun [probe_deck "ngspice.test word figure"] word_figure
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: figure level of point 0 is not a number: abc}} 1}
+
+test ngspice-damage-3 {an entry cut short is simulated again} -body {
+    damaged_rerun [probe_deck "ngspice.test entry cut short"] cut_short
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: not a dict}} 1}
+
+test ngspice-damage-4 {an entry that holds another deck's key is simulated again} -body {
+    set other [probe_deck "ngspice.test other key, two volts" 2]
+    damaged_rerun [probe_deck "ngspice.test own key"] [list entry_of $other]
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: key of another deck}} 1}
+
+test ngspice-damage-5 {an entry with a point without a status is simulated again} -body {
+    damaged_rerun [probe_deck "ngspice.test point without status"] statusless_point
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: point 0 has no status}} 1}
+
+# Release 1 entries hold no key and no sum. The junk is text that is not a
+# dict and a dict without points and errors.
+test ngspice-damage-6 {entries without key and sum and junk entries are simulated again} -body {
+    lmap edit {bare_result {constant "status ok points \{0"} {constant "status ok"}} {
+        damaged_rerun [probe_deck "ngspice.test release 1 entry"] $edit
+    }
+} -result [list \
+    {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: no key, SHA-256 and result}} 1} \
+    {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: not a dict}} 1} \
+    {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: no key, SHA-256 and result}} 1}]
 
 # ---------------------------------------------------------------------------
 # Runs that fail outside every point
@@ -262,13 +456,6 @@ test ngspice-cache-3 {a garbled cache entry fails instead of giving a result} -s
 proc failed_copies {name} {
     return [list [bulic::ngspice::build_dir failed $name.log] \
                  [bulic::ngspice::build_dir failed $name.sp]]
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # A stale entry from a run parsed before would be read instead of the run
@@ -303,6 +490,244 @@ test ngspice-outside-3 {an unknown .control command before the point gives an er
 } -cleanup {
     file delete {*}[failed_copies ngspice_test_control_command]
 } -result {error 1 1}
+
+# ---------------------------------------------------------------------------
+# Folders and handler faults
+# ---------------------------------------------------------------------------
+
+set bench [file dirname [file dirname [file normalize [info script]]]]
+
+# Fresh build root for a child under the scratch folder
+proc child_root {name} {
+    set root [file join [temporaryDirectory] ngspice_child_$name]
+    if {[file exists $root]} {
+        exec chmod -R u+w $root
+        file delete -force $root
+    }
+    file mkdir $root
+    return $root
+}
+
+# Runs BODY in a child tclsh whose bench writes under ROOT/build, and gives
+# its exit code and stderr lines. The child ends on an error the way
+# bin/bulic does, with one line for a bench error and a stack otherwise. As
+# root it runs without CAP_DAC_OVERRIDE, so a folder's mode bits hold for
+# it, and timeout turns a hang into exit code 124.
+proc child_run {root body} {
+    set script [string map [list @BENCH@ [list $::bench] @ROOT@ [list $root] @BODY@ $body] {
+        lappend auto_path @BENCH@
+        package require bulic
+        set bulic::root @ROOT@
+        set ::env(BULIC_JOBS) 2
+        if {[catch {@BODY@} message options]} {
+            if {[dict get $options -errorcode] eq "BULIC"} {
+                puts stderr "bulic: $message"
+            } else {
+                puts stderr [dict get $options -errorinfo]
+            }
+            exit 1
+        }
+    }]
+    set path [file join $root child.tcl]
+    set errors [file join $root child.err]
+    write_text $path $script
+    set command [list timeout 60]
+    if {[exec id -u] == 0} {
+        lappend command setpriv --bounding-set=-dac_override
+    }
+    lappend command [info nameofexecutable] $path
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} message options]} {
+        set details [dict get $options -errorcode]
+        set code [expr {[lindex $details 0] eq "CHILDSTATUS" ? [lindex $details 2] : $message}]
+    }
+    return [list $code [split [string trimright [read_text $errors] \n] \n]]
+}
+
+# Processes whose working folder lies under ROOT, as a running session's does
+proc processes_under {root} {
+    set found {}
+    foreach link [glob -nocomplain /proc/\[0-9\]*/cwd] {
+        if {![catch {file readlink $link} folder] && [string match $root/* $folder]} {
+            lappend found [file tail [file dirname $link]]
+        }
+    }
+    return $found
+}
+
+proc read_only {folder} {
+    file mkdir $folder
+    file attributes $folder -permissions 0555
+}
+
+set read_only_body [list bulic::ngspice::run_all [dict create probe [probe_deck "ngspice.test read-only folder"]]]
+
+test ngspice-folder-1 {a read-only cache folder gives one line naming it and exit 1} -setup {
+    set root [child_root cache]
+    read_only [file join $root build cache]
+} -body {
+    child_run $root $read_only_body
+} -cleanup {
+    file attributes [file join $root build cache] -permissions 0755
+    file delete -force $root
+} -result [list 1 [list "bulic: build folder [file join [temporaryDirectory] ngspice_child_cache build cache] is not writable"]]
+
+test ngspice-folder-2 {a read-only runs folder gives one line naming it and exit 1} -setup {
+    set root [child_root runs]
+    read_only [file join $root build runs]
+} -body {
+    child_run $root $read_only_body
+} -cleanup {
+    file attributes [file join $root build runs] -permissions 0755
+    file delete -force $root
+} -result [list 1 [list "bulic: build folder [file join [temporaryDirectory] ngspice_child_runs build runs] is not writable"]]
+
+test ngspice-folder-3 {a read-only folder for failed runs gives one line naming it and exit 1} -setup {
+    set root [child_root failed]
+    read_only [file join $root build failed]
+} -body {
+    child_run $root $read_only_body
+} -cleanup {
+    file attributes [file join $root build failed] -permissions 0755
+    file delete -force $root
+} -result [list 1 [list "bulic: build folder [file join [temporaryDirectory] ngspice_child_failed build failed] is not writable"]]
+
+test ngspice-folder-4 {a read-only build folder gives one line naming the cache folder} -setup {
+    set root [child_root build]
+    read_only [file join $root build]
+} -body {
+    child_run $root $read_only_body
+} -cleanup {
+    file attributes [file join $root build] -permissions 0755
+    file delete -force $root
+} -result [list 1 [list "bulic: build folder [file join [temporaryDirectory] ngspice_child_build build cache] is not writable"]]
+
+test ngspice-folder-5 {a folder under a regular file is not writable} -setup {
+    set plain [makeFile "" ngspice_plain_file]
+} -body {
+    failure {bulic::ngspice::writable [file join $plain cache]}
+} -cleanup {
+    removeFile ngspice_plain_file
+} -result [list BULIC "build folder [file join [temporaryDirectory] ngspice_plain_file cache] is not writable"]
+
+test ngspice-folder-6 {a writable folder is created and left without the probe file} -setup {
+    set folder [file join [temporaryDirectory] ngspice_writable new]
+    file delete -force [file dirname $folder]
+} -body {
+    bulic::ngspice::writable $folder
+    list [file isdirectory $folder] [glob -nocomplain -tails -directory $folder *] \
+        [glob -nocomplain -tails -types {hidden f} -directory $folder *]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -result {1 {} {}}
+
+# Transient of some minutes, which must still be running when the other
+# session fails
+set slow_deck [log_text \
+    "* ngspice.test slow session" \
+    "v1 a 0 sin(0 1 1g)" \
+    "r1 a b 1k" \
+    "c1 b 0 1p" \
+    ".control" \
+    "tran 1p 20u" \
+    "echo \"bulic point 0 begin\"" \
+    "echo \"bulic point 0 pass\"" \
+    "echo \"bulic point 0 end\"" \
+    "quit" \
+    ".endc" \
+    ".end" ""]
+
+# The quick session's entry folder is taken by a regular file, so its
+# cache_write fails in the handler after the folder checks have passed.
+test ngspice-handler-1 {an error in a handler ends run_all with its message and stops every session} -setup {
+    set root [child_root handler]
+    set quick [probe_deck "ngspice.test handler fault"]
+    set blocked [file join $root build cache [string range [bulic::ngspice::key $quick] 0 1]]
+    file mkdir [file dirname $blocked]
+    write_text $blocked ""
+} -body {
+    lassign [child_run $root [list bulic::ngspice::run_all [dict create slow $slow_deck quick $quick]]] code lines
+    set left [processes_under $root]
+    list $code [lrange $lines 0 end-1] [lindex $lines end] $left
+} -cleanup {
+    foreach process [processes_under $root] {
+        catch {exec kill -KILL $process}
+    }
+    file delete -force $root
+} -result [list 1 {{start  slow} {start  quick}} \
+    "bulic: can't create directory \"[file join [temporaryDirectory] ngspice_child_handler build cache [string range [bulic::ngspice::key [probe_deck "ngspice.test handler fault"]] 0 1]]\": file already exists" {}]
+
+# ---------------------------------------------------------------------------
+# Progress lines and usage
+# ---------------------------------------------------------------------------
+
+# Deck with two transients, which rusage adds up
+set timed_deck [log_text \
+    "* ngspice.test transient time" \
+    "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)" \
+    "r1 a b 1k" \
+    "c1 b 0 1p" \
+    ".control" \
+    "tran 1p 20n" \
+    "tran 1p 20n" \
+    "op" \
+    "echo \"bulic point 0 begin\"" \
+    "let level = v(a)" \
+    "print level" \
+    "echo \"bulic point 0 pass\"" \
+    "echo \"bulic point 0 end\"" \
+    "rusage trantime" \
+    "quit" \
+    ".endc" \
+    ".end" ""]
+
+test ngspice-usage-1 {a session's usage holds its label, CPU and transient seconds and points} -setup {
+    file delete [bulic::ngspice::cache_path [bulic::ngspice::key $timed_deck]]
+} -body {
+    set result [dict get [bulic::ngspice::run_all [dict create timed $timed_deck] \
+        [dict create timed "timed deck, tt"]] timed]
+    set usage [lindex [bulic::ngspice::usage] end]
+    set transient [dict get $result transient]
+    list [dict get $usage name] [dict get $usage label] [dict get $usage points] \
+        [expr {[dict get $usage transient] eq $transient}] \
+        [regexp $bulic::ngspice::number_pattern $transient] [expr {$transient > 0}] \
+        [expr {[dict get $usage cpu] > 0}]
+} -result {timed {timed deck, tt} 1 1 1 1 1}
+
+test ngspice-usage-2 {a session without rusage has an empty transient time} -setup {
+    set deck [probe_deck "ngspice.test no transient time"]
+    file delete [bulic::ngspice::cache_path [bulic::ngspice::key $deck]]
+} -body {
+    set result [dict get [bulic::ngspice::run_all [dict create plain $deck]] plain]
+    list [dict get $result transient] [dict get [lindex [bulic::ngspice::usage] end] transient]
+} -result {{} {}}
+
+# One worker, so the lines come in the order of the decks
+test ngspice-progress-1 {a line as each session starts and ends, and one for a cache hit} -setup {
+    set fresh [probe_deck "ngspice.test progress fresh"]
+    set cached [probe_deck "ngspice.test progress cached"]
+    set broken [string map {".control" ".bogus 1 2\n.control"} [probe_deck "ngspice.test progress failed"]]
+    file delete [bulic::ngspice::cache_path [bulic::ngspice::key $fresh]]
+    bulic::ngspice::run_all [dict create cached $cached]
+    set ::env(BULIC_JOBS) 1
+} -body {
+    set lines [stderr_lines {
+        bulic::ngspice::run_all [dict create fresh $fresh cached $cached ngspice_test_progress $broken] \
+            [dict create fresh "probe fresh, tt" cached "probe cached, tt"]
+    }]
+    lmap line $lines {
+        regsub {[0-9]+\.[0-9] CPU s$} $line {N CPU s}
+    }
+} -cleanup {
+    unset -nocomplain ::env(BULIC_JOBS)
+    array set ::env $saved_jobs
+    file delete {*}[failed_copies ngspice_test_progress]
+} -result [list \
+    "cache  probe cached, tt: 1 point" \
+    "start  probe fresh, tt" \
+    "end    probe fresh, tt: 1 point, N CPU s" \
+    "start  ngspice_test_progress" \
+    "failed ngspice_test_progress: Error on line 4 or its substitute:"]
 
 # ---------------------------------------------------------------------------
 # A point that fails twice
