@@ -383,17 +383,25 @@ proc changed_figure {text} {
     return $changed
 }
 
-# The figure and the point are changed with the SHA-256 made to match
-proc word_figure {text} {
-    dict set text result points 0 figures level abc
-    dict set text sha256 [bulic::ngspice::sha256 [dict get $text result]]
+# Changes the result of the entry TEXT by SCRIPT, which gives the result
+# changed, and makes the SHA-256 match. A release 1 entry, which is the
+# result alone, is changed in the same way.
+proc with_result {text script} {
+    if {![dict exists $text result]} {
+        return [apply [list result $script] $text]
+    }
+    set result [apply [list result $script] [dict get $text result]]
+    dict set text result $result
+    dict set text sha256 [bulic::ngspice::sha256 $result]
     return $text
 }
 
+proc word_figure {text} {
+    with_result $text {dict set result points 0 figures level abc}
+}
+
 proc statusless_point {text} {
-    dict unset text result points 0 status
-    dict set text sha256 [bulic::ngspice::sha256 [dict get $text result]]
-    return $text
+    with_result $text {dict unset result points 0 status}
 }
 
 proc cut_short {text} {
@@ -406,11 +414,6 @@ proc entry_of {deck text} {
     file delete $path
     bulic::ngspice::run_all [dict create other $deck]
     return [read_text $path]
-}
-
-# An entry as release 1 wrote it: the parsed result alone
-proc bare_result {text} {
-    return [dict get $text result]
 }
 
 proc constant {value text} {
@@ -438,10 +441,12 @@ test ngspice-damage-5 {an entry with a point without a status is simulated again
     damaged_rerun [probe_deck "ngspice.test point without status"] statusless_point
 } -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: point 0 has no status}} 1}
 
-# Release 1 entries hold no key and no sum. The junk is text that is not a
-# dict and a dict without points and errors.
+# A release 1 entry is the parsed result alone, without key and sum. The
+# junk is text that is not a dict and a dict without points and errors.
+set release_1_entry {status ok errors {} points {0 {status pass figures {level 1.100000e+00} errors {} said pass}}}
+
 test ngspice-damage-6 {entries without key and sum and junk entries are simulated again} -body {
-    lmap edit {bare_result {constant "status ok points \{0"} {constant "status ok"}} {
+    lmap edit [list [list constant $release_1_entry] {constant "status ok points \{0"} {constant "status ok"}] {
         damaged_rerun [probe_deck "ngspice.test release 1 entry"] $edit
     }
 } -result [list \
