@@ -445,7 +445,7 @@ test ngspice-damage-5 {an entry with a point without a status is simulated again
 # junk is text that is not a dict and a dict without points and errors.
 set release_1_entry {status ok errors {} points {0 {status pass figures {level 1.100000e+00} errors {} said pass}}}
 
-test ngspice-damage-6 {entries without key and sum and junk entries are simulated again} -body {
+test ngspice-cache-3 {entries without key and sum and junk entries are simulated again} -body {
     lmap edit [list [list constant $release_1_entry] {constant "status ok points \{0"} {constant "status ok"}] {
         damaged_rerun [probe_deck "ngspice.test release 1 entry"] $edit
     }
