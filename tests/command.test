@@ -50,20 +50,16 @@ proc stale_library {project} {
 # Runs bin/bulic lib in PROJECT and returns exit code and stderr lines. Root
 # ignores mode bits, so a root run drops the capability that lets it.
 proc run_lib {project {pdk ""}} {
-    set command [list timeout 120 [info nameofexecutable] [file join $project bin bulic] \
-        lib --cells lpflow_isobufsrc_1]
+    if {$pdk eq ""} {
+        set pdk $::env(PDK_ROOT)
+    }
+    set command [list timeout 120 env PDK_ROOT=$pdk BULIC_JOBS=1 [info nameofexecutable] \
+        [file join $project bin bulic] lib --cells lpflow_isobufsrc_1]
     if {[exec id -u] == 0} {
         set command [list setpriv --bounding-set=-dac_override {*}$command]
     }
-    set saved [array get ::env]
-    if {$pdk ne ""} {
-        set ::env(PDK_ROOT) $pdk
-    }
-    set ::env(BULIC_JOBS) 1
     set errors [makeFile "" command_stderr.txt]
     set code [catch {exec {*}$command 2> $errors >@ stdout} message options]
-    array unset ::env
-    array set ::env $saved
     set exit 0
     if {$code} {
         set details [dict get $options -errorcode]
