@@ -242,14 +242,12 @@ proc bulic::tables::run_sessions {work corner variant sessions} {
 proc bulic::tables::session_label {name title groups corner variant} {
     set arcs {}
     set pins {}
-    set count 0
     foreach group $groups {
         if {[dict get $group kind] eq "arc"} {
             lappend arcs [arc_name [dict get $group arc]]
         } else {
             lappend pins [dict get $group pin]
         }
-        incr count [llength [dict get $group points]]
     }
     set parts [list $name $title]
     if {$arcs ne {}} {
@@ -258,7 +256,7 @@ proc bulic::tables::session_label {name title groups corner variant} {
     if {$pins ne {}} {
         lappend parts "pins [join $pins { }]"
     }
-    return "[join $parts {, }], [dict get $corner name] $variant, $count points"
+    return "[join $parts {, }], [dict get $corner name] $variant"
 }
 
 proc bulic::tables::session_errors {results labels} {

@@ -163,6 +163,6 @@ test sessions-fail-1 {a session whose netlist ngspice cannot read ends the run, 
         netlist [string map {"R1 Y X" "R1 Y X nokit_model"} $netlist]]]
     failure {bulic::tables::run_sessions $broken $corner plain [dict create hand_slow.grid \
         [dict create cell hand_slow title grid groups [list [dict create kind arc arc $arc_a points $plan_b]]]]}
-} -match glob -result {BULIC {session hand_slow, grid, A_X, hand plain, 1 points failed: *}}
+} -match glob -result {BULIC {session hand_slow, grid, A_X, hand plain failed: *}}
 
 cleanupTests
