@@ -70,3 +70,375 @@ proc bulic::report::table {usage} {
         $ratio $ratio_bound [expr {$ratio <= $ratio_bound ? "met" : "missed"}]]
     return [join $lines \n]
 }
+
+# ---------------------------------------------------------------------------
+# Library comparison
+# ---------------------------------------------------------------------------
+
+namespace eval bulic::report {
+    variable prefix        sky130_fd_sc_hd__
+    variable timing_groups {cell_rise cell_fall rise_transition fall_transition}
+    variable capacitances  {capacitance rise_capacitance fall_capacitance}
+
+    # index values within this fraction of each other are one grid point
+    variable index_match   1e-6
+}
+
+# bin/bulic compare OLD.lib NEW.lib [--cell CELL]
+proc bulic::report::compare {args} {
+    set usage "compare takes OLD.lib NEW.lib and optionally --cell CELL"
+    set files {}
+    set cell ""
+    while {[llength $args]} {
+        set args [lassign $args argument]
+        if {$argument eq "--cell"} {
+            set args [lassign $args cell]
+            if {$cell eq ""} {
+                bulic::fail "$usage, --cell needs a cell name"
+            }
+        } elseif {[string match --* $argument]} {
+            bulic::fail "$usage, not $argument"
+        } else {
+            lappend files $argument
+        }
+    }
+    if {[llength $files] != 2} {
+        bulic::fail $usage
+    }
+    puts [comparison {*}$files $cell]
+    return 0
+}
+
+# One row per table of either library, or of CELL alone. A table that only
+# one library holds is listed as such and is not a failure, so the caller
+# sees it in the output.
+proc bulic::report::comparison {old_path new_path {cell ""}} {
+    set old [library $old_path]
+    set new [library $new_path]
+
+    # Tables are compared in library units, so the units must agree.
+    foreach key {time load} name {time_unit capacitive_load_unit} {
+        set before [dict get $old $key]
+        set after  [dict get $new $key]
+        if {abs($before - $after) > 1e-9 * max(abs($before), abs($after))} {
+            bulic::fail "$old_path has $name [dict get $old units $name] but\
+                $new_path has [dict get $new units $name]"
+        }
+    }
+    set time [dict get $old time]
+    set load [dict get $old load]
+
+    if {$cell ne ""} {
+        set cell [Short $cell]
+        if {$cell ni [dict get $old cells] && $cell ni [dict get $new cells]} {
+            bulic::fail "cell $cell is in neither $old_path nor $new_path"
+        }
+    }
+
+    # old file order, then the tables only in the new file
+    set keys [dict keys [dict get $old tables]]
+    foreach key [dict keys [dict get $new tables]] {
+        if {$key ni $keys} {
+            lappend keys $key
+        }
+    }
+
+    set lines [list [format "%-32s %-12s %-16s %6s %9s %14s  %s" \
+        cell "arc or pin" table points "median %" "largest" "at slew, load"]]
+    set common 0
+    foreach key $keys {
+        lassign $key cell_name arc group
+        if {$cell ne "" && $cell_name ne $cell} {
+            continue
+        }
+        set row [format "%-32s %-12s %-16s" $cell_name $arc $group]
+        if {![dict exists $new tables $key]} {
+            lappend lines "$row only in OLD"
+            continue
+        }
+        if {![dict exists $old tables $key]} {
+            lappend lines "$row only in NEW"
+            continue
+        }
+        incr common
+        set result [change "$group of $cell_name $arc" \
+            [dict get $old tables $key] [dict get $new tables $key] $time $load]
+        if {[dict get $result kind] eq "timing"} {
+            set largest [format "%+.2f ps" [dict get $result largest]]
+        } else {
+            set largest [format "%+.4f fF" [dict get $result largest]]
+        }
+        set place ""
+        if {[dict get $result at] ne {}} {
+            lassign [dict get $result at] slew capacitance
+            set place [format "%.6g ps, %.6g fF" $slew $capacitance]
+        }
+        lappend lines [format "%s %6d %+9.2f %14s  %s" $row [dict get $result points] \
+            [dict get $result median] $largest $place]
+    }
+    if {$common == 0} {
+        set scope [expr {$cell eq "" ? "" : " for cell $cell"}]
+        bulic::fail "$old_path and $new_path have no table in common$scope"
+    }
+    return [join [lmap line $lines {string trimright $line}] \n]
+}
+
+# Change of one table over the grid points that both tables hold. TIME and
+# LOAD are the library units in seconds and farads. Returns the kind, the
+# point count, the median relative change in percent, the change of
+# largest magnitude in ps or fF and its point {slew load} in ps and fF.
+proc bulic::report::change {name old new time load} {
+    set kind [dict get $old kind]
+    if {$kind eq "timing"} {
+        set rows    [Matches [dict get $old index_1] [dict get $new index_1]]
+        set columns [Matches [dict get $old index_2] [dict get $new index_2]]
+        set unit [expr {$time / 1e-12}]
+    } else {
+        set rows    {0 0}
+        set columns {0 0}
+        set unit [expr {$load / 1e-15}]
+    }
+    set old_width [expr {max(1, [llength [dict get $old index_2]])}]
+    set new_width [expr {max(1, [llength [dict get $new index_2]])}]
+
+    set relative {}
+    set largest  ""
+    set at       {}
+    foreach {old_row new_row} $rows {
+        foreach {old_column new_column} $columns {
+            set before [lindex [dict get $old values] [expr {$old_row * $old_width + $old_column}]]
+            set after  [lindex [dict get $new values] [expr {$new_row * $new_width + $new_column}]]
+            set point {}
+            if {$kind eq "timing"} {
+                set point [list [expr {[lindex [dict get $old index_1] $old_row] * $time / 1e-12}] \
+                    [expr {[lindex [dict get $old index_2] $old_column] * $load / 1e-15}]]
+            }
+            if {$before == 0} {
+                bulic::fail "$name is 0 in the old library[Place $point], so its\
+                    relative change is undefined"
+            }
+            lappend relative [expr {100.0 * ($after - $before) / $before}]
+            set difference [expr {($after - $before) * $unit}]
+            if {$largest eq "" || abs($difference) > abs($largest)} {
+                set largest $difference
+                set at $point
+            }
+        }
+    }
+    if {$relative eq {}} {
+        bulic::fail "$name has no grid point in both libraries"
+    }
+    return [dict create kind $kind points [llength $relative] median [Median $relative] \
+        largest $largest at $at]
+}
+
+# Pairs of positions, old then new, of the index values the two lists share
+proc bulic::report::Matches {old new} {
+    variable index_match
+    set pairs {}
+    set old_position 0
+    foreach before $old {
+        set new_position 0
+        foreach after $new {
+            if {abs($after - $before) <= $index_match * max(abs($before), abs($after))} {
+                lappend pairs $old_position $new_position
+                break
+            }
+            incr new_position
+        }
+        incr old_position
+    }
+    return $pairs
+}
+
+proc bulic::report::Median {values} {
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc bulic::report::Place {point} {
+    if {$point eq {}} {
+        return ""
+    }
+    return [format " at %.6g ps, %.6g fF" {*}$point]
+}
+
+proc bulic::report::Short {cell} {
+    variable prefix
+    if {[string first $prefix $cell] == 0} {
+        return [string range $cell [string length $prefix] end]
+    }
+    return $cell
+}
+
+# ---------------------------------------------------------------------------
+# Reader of the bench's own Liberty
+# ---------------------------------------------------------------------------
+
+# Reads the header units, and the tables that compare uses of every cell,
+# keyed by {cell arc group}. Statements are parsed by the kit reader, so a
+# garbled statement anywhere fails; a group inside a cell, pin, timing or
+# table group that compare does not read fails too, rather than be skipped.
+proc bulic::report::library {path} {
+    variable timing_groups
+    variable capacitances
+    if {![file isfile $path]} {
+        bulic::fail "library $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set tokens [bulic::kit::Tokens $text 0]
+    lassign [bulic::kit::Body $path $text $tokens 0 {}] items index closed
+    if {$closed} {
+        set position [lindex $tokens $index-1]
+        bulic::fail "$path line [bulic::kit::Line $text $position]: unbalanced braces,\
+            a group closes that never opened"
+    }
+    if {[llength $items] != 1 || [lrange [lindex $items 0] 0 1] ne {group library}} {
+        bulic::fail "$path does not hold exactly one library group"
+    }
+    set library [lindex $items 0 2 1]
+
+    # units
+    set where "the library group of $path"
+    set units [dict create time_unit [bulic::kit::Attribute $path $text $library time_unit $where]]
+    set found [bulic::kit::Find $library complex capacitive_load_unit]
+    if {[llength $found] != 1} {
+        bulic::fail "$path: the library group needs one capacitive_load_unit, found [llength $found]"
+    }
+    dict set units capacitive_load_unit [lindex $found 0 2]
+    set result [dict create units $units cells {} tables {}]
+    foreach key {time load} name {time_unit capacitive_load_unit} {
+        if {[catch {bulic::tables::unit_scale [dict get $units $name]} scale]} {
+            bulic::fail "$path: $name $scale"
+        }
+        dict set result $key $scale
+    }
+
+    foreach cell [bulic::kit::Find $library group cell] {
+        lassign $cell - - value position
+        lassign $value arguments children
+        set cell_name [Short [lindex $arguments 0]]
+        if {$cell_name in [dict get $result cells]} {
+            bulic::fail "$path line [bulic::kit::Line $text $position]: cell $cell_name is given twice"
+        }
+        dict lappend result cells $cell_name
+        Unread $path $text $children {pin pg_pin} "cell $cell_name"
+
+        foreach pin [bulic::kit::Find $children group pin] {
+            lassign [lindex $pin 2] pin_names pin_children
+            foreach pin_name $pin_names {
+                set where "pin $pin_name of cell $cell_name"
+                Unread $path $text $pin_children timing $where
+
+                # input capacitance
+                foreach name $capacitances {
+                    foreach item [bulic::kit::Find $pin_children attr $name] {
+                        lassign $item - - number at
+                        set table [dict create kind capacitance index_1 {} index_2 {} \
+                            values [list [Number $path $text $at "$name of $where" $number]]]
+                        Add $path $text result [list $cell_name $pin_name $name] $table $at
+                    }
+                }
+
+                # timing arcs
+                foreach timing [bulic::kit::Find $pin_children group timing] {
+                    lassign $timing - - timing_value at
+                    set timing_children [lindex $timing_value 1]
+                    set related [bulic::kit::Attribute $path $text $timing_children related_pin \
+                        "a timing group of $where"]
+                    if {[llength $related] != 1} {
+                        bulic::fail "$path line [bulic::kit::Line $text $at]: a timing group\
+                            of $where has related_pin '$related', not one pin"
+                    }
+                    set arc ${related}_$pin_name
+                    Unread $path $text $timing_children $timing_groups "timing $arc of cell $cell_name"
+                    foreach group $timing_groups {
+                        foreach item [bulic::kit::Find $timing_children group $group] {
+                            set table [Table $path $text $item "$group of $cell_name $arc"]
+                            Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# Fails on a group among ITEMS that is not one of KNOWN
+proc bulic::report::Unread {path text items known where} {
+    foreach item $items {
+        lassign $item kind name - position
+        if {$kind eq "group" && $name ni $known} {
+            bulic::fail "$path line [bulic::kit::Line $text $position]: $where has a group\
+                $name, which compare does not read"
+        }
+    }
+}
+
+proc bulic::report::Add {path text name key table position} {
+    upvar 1 $name result
+    if {[dict exists $result tables $key]} {
+        bulic::fail "$path line [bulic::kit::Line $text $position]: [lindex $key 2] of\
+            [lindex $key 0] [lindex $key 1] is given twice"
+    }
+    dict set result tables $key $table
+}
+
+# A table group with index_1, index_2 and values, one quoted row per index_1
+# value, each row holding one value per index_2 value
+proc bulic::report::Table {path text item where} {
+    lassign $item - group value position
+    set line [bulic::kit::Line $text $position]
+    set table [dict create kind timing]
+    foreach child [lindex $value 1] {
+        lassign $child kind name arguments at
+        if {$kind ne "complex" || $name ni {index_1 index_2 values}} {
+            bulic::fail "$path line [bulic::kit::Line $text $at]: $where has $name,\
+                which compare does not read"
+        }
+        if {[dict exists $table $name]} {
+            bulic::fail "$path line [bulic::kit::Line $text $at]: $where has $name twice"
+        }
+        set rows [lmap row $arguments {
+            lmap number [split $row ,] {
+                Number $path $text $at "$name of $where" [string trim $number]
+            }
+        }]
+        dict set table $name $rows
+    }
+    foreach name {index_1 index_2 values} {
+        if {![dict exists $table $name]} {
+            bulic::fail "$path line $line: $where has no $name"
+        }
+    }
+    foreach name {index_1 index_2} {
+        dict set table $name [concat {*}[dict get $table $name]]
+    }
+
+    set height [llength [dict get $table index_1]]
+    set width  [llength [dict get $table index_2]]
+    set rows   [dict get $table values]
+    set lengths [lsort -unique [lmap row $rows {llength $row}]]
+    if {[llength $rows] != $height || $lengths ne $width} {
+        bulic::fail "$path line $line: $where has values in rows of\
+            [join [lmap row $rows {llength $row}] {, }], not $height rows of $width"
+    }
+    dict set table values [concat {*}$rows]
+    return $table
+}
+
+proc bulic::report::Number {path text position name value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        bulic::fail "$path line [bulic::kit::Line $text $position]: $name holds '$value',\
+            which is not a number"
+    }
+    return [expr {double($value)}]
+}

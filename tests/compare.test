@@ -1,0 +1,283 @@
+# ---------------------------------------------------------------------------
+# compare.test : table-by-table comparison of two bench libraries
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
+package require bulic
+
+set cases [file join [bulic::root] tests cases]
+set old   [file join $cases compare_old.lib]
+set new   [file join $cases compare_new.lib]
+
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no failure"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# A copy of case file CASE under build/, with MAP applied. A map that finds
+# nothing to change fails, so no test runs on the unchanged case.
+proc variant {case name map} {
+    set channel [open [file join $::cases $case] r]
+    set text [read $channel]
+    close $channel
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "map $map changes nothing in $case"
+    }
+    return [makeFile $changed $name]
+}
+
+proc rows {text pattern} {
+    return [lsearch -all -inline [split $text \n] $pattern]
+}
+
+# Timing table of two values, at one slew and loads of 10 and 20 fF
+proc pair {values} {
+    return [dict create kind timing index_1 {0.1} index_2 {0.01 0.02} values $values]
+}
+
+# ---------------------------------------------------------------------------
+# Changes of the case files
+# ---------------------------------------------------------------------------
+
+# cell_rise by hand, in ns at the nine common points (slew 0.01, 0.1, 1.5 ns
+# by load 0.0005, 0.005, 0.05 pF), old and new:
+#   0.05  -> 0.052    +4 %    +2.00 ps
+#   0.1   -> 0.099    -1 %    -1.00 ps
+#   0.5   -> 0.505    +1 %    +5.00 ps
+#   0.06  -> 0.0606   +1 %    +0.60 ps
+#   0.11  -> 0.1133   +3 %    +3.30 ps
+#   0.51  -> 0.50745  -0.5 %  -2.55 ps
+#   0.12  -> 0.1176   -2 %    -2.40 ps
+#   0.15  -> 0.15075  +0.5 %  +0.75 ps
+#   0.55  -> 0.5434   -1.2 %  -6.60 ps
+# Sorted, the fifth of the nine changes is +0.5 %. The largest is -6.60 ps
+# at 1500 ps, 50 fF, though +4 % is the largest relative change.
+test compare-1 {median and largest change of cell_rise match the hand figures} -body {
+    rows [bulic::report::comparison $old $new] {* cell_rise *}
+} -result [list [format "%-32s %-12s %-16s %6d %9s %14s  %s" \
+    lpflow_isobufsrc_1 A_X cell_rise 9 +0.50 "-6.60 ps" "1500 ps, 50 fF"]]
+
+test compare-2 {the hand figures of cell_rise hold to 1e-9} -body {
+    set tables [dict get [bulic::report::library $new] tables]
+    set result [bulic::report::change cell_rise \
+        [dict get [bulic::report::library $old] tables {lpflow_isobufsrc_1 A_X cell_rise}] \
+        [dict get $tables {lpflow_isobufsrc_1 A_X cell_rise}] 1e-9 1e-12]
+    list [dict get $result points] \
+        [expr {abs([dict get $result median] - 0.5) < 1e-9}] \
+        [expr {abs([dict get $result largest] + 6.6) < 1e-9}] \
+        [lmap value [dict get $result at] {format %.6g $value}]
+} -result {9 1 1 {1500 50}}
+
+# A capacitance changes from 0.0015 to 0.00153 pF, +2 % and +0.03 fF.
+test compare-3 {a pin capacitance is one point with its change in fF} -body {
+    rows [bulic::report::comparison $old $new] {* A * capacitance *}
+} -result [list [format "%-32s %-12s %-16s %6d %9s %14s" \
+    lpflow_isobufsrc_1 A capacitance 1 +2.00 "+0.0300 fF"]]
+
+test compare-4 {every table of the case files has a row} -body {
+    llength [split [bulic::report::comparison $old $new] \n]
+} -result 11
+
+test compare-5 {--cell takes the name with or without the kit prefix} -body {
+    list [expr {[bulic::report::comparison $old $new lpflow_isobufsrc_1]
+            eq [bulic::report::comparison $old $new]}] \
+        [expr {[bulic::report::comparison $old $new sky130_fd_sc_hd__lpflow_isobufsrc_1]
+            eq [bulic::report::comparison $old $new]}]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
+# Largest change and median
+# ---------------------------------------------------------------------------
+
+# Changes of +3 and -2 ps, then -3 and +2 ps, each in both orders
+test compare-6 {the largest change is the one of larger magnitude, in both orders and signs} -body {
+    lmap values {{1.003 0.998} {0.998 1.003} {0.997 1.002} {1.002 0.997}} {
+        set result [bulic::report::change pair [pair {1.0 1.0}] [pair $values] 1e-9 1e-12]
+        list [format %+.3f [dict get $result largest]] [format %.6g [lindex [dict get $result at] 1]]
+    }
+} -result {{+3.000 10} {+3.000 20} {-3.000 10} {-3.000 20}}
+
+test compare-7 {the median of an even count is the mean of the middle two} -body {
+    set result [bulic::report::change pair [pair {1.0 2.0}] [pair {1.01 2.06}] 1e-9 1e-12]
+    format %.6f [dict get $result median]
+} -result 2.000000
+
+# ---------------------------------------------------------------------------
+# Common points
+# ---------------------------------------------------------------------------
+
+test compare-8 {only the points in both grids are compared, never by position} -body {
+    set tables [dict get [bulic::report::library $new] tables]
+    set table [dict get $tables {lpflow_isobufsrc_1 A_X cell_rise}]
+    list [llength [dict get $table values]] \
+        [dict get [bulic::report::change cell_rise \
+            [dict get [bulic::report::library $old] tables {lpflow_isobufsrc_1 A_X cell_rise}] \
+            $table 1e-9 1e-12] points]
+} -result {16 9}
+
+test compare-9 {an old index value missing from the new grid drops its points} -body {
+    set old_table [dict create kind timing index_1 {0.1 0.2} index_2 {0.01 0.02} values {1 2 3 4}]
+    set new_table [dict create kind timing index_1 {0.2 0.3} index_2 {0.02 0.01} values {4.4 3.3 7 8}]
+    set result [bulic::report::change table $old_table $new_table 1e-9 1e-12]
+    list [dict get $result points] [format %.3f [dict get $result median]] \
+        [format %.1f [dict get $result largest]]
+} -result {2 10.000 400.0}
+
+test compare-10 {index values 0.9e-6 apart are one point and 1.1e-6 apart are two} -body {
+    set old_table [dict create kind timing index_1 {1.0 2.0} index_2 {1.0} values {1 2}]
+    set new_table [dict create kind timing index_1 {1.0000009 2.0000022} index_2 {1.0} values {1.5 2.5}]
+    dict get [bulic::report::change table $old_table $new_table 1e-9 1e-12] points
+} -result 1
+
+test compare-11 {a table with no point in both fails} -body {
+    set path [variant compare_new.lib compare_no_point.lib \
+        {{index_1 ("0.01, 0.1, 0.5, 1.5")} {index_1 ("0.02, 0.2, 0.5, 1.6")}}]
+    failure {bulic::report::comparison $old $path}
+} -result {BULIC {cell_rise of lpflow_isobufsrc_1 A_X has no grid point in both libraries}}
+
+test compare-12 {an old value of 0 fails, because its relative change is undefined} -body {
+    set path [variant compare_old.lib compare_zero.lib {{"0.05, 0.1, 0.5"} {"0, 0.1, 0.5"}}]
+    failure {bulic::report::comparison $path $new}
+} -result {BULIC {cell_rise of lpflow_isobufsrc_1 A_X is 0 in the old library at 10 ps, 0.5 fF, so its relative change is undefined}}
+
+# ---------------------------------------------------------------------------
+# Tables in one library only
+# ---------------------------------------------------------------------------
+
+test compare-13 {a table in one library only is listed as such} -body {
+    set path [variant compare_new.lib compare_one_side.lib \
+        {{related_pin : "A";} {related_pin : "SLEEP";} {fall_capacitance : 0.00145;} {}}]
+    set text [bulic::report::comparison $old $path]
+    list [rows $text {*only in OLD}] [rows $text {*only in NEW}]
+} -result [list \
+    [lmap {arc group} {A fall_capacitance A_X cell_rise A_X cell_fall A_X rise_transition A_X fall_transition} {
+        format "%-32s %-12s %-16s only in OLD" lpflow_isobufsrc_1 $arc $group
+    }] \
+    [lmap group {cell_rise cell_fall rise_transition fall_transition} {
+        format "%-32s %-12s %-16s only in NEW" lpflow_isobufsrc_1 SLEEP_X $group
+    }]]
+
+test compare-14 {two libraries with no table in common fail} -body {
+    set path [variant compare_new.lib compare_other_cell.lib {lpflow_isobufsrc_1 lpflow_isobufsrc_2}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "$old and [file join [temporaryDirectory] compare_other_cell.lib] have no table in common"]
+
+test compare-15 {a cell in one library only has no table in common with --cell} -body {
+    set path [variant compare_new.lib compare_other_cell.lib {lpflow_isobufsrc_1 lpflow_isobufsrc_2}]
+    failure {bulic::report::comparison $old $path lpflow_isobufsrc_2}
+} -result [list BULIC "$old and [file join [temporaryDirectory] compare_other_cell.lib] have no table in common for cell lpflow_isobufsrc_2"]
+
+test compare-16 {--cell naming a cell in neither library fails} -body {
+    failure {bulic::report::comparison $old $new lpflow_nocell_1}
+} -result [list BULIC "cell lpflow_nocell_1 is in neither $old nor $new"]
+
+# ---------------------------------------------------------------------------
+# Broken input
+# ---------------------------------------------------------------------------
+
+test compare-17 {a garbled value fails, naming the file and line} -body {
+    set path [variant compare_new.lib compare_garbled.lib {0.1133 0.11x3}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled.lib] line 100: values of cell_rise of lpflow_isobufsrc_1 A_X holds '0.11x3', which is not a number"]
+
+test compare-18 {a garbled index fails} -body {
+    set path [variant compare_new.lib compare_garbled_index.lib {{0.002, 0.005} {0.002, 0.0O5}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_index.lib] line 99: index_2 of cell_rise of lpflow_isobufsrc_1 A_X holds '0.0O5', which is not a number"]
+
+test compare-19 {a short values row fails, though the other rows are whole} -body {
+    set path [variant compare_old.lib compare_short.lib {{"0.06, 0.11, 0.51"} {"0.06, 0.11"}}]
+    failure {bulic::report::comparison $path $new}
+} -result [list BULIC "[file join [temporaryDirectory] compare_short.lib] line 97: cell_rise of lpflow_isobufsrc_1 A_X has values in rows of 3, 2, 3, not 3 rows of 3"]
+
+test compare-20 {a values row too long for index_2 fails} -body {
+    set path [variant compare_old.lib compare_long.lib {{"0.06, 0.11, 0.51"} {"0.06, 0.11, 0.51, 0.52"}}]
+    failure {bulic::report::comparison $path $new}
+} -result [list BULIC "[file join [temporaryDirectory] compare_long.lib] line 97: cell_rise of lpflow_isobufsrc_1 A_X has values in rows of 3, 4, 3, not 3 rows of 3"]
+
+test compare-21 {a short row and a long row fail, though the value count is right} -body {
+    set path [variant compare_old.lib compare_uneven.lib \
+        {{"0.06, 0.11, 0.51"} {"0.06, 0.11"} {"0.12, 0.15, 0.55"} {"0.12, 0.15, 0.55, 0.56"}}]
+    failure {bulic::report::comparison $path $new}
+} -result [list BULIC "[file join [temporaryDirectory] compare_uneven.lib] line 97: cell_rise of lpflow_isobufsrc_1 A_X has values in rows of 3, 2, 4, not 3 rows of 3"]
+
+test compare-22 {a garbled capacitance fails} -body {
+    set path [variant compare_new.lib compare_garbled_pin.lib {{fall_capacitance : 0.00145;} {fall_capacitance : 0.0014.5;}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_pin.lib] line 71: fall_capacitance of pin A of cell lpflow_isobufsrc_1 holds '0.0014.5', which is not a number"]
+
+test compare-23 {a missing file fails, naming it} -body {
+    set path [file join [temporaryDirectory] compare_absent.lib]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "library [file join [temporaryDirectory] compare_absent.lib] does not exist"]
+
+test compare-24 {time units that differ fail} -body {
+    set path [variant compare_new.lib compare_unit.lib {{time_unit : "1ns";} {time_unit : "1ps";}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "$old has time_unit 1ns but [file join [temporaryDirectory] compare_unit.lib] has 1ps"]
+
+test compare-25 {capacitive load units that differ fail} -body {
+    set path [variant compare_new.lib compare_load_unit.lib {{capacitive_load_unit (1.0, pf);} {capacitive_load_unit (1.0, ff);}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "$old has capacitive_load_unit 1.0 pf but [file join [temporaryDirectory] compare_load_unit.lib] has 1.0 ff"]
+
+test compare-26 {a group inside a pin that compare does not read fails} -body {
+    set path [variant compare_new.lib compare_unread.lib \
+        {{isolation_cell_data_pin : true;} {internal_power () { related_pg_pin : "VPWR"; }}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_unread.lib] line 73: pin A of cell lpflow_isobufsrc_1 has a group internal_power, which compare does not read"]
+
+test compare-27 {a table given twice fails} -body {
+    set path [variant compare_new.lib compare_twice.lib {{rise_capacitance : 0.00161;} {capacitance : 0.00161;}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_twice.lib] line 70: capacitance of lpflow_isobufsrc_1 A is given twice"]
+
+test compare-28 {a library cut short fails} -body {
+    set channel [open $new r]
+    set text [read $channel]
+    close $channel
+    set path [makeFile [string range $text 0 [string first "fall_transition (" $text]] compare_cut.lib]
+    lindex [failure {bulic::report::comparison $old $path}] 0
+} -result BULIC
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+# Exit code and output, stdout and stderr together, of bin/bulic compare
+proc run_compare {args} {
+    set command [list [info nameofexecutable] [file join [bulic::root] bin bulic] compare {*}$args]
+    set path [makeFile "" compare_output.txt]
+    set code [catch {exec {*}$command >& $path} message options]
+    set exit 0
+    if {$code} {
+        set details [dict get $options -errorcode]
+        set exit [expr {[lindex $details 0] eq "CHILDSTATUS" ? [lindex $details 2] : "error: $message"}]
+    }
+    set channel [open $path r]
+    set output [string trimright [read $channel] \n]
+    close $channel
+    removeFile compare_output.txt
+    return [list $exit $output]
+}
+
+test compare-29 {bin/bulic compare prints the rows and exits 0} -body {
+    lassign [run_compare $old $new --cell lpflow_isobufsrc_1] exit output
+    list $exit [expr {$output eq [bulic::report::comparison $old $new]}]
+} -result {0 1}
+
+test compare-30 {bin/bulic compare on a missing file exits non-zero, naming it} -body {
+    run_compare $old [file join [temporaryDirectory] compare_absent.lib]
+} -result [list 1 "bulic: library [file join [temporaryDirectory] compare_absent.lib] does not exist"]
+
+test compare-31 {bin/bulic compare with one file or an unknown option exits non-zero} -body {
+    list [run_compare $old] [run_compare $old $new --cells lpflow_isobufsrc_1]
+} -result {{1 {bulic: compare takes OLD.lib NEW.lib and optionally --cell CELL}}\
+    {1 {bulic: compare takes OLD.lib NEW.lib and optionally --cell CELL, not --cells}}}
+
+cleanupTests

@@ -13,6 +13,8 @@ Two commands set the bench to work.
 
 `make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff` judges the written libraries.
 
+`bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps or fF, with its slew and load), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
+
 The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser and the model files. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
 
 A session loads the model library once and runs several groups of points. The sizing points of every arc and the capacitance of every input pin of a cell share one session, each arc's grid runs with its first midpoints, and each later round of refinement runs the midpoints of every arc of a cell together. `bulic lib` prints a line on stderr as each session starts and ends, and a closing line with the sessions run, the sessions served from the cache and the tables left out.
