@@ -448,9 +448,10 @@ proc bulic::tables::split_index {index intervals} {
 # ---------------------------------------------------------------------------
 
 # CELLS is a list of cell names. Returns a dict cell -> result with arcs,
-# pins and failures. Sizing and capacitance run in one session a cell, each
-# arc's grid with its first midpoints in one session, and each later round
-# of refinement in one session a cell.
+# pins and failures. A cell's sizing and capacitance points run in one
+# session, the grids of its arcs with their first midpoints in a second, and
+# each later round of refinement in one more, so the model library is loaded
+# as few times as the method allows.
 proc bulic::tables::characterise {cells corner variant} {
     variable groups
     set header [dict get $corner header]
@@ -533,7 +534,7 @@ proc bulic::tables::characterise {cells corner variant} {
     while 1 {
         set sessions {}
         dict for {name entry} $work {
-            set refinement {}
+            set wanted {}
             dict for {arc_name record} [dict get $entry arcs] {
                 if {[dict get $record state] in {done failed}} {
                     continue
@@ -544,18 +545,17 @@ proc bulic::tables::characterise {cells corner variant} {
                 }
                 set record [dict get $work $name arcs $arc_name]
                 set arc [dict get $record arc]
-                set group [dict create kind arc arc $arc \
+                lappend wanted [dict create kind arc arc $arc \
                     points [plan_points $header [dict get $record sizing] [dict get $arc sense] $points]]
-                if {$round == 0} {
-                    dict set sessions $name.$arc_name.grid [dict create cell $name title grid \
-                        groups [list $group]]
-                } else {
-                    lappend refinement $group
-                }
             }
-            if {$refinement ne {}} {
+            if {$wanted eq {}} {
+                continue
+            }
+            if {$round == 0} {
+                dict set sessions $name.grid [dict create cell $name title grid groups $wanted]
+            } else {
                 dict set sessions $name.round$round [dict create cell $name \
-                    title "refinement round $round" groups $refinement]
+                    title "refinement round $round" groups $wanted]
             }
         }
         if {$sessions eq {}} {

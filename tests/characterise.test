@@ -366,7 +366,7 @@ test characterise-refine-2 {the refined tables keep the kit grid and fill every 
 # The values a round inserts were midpoints of the round before, so a round
 # simulates new midpoints only and no point is run twice.
 test characterise-refine-3 {refinement reruns no point} -body {
-    set decks [concat [submitted_decks hand_curved.*.grid] [submitted_decks hand_curved.round*]]
+    set decks [concat [submitted_decks hand_curved.grid] [submitted_decks hand_curved.round*]]
     set seen {}
     set repeated 0
     foreach {name deck} $decks {
@@ -378,7 +378,7 @@ test characterise-refine-3 {refinement reruns no point} -body {
         }
     }
     list [lsort [dict keys $decks]] $repeated
-} -match regexp -result {^\{hand_curved.A_X.grid (hand_curved.round[1-4] )*hand_curved.round[1-4]\} 0$}
+} -match regexp -result {^\{hand_curved.grid (hand_curved.round[1-4] )*hand_curved.round[1-4]\} 0$}
 
 # ---------------------------------------------------------------------------
 # Sessions
@@ -396,21 +396,21 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
     hand_pair {1e-15 2e-14 1e-15 2e-14} 2 hand_slow {1e-16 5e-13 1e-16 5e-13} 1}
 
 test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
-    set deck [dict get [submitted_decks hand_good.A_X.grid] hand_good.A_X.grid]
-    list [llength [deck_column $deck point_slew]] [llength [submitted_decks hand_good.*]]
-} -result {25 4}
+    set deck [dict get [submitted_decks hand_good.grid] hand_good.grid]
+    list [llength [deck_column $deck point_slew]] [dict keys [submitted_decks hand_good.*]]
+} -result {25 {hand_good.sizing hand_good.grid}}
 
-test characterise-session-3 {each round of refinement runs every arc of a cell in one session} -body {
+test characterise-session-3 {the grid and each round of refinement run every arc of a cell in one session} -body {
     set decks [submitted_decks hand_pair.*]
-    set rounds {}
+    set arcs {}
     foreach {name deck} $decks {
-        if {[string match hand_pair.round* $name]} {
-            lappend rounds [regexp -all -line {^\* Arc (\S+) to X} $deck]
+        if {[string match hand_pair.round* $name] || $name eq "hand_pair.grid"} {
+            lappend arcs [regexp -all -line {^\* Arc (\S+) to X} $deck]
         }
     }
     list [lsort [lsearch -all -inline -not -glob [dict keys $decks] hand_pair.round*]] \
-        [expr {[llength $rounds] >= 1}] [lsort -unique $rounds] \
+        [expr {[llength $arcs] >= 2}] [lsort -unique $arcs] \
         [dict get $results hand_pair failures]
-} -result {{hand_pair.A_X.grid hand_pair.B_X.grid hand_pair.sizing} 1 2 {}}
+} -result {{hand_pair.grid hand_pair.sizing} 1 2 {}}
 
 cleanupTests
