@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# report.tcl : cost figures of make bench
+# report.tcl : bench cost figures and library comparison
 # ---------------------------------------------------------------------------
 
 namespace eval bulic::report {

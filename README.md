@@ -64,7 +64,7 @@ The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| bin/bulic | command entry point: lib, corners, bench |
+| bin/bulic | command entry point: lib, corners, bench, compare |
 | bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, report |
 | cells/ | one description per cell, and sets.tcl with the default set and the CI sample |
 | decks/ | SPICE deck templates: the session frame and its arc and capacitance groups |
