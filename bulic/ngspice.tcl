@@ -29,6 +29,12 @@ namespace eval bulic::ngspice {
 
     # printed by rusage trantime, summed over every tran of the session
     variable transient_pattern {^Transient analysis time\s*=\s*(.*)$}
+
+    # Shell line of one run. ngspice writes errors to stderr at once but
+    # buffers stdout in a file, so stdout is made line-buffered to keep each
+    # error inside its point. The shell then reports its child's CPU seconds.
+    # The line decides how the log reads, so it is part of the cache key.
+    variable script {cd "$1" || exit 125; stdbuf -oL ngspice -b deck.sp > ngspice.log 2>&1; code=$?; times > cpu.txt; exit $code}
 }
 
 # ---------------------------------------------------------------------------
@@ -40,8 +46,10 @@ proc bulic::ngspice::version {} {
     if {$version ne ""} {
         return $version
     }
-    if {[auto_execok ngspice] eq ""} {
-        bulic::fail "ngspice is not on PATH"
+    foreach tool {ngspice stdbuf} {
+        if {[auto_execok $tool] eq ""} {
+            bulic::fail "$tool is not on PATH"
+        }
     }
     catch {exec ngspice -v 2>@1} text
     foreach line [split $text \n] {
@@ -112,7 +120,9 @@ proc bulic::ngspice::key {deck} {
     variable error_pattern
     variable number_pattern
     variable transient_pattern
-    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern $transient_pattern]
+    variable script
+    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern \
+        $transient_pattern $script]
     return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]"]
 }
 
@@ -498,9 +508,8 @@ proc bulic::ngspice::start {worker} {
     puts -nonewline $channel [dict get $decks $name]
     close $channel
 
-    # the shell reports its child's CPU seconds, which make bench adds up
     set ::env(OMP_NUM_THREADS) 1
-    set script {cd "$1" || exit 125; ngspice -b deck.sp > ngspice.log 2>&1; code=$?; times > cpu.txt; exit $code}
+    variable script
     set pipe [open |[list /bin/sh -c $script sh $folder 2>@1] r]
     fconfigure $pipe -blocking 0 -translation auto
     dict set active $pipe [dict create name $name worker $worker folder $folder said ""]

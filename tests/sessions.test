@@ -165,4 +165,44 @@ test sessions-fail-1 {a session whose netlist ngspice cannot read ends the run, 
         [dict create cell hand_slow title grid groups [list [dict create kind arc arc $arc_a points $plan_b]]]]}
 } -match glob -result {BULIC {session hand_slow, grid, A_X, hand plain failed: *}}
 
+# ---------------------------------------------------------------------------
+# A point without an operating point
+# ---------------------------------------------------------------------------
+
+# P and Z form a relaxation loop that runs while A is high and X is low, so
+# with A held high the B to X points have no operating point. ngspice
+# prints that error on stderr at once, and it must fall inside the point
+# that failed, not the point before it or outside every point.
+set chatter_netlist [log_text \
+    ".subckt sky130_fd_sc_hd__hand_chatter A B VPWR VGND X" \
+    "C1 A VGND 2f" \
+    "B1 Y VGND V=v(A)*v(B)/1.8" \
+    "R1 Y X 1k" \
+    "C2 X VGND 100f" \
+    "B2 P VGND V = (v(A) > 0.9 && v(X) < 0.9) ? (v(Z) < 0.9 ? 1.8 : 0) : 0" \
+    "R2 P Z 1k" \
+    "C3 Z VGND 1p" \
+    ".ends"]
+set chatter_cell [dict replace $cell name hand_chatter]
+set chatter_work [dict create hand_chatter [dict create cell $chatter_cell netlist $chatter_netlist failures {}]]
+set chatter_sizing [dict create slews {1e-11 1e-10} loads {1e-15 3e-12} \
+    rise [dict create delay {1e-10 2e-9 1e-10 2e-9} slew {2e-10 6e-9 2e-10 6e-9}] \
+    fall [dict create delay {1e-10 2e-9 1e-10 2e-9} slew {2e-10 6e-9 2e-10 6e-9}]]
+set chatter_a [bulic::tables::plan_points $header $chatter_sizing positive_unate {{1e-11 1e-15} {1e-10 1e-15}}]
+set chatter_b [bulic::tables::plan_points $header $chatter_sizing positive_unate {{1e-11 1e-15} {1e-10 1e-15}}]
+set chatter_sessions [dict create hand_chatter.round1 [dict create cell hand_chatter \
+    title "refinement round 1" groups [list \
+        [dict create kind arc arc $arc_a points $chatter_a] \
+        [dict create kind arc arc $arc_b points $chatter_b] \
+        [dict create kind capacitance arc $arc_a pin A points [list $capacitance_point]]]]]
+
+test sessions-op-1 {an operating point that fails is booked to its own point, alone and in a session} -body {
+    set outcomes [bulic::tables::run_sessions $chatter_work $corner plain $chatter_sessions]
+    set found {}
+    foreach list [dict get $outcomes hand_chatter.round1] {
+        lappend found [lmap outcome $list {lindex $outcome 0}]
+    }
+    lappend found [string match "slew 0.01 ns load 1 fF: *" [lindex [dict get $outcomes hand_chatter.round1] 1 0 1]]
+} -result {{pass pass} {fail fail} pass 1}
+
 cleanupTests

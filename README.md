@@ -29,6 +29,7 @@ The table below lists what the bench and its sign-off need on the machine.
 |---|---|
 | tclsh 8.6 with tcltest | the bench and its tests |
 | sha256sum | cache keys of decks and of the model files they read |
+| stdbuf | line-buffered ngspice output, so an error line falls inside its point |
 | ngspice | every simulation |
 | $PDK_ROOT/sky130A | kit Liberty headers, SPICE, CDL and the combined model library |
 | signoff | sign-off of the written libraries |
