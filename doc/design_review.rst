@@ -12,9 +12,15 @@ architecture. Finding 9 comes from a later review of the plan, and findings
 built, which worked the hot corner and lpflow_isobufsrc_8 in short ngspice
 runs on plain netlists at commit dcc3450, with the bench's own procedures
 driven from scratch scripts that are not kept. Their figures come from those
-runs. The table
-gives each finding with its fix and the test or run that covers it, or the key
-that holds it in ``signoff/pending`` where that is not built yet.
+runs. Findings 16 to 23 come from the review of release 1 step 1 as a new
+user would try it, B1 to B4 from the review of the plan changes that
+followed it (shared sessions, one plain netlist source, failure and cache
+handling), and findings 24 and 25 from a review of the shared sessions as
+built at commit 3f4e36c, which drove the bench's
+procedures from scratch scripts on hand cells and on lpflow_isobufsrc_1 at
+tt_025C_1v80 and ss_100C_1v60. The table gives each finding with its fix and
+the test or run that covers it, or the key that holds it in
+``signoff/pending`` where that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -42,11 +48,12 @@ that holds it in ``signoff/pending`` where that is not built yet.
        library. In the extracted variant, an extraction of signoff's own can
        differ from the bench's by up to 15 %.
      - high
-     - Plain sets ``schematic`` to the kit's CDL for that cell. Extracted
+     - Plain sets ``schematic`` to the kit's CDL once under ``[library]``,
+       and every plain netlist comes from that CDL (finding 21). Extracted
        points ``netlist`` at the bench's Magic output. The converter keeps m,
        because the output stage is drawn as m=4.
-     - Plain: ``tests/netlist.test`` (device count, width per type, m kept,
-       ``tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp``) and
+     - Plain: ``tests/netlist.test`` (device count, width per type and m of
+       all six cells, ``tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp``) and
        ``signoff run signoff/bulic.toml`` in CI. Extracted: not built yet,
        ``plan:variant:extracted`` and ``plan:variant:extracted_signoff``.
    * - 3 Yosys cannot map onto a library of these cells alone
@@ -102,8 +109,7 @@ that holds it in ``signoff/pending`` where that is not built yet.
        the bound in one round, up to 4 rounds and 16 values per axis.
      - ``tests/tables.test`` (tables-4.1 to 4.8, including a zero-crossing
        kink just past and just inside half the bound) and the between-point
-       items of signoff arcs in CI. The one-value-per-round rule and the
-       unseen gate are not built yet, ``plan:check:refinement`` and
+       items of signoff arcs in CI. The unseen gate is not built yet,
        ``plan:check:unseen``.
    * - 8 Time step differs between sessions
      - At tt, slew 10 ps, load 0.5 fF, a 10 ps maximum step moves the fall
@@ -180,9 +186,134 @@ that holds it in ``signoff/pending`` where that is not built yet.
        session that crashes or prints an error outside its points fails the
        whole arc with no point retried alone.
      - medium
-     - Sizing points are now retried alone like grid points. A failed
-       session is still not split into single points, because its error may
-       come from the deck rather than one point; the arc is left out and
-       named.
-     - ``tests/characterise.test`` for the sizing retry. The session case
-       stands as a known weakness, with no test that it recovers.
+     - Sizing points are retried alone like grid points. A failed session is
+       not split into single points, because its error may come from the
+       deck rather than one point. It now ends the command and names the
+       session (finding 16).
+     - ``tests/characterise.test`` for the sizing retry,
+       ``tests/sessions.test`` (sessions-fail-1) and ``tests/command.test``
+       (command-1) for the failed session.
+   * - 16 A failed build exits 0 and replaces the library
+     - With an empty combined model file every session failed ("section
+       definition tt not found"), yet ``bin/bulic lib`` exited 0 and wrote a
+       library with no cells over the one-cell library from before.
+     - high
+     - A session that fails as a whole ends the command with a message
+       naming it. The libraries a command builds are removed before its first
+       session, written to a temporary file and renamed when complete, and a
+       library with no cells is never written.
+     - ``tests/command.test`` command-1 (empty model file in a copied kit
+       tree, a stale library present), ``tests/sessions.test`` sessions-fail-1.
+   * - 17 A changed cache entry is served
+     - An entry whose delay figure was edited from 5.3116770000e-11 to
+       5.4116770000e-11 was served with no ngspice run, and ``abc`` as a
+       figure ended in a bare Tcl stack.
+     - high
+     - Each entry holds its key and the SHA-256 of its result. A mismatch, a
+       point without a status or a figure that is not a number marks it
+       damaged. It is removed, named on stderr and simulated again.
+     - ``tests/ngspice.test`` ngspice-damage-1 to 5 and ngspice-cache-3.
+   * - 18 A handler error hangs the pool
+     - With build/cache read-only, ``bin/bulic lib`` printed "can't create
+       directory" and waited for ever. With build/ read-only it ended in a Tcl
+       stack.
+     - high
+     - Errors in the pool's handlers stop every running ngspice and end the
+       command with their message. Each folder the runner writes is probed
+       first, and an unwritable one gives one line naming it.
+     - ``tests/ngspice.test`` ngspice-folder-1 to 6 and ngspice-handler-1,
+       ``tests/command.test`` command-2 and command-3 (run without
+       CAP_DAC_OVERRIDE when the tests run as root).
+   * - 19 Description checks lived only in the tests
+     - A description with ``powr`` for ``power`` loaded and ended in "key
+       power not known in dictionary", because the port and class checks were
+       procedures of ``tests/cells.test``.
+     - medium
+     - ``bulic::cells::load`` checks the ports against the kit CDL in order,
+       that every port is exactly one pg_pin, input or output, that power and
+       ground name pg_pins, and that every key is known.
+     - ``tests/cells.test`` cells-5.1 to 5.12.
+   * - 20 A test repeated signoff's liberty check
+     - liberty-5.1 ran OpenSTA on the written library and required no
+       warning, which is signoff's liberty check.
+     - low
+     - The test is removed. The writer's own shape test (liberty-3.2) stays.
+       OpenSTA 3.1.0 was seen warning on every mismatched table shape tried
+       (Warning 1259 and 1261), so no tool row stands for it.
+     - ``signoff run`` in CI (liberty), ``tests/liberty.test`` liberty-3.2.
+   * - 21 The two cells sat on different device conventions
+     - lpflow_isobufsrc_1 came from the kit SPICE (no sa, sb, sd) and the
+       shifter from the CDL (sa, sb, sd), which moves delays and slews by 6 %
+       to 13 % at tt.
+     - high
+     - Every plain netlist comes from the kit CDL through the one converter,
+       which keeps what the CDL gives, and the cell files lose their netlist
+       field.
+     - ``tests/netlist.test`` netlist-7 (the parameter set of each of the six
+       cells, device count, width and m), ``reports/netlists.md``.
+   * - 22 Model loading dominated the bench's CPU
+     - ``make bench`` spent 1.71 times the transient-analysis CPU, because
+       every capacitance point paid its own model load of about 10.7 s and
+       the tclsh read the 194 model files again for every cache key.
+     - medium
+     - Sizing and capacitance share one session a cell, the grids of a
+       cell's arcs run with their first midpoints in one session, and each
+       later round of refinement is one session a cell. The model digest is
+       kept for the command, and the log is read once at the end of a run.
+     - ``tests/characterise.test`` characterise-session-1 to 3,
+       ``tests/sessions.test``, ``reports/bench.md``.
+   * - 23 No progress, octal worker count, a usage line for an absent option
+     - ``bulic lib`` printed nothing until a corner was done, BULIC_JOBS=010
+       gave 8 workers, and the usage offered ``bench --arc``.
+     - low
+     - A line on stderr as each session starts and ends and a closing line
+       with sessions run, from the cache and tables left out. BULIC_JOBS
+       takes decimal digits only, and the usage lists only options the
+       commands take.
+     - ``tests/ngspice.test`` ngspice-progress-1, ngspice-jobs-2 and 3.
+   * - B1 Merging sizing and capacitance alone cannot meet 1.5
+     - lpflow_lsbuf_lh_isowell_4 keeps 3 sessions of about 9.6 s load for
+       53 s of transients (1.54), lpflow_isobufsrc_1 at least 8.
+     - high
+     - Grids run with their first midpoints and later rounds share a session
+       per cell, as built (finding 22). A miss stays in ``signoff/pending``
+       with its measured figure.
+     - ``make bench``, recorded in ``reports/bench.md``.
+   * - B2 One convention is false for the tap shifter
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 is in extracted form in the CDL (w,
+       l, ad, as, pd, ps, no m and no stress terms).
+     - medium
+     - The converter keeps either form, a test names each cell's set, and
+       the README states it per cell.
+     - ``tests/netlist.test`` netlist-7.
+   * - B3 A stale library can be judged
+     - With every cell of a corner left out, write-by-rename kept the old
+       library, which a planted fault's rebuild would then judge.
+     - high
+     - ``bulic lib`` removes each library it is asked to build before the
+       first session.
+     - ``tests/command.test`` command-1.
+   * - B4 The committed sample came from the kit SPICE
+     - Moving lpflow_isobufsrc_1 to the CDL without a rebuilt sample breaks
+       ``[[rebuilt]]``.
+     - medium
+     - The sample is rebuilt in the commit that lands the switch.
+     - signoff ``rebuilt`` in CI.
+   * - 24 An operating-point error was booked to the point before
+     - ngspice buffered stdout into the log but wrote stderr at once, so a
+       point whose operating point failed put its error inside the point
+       before it, and a lone retry put it outside every point, which ended
+       the command.
+     - medium
+     - ngspice runs under ``stdbuf -oL``, and the shell line is part of the
+       cache key.
+     - ``tests/sessions.test`` sessions-op-1 (fails without the line
+       buffering).
+   * - 25 The CPU bound was missed with one grid session per arc
+     - ``bin/bulic bench`` on the two CI cells gave 179.2 CPU-s for 117.4 s
+       of transients (1.53), about 8.5 CPU-s of model load a session.
+     - medium
+     - The grids of every arc of a cell share one session. The figure after
+       the change is in ``reports/bench.md``, and a miss stands in
+       ``signoff/pending`` with its value.
+     - ``make bench``, ``reports/bench.md``.

@@ -1,24 +1,34 @@
 # Bench cost at tt_025C_1v80
 
-The figures below were printed by `make bench` at commit 0fd1a6d on an 8-core machine, plain netlists, ngspice-45. Each cell was characterised into an empty cache, so every session was simulated. CPU seconds are those of the ngspice process, model loading (about 10 s a session) included.
+The figures below were printed by `make bench` (`bin/bulic bench`) on an 8-core machine with BULIC_JOBS=2, plain netlists, ngspice-45. The two cells of the CI sample were characterised together into an empty cache, so every session was simulated. CPU seconds are those of the ngspice processes, as the shell's `times` reports them. Transient seconds are the "Transient analysis time" that `rusage trantime` prints at the end of each session, summed over its transients.
 
-## 1 One arc session
+## 1 Sessions
 
-The grid session of lpflow_lsbuf_lh_isowell_4, A to X, walks the kit's 7 by 7 grid in one ngspice process.
+The table lists every session of the run at commit e49ac70. A session loads the model library once and runs its groups in turn.
 
-| Session | Points | CPU s |
-|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 A_X grid | 49 | 25.6 |
-
-## 2 Whole cells
-
-Every session of a cell is listed below: the sizing run at the four grid corners, the input capacitance runs, the grid, and the midpoint sessions of each refinement round.
-
-| Cell | Sessions | Points | CPU s | CPU-minutes per arc |
+| Session | Points | CPU s | Transient s | Ratio |
 |---|---|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 (1 arc) | 4 | 174 | 91.7 | 1.5 |
-| lpflow_isobufsrc_1 (2 arcs) | 11 | 806 | 232.3 | 1.9 |
+| lpflow_lsbuf_lh_isowell_4 sizing, with the capacitance of A | 5 | 11.2 | 1.8 | 6.31 |
+| lpflow_isobufsrc_1 sizing, with the capacitance of A and SLEEP | 10 | 12.0 | 2.2 | 5.33 |
+| lpflow_lsbuf_lh_isowell_4 grid and first midpoints, A to X | 169 | 60.0 | 49.9 | 1.20 |
+| lpflow_isobufsrc_1 grid and first midpoints, A to X and SLEEP to X | 338 | 60.1 | 49.8 | 1.21 |
+| lpflow_isobufsrc_1 refinement round 1, A to X and SLEEP to X | 130 | 22.4 | 12.5 | 1.79 |
+| lpflow_isobufsrc_1 refinement round 2, SLEEP to X | 126 | 25.5 | 15.9 | 1.61 |
+| total | 778 | 191.1 | 132.1 | 1.45 |
 
-SLEEP to X of lpflow_isobufsrc_1 is the costliest arc at 138 CPU seconds over 579 points. It needed two refinement rounds and ended at 13 slews by 12 loads. Both cells stay inside the budget of 6 CPU-minutes per arc at tt.
+The total ratio of ngspice CPU to transient-analysis time is 1.45, within the bound of 1.5. The rest of each session's CPU is mostly the model library load, about 8 to 10 CPU-s a session, so the sizing sessions are the costliest per point.
 
-The two cells make up the CI sample of this release step, about 5.4 CPU-minutes in all. `.ci/run` on a clean clone with BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it took 318 s at commit 645ea0a on the same machine, its 184 tests included.
+## 2 Before and after shared sessions
+
+The same two cells were run with the code of commit 02651d7 in a scratch copy whose two deck templates had `rusage trantime` added before `quit`, so that the transient time could be read. Nothing else was changed in that copy, and its figures come from the same machine with BULIC_JOBS=2.
+
+| Commit | Sessions | Points | CPU s | Transient s | Ratio |
+|---|---|---|---|---|---|
+| 02651d7, one session per arc and phase | 15 | 980 | 254.6 | 132.3 | 1.93 |
+| e49ac70, shared sessions | 6 | 778 | 191.1 | 132.1 | 1.45 |
+
+At 02651d7 lpflow_isobufsrc_1 was built from the kit SPICE, and at e49ac70 from the kit CDL, which changes its tables and so its refinement (806 points before, 604 after). lpflow_lsbuf_lh_isowell_4 is the same netlist in both runs. It took 4 sessions, 174 points and 69.4 CPU-s for 38.5 s of transients before (1.80), and 2 sessions, 174 points and 71.2 CPU-s for 51.7 s after (1.38). Its tables are equal in both runs, because the step rule and points did not change, yet its transients took 38.5 s in the first run and 51.7 s in the second. The speed of this shared machine varies that much between runs (one refinement session run four times in a row took 13.8 s to 15.4 s of transient time), so the ratio within a run is the figure to compare, not seconds across runs.
+
+## 3 Budgets
+
+Each arc stays well inside its budget of 6 CPU-minutes at tt. lpflow_lsbuf_lh_isowell_4 took 1.2 CPU-minutes for its one arc, and lpflow_isobufsrc_1 took 2.0 CPU-minutes for its two, of which SLEEP to X, with two rounds of refinement to 11 slews by 10 loads, is the larger share.
