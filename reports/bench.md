@@ -32,3 +32,7 @@ At 02651d7 lpflow_isobufsrc_1 was built from the kit SPICE, and at e49ac70 from 
 ## 3 Budgets
 
 Each arc stays well inside its budget of 6 CPU-minutes at tt. lpflow_lsbuf_lh_isowell_4 took 1.2 CPU-minutes for its one arc, and lpflow_isobufsrc_1 took 2.0 CPU-minutes for its two, of which SLEEP to X, with two rounds of refinement to 11 slews by 10 loads, is the larger share.
+
+## 4 CI run
+
+`.ci/run` on a clean clone of commit ab60ba3, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, took 158 s on the same machine. That covers 279 tests, the CI sample (6 sessions), the corner list check and a signoff run that ended in SIGNOFF PASS.
