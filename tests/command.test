@@ -93,7 +93,7 @@ test command-1 {an empty model file fails the run, names the session and leaves 
 # Folders that cannot be written
 # ---------------------------------------------------------------------------
 
-test command-2 {a read-only cache folder gives one line naming it} -constraints unix -setup {
+test command-2 {a read-only cache folder gives one line naming it} -setup {
     set project [project_copy command_cache]
     set cache [file join $project build cache]
     file mkdir $cache
@@ -106,7 +106,7 @@ test command-2 {a read-only cache folder gives one line naming it} -constraints 
     file delete -force $project
 } -result {1 1 1}
 
-test command-3 {a read-only build folder gives one line naming a folder in it} -constraints unix -setup {
+test command-3 {a read-only build folder gives one line naming a folder in it} -setup {
     set project [project_copy command_build]
     set build [file join $project build]
     file mkdir $build
