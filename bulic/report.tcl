@@ -342,7 +342,7 @@ proc bulic::report::library {path} {
                     foreach item [bulic::kit::Find $pin_children attr $name] {
                         lassign $item - - number at
                         set table [dict create kind capacitance index_1 {} index_2 {} \
-                            values [list [Number $path $text $at "$name of $where" $number]]]
+                            values [list [bulic::kit::Number $path $text $at "$name of $where" $number]]]
                         Add $path $text result [list $cell_name $pin_name $name] $table $at
                     }
                 }
@@ -409,7 +409,7 @@ proc bulic::report::Table {path text item where} {
         }
         set rows [lmap row $arguments {
             lmap number [split $row ,] {
-                Number $path $text $at "$name of $where" [string trim $number]
+                bulic::kit::Number $path $text $at "$name of $where" [string trim $number]
             }
         }]
         dict set table $name $rows
@@ -435,10 +435,3 @@ proc bulic::report::Table {path text item where} {
     return $table
 }
 
-proc bulic::report::Number {path text position name value} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        bulic::fail "$path line [bulic::kit::Line $text $position]: $name holds '$value',\
-            which is not a number"
-    }
-    return [expr {double($value)}]
-}

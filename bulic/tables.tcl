@@ -164,40 +164,27 @@ proc bulic::tables::point_name {point} {
 # Returns tag -> one list per group of one outcome per point, either
 # {pass FIGURES} with library figures or {fail REASON}.
 proc bulic::tables::run_sessions {work corner variant sessions} {
-    set decks {}
-    set labels {}
-    dict for {tag session} $sessions {
-        set name [dict get $session cell]
-        set entry [dict get $work $name]
-        set groups [dict get $session groups]
-        dict set decks $tag [bulic::decks::session [dict get $entry cell] $corner $variant \
-            [dict get $entry netlist] [dict get $session title] $groups]
-        dict set labels $tag [session_label $name [dict get $session title] $groups $corner $variant]
-    }
-    set results [bulic::ngspice::run_all $decks $labels]
-    session_errors $results $labels
+    set results [submit $work $corner $variant $sessions]
 
-    # first outcomes, and a lone retry deck for every point that failed
+    # first outcomes, and a lone retry session for every point that failed
     set outcomes {}
     set retries {}
-    set retry_labels {}
+    set places {}
     dict for {tag session} $sessions {
         set name [dict get $session cell]
-        set entry [dict get $work $name]
+        set cell [dict get $work $name cell]
         set index 0
         set lists {}
         foreach group [dict get $session groups] {
             set list {}
             foreach point [dict get $group points] {
-                set outcome [point_outcome [dict get $entry cell] $corner $group \
-                    [dict get $results $tag] $index]
+                set outcome [point_outcome $cell $corner $group [dict get $results $tag] $index]
                 if {[lindex $outcome 0] ne "pass"} {
                     set retry [dict replace $group points [list [retry_point $point]]]
-                    dict set retries $tag.retry$index [bulic::decks::session [dict get $entry cell] \
-                        $corner $variant [dict get $entry netlist] "[dict get $session title] retry" \
-                        [list $retry]]
-                    dict set retry_labels $tag.retry$index [session_label $name \
-                        "[dict get $session title] retry of point $index" [list $retry] $corner $variant]
+                    dict set retries $tag.retry$index [dict create cell $name \
+                        title "[dict get $session title] retry of point $index" groups [list $retry]]
+                    dict set places $tag.retry$index \
+                        [list $tag [llength $lists] [llength $list] $group $point]
                 }
                 lappend list $outcome
                 incr index
@@ -210,33 +197,41 @@ proc bulic::tables::run_sessions {work corner variant sessions} {
         return $outcomes
     }
 
-    set second [bulic::ngspice::run_all $retries $retry_labels]
-    session_errors $second $retry_labels
+    set second [submit $work $corner $variant $retries]
+    dict for {retry place} $places {
+        lassign $place tag group_index point_index group point
+        set cell [dict get $work [dict get $retries $retry cell] cell]
+        set outcome [point_outcome $cell $corner $group [dict get $second $retry] 0]
+        if {[lindex $outcome 0] ne "pass"} {
+            set outcome [list fail "[point_name $point]: [lindex $outcome 1]"]
+        }
+        dict set outcomes $tag [lreplace [dict get $outcomes $tag] $group_index $group_index \
+            [lreplace [lindex [dict get $outcomes $tag] $group_index] $point_index $point_index $outcome]]
+    }
+    return $outcomes
+}
+
+# Runs SESSIONS in one pool and returns tag -> parsed result. A session
+# that fails as a whole ends the command, naming the session.
+proc bulic::tables::submit {work corner variant sessions} {
+    set decks {}
+    set labels {}
     dict for {tag session} $sessions {
         set name [dict get $session cell]
         set entry [dict get $work $name]
-        set index 0
-        set lists [dict get $outcomes $tag]
-        set group_index 0
-        foreach group [dict get $session groups] {
-            set point_index 0
-            foreach point [dict get $group points] {
-                if {[dict exists $second $tag.retry$index]} {
-                    set outcome [point_outcome [dict get $entry cell] $corner $group \
-                        [dict get $second $tag.retry$index] 0]
-                    if {[lindex $outcome 0] ne "pass"} {
-                        set outcome [list fail "[point_name $point]: [lindex $outcome 1]"]
-                    }
-                    lset lists $group_index $point_index $outcome
-                }
-                incr point_index
-                incr index
-            }
-            incr group_index
-        }
-        dict set outcomes $tag $lists
+        set groups [dict get $session groups]
+        dict set decks $tag [bulic::decks::session [dict get $entry cell] $corner $variant \
+            [dict get $entry netlist] [dict get $session title] $groups]
+        dict set labels $tag [session_label $name [dict get $session title] $groups $corner $variant]
     }
-    return $outcomes
+    set results [bulic::ngspice::run_all $decks $labels]
+    dict for {tag result} $results {
+        if {[dict get $result status] ne "ok"} {
+            bulic::fail "session [dict get $labels $tag] failed:\
+                [join [dict get $result errors] {; }]"
+        }
+    }
+    return $results
 }
 
 proc bulic::tables::session_label {name title groups corner variant} {
@@ -257,15 +252,6 @@ proc bulic::tables::session_label {name title groups corner variant} {
         lappend parts "pins [join $pins { }]"
     }
     return "[join $parts {, }], [dict get $corner name] $variant"
-}
-
-proc bulic::tables::session_errors {results labels} {
-    dict for {tag result} $results {
-        if {[dict get $result status] ne "ok"} {
-            bulic::fail "session [dict get $labels $tag] failed:\
-                [join [dict get $result errors] {; }]"
-        }
-    }
 }
 
 # Library figures of one point of a session, or the reason it has none

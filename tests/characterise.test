@@ -413,4 +413,35 @@ test characterise-session-3 {the grid and each round of refinement run every arc
         [dict get $results hand_pair failures]
 } -result {{hand_pair.grid hand_pair.sizing} 1 2 {}}
 
+# ---------------------------------------------------------------------------
+# Library build
+# ---------------------------------------------------------------------------
+
+test characterise-build-1 {a build in which no cell passes fails and writes no library} -setup {
+    use_hand_kit
+    set out [file join [makeDirectory characterise_lib] bulic_hand.lib]
+} -body {
+    set code [catch {bulic::liberty::build $corner plain hand_slow $out} message options]
+    list $code [dict get $options -errorcode] $message [glob -nocomplain -directory [file dirname $out] *]
+} -cleanup {
+    restore_kit
+    removeDirectory characterise_lib
+} -result {1 BULIC {no cell of hand (plain) was characterised, so no library is written} {}}
+
+test characterise-build-2 {a build writes the cells that pass and counts the tables left out} -setup {
+    use_hand_kit
+    set out [file join [makeDirectory characterise_lib] bulic_hand.lib]
+} -body {
+    set left_out [bulic::liberty::build $corner plain {hand_good hand_slow} $out]
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    list $left_out [regexp -all {cell \("[^"]*"\)} $text] \
+        [string match "*hand_good*" $text] [string match "*hand_slow*" $text] \
+        [glob -nocomplain -tails -directory [file dirname $out] *]
+} -cleanup {
+    restore_kit
+    removeDirectory characterise_lib
+} -result {4 1 1 0 bulic_hand.lib}
+
 cleanupTests

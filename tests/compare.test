@@ -183,12 +183,12 @@ test compare-16 {--cell naming a cell in neither library fails} -body {
 test compare-17 {a garbled value fails, naming the file and line} -body {
     set path [variant compare_new.lib compare_garbled.lib {0.1133 0.11x3}]
     failure {bulic::report::comparison $old $path}
-} -result [list BULIC "[file join [temporaryDirectory] compare_garbled.lib] line 100: values of cell_rise of lpflow_isobufsrc_1 A_X holds '0.11x3', which is not a number"]
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled.lib] line 100: values of cell_rise of lpflow_isobufsrc_1 A_X value '0.11x3' is not a number"]
 
 test compare-18 {a garbled index fails} -body {
     set path [variant compare_new.lib compare_garbled_index.lib {{0.002, 0.005} {0.002, 0.0O5}}]
     failure {bulic::report::comparison $old $path}
-} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_index.lib] line 99: index_2 of cell_rise of lpflow_isobufsrc_1 A_X holds '0.0O5', which is not a number"]
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_index.lib] line 99: index_2 of cell_rise of lpflow_isobufsrc_1 A_X value '0.0O5' is not a number"]
 
 test compare-19 {a short values row fails, though the other rows are whole} -body {
     set path [variant compare_old.lib compare_short.lib {{"0.06, 0.11, 0.51"} {"0.06, 0.11"}}]
@@ -209,7 +209,7 @@ test compare-21 {a short row and a long row fail, though the value count is righ
 test compare-22 {a garbled capacitance fails} -body {
     set path [variant compare_new.lib compare_garbled_pin.lib {{fall_capacitance : 0.00145;} {fall_capacitance : 0.0014.5;}}]
     failure {bulic::report::comparison $old $path}
-} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_pin.lib] line 71: fall_capacitance of pin A of cell lpflow_isobufsrc_1 holds '0.0014.5', which is not a number"]
+} -result [list BULIC "[file join [temporaryDirectory] compare_garbled_pin.lib] line 71: fall_capacitance of pin A of cell lpflow_isobufsrc_1 value '0.0014.5' is not a number"]
 
 test compare-23 {a missing file fails, naming it} -body {
     set path [file join [temporaryDirectory] compare_absent.lib]
