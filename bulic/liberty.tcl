@@ -24,6 +24,11 @@ proc bulic::liberty::quoted_list {values} {
     return "\"[join $values {, }]\""
 }
 
+# Where bin/bulic lib writes the library of one corner and variant
+proc bulic::liberty::path {corner variant} {
+    return [file join [bulic::root] build lib $variant $corner bulic_$corner.lib]
+}
+
 proc bulic::liberty::library_name {corner variant} {
     return "bulic_sky130_fd_sc_hd_lpflow__[dict get $corner name]_$variant"
 }
