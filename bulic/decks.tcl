@@ -243,9 +243,10 @@ proc bulic::decks::capacitance_timing {header slew} {
 # ---------------------------------------------------------------------------
 
 # GROUPS run in turn in one ngspice session, so the model library is loaded
-# once. Each is a dict with kind (arc or capacitance), arc and points; a
-# capacitance group also names its pin. Points are numbered through the
-# session in group order.
+# once. Each is a dict with kind (arc, capacitance or leakage) and points;
+# arc and capacitance groups name their arc, a capacitance group its pin,
+# and the points of a leakage group are input states. Points are numbered
+# through the session in group order.
 proc bulic::decks::session {cell corner variant netlist title groups} {
     variable options
     set texts {}
@@ -255,6 +256,13 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
         switch -- [dict get $group kind] {
             arc {
                 lappend texts [arc_group $cell $corner [dict get $group arc] $points $first]
+            }
+            leakage {
+                set index $first
+                foreach state $points {
+                    lappend texts [leakage_group $cell $corner $state $index]
+                    incr index
+                }
             }
             capacitance {
                 if {[llength $points] != 1} {
@@ -338,6 +346,26 @@ proc bulic::decks::capacitance_group {cell corner arc pin point index} {
         fall_wave     [format "0 %s %s %s %.9e %s" $high $start $high $fall_end $low] \
         rise_measures [bulic::measure::capacitance_line $cell $corner $pin rise $start [dict get $point rise_ramp]] \
         fall_measures [bulic::measure::capacitance_line $cell $corner $pin fall $start [dict get $point fall_ramp]]]]
+}
+
+# Operating point of one input state, each input at its rail
+proc bulic::decks::leakage_group {cell corner state index} {
+    set lines {}
+    set names {}
+    foreach pin [dict keys [dict get $cell inputs]] {
+        if {![dict exists $state $pin]} {
+            bulic::fail "leakage state of [dict get $cell name] leaves $pin unset"
+        }
+        lassign [pin_swing $cell $corner $pin] low high
+        set volts [expr {[dict get $state $pin] ? $high : $low}]
+        lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
+        lappend names "$pin=[dict get $state $pin]"
+    }
+    return [fill [template leakage] [dict create \
+        state    [join $names " "] \
+        index    $index \
+        levels   [join $lines \n] \
+        measures [bulic::measure::leakage_lines $cell $index]]]
 }
 
 # A session of one arc group, as tests and single runs use it

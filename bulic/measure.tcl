@@ -54,24 +54,32 @@ proc bulic::measure::arc_lines {cell corner arc} {
     lappend lines "meas tran settle_first find v($to) at=\$&first_end"
     lappend lines "meas tran settle_last find v($to) at=\$&last_end"
 
+    # charge of every supply source, up to the input fall and after it
+    foreach pin [sources $cell] {
+        set name [figure_pin $pin]
+        lappend lines "meas tran charge_${name}_first integ i(v$pin) from=0 to=\$&first_end"
+        lappend lines "meas tran charge_${name}_last integ i(v$pin) from=\$&first_end to=\$&stop"
+    }
+
     # in-session verdict: every figure present and the output settled
     lassign [settled_levels $cell $corner $arc] first last
     set tolerance [format %.6g [settle_tolerance $out_low $out_high]]
+    set names [arc_figure_names $cell]
     lappend lines "let found = 0"
-    foreach name [arc_figure_names] {
+    foreach name $names {
         lappend lines "if length($name) > 0" "    let found = found + 1" "end"
     }
-    lappend lines "if found = [llength [arc_figure_names]]" \
+    lappend lines "if found = [llength $names]" \
         "    if abs(settle_first - $first) < $tolerance" \
         "        if abs(settle_last - $last) < $tolerance" \
         "            let found = found + 1" \
         "        end" \
         "    end" \
         "end"
-    foreach name [arc_figure_names] {
+    foreach name $names {
         lappend lines "print $name"
     }
-    lappend lines "if found = [expr {[llength [arc_figure_names]] + 1}]" \
+    lappend lines "if found = [expr {[llength $names] + 1}]" \
         "    echo \"bulic point \$&index pass\"" \
         "else" \
         "    echo \"bulic point \$&index fail\"" \
@@ -79,8 +87,12 @@ proc bulic::measure::arc_lines {cell corner arc} {
     return "    [join $lines "\n    "]"
 }
 
-proc bulic::measure::arc_figure_names {} {
-    return {delay_rise delay_fall slew_rise slew_fall settle_first settle_last}
+proc bulic::measure::arc_figure_names {cell} {
+    set names {delay_rise delay_fall slew_rise slew_fall settle_first settle_last}
+    foreach pin [sources $cell] {
+        lappend names charge_[figure_pin $pin]_first charge_[figure_pin $pin]_last
+    }
+    return $names
 }
 
 proc bulic::measure::settle_tolerance {low high} {
@@ -101,7 +113,7 @@ proc bulic::measure::settled_levels {cell corner arc} {
 # missing figure or an unsettled output is an error, never a default.
 proc bulic::measure::arc_point {cell corner arc figures} {
     set header [dict get $corner header]
-    foreach name [arc_figure_names] {
+    foreach name [arc_figure_names $cell] {
         if {![dict exists $figures $name]} {
             bulic::fail "figure $name missing"
         }
@@ -177,5 +189,178 @@ proc bulic::measure::capacitance {cell corner pin figures} {
     }
     dict set result capacitance [expr {([dict get $result rise_capacitance]
                                         + [dict get $result fall_capacitance]) / 2.0}]
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------------
+
+# Power pins, each with the pg_pins whose sources it pays for: itself and
+# the well it biases. Grounds sit at 0 V and draw no energy.
+proc bulic::measure::supplies {cell} {
+    set result {}
+    dict for {pin facts} [dict get $cell pg_pins] {
+        if {[dict get $facts pg_type] ni {primary_power backup_power}} {
+            continue
+        }
+        set paid [list $pin]
+        if {[dict exists $facts related_bias_pin]} {
+            lappend paid [dict get $facts related_bias_pin]
+        }
+        dict set result $pin $paid
+    }
+    if {$result eq {}} {
+        bulic::fail "[dict get $cell name] has no power pin"
+    }
+    return $result
+}
+
+proc bulic::measure::sources {cell} {
+    return [lsort -unique [concat {*}[dict values [supplies $cell]]]]
+}
+
+# ngspice prints vector names in lower case
+proc bulic::measure::figure_pin {pin} {
+    return [string tolower $pin]
+}
+
+# Power drawn from each power pin by currents CURRENTS (source pin ->
+# amperes, negative while the source delivers), in watts, or the energy
+# from charges in coulombs
+proc bulic::measure::paid {cell corner currents} {
+    set volts [bulic::decks::rail_voltages $cell $corner]
+    set result {}
+    dict for {pin paid} [supplies $cell] {
+        set total 0.0
+        foreach source $paid {
+            set total [expr {$total - [dict get $volts $source] * [dict get $currents $source]}]
+        }
+        dict set result $pin $total
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Leakage
+# ---------------------------------------------------------------------------
+
+# Every input combination, the first input slowest, each as pin -> 0 or 1
+proc bulic::measure::states {cell} {
+    set states {{}}
+    foreach pin [dict keys [dict get $cell inputs]] {
+        set grown {}
+        foreach state $states {
+            lappend grown [dict merge $state [dict create $pin 0]] \
+                          [dict merge $state [dict create $pin 1]]
+        }
+        set states $grown
+    }
+    return $states
+}
+
+# A state as the inputs of the cell in order, so states compare as strings
+proc bulic::measure::state_key {cell state} {
+    set key {}
+    foreach pin [dict keys [dict get $cell inputs]] {
+        if {![dict exists $state $pin]} {
+            bulic::fail "state $state of [dict get $cell name] leaves $pin unset"
+        }
+        lappend key $pin [dict get $state $pin]
+    }
+    return $key
+}
+
+proc bulic::measure::leakage_lines {cell index} {
+    set names {}
+    set lines {}
+    foreach pin [sources $cell] {
+        set name leak_[figure_pin $pin]
+        lappend lines "let $name = v[figure_pin $pin]#branch"
+        lappend names $name
+    }
+    lappend lines "let found = 0"
+    foreach name $names {
+        lappend lines "if length($name) > 0" "    let found = found + 1" "end"
+    }
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "if found = [llength $names]" "    echo \"bulic point $index pass\"" "end"
+    return [join $lines \n]
+}
+
+# Leakage power of each power pin at one state, in watts
+proc bulic::measure::leakage {cell corner figures} {
+    set currents {}
+    foreach pin [sources $cell] {
+        set name leak_[figure_pin $pin]
+        if {![dict exists $figures $name]} {
+            bulic::fail "figure $name missing"
+        }
+        dict set currents $pin [dict get $figures $name]
+    }
+    return [paid $cell $corner $currents]
+}
+
+# ---------------------------------------------------------------------------
+# Internal energy
+# ---------------------------------------------------------------------------
+
+# Energy of each power pin over both windows of one arc point, keyed by the
+# output edge of the window: {rise {PIN {total T switching S leakage L
+# internal I}} fall {...}}, in joules. The first window runs from 0 to the
+# input fall, the second from there to the stop time. The switching part is
+# C V squared of the load on an output rise, on the pin that charges it.
+# Leakage is the static power of the state before the input crosses its
+# threshold, and of the state after it for the rest of the window. LEAKAGE
+# maps each state key to its power per pin.
+proc bulic::measure::energy {cell corner arc point figures leakage} {
+    set header [dict get $corner header]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    set side [dict get $arc side]
+    set low  [state_key $cell [dict merge $side [dict create $from 0]]]
+    set high [state_key $cell [dict merge $side [dict create $from 1]]]
+    foreach key [list $low $high] {
+        if {![dict exists $leakage $key]} {
+            bulic::fail "no leakage of state $key"
+        }
+    }
+
+    set rise_start [dict get $point rise_start]
+    set fall_start [dict get $point fall_start]
+    set stop [dict get $point stop]
+    set rise_cross [expr {$rise_start + [dict get $point rise_ramp]
+                          * [dict get $header input_threshold_pct_rise] / 100.0}]
+    set fall_cross [expr {$fall_start + [dict get $point fall_ramp]
+                          * (100.0 - [dict get $header input_threshold_pct_fall]) / 100.0}]
+
+    lassign [bulic::decks::pin_swing $cell $corner $to] out_low out_high
+    set charger [dict get $cell outputs $to power]
+    set switching [expr {[dict get $point load] * ($out_high - $out_low) ** 2}]
+
+    lassign [output_edges $arc] - first_edge - last_edge
+    set windows [list \
+        first $first_edge 0.0 $rise_cross $fall_start $low $high \
+        last  $last_edge  $fall_start $fall_cross $stop $high $low]
+    set result {}
+    foreach {window edge start cross end before after} $windows {
+        set charges {}
+        foreach pin [sources $cell] {
+            set name charge_[figure_pin $pin]_$window
+            if {![dict exists $figures $name]} {
+                bulic::fail "figure $name missing"
+            }
+            dict set charges $pin [dict get $figures $name]
+        }
+        dict for {pin total} [paid $cell $corner $charges] {
+            set static [expr {[dict get $leakage $before $pin] * ($cross - $start)
+                              + [dict get $leakage $after $pin] * ($end - $cross)}]
+            set part [expr {$edge eq "rise" && $pin eq $charger ? $switching : 0.0}]
+            dict set result $edge $pin [dict create total $total switching $part \
+                leakage $static internal [expr {$total - $part - $static}]]
+        }
+    }
     return $result
 }

@@ -179,7 +179,7 @@ proc bulic::tables::run_sessions {work corner variant sessions} {
             set list {}
             foreach point [dict get $group points] {
                 set outcome [point_outcome $cell $corner $group [dict get $results $tag] $index]
-                if {[lindex $outcome 0] ne "pass"} {
+                if {[lindex $outcome 0] ne "pass" && [dict get $group kind] ne "leakage"} {
                     set retry [dict replace $group points [list [retry_point $point]]]
                     dict set retries $tag.retry$index [dict create cell $name \
                         title "[dict get $session title] retry of point $index" groups [list $retry]]
@@ -237,11 +237,12 @@ proc bulic::tables::submit {work corner variant sessions} {
 proc bulic::tables::session_label {name title groups corner variant} {
     set arcs {}
     set pins {}
+    set states 0
     foreach group $groups {
-        if {[dict get $group kind] eq "arc"} {
-            lappend arcs [arc_name [dict get $group arc]]
-        } else {
-            lappend pins [dict get $group pin]
+        switch -- [dict get $group kind] {
+            arc         { lappend arcs [arc_name [dict get $group arc]] }
+            capacitance { lappend pins [dict get $group pin] }
+            leakage     { incr states [llength [dict get $group points]] }
         }
     }
     set parts [list $name $title]
@@ -250,6 +251,9 @@ proc bulic::tables::session_label {name title groups corner variant} {
     }
     if {$pins ne {}} {
         lappend parts "pins [join $pins { }]"
+    }
+    if {$states} {
+        lappend parts "$states leakage states"
     }
     return "[join $parts {, }], [dict get $corner name] $variant"
 }
@@ -269,10 +273,19 @@ proc bulic::tables::point_outcome {cell corner group result index} {
         return [list fail [join $errors {; }]]
     }
     set figures [dict get $point figures]
-    if {[dict get $group kind] eq "arc"} {
-        set status [catch {bulic::measure::arc_point $cell $corner [dict get $group arc] $figures} value]
-    } else {
-        set status [catch {bulic::measure::capacitance $cell $corner [dict get $group pin] $figures} value]
+    switch -- [dict get $group kind] {
+        arc {
+            set status [catch {bulic::measure::arc_point $cell $corner [dict get $group arc] $figures} value]
+            if {!$status} {
+                dict set value figures $figures
+            }
+        }
+        capacitance {
+            set status [catch {bulic::measure::capacitance $cell $corner [dict get $group pin] $figures} value]
+        }
+        leakage {
+            set status [catch {bulic::measure::leakage $cell $corner $figures} value]
+        }
     }
     if {$status} {
         return [list fail $value]
@@ -447,7 +460,7 @@ proc bulic::tables::characterise {cells corner variant} {
         set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $name]]
         set netlist [netlist_text $cell $variant]
         dict set work $name [dict create cell $cell kit_cell $kit_cell netlist $netlist \
-            arcs {} pins {} failures {}]
+            arcs {} pins {} leakage {} failures {}]
         foreach arc [dict get $cell arcs] {
             lassign [kit_grid $corner $kit_cell $arc] slews loads
             set slews [lmap value $slews {index_value $value}]
@@ -477,6 +490,7 @@ proc bulic::tables::characterise {cells corner variant} {
             lappend session_groups [dict create kind capacitance arc $arc pin $pin points [list $point]]
             dict set work $name pins $pin [dict create slew $slew load $load]
         }
+        lappend session_groups [dict create kind leakage points [bulic::measure::states $cell]]
         dict set sessions $name.sizing [dict create cell $name title sizing groups $session_groups]
     }
     set outcomes [run_sessions $work $corner $variant $sessions]
@@ -493,7 +507,16 @@ proc bulic::tables::characterise {cells corner variant} {
                     lappend failed $value
                 }
             }
-            if {[dict get $group kind] eq "arc"} {
+            if {[dict get $group kind] eq "leakage"} {
+                if {$failed ne {}} {
+                    add_failure work $name "leakage failed: [join $failed {, }]"
+                    continue
+                }
+                set cell [dict get $work $name cell]
+                foreach state [dict get $group points] power $figures {
+                    dict set work $name leakage [bulic::measure::state_key $cell $state] $power
+                }
+            } elseif {[dict get $group kind] eq "arc"} {
                 set arc_name [arc_name [dict get $group arc]]
                 if {$failed ne {}} {
                     fail_arc work $name $arc_name "sizing points failed twice: [join $failed {, }]"
@@ -556,6 +579,7 @@ proc bulic::tables::characterise {cells corner variant} {
                 foreach point [dict get $group points] outcome $list {
                     lassign $outcome verdict value
                     if {$verdict eq "pass"} {
+                        dict set value plan $point
                         dict set work $name arcs $arc_name store \
                             [list [dict get $point slew] [dict get $point load]] $value
                     } else {
@@ -585,9 +609,51 @@ proc bulic::tables::characterise {cells corner variant} {
                     values [dict get $values $group]]
             }
             dict set work $name arcs $arc_name tables $tables
+            if {[dict get $work $name failures] ne {}} {
+                continue
+            }
+            if {[catch {energy_tables [dict get $entry cell] $corner $record \
+                    [dict get $entry leakage]} power]} {
+                fail_arc work $name $arc_name "energy not measured: $power"
+                continue
+            }
+            dict set work $name arcs $arc_name power $power
         }
     }
     return $work
+}
+
+# Internal energy of one arc on its own grid, as {tables {PIN {rise_power
+# TABLE fall_power TABLE}} points {{slew load} ENERGY}}, with the whole
+# energy record of every grid point under points
+proc bulic::tables::energy_tables {cell corner record leakage} {
+    set slews [dict get $record slews]
+    set loads [dict get $record loads]
+    set store [dict get $record store]
+    set arc [dict get $record arc]
+    set points {}
+    set values {}
+    foreach slew $slews {
+        foreach load $loads {
+            set value [dict get $store [list $slew $load]]
+            set energy [bulic::measure::energy $cell $corner $arc [dict get $value plan] \
+                [dict get $value figures] $leakage]
+            dict set points [list $slew $load] $energy
+            foreach edge {rise fall} {
+                dict for {pin parts} [dict get $energy $edge] {
+                    dict lappend values [list $pin $edge] [dict get $parts internal]
+                }
+            }
+        }
+    }
+    set tables {}
+    foreach pin [dict keys [bulic::measure::supplies $cell]] {
+        foreach edge {rise fall} {
+            dict set tables $pin ${edge}_power [dict create index_1 $slews index_2 $loads \
+                values [dict get $values [list $pin $edge]]]
+        }
+    }
+    return [dict create tables $tables points $points]
 }
 
 proc bulic::tables::fail_arc {work_name name arc_name reason} {

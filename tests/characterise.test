@@ -46,7 +46,9 @@ set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit
 # against ramps of 17 ps to 0.33 ns, so its delay and slew bend along the
 # slew axis and its first grid needs one round of refinement. The pair cell
 # is the curved cell behind an ideal AND of A and B, so both of its arcs
-# refine in the same rounds.
+# refine in the same rounds. The switch cell drives X to VPWR or VGND
+# through an ideal switch and R, so VPWR pays C V squared on each rise and
+# nothing on a fall, and no edge has internal energy.
 set cells {
     hand_good   {resistance 1k   capacitance 10f input 1f
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02}}
@@ -56,6 +58,8 @@ set cells {
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02}}
     hand_pair   {resistance 20k  capacitance 10f input 1f
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} pair 1}
+    hand_switch {resistance 1k   capacitance 0   input 1f
+                 slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} switch 1}
 }
 
 proc hand_ports {name} {
@@ -93,13 +97,20 @@ proc hand_netlist {name} {
     if {[dict get $facts input] ne "0"} {
         lappend lines "C1 A VGND [dict get $facts input]"
     }
-    if {[dict exists $facts pair]} {
+    if {[dict exists $facts switch]} {
+        lappend lines "S1 VPWR X A VGND swon" "S2 X VGND VGND A swoff"
+        foreach {model threshold} {swon 0.9 swoff -0.9} {
+            lappend lines ".model $model sw vt=$threshold vh=0 ron=[dict get $facts resistance] roff=1e15"
+        }
+    } elseif {[dict exists $facts pair]} {
         lappend lines "C3 B VGND [dict get $facts input]"
         lappend lines "B1 Y VGND V=v(A,VGND)*v(B,VGND)/1.8"
     } else {
         lappend lines "B1 Y VGND V=v(A,VGND)"
     }
-    lappend lines "R1 Y X [dict get $facts resistance]"
+    if {![dict exists $facts switch]} {
+        lappend lines "R1 Y X [dict get $facts resistance]"
+    }
     if {[dict get $facts capacitance] ne "0"} {
         lappend lines "C2 X VGND [dict get $facts capacitance]"
     }
@@ -209,14 +220,14 @@ proc submitted_decks {pattern} {
 # Characterisation
 # ---------------------------------------------------------------------------
 
-test characterise-run-1 {the three hand cells characterise in one call} -setup {
+test characterise-run-1 {the hand cells characterise in one call} -setup {
     use_hand_kit
 } -body {
     set results [bulic::tables::characterise [dict keys $cells] $corner plain]
     lsort [dict keys $results]
 } -cleanup {
     restore_kit
-} -result {hand_curved hand_good hand_pair hand_slow}
+} -result {hand_curved hand_good hand_pair hand_slow hand_switch}
 
 # ---------------------------------------------------------------------------
 # A good cell
@@ -393,7 +404,8 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
     }
     set found
 } -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 1 hand_good {1e-15 2e-14 1e-15 2e-14} 1\
-    hand_pair {1e-15 2e-14 1e-15 2e-14} 2 hand_slow {1e-16 5e-13 1e-16 5e-13} 1}
+    hand_pair {1e-15 2e-14 1e-15 2e-14} 2 hand_slow {1e-16 5e-13 1e-16 5e-13} 1\
+    hand_switch {1e-15 2e-14 1e-15 2e-14} 1}
 
 test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
     set deck [dict get [submitted_decks hand_good.grid] hand_good.grid]
@@ -412,6 +424,64 @@ test characterise-session-3 {the grid and each round of refinement run every arc
         [expr {[llength $arcs] >= 2}] [lsort -unique $arcs] \
         [dict get $results hand_pair failures]
 } -result {{hand_pair.grid hand_pair.sizing} 1 2 {}}
+
+# ---------------------------------------------------------------------------
+# Energy and leakage
+# ---------------------------------------------------------------------------
+
+# Each grid point's energy record, against C V squared of its load at 1.8 V
+proc switch_energies {edge} {
+    set found {}
+    dict for {point energy} [dict get $::results hand_switch arcs A_X power points] {
+        set cv2 [expr {[lindex $point 1] * 1.8 ** 2}]
+        set parts [dict get $energy $edge VPWR]
+        lappend found [list [expr {[dict get $parts total] / $cv2}] \
+            [expr {[dict get $parts switching] / $cv2}] [expr {[dict get $parts internal] / $cv2}]]
+    }
+    return $found
+}
+
+test characterise-energy-1 {switch cell rise: C V squared total and switching, no internal energy} -body {
+    set wrong {}
+    foreach shares [switch_energies rise] {
+        lassign $shares total switching internal
+        if {abs($total - 1.0) > 0.01 || abs($switching - 1.0) > 1e-9 || abs($internal) > 0.01} {
+            lappend wrong $shares
+        }
+    }
+    list [llength [switch_energies rise]] $wrong
+} -result {9 {}}
+
+test characterise-energy-2 {switch cell fall: no energy from VPWR} -body {
+    set wrong {}
+    foreach shares [switch_energies fall] {
+        lassign $shares total switching internal
+        if {abs($total) > 0.01 || $switching != 0 || abs($internal) > 0.01} {
+            lappend wrong $shares
+        }
+    }
+    set wrong
+} -result {}
+
+test characterise-energy-3 {the energy tables are the internal energy on the arc's grid} -body {
+    set record [dict get $results hand_switch arcs A_X]
+    set tables [dict get $record power tables]
+    set points [dict get $record power points]
+    set table [dict get $tables VPWR fall_power]
+    set expected {}
+    foreach slew [dict get $record slews] {
+        foreach load [dict get $record loads] {
+            lappend expected [dict get $points [list $slew $load] fall VPWR internal]
+        }
+    }
+    list [dict keys $tables] [lsort [dict keys [dict get $tables VPWR]]] \
+        [expr {[dict get $table values] eq $expected}] \
+        [expr {[dict get $table index_1] eq [dict get $record slews]}]
+} -result {VPWR {fall_power rise_power} 1 1}
+
+test characterise-leakage-1 {every input state of a cell has its leakage per power pin} -body {
+    dict get $results hand_pair leakage
+} -match regexp -result {^\{A 0 B 0\} \{VPWR \S+\} \{A 0 B 1\} \{VPWR \S+\} \{A 1 B 0\} \{VPWR \S+\} \{A 1 B 1\} \{VPWR \S+\}$}
 
 # ---------------------------------------------------------------------------
 # Library build
@@ -438,10 +508,10 @@ test characterise-build-2 {a build writes the cells that pass and counts the tab
     close $channel
     list $left_out [regexp -all {cell \("[^"]*"\)} $text] \
         [string match "*hand_good*" $text] [string match "*hand_slow*" $text] \
-        [glob -nocomplain -tails -directory [file dirname $out] *]
+        [lsort [glob -nocomplain -tails -directory [file dirname $out] *]]
 } -cleanup {
     restore_kit
     removeDirectory characterise_lib
-} -result {4 1 1 0 bulic_hand.lib}
+} -result {4 1 1 0 {bulic_hand.lib bulic_hand.record}}
 
 cleanupTests

@@ -136,22 +136,55 @@ proc handArc {arc offset} {
     return [dict create arc $arc slews $slews loads $loads tables $tables]
 }
 
+# Energy tables in joules, each power pin and edge with its own values so a
+# swapped rail or edge shows
+proc handPower {record rails offset} {
+    set tables {}
+    set shift 0.0
+    foreach rail $rails {
+        foreach group {rise_power fall_power} {
+            set values {}
+            foreach value {1e-15 2e-15 5e-15 1.5e-15 2.5e-15 5.5e-15} {
+                lappend values [expr {$value + $offset + $shift}]
+            }
+            dict set tables $rail $group [dict create index_1 [dict get $record slews] \
+                index_2 [dict get $record loads] values $values]
+            set shift [expr {$shift + 1e-16}]
+        }
+    }
+    return [dict create tables $tables points {}]
+}
+
 proc handResult {name} {
     global libfile
     set cell [bulic::cells::load $name]
     set kit_cell [bulic::kit::cell $libfile [bulic::cells::subckt $name]]
+    set rails [dict keys [bulic::measure::supplies $cell]]
     set arcs {}
     set offset 0.0
     foreach arc [dict get $cell arcs] {
-        dict set arcs [bulic::tables::arc_name $arc] [handArc $arc $offset]
+        set record [handArc $arc $offset]
+        dict set record power [handPower $record $rails [expr {$offset * 1e-5}]]
+        dict set arcs [bulic::tables::arc_name $arc] $record
         set offset [expr {$offset + 1e-10}]
+    }
+
+    # leakage in watts, every state and rail its own value
+    set leakage {}
+    set watts 1e-12
+    foreach state [bulic::measure::states $cell] {
+        foreach rail $rails {
+            dict set leakage [bulic::measure::state_key $cell $state] $rail $watts
+            set watts [expr {$watts * 2.0}]
+        }
     }
     set pins {}
     foreach pin [dict keys [dict get $cell inputs]] {
         dict set pins $pin [dict create capacitance 2e-15 \
             rise_capacitance 2.2e-15 fall_capacitance 1.8e-15]
     }
-    return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins failures {}]
+    return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins \
+        leakage $leakage failures {}]
 }
 
 set isolation lpflow_isobufsrc_1
@@ -378,6 +411,14 @@ test liberty-3.3 {one template for the 2x3 tables} -body {
         [llength [lindex [complexes $template index_2] 0]]
 } -result {1 input_net_transition total_output_net_capacitance 2 3}
 
+test liberty-3.5 {one energy template for the 2x3 energy tables} -body {
+    set template [group $library power_lut_template energy_2x3]
+    list [dict size [groups $library power_lut_template]] \
+        [attributes $template variable_1] [attributes $template variable_2] \
+        [llength [lindex [complexes $template index_1] 0]] \
+        [llength [lindex [complexes $template index_2] 0]]
+} -result {1 input_transition_time total_output_net_capacitance 2 3}
+
 test liberty-3.4 {pin capacitances in library units} -body {
     set wrong {}
     foreach name [list $isolation $shifter] {
@@ -394,6 +435,90 @@ test liberty-3.4 {pin capacitances in library units} -body {
 } -result {}
 
 # ---------------------------------------------------------------------------
+# Energy and leakage
+# ---------------------------------------------------------------------------
+
+# Energy is in voltage_unit times capacitive_load_unit, 1 V and 1 pF here
+test liberty-5.1 {one internal_power group per arc and power pin, in pJ} -body {
+    set wrong {}
+    set count 0
+    foreach name [list $isolation $shifter] {
+        set groups [groups [group [cellText $name] pin X] internal_power]
+        dict for {arc_name record} [dict get $results $name arcs] {
+            dict for {rail tables} [dict get $record power tables] {
+                set found {}
+                foreach {- body} $groups {
+                    if {[attributes $body related_pin] eq [dict get $record arc from]
+                            && [attributes $body related_pg_pin] eq $rail} {
+                        lappend found $body
+                    }
+                }
+                if {[llength $found] != 1} {
+                    lappend wrong "$name $arc_name $rail: [llength $found] groups"
+                    continue
+                }
+                incr count
+                set body [lindex $found 0]
+                if {[attributes $body when] ne [dict get $record arc when]} {
+                    lappend wrong "$name $arc_name $rail when '[attributes $body when]'"
+                }
+                dict for {group table} $tables {
+                    lassign [groups $body $group] template written
+                    set expected [lmap value [dict get $table values] {expr {$value / 1e-12}}]
+                    if {$template ne "energy_2x3" || ![nearList $expected [concat {*}[tableRows $written]]]} {
+                        lappend wrong "$name $arc_name $rail $group"
+                    }
+                }
+            }
+        }
+    }
+    list $count $wrong
+} -result {4 {}}
+
+test liberty-5.2 {a leakage_power group per state and power pin, in nW, with when} -body {
+    set wrong {}
+    set count 0
+    foreach name [list $isolation $shifter] {
+        set written {}
+        foreach {- body} [groups [cellText $name] leakage_power] {
+            dict set written [list [attributes $body when] [attributes $body related_pg_pin]] \
+                [attributes $body value]
+        }
+        dict for {key rails} [dict get $results $name leakage] {
+            set when [join [lmap {pin level} $key {expr {$level ? $pin : "!$pin"}}] &]
+            dict for {rail watts} $rails {
+                incr count
+                if {![dict exists $written [list $when $rail]]
+                        || ![nearList [expr {$watts / 1e-9}] [dict get $written [list $when $rail]]]} {
+                    lappend wrong "$name $when $rail"
+                }
+            }
+        }
+    }
+    list [dict get $header leakage_power_unit] $count $wrong
+} -result {1nW 8 {}}
+
+test liberty-5.3 {isolation leakage names both inputs in every state} -body {
+    lmap {- body} [groups [cellText $isolation] leakage_power] {attributes $body when}
+} -result {!A&!SLEEP !A&SLEEP A&!SLEEP A&SLEEP}
+
+test liberty-5.4 {cell_leakage_power is the mean over states of the sum over rails} -body {
+    set found {}
+    foreach name [list $isolation $shifter] {
+        set sum 0.0
+        set states [dict get $results $name leakage]
+        dict for {key rails} $states {
+            dict for {rail watts} $rails {
+                set sum [expr {$sum + $watts}]
+            }
+        }
+        lappend found [nearList [expr {$sum / [dict size $states] / 1e-9}] \
+            [attributes [cellText $name] cell_leakage_power]]
+    }
+    set found
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
 # Failed cells
 # ---------------------------------------------------------------------------
 
@@ -406,7 +531,7 @@ test liberty-4.1 {a cell with a failure is left out} -body {
 } -result [list [bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]]
 
 foreach name {groups group topLevel attributes complexes tableRows nearList
-              handArc handResult cellText} {
+              handArc handPower handResult cellText} {
     rename $name {}
 }
 unset corner libfile header time load isolation shifter results text library

@@ -182,7 +182,8 @@ test measure-cap-3 {a charge of the wrong sign fails} -body {
 # ---------------------------------------------------------------------------
 
 set good {delay_rise 1e-10 delay_fall 2e-10 slew_rise 3e-11 slew_fall 4e-11
-          settle_first 1.8 settle_last 0.0}
+          settle_first 1.8 settle_last 0.0
+          charge_low_first 0.0 charge_low_last 0.0 charge_vpwr_first -1e-14 charge_vpwr_last 0.0}
 
 test measure-point-1 {settled figures convert to library tables} -body {
     dict get [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] $good] fall_transition
@@ -202,5 +203,111 @@ test measure-point-4 {a missing figure fails} -body {
     bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
         [dict remove $good slew_fall]
 } -returnCodes error -match glob -result {*slew_fall missing*}
+
+test measure-point-5 {a missing supply charge fails} -body {
+    bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
+        [dict remove $good charge_vpwr_last]
+} -returnCodes error -match glob -result {*charge_vpwr_last missing*}
+
+# ---------------------------------------------------------------------------
+# Energy and leakage
+# ---------------------------------------------------------------------------
+
+# An ideal switch pair drives X to VPWR through R while A is high on its own
+# rail LOW, and to VGND while it is low. VPWR delivers C V squared while the
+# load charges, half of it lost in R, and nothing while it discharges, so
+# all of the rise is switching energy and no edge has internal energy. A
+# resistor from LOW to ground leaks V squared over R on LOW alone.
+set switch_resistance 2e3
+set leak_resistance   1e6
+set switch_netlist [join [list \
+    ".subckt sky130_fd_sc_hd__hand_switch A LOW VPWR VGND X" \
+    "S1 VPWR X A VGND swon" \
+    "S2 X VGND VGND A swoff" \
+    "R1 LOW VGND $leak_resistance" \
+    ".model swon sw vt=0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".model swoff sw vt=-0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".ends"] \n]
+set switch_cell [hand_cell hand_switch LOW]
+set switch_load 20e-15
+
+proc switch_point {slew load} {
+    global header switch_resistance
+    set tau [expr {$switch_resistance * $load}]
+    set sizing [hand_sizing [expr {0.7 * $tau}] [expr {2.2 * $tau}]]
+    set timing [bulic::decks::timing $header $sizing positive_unate $slew $load]
+    return [dict merge $timing [dict create slew $slew load $load]]
+}
+
+set switch_plan [switch_point 100e-12 $switch_load]
+set switch_arc [lindex [dict get $switch_cell arcs] 0]
+set switch_deck [bulic::decks::session $switch_cell $corner plain $switch_netlist switch [list \
+    [dict create kind leakage points [bulic::measure::states $switch_cell]] \
+    [dict create kind arc arc $switch_arc points [list $switch_plan]]]]
+set switch_result [run_one hand_switch $switch_deck]
+set switch_leakage {}
+foreach state [bulic::measure::states $switch_cell] index {0 1} {
+    dict set switch_leakage [bulic::measure::state_key $switch_cell $state] \
+        [bulic::measure::leakage $switch_cell $corner [dict get $switch_result points $index figures]]
+}
+set switch_energy [bulic::measure::energy $switch_cell $corner $switch_arc $switch_plan \
+    [dict get $switch_result points 2 figures] $switch_leakage]
+set cv2 [expr {$switch_load * 1.8 ** 2}]
+
+test measure-energy-1 {the switch cell's session passes every point} -body {
+    list [dict get $switch_result status] \
+        [lmap index {0 1 2} {dict get $switch_result points $index status}]
+} -result {ok {pass pass pass}}
+
+test measure-energy-2 {rise: C V squared total, all of it switching, no internal energy} -body {
+    set parts [dict get $switch_energy rise VPWR]
+    list [expr {[relative [dict get $parts total] $cv2] < 0.01}] \
+         [expr {[relative [dict get $parts switching] $cv2] < 1e-9}] \
+         [expr {abs([dict get $parts internal]) < 0.01 * $cv2}]
+} -result {1 1 1}
+
+test measure-energy-3 {fall: nothing from VPWR and no switching part} -body {
+    set parts [dict get $switch_energy fall VPWR]
+    list [expr {abs([dict get $parts total]) < 0.01 * $cv2}] [dict get $parts switching] \
+         [expr {abs([dict get $parts internal]) < 0.01 * $cv2}]
+} -result {1 0.0 1}
+
+# Half of C V squared, as a bench booking the energy stored in the load
+# would subtract, leaves half of it as internal energy
+test measure-energy-4 {half of C V squared as switching part would leave internal energy} -body {
+    set parts [dict get $switch_energy rise VPWR]
+    set wrong [expr {[dict get $parts total] - $cv2 / 2.0 - [dict get $parts leakage]}]
+    expr {[relative $wrong [expr {$cv2 / 2.0}]] < 0.02}
+} -result 1
+
+test measure-energy-5 {LOW pays its leakage on both edges and has no internal energy} -body {
+    set found {}
+    foreach edge {rise fall} {
+        set parts [dict get $switch_energy $edge LOW]
+        lappend found [expr {[dict get $parts total] > 0}] [dict get $parts switching] \
+            [expr {[relative [dict get $parts leakage] [dict get $parts total]] < 0.001}] \
+            [expr {abs([dict get $parts internal]) < 1e-3 * [dict get $parts total]}]
+    }
+    set found
+} -result {1 0.0 1 1 1 0.0 1 1}
+
+test measure-leakage-1 {the resistor leaks V squared over R on LOW, and VPWR leaks nothing} -body {
+    set found {}
+    dict for {key rails} $switch_leakage {
+        lappend found $key \
+            [expr {[relative [dict get $rails LOW] [expr {1.2 ** 2 / $leak_resistance}]] < 1e-3}] \
+            [expr {abs([dict get $rails VPWR]) < 1e-12}]
+    }
+    set found
+} -result {{A 0} 1 1 {A 1} 1 1}
+
+test measure-leakage-2 {a missing rail current fails} -body {
+    bulic::measure::leakage $switch_cell $corner {leak_low -1e-6}
+} -returnCodes error -match glob -result {*leak_vpwr missing*}
+
+test measure-energy-6 {a state without leakage fails the energy} -body {
+    bulic::measure::energy $switch_cell $corner $switch_arc $switch_plan \
+        [dict get $switch_result points 2 figures] [dict remove $switch_leakage {A 1}]
+} -returnCodes error -match glob -result {*no leakage of state A 1*}
 
 cleanupTests
