@@ -428,7 +428,7 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     if {[dict size $decks] == 0} {
         return {}
     }
-    foreach folder [list [cache_root] [build_dir runs] [build_dir failed]] {
+    foreach folder [list [cache_root] [run_folder] [build_dir failed]] {
         writable $folder
     }
 
@@ -462,9 +462,18 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     if {$fault ne ""} {
         set message $fault
         stop_all
+        file delete -force [run_folder]
         bulic::fail $message
     }
+    file delete -force [run_folder]
     return $results
+}
+
+# Each process runs its workers in folders of its own, because two commands
+# started in one checkout (a build and the tests, say) would otherwise write
+# each other's decks and logs.
+proc bulic::ngspice::run_folder {args} {
+    return [build_dir runs [pid] {*}$args]
 }
 
 proc bulic::ngspice::label {name} {
@@ -501,7 +510,7 @@ proc bulic::ngspice::start {worker} {
         return
     }
     set queue [lassign $queue name]
-    set folder [build_dir runs w$worker]
+    set folder [run_folder w$worker]
     file mkdir $folder
     file delete [file join $folder cpu.txt] [file join $folder ngspice.log]
     set channel [open [file join $folder deck.sp] w]

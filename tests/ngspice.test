@@ -581,11 +581,14 @@ test ngspice-folder-2 {a read-only runs folder gives one line naming it and exit
     set root [child_root runs]
     read_only [file join $root build runs]
 } -body {
-    child_run $root $read_only_body
+    lassign [child_run $root $read_only_body] code lines
+    list $code [llength $lines] [string match \
+        "bulic: build folder [file join [temporaryDirectory] ngspice_child_runs build runs]/\[0-9\]* is not writable" \
+        [lindex $lines 0]]
 } -cleanup {
     file attributes [file join $root build runs] -permissions 0755
     file delete -force $root
-} -result [list 1 [list "bulic: build folder [file join [temporaryDirectory] ngspice_child_runs build runs] is not writable"]]
+} -result {1 1 1}
 
 test ngspice-folder-3 {a read-only folder for failed runs gives one line naming it and exit 1} -setup {
     set root [child_root failed]
@@ -625,6 +628,57 @@ test ngspice-folder-6 {a writable folder is created and left without the probe f
 } -cleanup {
     file delete -force [file dirname $folder]
 } -result {1 {} {}}
+
+test ngspice-folder-7 {a process runs in a folder named by its pid and removes it} -body {
+    set before [file exists [bulic::ngspice::run_folder]]
+    set result [bulic::ngspice::run_all [dict create own [probe_deck "ngspice.test own folder [clock clicks]"]]]
+    list $before [dict get $result own status] [file exists [bulic::ngspice::run_folder]] \
+        [expr {[bulic::ngspice::run_folder w0] eq [file join [bulic::root] build runs [pid] w0]}]
+} -result {0 ok 0 1}
+
+# Two children in one build folder, each with sessions that print their own
+# level. Sharing worker folders, one would read the other's log.
+test ngspice-folder-8 {two processes in one checkout keep their own logs} -setup {
+    set root [child_root two]
+} -body {
+    set channels {}
+    foreach volts {1 2} {
+        set body [string map [list @VOLTS@ $volts] {
+            set decks {}
+            for {set index 0} {$index < 6} {incr index} {
+                dict set decks run$index [string map {"op" "tran 1n 20u\nop"} \
+                    [probe_deck "ngspice.test two processes @VOLTS@ $index" @VOLTS@]]
+            }
+            set levels {}
+            dict for {name result} [bulic::ngspice::run_all $decks] {
+                lappend levels [expr {[dict get $result points 0 figures level] + 0.0}]
+            }
+            puts stderr "levels [lsort -unique $levels]"
+        }]
+        set script [string map [list @BENCH@ [list $::bench] @ROOT@ [list $root] \
+            @PROBE@ [list [info body probe_deck]] @BODY@ $body] {
+            lappend auto_path @BENCH@
+            package require bulic
+            set bulic::root @ROOT@
+            set ::env(BULIC_JOBS) 2
+            proc log_text {args} { return [join $args \n] }
+            proc probe_deck {title {volts 1}} @PROBE@
+            @BODY@
+        }]
+        write_text [file join $root child$volts.tcl] $script
+        lappend channels [open |[list timeout 120 [info nameofexecutable] \
+            [file join $root child$volts.tcl] 2>@1] r]
+    }
+    set found {}
+    foreach channel $channels {
+        set lines [split [string trim [read $channel]] \n]
+        catch {close $channel}
+        lappend found [lsearch -inline -glob $lines "levels *"]
+    }
+    list $found [glob -nocomplain -tails -directory [file join $root build runs] *]
+} -cleanup {
+    file delete -force $root
+} -result {{{levels 1.0} {levels 2.0}} {}}
 
 # Transient of some minutes, which must still be running when the other
 # session fails

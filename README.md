@@ -21,7 +21,15 @@ A session loads the model library once and runs several groups of points. The si
 
 `bulic lib` removes each library that it is asked to build before its first session and writes the new one by rename, so a failed build leaves no library. A session that fails as a whole (models that do not load, a crash, an error line outside the points) ends the command with a non-zero exit and names the session. A point that fails is run once more alone with a tenfold smaller step, and a point that fails again leaves its cell out of the library, named on the terminal. A build in which no cell passes writes no library and exits non-zero.
 
-## 2 Required tools
+## 2 Energy and leakage
+
+Every arc point runs one transient with the input rising and then falling, and the charge of each supply source is integrated over two windows: from the start to the input's fall, and from there to the stop time. The energy of a power pin (primary_power or backup_power) is its voltage times the charge it delivers, with the charge of its related_bias_pin times that pin's voltage added. The switching part is C V squared of the load on an output rise, booked on the output's related_power_pin, and zero on a fall (Table 5.4 of the report). Leakage is the static power of the state before the input crosses its delay threshold and of the state after it for the rest of the window. Internal energy is the total less the switching part and leakage, so rise plus fall internal energy equals the supply energy less C V squared and leakage. Liberty gets one internal_power group per arc and power pin, with related_pg_pin, the arc's `when`, and rise_power and fall_power on the arc's timing grid, in voltage_unit times capacitive_load_unit (pJ).
+
+Leakage is the operating-point current of each supply source times its voltage, at gmin 1e-15, for every combination of the inputs. Each state and power pin gets a leakage_power group with `when` and related_pg_pin, and cell_leakage_power is the mean over states of the sum over power pins. Power drawn from the input sources is left to the driving cell. An input that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) has no internal_power group, because it is not characterised.
+
+`bin/bulic lib` writes beside each library a record (bulic_CORNER.record) with every grid point's delay, slew and energy parts and the leakage and capacitances of each cell. `bin/bulic point [--corner C] [--variant V] [--out FILE]` prints from it the tables of section 5.1 of the report (delay, output slope, input capacitance, internal energy per supply and leakage per state and supply) for each cell at the middle point of its kit grid.
+
+## 3 Required tools
 
 The table below lists what the bench and its sign-off need on the machine.
 
@@ -37,7 +45,7 @@ The table below lists what the bench and its sign-off need on the machine.
 
 signoff is the project's sign-off command. `signoff run signoff/bulic.toml` reads the libraries, simulates the cells again and compares them with the kit's tables. Only a run whose last line is SIGNOFF PASS is signed off.
 
-## 3 Cells, corners and netlists
+## 4 Cells, corners and netlists
 
 The cells built so far are listed below. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
 
@@ -59,16 +67,16 @@ The plain netlist of every cell is its subckt in the kit's CDL, converted to ngs
 
 The kit's SPICE gives its devices only w and l, so it leaves out the stress terms and junction geometry that the CDL carries. The kit's SPICE of lpflow_lsbuf_lh_isowell_4 also ties the sources of its output NMOS to an internal net, so X stalls near 0.43 V with A low at tt. tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp shows this.
 
-## 4 Layout
+## 5 Layout
 
 The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| bin/bulic | command entry point: lib, corners, bench, compare |
-| bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, report |
+| bin/bulic | command entry point: lib, corners, bench, compare, point, check |
+| bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, checks, report |
 | cells/ | one description per cell, and sets.tcl with the default set and the CI sample |
-| decks/ | SPICE deck templates: the session frame and its arc and capacitance groups |
+| decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, and the direct-run deck |
 | signoff/ | bulic.toml, the generated corner list, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
