@@ -299,10 +299,10 @@ proc bulic::ngspice::shorten {text} {
 proc bulic::ngspice::cache_write {key result} {
     set path [cache_path $key]
     file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
+    set channel [open $path.[pid].tmp w]
     puts -nonewline $channel [dict create key $key sha256 [sha256 $result] result $result]
     close $channel
-    file rename -force $path.tmp $path
+    file rename -force $path.[pid].tmp $path
 }
 
 # ---------------------------------------------------------------------------

@@ -18,7 +18,9 @@ followed it (shared sessions, one plain netlist source, failure and cache
 handling), and findings 24 and 25 from a review of the shared sessions as
 built at commit 3f4e36c, which drove the bench's
 procedures from scratch scripts on hand cells and on lpflow_isobufsrc_1 at
-tt_025C_1v80 and ss_100C_1v60. The table gives each finding with its fix and
+tt_025C_1v80 and ss_100C_1v60. Findings 26 and 27 came up while release 1
+step 2 was built, from the bench's own leakage runs at four kit corners and
+from a build that ran beside the tests. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -40,8 +42,13 @@ the test or run that covers it, or the key that holds it in
      - The switching part is C V squared on an output rise, booked on the rail
        that charges the load, and zero on a fall (report Standard Cell
        Characterization And Packaging, Table 5.4).
-     - Not built yet. The hand case is held by ``plan:check:hand_power`` and
-       the shifter case by ``plan:check:energy_sum``.
+     - ``tests/measure.test`` measure-energy-1 to 4 (an ideal switch charging
+       the load through R gives C V squared total and switching and no
+       internal energy on the rise, nothing on the fall, and half C V squared
+       would leave half of it as internal energy), ``tests/characterise.test``
+       characterise-energy-1 to 3 (the same cell through the whole
+       characterisation), and the energy sum at the largest load of
+       lpflow_lsbuf_lh_isowell_4 in ``bulic check direct`` in CI.
    * - 2 signoff simulates another netlist than the one characterised
      - Plain lpflow_lsbuf_lh_isowell_4 on signoff's default netlist. The
        shipped SPICE holds X near 0.43 V, so logic and arcs fail on a correct
@@ -69,11 +76,12 @@ the test or run that covers it, or the key that holds it in
        the 5 pW floor. With the enable inverted, A to X does not switch,
        which is a failed measurement rather than a value.
      - medium
-     - Leakage is judged at ss_100C_1v60, where the states differ by
-       nanowatts, by ``bulic check direct``, and timing by signoff arcs.
-     - Not built yet, ``plan:fault:inverted_isolation_when_direct``,
-       ``plan:fault:inverted_isolation_when_arcs``,
-       ``plan:corner:hot_leakage``.
+     - Leakage is judged by ``bulic check direct`` at ff_100C_1v95, where the
+       states differ by nanowatts in ngspice (finding 26), and timing by
+       signoff arcs.
+     - The ``[[fault]]`` entries inverted_isolation_when_direct and
+       inverted_isolation_when_arcs in ``signoff/bulic.toml``, which share
+       ``tests/faults/inverted_isolation_when.patch``.
    * - 5 One aborted point at the hot corner sinks a whole table
      - lpflow_isobufsrc_1 at ss_100C_1v60, slew 5 ns, load 0.169 pF. ngspice
        stops with "timestep too small" on the falling ramp, and the 49-point
@@ -317,3 +325,27 @@ the test or run that covers it, or the key that holds it in
        the change is in ``reports/bench.md``, and a miss stands in
        ``signoff/pending`` with its value.
      - ``make bench``, ``reports/bench.md``.
+   * - 26 Hot-corner leakage states differ by picowatts in ngspice
+     - lpflow_isobufsrc_1 at ss_100C_1v60. The kit lists 0.81 nW to 5.47 nW,
+       but ngspice at gmin 1e-15 gives 1.83 pW to 6.02 pW (signoff's own
+       runs agree within 2 %). With the enable inverted the largest move of
+       a written value is 3.9 pW, under the 5 pW floor, so the leakage part
+       of finding 4 cannot fail there.
+     - medium
+     - The CI sample adds the kit corner ff_100C_1v95, the fast and hot
+       leakage corner, where the same states give 0.12 nW to 3.0 nW, and
+       the fault's leakage entry is judged there. ss_100C_1v60 keeps its
+       leakage groups.
+     - The ``[[fault]]`` entry inverted_isolation_when_direct, and the
+       leakage rows of ``reports/direct.md``.
+   * - 27 A build and the tests in one checkout shared worker folders
+     - ``bin/bulic lib`` at ff_100C_1v95 while ``make test`` ran in the same
+       checkout. Both wrote build/runs/w0 and w1, so the build parsed a test
+       log for its sizing session and reported 3 of its 14 points, and a
+       retry found no CPU figure.
+     - high
+     - Each process runs its workers under build/runs/PID and removes the
+       folder after the run. Cache entries are written through a temporary
+       file named by the process.
+     - ``tests/ngspice.test`` ngspice-folder-7 and 8 (two processes in one
+       build folder; both fail with shared folders).

@@ -47,7 +47,7 @@ signoff is the project's sign-off command. `signoff run signoff/bulic.toml` read
 
 ## 4 Cells, corners and netlists
 
-The cells built so far are listed below. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
+The cells built so far are listed below, at the kit corners tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. The last is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
 
 | Cell | Function | Rails | Netlist |
 |---|---|---|---|
