@@ -117,7 +117,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
     set new [library $new_path]
 
     # Tables are compared in library units, so the units must agree.
-    foreach key {time load} name {time_unit capacitive_load_unit} {
+    foreach key {time load voltage leakage} name {time_unit capacitive_load_unit voltage_unit leakage_power_unit} {
         set before [dict get $old $key]
         set after  [dict get $new $key]
         if {abs($before - $after) > 1e-9 * max(abs($before), abs($after))} {
@@ -125,8 +125,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
                 $new_path has [dict get $new units $name]"
         }
     }
-    set time [dict get $old time]
-    set load [dict get $old load]
+    set scales [lmap key {time load energy leakage} {dict get $old $key}]
 
     if {$cell ne ""} {
         set cell [Short $cell]
@@ -143,7 +142,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
         }
     }
 
-    set lines [list [format "%-32s %-12s %-16s %6s %9s %14s  %s" \
+    set lines [list [format "%-32s %-16s %-18s %6s %9s %14s  %s" \
         cell "arc or pin" table points "median %" "largest" "at slew, load"]]
     set common 0
     foreach key $keys {
@@ -151,7 +150,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
         if {$cell ne "" && $cell_name ne $cell} {
             continue
         }
-        set row [format "%-32s %-12s %-16s" $cell_name $arc $group]
+        set row [format "%-32s %-16s %-18s" $cell_name $arc $group]
         if {![dict exists $new tables $key]} {
             lappend lines "$row only in OLD"
             continue
@@ -162,12 +161,9 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
         }
         incr common
         set result [change "$group of $cell_name $arc" \
-            [dict get $old tables $key] [dict get $new tables $key] $time $load]
-        if {[dict get $result kind] eq "timing"} {
-            set largest [format "%+.2f ps" [dict get $result largest]]
-        } else {
-            set largest [format "%+.4f fF" [dict get $result largest]]
-        }
+            [dict get $old tables $key] [dict get $new tables $key] {*}$scales]
+        set largest [format [dict get {timing "%+.2f ps" capacitance "%+.4f fF"
+            energy "%+.4f fJ" leakage "%+.4f pW"} [dict get $result kind]] [dict get $result largest]]
         set place ""
         if {[dict get $result at] ne {}} {
             lassign [dict get $result at] slew capacitance
@@ -183,21 +179,32 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
     return [join [lmap line $lines {string trimright $line}] \n]
 }
 
-# Change of one table over the grid points that both tables hold. TIME and
-# LOAD are the library units in seconds and farads. Returns the kind, the
-# point count, the median relative change in percent, the change of
-# largest magnitude in ps or fF and its point {slew load} in ps and fF.
-proc bulic::report::change {name old new time load} {
+# Change of one table over the grid points that both tables hold. TIME,
+# LOAD, ENERGY and LEAKAGE are the library units in seconds, farads, joules
+# and watts; the last two are needed only for power tables. Returns the
+# kind, the point count, the median relative change in percent, the change
+# of largest magnitude in ps, fF, fJ or pW and its point {slew load} in ps
+# and fF.
+proc bulic::report::change {name old new time load {energy ""} {leakage ""}} {
     set kind [dict get $old kind]
-    if {$kind eq "timing"} {
-        set rows    [Matches [dict get $old index_1] [dict get $new index_1]]
-        set columns [Matches [dict get $old index_2] [dict get $new index_2]]
-        set unit [expr {$time / 1e-12}]
-    } else {
-        set rows    {0 0}
-        set columns {0 0}
-        set unit [expr {$load / 1e-15}]
+    if {[dict get $new kind] ne $kind} {
+        bulic::fail "$name is a $kind table in the old library and a [dict get $new kind] table in the new"
     }
+    switch -- $kind {
+        timing - energy {
+            set rows    [Matches [dict get $old index_1] [dict get $new index_1]]
+            set columns [Matches [dict get $old index_2] [dict get $new index_2]]
+        }
+        default {
+            set rows    {0 0}
+            set columns {0 0}
+        }
+    }
+    set scale [dict get [dict create timing $time capacitance $load energy $energy leakage $leakage] $kind]
+    if {$scale eq ""} {
+        bulic::fail "$name is a $kind table, and no $kind unit was given"
+    }
+    set unit [expr {$scale / [dict get {timing 1e-12 capacitance 1e-15 energy 1e-15 leakage 1e-12} $kind]}]
     set old_width [expr {max(1, [llength [dict get $old index_2]])}]
     set new_width [expr {max(1, [llength [dict get $new index_2]])}]
 
@@ -209,7 +216,7 @@ proc bulic::report::change {name old new time load} {
             set before [lindex [dict get $old values] [expr {$old_row * $old_width + $old_column}]]
             set after  [lindex [dict get $new values] [expr {$new_row * $new_width + $new_column}]]
             set point {}
-            if {$kind eq "timing"} {
+            if {$kind in {timing energy}} {
                 set point [list [expr {[lindex [dict get $old index_1] $old_row] * $time / 1e-12}] \
                     [expr {[lindex [dict get $old index_2] $old_column] * $load / 1e-15}]]
             }
@@ -279,13 +286,31 @@ proc bulic::report::Short {cell} {
 # Reader of the bench's own Liberty
 # ---------------------------------------------------------------------------
 
-# Reads the header units, and the tables that compare uses of every cell,
-# keyed by {cell arc group}. Statements are parsed by the kit reader, so a
-# garbled statement anywhere fails; a group inside a cell, pin, timing or
-# table group that compare does not read fails too, rather than be skipped.
+namespace eval bulic::report {
+    # header numbers that the direct check needs
+    variable header_numbers {
+        input_threshold_pct_rise      input_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library
+    }
+    variable power_groups {rise_power fall_power}
+}
+
+# Reads the header, the voltage map and every cell of a library the bench
+# wrote. Returns a dict with
+#   units, time, load, voltage, leakage, energy   units and their SI scales
+#   header, voltage_map, templates                header numbers and groups
+#   cells                                         cell names in file order
+#   tables                                        {cell arc group} -> table
+#   facts                                         cell -> pins, arcs, power
+# Table values stay in library units. Statements are parsed by the kit
+# reader, so a garbled statement anywhere fails, and so does a group that
+# is not read here, rather than be skipped.
 proc bulic::report::library {path} {
     variable timing_groups
     variable capacitances
+    variable header_numbers
     if {![file isfile $path]} {
         bulic::fail "library $path does not exist"
     }
@@ -304,22 +329,70 @@ proc bulic::report::library {path} {
         bulic::fail "$path does not hold exactly one library group"
     }
     set library [lindex $items 0 2 1]
+    Unread $path $text $library {operating_conditions lu_table_template power_lut_template cell} \
+        "the library group"
 
     # units
     set where "the library group of $path"
-    set units [dict create time_unit [bulic::kit::Attribute $path $text $library time_unit $where]]
+    set units [dict create]
+    foreach name {time_unit voltage_unit leakage_power_unit} {
+        dict set units $name [bulic::kit::Attribute $path $text $library $name $where]
+    }
     set found [bulic::kit::Find $library complex capacitive_load_unit]
     if {[llength $found] != 1} {
         bulic::fail "$path: the library group needs one capacitive_load_unit, found [llength $found]"
     }
     dict set units capacitive_load_unit [lindex $found 0 2]
-    set result [dict create units $units cells {} tables {}]
-    foreach key {time load} name {time_unit capacitive_load_unit} {
+    set result [dict create units $units cells {} tables {} facts {}]
+    foreach key {time load voltage leakage} name {time_unit capacitive_load_unit voltage_unit leakage_power_unit} {
         if {[catch {bulic::tables::unit_scale [dict get $units $name]} scale]} {
             bulic::fail "$path: $name $scale"
         }
         dict set result $key $scale
     }
+    dict set result energy [expr {[dict get $result voltage] * [dict get $result load]}]
+
+    # thresholds and derate
+    set header [dict create]
+    foreach name $header_numbers {
+        dict set header $name [bulic::kit::NumberAttribute $path $text $library $name $where]
+    }
+    dict set result header $header
+
+    # supply voltages
+    set map [dict create]
+    foreach item [bulic::kit::Find $library complex voltage_map] {
+        lassign $item - - arguments position
+        if {[llength $arguments] != 2} {
+            bulic::fail "$path line [bulic::kit::Line $text $position]: voltage_map needs a name and a voltage"
+        }
+        lassign $arguments name volts
+        if {[dict exists $map $name]} {
+            bulic::fail "$path line [bulic::kit::Line $text $position]: voltage_map $name is given twice"
+        }
+        dict set map $name [bulic::kit::Number $path $text $position "voltage_map $name" $volts]
+    }
+    dict set result voltage_map $map
+
+    # table templates
+    set templates [dict create]
+    foreach group {lu_table_template power_lut_template} kind {timing energy} {
+        foreach item [bulic::kit::Find $library group $group] {
+            lassign $item - - value position
+            lassign $value arguments children
+            set name [lindex $arguments 0]
+            if {[dict exists $templates $name]} {
+                bulic::fail "$path line [bulic::kit::Line $text $position]: template $name is given twice"
+            }
+            set template [dict create kind $kind]
+            foreach variable {variable_1 variable_2} {
+                dict set template $variable [bulic::kit::Attribute $path $text $children $variable \
+                    "$group $name"]
+            }
+            dict set templates $name $template
+        }
+    }
+    dict set result templates $templates
 
     foreach cell [bulic::kit::Find $library group cell] {
         lassign $cell - - value position
@@ -329,47 +402,160 @@ proc bulic::report::library {path} {
             bulic::fail "$path line [bulic::kit::Line $text $position]: cell $cell_name is given twice"
         }
         dict lappend result cells $cell_name
-        Unread $path $text $children {pin pg_pin} "cell $cell_name"
+        dict set result facts $cell_name [Cell $path $text result $cell_name $children]
+    }
+    return $result
+}
 
-        foreach pin [bulic::kit::Find $children group pin] {
-            lassign [lindex $pin 2] pin_names pin_children
-            foreach pin_name $pin_names {
-                set where "pin $pin_name of cell $cell_name"
-                Unread $path $text $pin_children timing $where
+# Facts of one cell, with its tables added to the result named RESULT
+proc bulic::report::Cell {path text result_name cell_name children} {
+    upvar 1 $result_name result
+    variable capacitances
+    variable timing_groups
+    variable power_groups
+    set where "cell $cell_name"
+    Unread $path $text $children {pin pg_pin leakage_power} $where
 
-                # input capacitance
-                foreach name $capacitances {
-                    foreach item [bulic::kit::Find $pin_children attr $name] {
-                        lassign $item - - number at
-                        set table [dict create kind capacitance index_1 {} index_2 {} \
-                            values [list [bulic::kit::Number $path $text $at "$name of $where" $number]]]
-                        Add $path $text result [list $cell_name $pin_name $name] $table $at
+    set facts [dict create level_shifter 0 isolation 0 cell_leakage_power "" \
+        pg_pins {} pins {} arcs {} powers {} leakage {}]
+    foreach name {is_level_shifter is_isolation_cell} key {level_shifter isolation} {
+        set flag [bulic::kit::Attribute $path $text $children $name $where false]
+        if {$flag ni {true false}} {
+            bulic::fail "$path: $name of $where is '$flag', not true or false"
+        }
+        dict set facts $key [expr {$flag eq "true"}]
+    }
+
+    # cell leakage
+    foreach item [bulic::kit::Find $children attr cell_leakage_power] {
+        lassign $item - name number at
+        set value [bulic::kit::Number $path $text $at "cell_leakage_power of $where" $number]
+        dict set facts cell_leakage_power $value
+        Add $path $text result [list $cell_name - cell_leakage_power] \
+            [dict create kind leakage index_1 {} index_2 {} values [list $value]] $at
+    }
+
+    # supply pins
+    foreach item [bulic::kit::Find $children group pg_pin] {
+        lassign $item - - value at
+        lassign $value names pin_children
+        foreach pin $names {
+            set pin_where "pg_pin $pin of $where"
+            Unread $path $text $pin_children {} $pin_where
+            if {[dict exists $facts pg_pins $pin]} {
+                bulic::fail "$path line [bulic::kit::Line $text $at]: $pin_where is given twice"
+            }
+            set pg [dict create related_bias_pin ""]
+            foreach name {pg_type voltage_name} {
+                dict set pg $name [bulic::kit::Attribute $path $text $pin_children $name $pin_where]
+            }
+            dict set pg related_bias_pin \
+                [bulic::kit::Attribute $path $text $pin_children related_bias_pin $pin_where ""]
+            dict set facts pg_pins $pin $pg
+        }
+    }
+
+    # leakage per state and rail
+    foreach item [bulic::kit::Find $children group leakage_power] {
+        lassign $item - - value at
+        set group_children [lindex $value 1]
+        set group_where "a leakage_power group of $where (line [bulic::kit::Line $text $at])"
+        Unread $path $text $group_children {} $group_where
+        set rail [bulic::kit::Attribute $path $text $group_children related_pg_pin $group_where]
+        set when [bulic::kit::Attribute $path $text $group_children when $group_where ""]
+        set number [bulic::kit::Attribute $path $text $group_children value $group_where]
+        set item_at [lindex [bulic::kit::Find $group_children attr value] 0 3]
+        set number [bulic::kit::Number $path $text $item_at "value of $group_where" $number]
+        dict lappend facts leakage [dict create when $when related_pg_pin $rail value $number]
+        Add $path $text result [list $cell_name "$when $rail" leakage_power] \
+            [dict create kind leakage index_1 {} index_2 {} values [list $number]] $at
+    }
+
+    foreach pin [bulic::kit::Find $children group pin] {
+        lassign [lindex $pin 2] pin_names pin_children
+        foreach pin_name $pin_names {
+            set pin_where "pin $pin_name of $where"
+            Unread $path $text $pin_children {timing internal_power} $pin_where
+            if {[dict exists $facts pins $pin_name]} {
+                bulic::fail "$path line [bulic::kit::Line $text [lindex $pin 3]]: $pin_where is given twice"
+            }
+            set pin_facts [dict create direction \
+                [bulic::kit::Attribute $path $text $pin_children direction $pin_where]]
+            foreach name {related_power_pin related_ground_pin} {
+                dict set pin_facts $name [bulic::kit::Attribute $path $text $pin_children $name $pin_where ""]
+            }
+
+            # input capacitance
+            foreach name $capacitances {
+                foreach item [bulic::kit::Find $pin_children attr $name] {
+                    lassign $item - - number at
+                    set value [bulic::kit::Number $path $text $at "$name of $pin_where" $number]
+                    dict set pin_facts $name $value
+                    Add $path $text result [list $cell_name $pin_name $name] \
+                        [dict create kind capacitance index_1 {} index_2 {} values [list $value]] $at
+                }
+            }
+            dict set facts pins $pin_name $pin_facts
+
+            # timing arcs
+            foreach timing [bulic::kit::Find $pin_children group timing] {
+                lassign $timing - - timing_value at
+                set timing_children [lindex $timing_value 1]
+                set related [Related $path $text $timing_children related_pin \
+                    "a timing group of $pin_where" $at]
+                set arc ${related}_$pin_name
+                Unread $path $text $timing_children $timing_groups "timing $arc of $where"
+                set record [dict create related_pin $related pin $pin_name \
+                    when [bulic::kit::Attribute $path $text $timing_children when "timing $arc of $where" ""] \
+                    sense [bulic::kit::Attribute $path $text $timing_children timing_sense \
+                        "timing $arc of $where" ""] \
+                    tables {}]
+                foreach group $timing_groups {
+                    foreach item [bulic::kit::Find $timing_children group $group] {
+                        set table [Table $path $text $item "$group of $cell_name $arc" timing \
+                            [dict get $result templates]]
+                        Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
+                        dict set record tables $group $table
                     }
                 }
+                dict lappend facts arcs $record
+            }
 
-                # timing arcs
-                foreach timing [bulic::kit::Find $pin_children group timing] {
-                    lassign $timing - - timing_value at
-                    set timing_children [lindex $timing_value 1]
-                    set related [bulic::kit::Attribute $path $text $timing_children related_pin \
-                        "a timing group of $where"]
-                    if {[llength $related] != 1} {
-                        bulic::fail "$path line [bulic::kit::Line $text $at]: a timing group\
-                            of $where has related_pin '$related', not one pin"
-                    }
-                    set arc ${related}_$pin_name
-                    Unread $path $text $timing_children $timing_groups "timing $arc of cell $cell_name"
-                    foreach group $timing_groups {
-                        foreach item [bulic::kit::Find $timing_children group $group] {
-                            set table [Table $path $text $item "$group of $cell_name $arc"]
-                            Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
-                        }
+            # internal energy per related pin and rail
+            foreach power [bulic::kit::Find $pin_children group internal_power] {
+                lassign $power - - power_value at
+                set power_children [lindex $power_value 1]
+                set power_where "an internal_power group of $pin_where"
+                set related [Related $path $text $power_children related_pin $power_where $at]
+                set rail [Related $path $text $power_children related_pg_pin $power_where $at]
+                set arc "${related}_$pin_name $rail"
+                Unread $path $text $power_children $power_groups "internal_power $arc of $where"
+                set record [dict create related_pin $related pin $pin_name related_pg_pin $rail \
+                    when [bulic::kit::Attribute $path $text $power_children when $power_where ""] \
+                    tables {}]
+                foreach group $power_groups {
+                    foreach item [bulic::kit::Find $power_children group $group] {
+                        set table [Table $path $text $item "$group of $cell_name $arc" energy \
+                            [dict get $result templates]]
+                        Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
+                        dict set record tables $group $table
                     }
                 }
+                dict lappend facts powers $record
             }
         }
     }
-    return $result
+    return $facts
+}
+
+# The one pin named by attribute NAME, which must be present
+proc bulic::report::Related {path text items name where position} {
+    set value [bulic::kit::Attribute $path $text $items $name $where]
+    if {[llength $value] != 1} {
+        bulic::fail "$path line [bulic::kit::Line $text $position]: $where has $name\
+            '$value', not one pin"
+    }
+    return $value
 }
 
 # Fails on a group among ITEMS that is not one of KNOWN
@@ -378,7 +564,7 @@ proc bulic::report::Unread {path text items known where} {
         lassign $item kind name - position
         if {$kind eq "group" && $name ni $known} {
             bulic::fail "$path line [bulic::kit::Line $text $position]: $where has a group\
-                $name, which compare does not read"
+                $name, which the library reader does not read"
         }
     }
 }
@@ -393,16 +579,23 @@ proc bulic::report::Add {path text name key table position} {
 }
 
 # A table group with index_1, index_2 and values, one quoted row per index_1
-# value, each row holding one value per index_2 value
-proc bulic::report::Table {path text item where} {
+# value, each row holding one value per index_2 value. Its template must be
+# one of TEMPLATES of the same KIND.
+proc bulic::report::Table {path text item where kind templates} {
     lassign $item - group value position
     set line [bulic::kit::Line $text $position]
-    set table [dict create kind timing]
+    set template [lindex $value 0 0]
+    if {![dict exists $templates $template] || [dict get $templates $template kind] ne $kind} {
+        set expected [dict get {timing lu_table_template energy power_lut_template} $kind]
+        bulic::fail "$path line $line: $where uses template '$template', which is no $expected\
+            of the library"
+    }
+    set table [dict create kind $kind]
     foreach child [lindex $value 1] {
-        lassign $child kind name arguments at
-        if {$kind ne "complex" || $name ni {index_1 index_2 values}} {
+        lassign $child child_kind name arguments at
+        if {$child_kind ne "complex" || $name ni {index_1 index_2 values}} {
             bulic::fail "$path line [bulic::kit::Line $text $at]: $where has $name,\
-                which compare does not read"
+                which the library reader does not read"
         }
         if {[dict exists $table $name]} {
             bulic::fail "$path line [bulic::kit::Line $text $at]: $where has $name twice"
@@ -434,4 +627,3 @@ proc bulic::report::Table {path text item where} {
     dict set table values [concat {*}$rows]
     return $table
 }
-

@@ -59,7 +59,7 @@ proc pair {values} {
 # at 1500 ps, 50 fF, though +4 % is the largest relative change.
 test compare-1 {median and largest change of cell_rise match the hand figures} -body {
     rows [bulic::report::comparison $old $new] {* cell_rise *}
-} -result [list [format "%-32s %-12s %-16s %6d %9s %14s  %s" \
+} -result [list [format "%-32s %-16s %-18s %6d %9s %14s  %s" \
     lpflow_isobufsrc_1 A_X cell_rise 9 +0.50 "-6.60 ps" "1500 ps, 50 fF"]]
 
 test compare-2 {the hand figures of cell_rise hold to 1e-9} -body {
@@ -76,7 +76,7 @@ test compare-2 {the hand figures of cell_rise hold to 1e-9} -body {
 # A capacitance changes from 0.0015 to 0.00153 pF, +2 % and +0.03 fF.
 test compare-3 {a pin capacitance is one point with its change in fF} -body {
     rows [bulic::report::comparison $old $new] {* A * capacitance *}
-} -result [list [format "%-32s %-12s %-16s %6d %9s %14s" \
+} -result [list [format "%-32s %-16s %-18s %6d %9s %14s" \
     lpflow_isobufsrc_1 A capacitance 1 +2.00 "+0.0300 fF"]]
 
 test compare-4 {every table of the case files has a row} -body {
@@ -156,10 +156,10 @@ test compare-13 {a table in one library only is listed as such} -body {
     list [rows $text {*only in OLD}] [rows $text {*only in NEW}]
 } -result [list \
     [lmap {arc group} {A fall_capacitance A_X cell_rise A_X cell_fall A_X rise_transition A_X fall_transition} {
-        format "%-32s %-12s %-16s only in OLD" lpflow_isobufsrc_1 $arc $group
+        format "%-32s %-16s %-18s only in OLD" lpflow_isobufsrc_1 $arc $group
     }] \
     [lmap group {cell_rise cell_fall rise_transition fall_transition} {
-        format "%-32s %-12s %-16s only in NEW" lpflow_isobufsrc_1 SLEEP_X $group
+        format "%-32s %-16s %-18s only in NEW" lpflow_isobufsrc_1 SLEEP_X $group
     }]]
 
 test compare-14 {two libraries with no table in common fail} -body {
@@ -226,11 +226,11 @@ test compare-25 {capacitive load units that differ fail} -body {
     failure {bulic::report::comparison $old $path}
 } -result [list BULIC "$old has capacitive_load_unit 1.0 pf but [file join [temporaryDirectory] compare_load_unit.lib] has 1.0 ff"]
 
-test compare-26 {a group inside a pin that compare does not read fails} -body {
+test compare-26 {a group inside a pin that the reader does not read fails} -body {
     set path [variant compare_new.lib compare_unread.lib \
-        {{isolation_cell_data_pin : true;} {internal_power () { related_pg_pin : "VPWR"; }}}]
+        {{isolation_cell_data_pin : true;} {receiver_capacitance () { related_pg_pin : "VPWR"; }}}]
     failure {bulic::report::comparison $old $path}
-} -result [list BULIC "[file join [temporaryDirectory] compare_unread.lib] line 73: pin A of cell lpflow_isobufsrc_1 has a group internal_power, which compare does not read"]
+} -result [list BULIC "[file join [temporaryDirectory] compare_unread.lib] line 73: pin A of cell lpflow_isobufsrc_1 has a group receiver_capacitance, which the library reader does not read"]
 
 test compare-27 {a table given twice fails} -body {
     set path [variant compare_new.lib compare_twice.lib {{rise_capacitance : 0.00161;} {capacitance : 0.00161;}}]
@@ -244,6 +244,116 @@ test compare-28 {a library cut short fails} -body {
     set path [makeFile [string range $text 0 [string first "fall_transition (" $text]] compare_cut.lib]
     lindex [failure {bulic::report::comparison $old $path}] 0
 } -result BULIC
+
+# ---------------------------------------------------------------------------
+# Power groups
+# ---------------------------------------------------------------------------
+
+set power_old [file join $cases compare_power_old.lib]
+set power_new [file join $cases compare_power_new.lib]
+
+# rise_power by hand, in pJ at slew 0.1, 0.5 ns by load 0.002, 0.01 pF:
+#   0.004 -> 0.0042   +5 %    +0.2 fJ
+#   0.005 -> 0.005     0 %     0
+#   0.006 -> 0.0057   -5 %    -0.3 fJ
+#   0.008 -> 0.0082   +2.5 %  +0.2 fJ
+# The median of -5, 0, 2.5 and 5 % is 1.25 %, and the largest change is
+# -0.3 fJ at 500 ps, 2 fF.
+test compare-power-1 {internal energy rows carry the rail, the median and the largest change in fJ} -body {
+    rows [bulic::report::comparison $power_old $power_new] {* A_X VPWR *}
+} -result [list \
+    [format "%-32s %-16s %-18s %6d %9s %14s  %s" lpflow_isobufsrc_1 "A_X VPWR" rise_power 4 +1.25 "-0.3000 fJ" "500 ps, 2 fF"] \
+    [format "%-32s %-16s %-18s %6d %9s %14s  %s" lpflow_isobufsrc_1 "A_X VPWR" fall_power 4 +0.00 "+0.0000 fJ" "100 ps, 2 fF"]]
+
+# leakage 0.002 -> 0.0021 nW is +5 % and +0.1 pW; cell leakage 0.003 ->
+# 0.0027 nW is -10 % and -0.3 pW
+test compare-power-2 {leakage and cell leakage rows are single values in pW} -body {
+    rows [bulic::report::comparison $power_old $power_new] {*leakage_power*}
+} -result [list \
+    [format "%-32s %-16s %-18s %6d %9s %14s" lpflow_isobufsrc_1 - cell_leakage_power 1 -10.00 "-0.3000 pW"] \
+    [format "%-32s %-16s %-18s %6d %9s %14s" lpflow_isobufsrc_1 "!A&!SLEEP VPWR" leakage_power 1 +5.00 "+0.1000 pW"]]
+
+test compare-power-3 {the reader keeps the power facts the direct check uses} -body {
+    set library [bulic::report::library $power_old]
+    set facts [dict get $library facts lpflow_isobufsrc_1]
+    set power [lindex [dict get $facts powers] 0]
+    list [dict get $library voltage_map] [format %.3g [dict get $library energy]] \
+        [format %.3g [dict get $library leakage]] [dict get $facts cell_leakage_power] \
+        [dict get $facts leakage] [dict get $facts pg_pins VPWR] [dict get $facts pins X direction] \
+        [dict get $facts pins A related_power_pin] [dict get [lindex [dict get $facts arcs] 0] when] \
+        [dict get $power related_pin] [dict get $power related_pg_pin] [dict get $power when] \
+        [dict keys [dict get $power tables]] [dict get $facts isolation] [dict get $facts level_shifter]
+} -result {{VGND 0.0 VPWR 1.8} 1e-12 1e-09 0.003 {{when !A&!SLEEP related_pg_pin VPWR value 0.002}}\
+    {related_bias_pin {} pg_type primary_power voltage_name VPWR} output VPWR !SLEEP A VPWR !SLEEP\
+    {rise_power fall_power} 1 0}
+
+test compare-power-4 {leakage power units that differ fail} -body {
+    set path [variant compare_power_new.lib compare_leakage_unit.lib {{leakage_power_unit : "1nW";} {leakage_power_unit : "1pW";}}]
+    failure {bulic::report::comparison $power_old $path}
+} -result [list BULIC "$power_old has leakage_power_unit 1nW but [file join [temporaryDirectory] compare_leakage_unit.lib] has 1pW"]
+
+test compare-power-5 {voltage units that differ fail} -body {
+    set path [variant compare_power_new.lib compare_voltage_unit.lib {{voltage_unit : "1V";} {voltage_unit : "1mV";}}]
+    failure {bulic::report::comparison $power_old $path}
+} -result [list BULIC "$power_old has voltage_unit 1V but [file join [temporaryDirectory] compare_voltage_unit.lib] has 1mV"]
+
+test compare-power-6 {a leakage_power group without related_pg_pin fails} -body {
+    set path [variant compare_power_new.lib compare_leakage_rail.lib \
+        {{            related_pg_pin : "VPWR";
+            value : 0.0021;} {            value : 0.0021;}}]
+    failure {bulic::report::comparison $power_old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_leakage_rail.lib]: a leakage_power group of cell lpflow_isobufsrc_1 (line 40) has no related_pg_pin"]
+
+test compare-power-7 {a leakage_power group without value fails} -body {
+    set path [variant compare_power_new.lib compare_leakage_value.lib {{            value : 0.0021;
+} {}}]
+    failure {bulic::report::comparison $power_old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_leakage_value.lib]: a leakage_power group of cell lpflow_isobufsrc_1 (line 40) has no value"]
+
+test compare-power-8 {a garbled leakage value fails, naming the line} -body {
+    set path [variant compare_power_new.lib compare_leakage_garbled.lib {{value : 0.0021;} {value : 0.00z1;}}]
+    failure {bulic::report::comparison $power_old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_leakage_garbled.lib] line 43: value of a leakage_power group of cell lpflow_isobufsrc_1 (line 40) value '0.00z1' is not a number"]
+
+test compare-power-9 {an internal_power group without related_pg_pin or related_pin fails} -body {
+    set first [variant compare_power_new.lib compare_power_rail.lib {{related_pg_pin : "VPWR";
+                when : "!SLEEP";} {when : "!SLEEP";}}]
+    set second [variant compare_power_new.lib compare_power_pin.lib \
+        [list "internal_power () \{\n                related_pin : \"A\";" "internal_power () \{"]]
+    list [failure {bulic::report::comparison $power_old $first}] [failure {bulic::report::comparison $power_old $second}]
+} -result [list \
+    [list BULIC "[file join [temporaryDirectory] compare_power_rail.lib]: an internal_power group of pin X of cell lpflow_isobufsrc_1 has no related_pg_pin"] \
+    [list BULIC "[file join [temporaryDirectory] compare_power_pin.lib]: an internal_power group of pin X of cell lpflow_isobufsrc_1 has no related_pin"]]
+
+test compare-power-10 {a power table on a delay template, or on none, fails} -body {
+    set first [variant compare_power_new.lib compare_power_template.lib {{rise_power ("energy_2x2")} {rise_power ("delay_2x2")}}]
+    set second [variant compare_power_new.lib compare_power_no_template.lib {{fall_power ("energy_2x2")} {fall_power ("energy_3x3")}}]
+    list [failure {bulic::report::comparison $power_old $first}] [failure {bulic::report::comparison $power_old $second}]
+} -result [list \
+    [list BULIC "[file join [temporaryDirectory] compare_power_template.lib] line 86: rise_power of lpflow_isobufsrc_1 A_X VPWR uses template 'delay_2x2', which is no power_lut_template of the library"] \
+    [list BULIC "[file join [temporaryDirectory] compare_power_no_template.lib] line 92: fall_power of lpflow_isobufsrc_1 A_X VPWR uses template 'energy_3x3', which is no power_lut_template of the library"]]
+
+test compare-power-11 {a group inside internal_power or the library that the reader does not read fails} -body {
+    set first [variant compare_power_new.lib compare_power_unread.lib {{when : "!SLEEP";
+                rise_power} {when : "!SLEEP";
+                power ("energy_2x2") { }
+                rise_power}}]
+    set second [variant compare_power_new.lib compare_library_unread.lib {{    cell ("} {    wire_load ("small") { }
+    cell ("}}]
+    list [failure {bulic::report::comparison $power_old $first}] [failure {bulic::report::comparison $power_old $second}]
+} -result [list \
+    [list BULIC "[file join [temporaryDirectory] compare_power_unread.lib] line 86: internal_power A_X VPWR of cell lpflow_isobufsrc_1 has a group power, which the library reader does not read"] \
+    [list BULIC "[file join [temporaryDirectory] compare_library_unread.lib] line 36: the library group has a group wire_load, which the library reader does not read"]]
+
+test compare-power-12 {a table of one library and the same key as another kind fails} -body {
+    bulic::report::change table [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] \
+        [dict create kind timing index_1 {0.1} index_2 {0.01} values {1}] 1e-9 1e-12 1e-12 1e-9
+} -returnCodes error -result {table is a energy table in the old library and a timing table in the new}
+
+test compare-power-13 {an energy table without an energy unit fails} -body {
+    failure {bulic::report::change table [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] \
+        [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] 1e-9 1e-12}
+} -result {BULIC {table is a energy table, and no energy unit was given}}
 
 # ---------------------------------------------------------------------------
 # Command
