@@ -1,0 +1,1341 @@
+# ---------------------------------------------------------------------------
+# checks.tcl : direct runs of energy, leakage and pin capacitance
+# ---------------------------------------------------------------------------
+
+namespace eval bulic::checks {
+    # Every cell draws its points from this seed, so a point does not move
+    # when another cell or library is added.
+    variable seed 48271
+
+    # Bound of each kind: percent of the direct value and the floor in SI
+    # units, whichever is larger
+    variable bounds {
+        energy         {8.0  2e-15}
+        {energy sum}   {8.0  2e-15}
+        leakage        {15.0 5e-12}
+        {cell leakage} {15.0 5e-12}
+        capacitance    {3.0  5e-17}
+    }
+
+    # printed unit, its size in SI and the digits after the point, or g for
+    # four significant digits, because leakage spans six decades
+    variable units {
+        energy         {fJ 1e-15 2}
+        {energy sum}   {fJ 1e-15 2}
+        leakage        {pW 1e-12 g}
+        {cell leakage} {pW 1e-12 g}
+        capacitance    {fF 1e-15 4}
+    }
+
+    # A draw keeps this share of its interval away from both ends and from
+    # the midpoint, where the characterisation has simulated.
+    variable draw_margin 0.1
+
+    # Edge window and step
+    variable settle_share   0.005
+    variable lead_time      50e-12
+    variable settle_gain    2.0
+    variable settle_slews   8.0
+    variable steps_per_edge 25.0
+
+    # Capacitance runs stop just past the ramp
+    variable charge_steps 100.0
+    variable charge_tail  0.05
+
+    variable power_types {primary_power backup_power}
+    variable well_types  {nwell pwell}
+}
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+# bin/bulic check direct [--set NAME] [--report FILE]. Returns 1 when a
+# figure failed.
+proc bulic::checks::direct {args} {
+    set usage "check direct takes --set NAME and --report FILE"
+    set options [dict create set ci report ""]
+    if {[llength $args] % 2} {
+        bulic::fail $usage
+    }
+    foreach {name value} $args {
+        set key [string range $name 2 end]
+        if {![string match --* $name] || ![dict exists $options $key] || $value eq ""} {
+            bulic::fail "$usage, not $name"
+        }
+        dict set options $key $value
+    }
+    set chosen [bulic::cells::set_named [dict get $options set]]
+
+    # every library must be there before any is read
+    set paths {}
+    foreach corner_name [dict get $chosen corners] {
+        foreach variant [dict get $chosen variants] {
+            set path [bulic::liberty::path $corner_name $variant]
+            if {![file isfile $path]} {
+                bulic::fail "library $path does not exist, so $corner_name $variant cannot be checked"
+            }
+            lappend paths $corner_name $variant $path
+        }
+    }
+    set jobs {}
+    foreach {corner_name variant path} $paths {
+        lappend jobs [dict create corner [bulic::tables::corner $corner_name] variant $variant \
+            path $path library [bulic::report::library $path]]
+    }
+
+    set figures [run $jobs]
+    lassign [summary $figures] text failed
+    puts $text
+    if {[dict get $options report] ne ""} {
+        set command "bin/bulic check direct"
+        if {[dict get $options set] ne "ci"} {
+            append command " --set [dict get $options set]"
+        }
+        append command " --report [dict get $options report]"
+        Write [dict get $options report] \
+            [report_text $figures $jobs $command [commit] [dict get $options set]]
+    }
+    return [expr {$failed > 0}]
+}
+
+# Short hash of the work tree's HEAD, which the report names
+proc bulic::checks::commit {} {
+    if {[catch {exec git -C [bulic::root] rev-parse --short HEAD} hash]} {
+        bulic::fail "git rev-parse --short HEAD failed, so the report cannot name its commit: $hash"
+    }
+    return [string trim $hash]
+}
+
+proc bulic::checks::Write {path text} {
+    if {[catch {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    } message]} {
+        bulic::fail "report $path not written: $message"
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# JOBS is a list of dicts {corner variant path library}. Every cell of every
+# library is one ngspice session, and all sessions share one pool. Returns
+# the judged figures.
+proc bulic::checks::run {jobs} {
+    set plans {}
+    set decks {}
+    set labels {}
+    foreach job $jobs {
+        set corner [dict get $job corner]
+        set variant [dict get $job variant]
+        set library [dict get $job library]
+        foreach cell_name [dict get $library cells] {
+            set tag "[dict get $corner name].$variant.$cell_name.direct"
+            set plan [plan $library $cell_name $corner $variant]
+            dict set plans $tag $plan
+            if {[dict get $plan problem] eq ""} {
+                dict set decks $tag [dict get $plan deck]
+                dict set labels $tag "$cell_name, direct, [dict get $corner name] $variant"
+            }
+        }
+    }
+
+    set results [bulic::ngspice::run_all $decks $labels]
+    set figures {}
+    dict for {tag plan} $plans {
+        set result {}
+        if {[dict exists $results $tag]} {
+            set result [dict get $results $tag]
+        }
+        foreach figure [figures $plan $result] {
+            lappend figures [judge $figure]
+        }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------------------
+# Cell facts from the library judged
+# ---------------------------------------------------------------------------
+
+# Rails, inputs and output of a cell as its library gives them. Every
+# voltage comes from the library's voltage_map through the pg_pin's
+# voltage_name, and every signal swing from the pin's related pins.
+proc bulic::checks::electrical {library cell_name} {
+    variable power_types
+    variable well_types
+    set facts [dict get $library facts $cell_name]
+    set map [dict get $library voltage_map]
+
+    set rails [dict create]
+    dict for {pin pg} [dict get $facts pg_pins] {
+        set name [dict get $pg voltage_name]
+        if {![dict exists $map $name]} {
+            bulic::fail "pg_pin $pin has voltage_name $name, which the library has no voltage_map for"
+        }
+        dict set rails $pin [dict create voltage [dict get $map $name] type [dict get $pg pg_type] \
+            bias [dict get $pg related_bias_pin]]
+    }
+    set powers {}
+    dict for {pin rail} $rails {
+        if {[dict get $rail type] ni $power_types} {
+            continue
+        }
+        set bias [dict get $rail bias]
+        if {$bias ne ""} {
+            if {![dict exists $rails $bias] || [dict get $rails $bias type] ni $well_types} {
+                bulic::fail "power pin $pin has related_bias_pin $bias, which is no nwell or pwell pg_pin"
+            }
+        }
+        lappend powers $pin
+    }
+    if {$powers eq {}} {
+        bulic::fail "the cell has no primary_power or backup_power pg_pin"
+    }
+
+    set inputs [dict create]
+    set outputs [dict create]
+    dict for {pin pin_facts} [dict get $facts pins] {
+        set swing {}
+        foreach name {related_ground_pin related_power_pin} {
+            set rail [dict get $pin_facts $name]
+            if {$rail eq ""} {
+                bulic::fail "pin $pin has no $name"
+            }
+            if {![dict exists $rails $rail]} {
+                bulic::fail "pin $pin has $name $rail, which is no pg_pin of the cell"
+            }
+            lappend swing [dict get $rails $rail voltage]
+        }
+        lassign $swing low high
+        if {$high <= $low} {
+            bulic::fail "pin $pin swings from $low V to $high V"
+        }
+        set entry [dict create low $low high $high power [dict get $pin_facts related_power_pin]]
+        switch -- [dict get $pin_facts direction] {
+            input   { dict set inputs $pin $entry }
+            output  { dict set outputs $pin $entry }
+            default { bulic::fail "pin $pin has direction [dict get $pin_facts direction]" }
+        }
+    }
+    if {[dict size $inputs] == 0} {
+        bulic::fail "the cell has no input pin"
+    }
+    if {[dict size $outputs] != 1} {
+        bulic::fail "the cell has [dict size $outputs] output pins, and the deck loads exactly one"
+    }
+    set output [lindex [dict keys $outputs] 0]
+    set output_power [dict get $outputs $output power]
+    if {$output_power ni $powers} {
+        bulic::fail "output $output has related_power_pin $output_power, which is no power pin"
+    }
+    return [dict create rails $rails powers $powers inputs $inputs output $output \
+        output_swing [dict get $outputs $output]]
+}
+
+# Levels set by a `when`: an & of pin names, each with an optional !. A
+# name that is no input, or that is named twice, fails.
+proc bulic::checks::when_levels {when inputs} {
+    set levels [dict create]
+    if {[string trim $when] eq ""} {
+        return $levels
+    }
+    foreach literal [split $when &] {
+        set literal [string trim $literal]
+        if {![regexp {^(!?)\s*([A-Za-z_][A-Za-z0-9_]*)$} $literal -> negated pin]} {
+            bulic::fail "when \"$when\" is not an & of pin names, each with an optional !"
+        }
+        if {![dict exists $inputs $pin]} {
+            bulic::fail "when \"$when\" names $pin, which is no input of the cell"
+        }
+        if {[dict exists $levels $pin]} {
+            bulic::fail "when \"$when\" names $pin twice"
+        }
+        dict set levels $pin [expr {$negated eq "" ? 1 : 0}]
+    }
+    return $levels
+}
+
+# Level of every input, in the library's input order. Fails, naming them,
+# when LEVELS leaves inputs unset.
+proc bulic::checks::full_state {levels inputs what} {
+    set unset {}
+    set state {}
+    foreach pin [dict keys $inputs] {
+        if {![dict exists $levels $pin]} {
+            lappend unset $pin
+        } else {
+            lappend state $pin [dict get $levels $pin]
+        }
+    }
+    if {$unset ne {}} {
+        bulic::fail "$what leaves [join $unset { and }] unset"
+    }
+    return $state
+}
+
+proc bulic::checks::state_name {state} {
+    set parts {}
+    foreach {pin level} $state {
+        lappend parts [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $parts &]
+}
+
+# ---------------------------------------------------------------------------
+# Points
+# ---------------------------------------------------------------------------
+
+# Fraction into an interval, never near its ends or its midpoint
+proc bulic::checks::Fraction {} {
+    variable draw_margin
+    set fraction [expr {$draw_margin + rand() * (1.0 - 4.0 * $draw_margin)}]
+    if {$fraction >= 0.5 - $draw_margin} {
+        set fraction [expr {$fraction + 2.0 * $draw_margin}]
+    }
+    return $fraction
+}
+
+# A value strictly inside a randomly chosen interval of INDEX
+proc bulic::checks::draw {index} {
+    set count [llength $index]
+    if {$count < 2} {
+        bulic::fail "an index of $count values has no interval to draw from"
+    }
+    set lower [expr {int(rand() * ($count - 1))}]
+    set low [lindex $index $lower]
+    set high [lindex $index $lower+1]
+    return [expr {$low + [Fraction] * ($high - $low)}]
+}
+
+# Points of one arc in library units: one drawn, and on a level shifter one
+# more at the last load with a drawn slew
+proc bulic::checks::arc_points {table level_shifter} {
+    set index_1 [dict get $table index_1]
+    set index_2 [dict get $table index_2]
+    set points [list [list [draw $index_1] [draw $index_2]]]
+    if {$level_shifter} {
+        lappend points [list [draw $index_1] [lindex $index_2 end]]
+    }
+    return $points
+}
+
+proc bulic::checks::point_name {slew load} {
+    return [format "slew %.4g ns load %.4g fF" [expr {$slew * 1e9}] [expr {$load * 1e15}]]
+}
+
+# Full ramp of an input edge whose library slew is SLEW
+proc bulic::checks::ramp {header slew edge} {
+    set lower [dict get $header slew_lower_threshold_pct_$edge]
+    set upper [dict get $header slew_upper_threshold_pct_$edge]
+    return [expr {$slew * [dict get $header slew_derate_from_library] / (($upper - $lower) / 100.0)}]
+}
+
+# Stop time and maximum step of an edge at one point. The delay and
+# transition of the library judged only size the window; an output that has
+# not settled by its end fails the run.
+proc bulic::checks::edge_timing {library arc slew load ramp} {
+    variable lead_time
+    variable settle_gain
+    variable settle_slews
+    variable steps_per_edge
+    set x [expr {$slew / [dict get $library time]}]
+    set y [expr {$load / [dict get $library load]}]
+    foreach what {delay transition} groups {{cell_rise cell_fall} {rise_transition fall_transition}} {
+        set values {}
+        foreach group $groups {
+            if {[dict exists $arc tables $group]} {
+                set table [dict get $arc tables $group]
+                lappend values [expr {[dict get $library time] * [bulic::tables::interpolate \
+                    [dict get $table index_1] [dict get $table index_2] [dict get $table values] $x $y]}]
+            }
+        }
+        if {$values eq {}} {
+            bulic::fail "the arc has no [join $groups { or }] table to size its window"
+        }
+        set $what $values
+    }
+    set longest [expr {max(0.0, [tcl::mathfunc::max {*}$delay])
+                       + $settle_slews * [tcl::mathfunc::max {*}$transition]}]
+    foreach value $transition {
+        if {$value <= 0} {
+            bulic::fail "the library's transition at the point is [format %.4g $value] s, not positive"
+        }
+    }
+    set shortest [tcl::mathfunc::min $ramp {*}$transition]
+    return [dict create start $lead_time \
+        stop [expr {$lead_time + $ramp + $settle_gain * $longest}] \
+        step [expr {$shortest / $steps_per_edge}]]
+}
+
+# ---------------------------------------------------------------------------
+# Plan of one cell
+# ---------------------------------------------------------------------------
+
+# Everything the check of one cell needs: the deck, its points and the
+# figures to judge. A cell whose library facts or netlist cannot be used
+# gets a problem instead, which fails every figure of the cell.
+proc bulic::checks::plan {library cell_name corner variant} {
+    variable seed
+    set plan [dict create cell $cell_name corner [dict get $corner name] variant $variant \
+        problem "" points {}]
+    set facts [dict get $library facts $cell_name]
+    if {[catch {electrical $library $cell_name} electrical]} {
+        dict set plan problem $electrical
+        return $plan
+    }
+    dict set plan electrical $electrical
+    set inputs [dict get $electrical inputs]
+    set header [dict get $library header]
+    expr {srand($seed)}
+
+    # leakage
+    lassign [leakage_specs $library $facts $electrical] specs states
+
+    # energy of every arc
+    set edges {}
+    set capacitance_points {}
+    if {[dict get $facts arcs] eq {}} {
+        lappend specs [dict create kind energy item "cell" library "" problem "the cell has no timing arc"]
+    }
+    set used_powers {}
+    foreach arc [dict get $facts arcs] {
+        set from [dict get $arc related_pin]
+        set to [dict get $arc pin]
+        set when [dict get $arc when]
+        set arc_item "$from to $to"
+        if {[catch {
+            if {![dict exists $inputs $from]} {
+                bulic::fail "related_pin $from is no input"
+            }
+            if {$to ne [dict get $electrical output]} {
+                bulic::fail "pin $to is not the output"
+            }
+            set levels [when_levels $when $inputs]
+            if {[dict exists $levels $from]} {
+                bulic::fail "when \"$when\" sets the related pin $from"
+            }
+            dict set levels $from 0
+            set before_rise [full_state $levels $inputs "when \"$when\" of $arc_item"]
+            dict set levels $from 1
+            set before_fall [full_state $levels $inputs "when \"$when\" of $arc_item"]
+            if {![dict exists $arc tables cell_rise]} {
+                bulic::fail "the arc has no cell_rise table to draw points from"
+            }
+            set drawn [arc_points [dict get $arc tables cell_rise] [dict get $facts level_shifter]]
+        } message]} {
+            lappend specs [dict create kind energy item $arc_item library "" problem $message]
+            if {![dict exists $capacitance_points $from]} {
+                dict set capacitance_points $from [dict create problem "arc $arc_item fails: $message"]
+            }
+            continue
+        }
+
+        # library tables of each power pin
+        set tables [dict create]
+        foreach power [dict get $facts powers] {
+            if {[dict get $power related_pin] eq $from && [dict get $power pin] eq $to
+                    && [dict get $power when] eq $when} {
+                dict set tables [dict get $power related_pg_pin] [dict get $power tables]
+                lappend used_powers $power
+            }
+        }
+
+        foreach pair $drawn {
+            lassign $pair x y
+            set slew [expr {$x * [dict get $library time]}]
+            set load [expr {$y * [dict get $library load]}]
+            set where [point_name $slew $load]
+            set pair_edges {}
+            foreach edge {rise fall} before [list $before_rise $before_fall] \
+                    after [list $before_fall $before_rise] {
+                set ramp [ramp $header $slew $edge]
+                if {[catch {edge_timing $library $arc $slew $load $ramp} timing]} {
+                    foreach rail [dict get $electrical powers] {
+                        lappend specs [dict create kind energy item "$from $edge $to $rail $where" \
+                            library "" problem $timing]
+                    }
+                    continue
+                }
+                set pct [dict get $header input_threshold_pct_$edge]
+                set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
+                set point [dict merge $timing [dict create kind edge pin $from edge $edge \
+                    before $before after $after slew $slew load $load ramp $ramp \
+                    cross [expr {[dict get $timing start] + $share * $ramp}]]]
+                dict set states $before 1
+                dict set states $after 1
+                lappend pair_edges [llength $edges]
+                lappend edges $point
+                foreach rail [dict get $electrical powers] {
+                    lappend specs [dict create kind energy item "$from $edge $to $rail $where" \
+                        edge [expr {[llength $edges] - 1}] rail $rail x $x y $y library "" \
+                        tables [expr {[dict exists $tables $rail] ? [dict get $tables $rail] : ""}]]
+                }
+            }
+            set spec [dict create kind {energy sum} item "$from to $to $where" x $x y $y library ""]
+            if {[llength $pair_edges] != 2} {
+                dict set spec problem "an edge of the point could not be planned"
+            } else {
+                dict set spec edges $pair_edges
+                dict set spec tables $tables
+            }
+            lappend specs $spec
+        }
+        if {![dict exists $capacitance_points $from]
+                || [dict exists $capacitance_points $from problem]} {
+            lassign [lindex $drawn 0] x y
+            dict set capacitance_points $from [dict create slew [expr {$x * [dict get $library time]}] \
+                load [expr {$y * [dict get $library load]}] levels [dict remove [when_levels $when $inputs] $from]]
+        }
+    }
+    foreach power [dict get $facts powers] {
+        if {$power ni $used_powers} {
+            lappend specs [dict create kind energy \
+                item "[dict get $power related_pin] to [dict get $power pin] [dict get $power related_pg_pin]" \
+                library "" problem "internal_power with when \"[dict get $power when]\" matches no timing arc"]
+        }
+    }
+
+    # input capacitance
+    lassign [capacitance_specs $library $facts $electrical $capacitance_points] capacitance charges
+    lappend specs {*}$capacitance
+
+    # deck points: operating points, edges, then capacitance edges
+    set points {}
+    set op_index {}
+    foreach state [dict keys $states] {
+        dict set op_index $state [llength $points]
+        lappend points [dict create kind op state $state]
+    }
+    set edge_index {}
+    foreach point $edges {
+        lappend edge_index [llength $points]
+        lappend points $point
+    }
+    set charge_index {}
+    foreach point $charges {
+        dict set charge_index "[dict get $point pin] [dict get $point edge]" [llength $points]
+        lappend points $point
+    }
+    dict set plan points $points
+    dict set plan op_index $op_index
+    dict set plan edge_index $edge_index
+    dict set plan charge_index $charge_index
+    dict set plan specs $specs
+    dict set plan scales [dict create time [dict get $library time] load [dict get $library load] \
+        energy [dict get $library energy]]
+
+    if {[catch {deck $plan $electrical $corner $variant} deck]} {
+        dict set plan problem $deck
+        return $plan
+    }
+    dict set plan deck $deck
+    return $plan
+}
+
+# Leakage and cell leakage figures of a cell, and the states whose
+# operating points they need
+proc bulic::checks::leakage_specs {library facts electrical} {
+    set inputs [dict get $electrical inputs]
+    set specs {}
+    set states {}
+    set leakage_states {}
+    set leakage_problem ""
+    foreach group [dict get $facts leakage] {
+        set when [dict get $group when]
+        set rail [dict get $group related_pg_pin]
+        set spec [dict create kind leakage item "[expr {$when eq "" ? "(no when)" : $when}] $rail" \
+            library [expr {[dict get $group value] * [dict get $library leakage]}]]
+        if {[catch {
+            if {$rail ni [dict get $electrical powers]} {
+                bulic::fail "related_pg_pin $rail is no power pin"
+            }
+            full_state [when_levels $when $inputs] $inputs "when \"$when\""
+        } state]} {
+            dict set spec problem $state
+            set leakage_problem "a leakage_power group fails: $state"
+        } else {
+            dict set spec state $state
+            dict set spec rail $rail
+            dict set states $state 1
+            if {$state ni $leakage_states} {
+                lappend leakage_states $state
+            }
+        }
+        lappend specs $spec
+    }
+    if {[dict get $facts leakage] eq {}} {
+        lappend specs [dict create kind leakage item "cell" library "" \
+            problem "the library has no leakage_power group"]
+        set leakage_problem "the library has no leakage_power group"
+    }
+    set spec [dict create kind {cell leakage} item "mean of [llength $leakage_states] states" library ""]
+    if {[dict get $facts cell_leakage_power] eq ""} {
+        dict set spec problem "the library has no cell_leakage_power"
+    } else {
+        dict set spec library [expr {[dict get $facts cell_leakage_power] * [dict get $library leakage]}]
+        if {$leakage_problem ne ""} {
+            dict set spec problem $leakage_problem
+        } else {
+            dict set spec states $leakage_states
+        }
+    }
+    lappend specs $spec
+    return [list $specs $states]
+}
+
+# Capacitance figures of every input pin and the rise and fall runs they
+# need. POINTS maps a pin to the slew, load and side levels of the first
+# arc from it, or to the problem of that arc.
+proc bulic::checks::capacitance_specs {library facts electrical points} {
+    variable lead_time
+    set inputs [dict get $electrical inputs]
+    set header [dict get $library header]
+    set specs {}
+    set charges {}
+    foreach pin [dict keys $inputs] {
+        set names {rise_capacitance fall_capacitance capacitance}
+        if {![dict exists $points $pin] || [dict exists $points $pin problem]} {
+            set problem "no timing arc starts at $pin"
+            if {[dict exists $points $pin problem]} {
+                set problem [dict get $points $pin problem]
+            }
+            foreach name $names {
+                lappend specs [dict create kind capacitance item "$pin $name" library "" problem $problem]
+            }
+            continue
+        }
+        set point [dict get $points $pin]
+        set levels [dict get $point levels]
+        foreach edge {rise fall} {
+            dict set levels $pin [expr {$edge eq "rise" ? 0 : 1}]
+            lappend charges [dict create kind charge pin $pin edge $edge \
+                before [full_state $levels $inputs "the side state of $pin"] \
+                slew [dict get $point slew] load [dict get $point load] start $lead_time header $header \
+                ramp [ramp $header [dict get $point slew] $edge]]
+        }
+        set where [point_name [dict get $point slew] [dict get $point load]]
+        set pin_facts [dict get $facts pins $pin]
+        foreach name $names {
+            set spec [dict create kind capacitance item "$pin $name $where" pin $pin name $name library ""]
+            if {![dict exists $pin_facts $name]} {
+                dict set spec problem "pin $pin has no $name"
+            } else {
+                dict set spec library [expr {[dict get $pin_facts $name] * [dict get $library load]}]
+            }
+            lappend specs $spec
+        }
+    }
+    return [list $specs $charges]
+}
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+proc bulic::checks::deck {plan electrical corner variant} {
+    set cell_name [dict get $plan cell]
+    set cell [bulic::cells::load $cell_name]
+    set netlist [bulic::tables::netlist_text $cell $variant]
+
+    # the library's pins must be the subckt's ports
+    set ports [dict get $cell ports]
+    set named [concat [dict keys [dict get $electrical rails]] [dict keys [dict get $electrical inputs]] \
+        [dict get $electrical output]]
+    foreach port $ports {
+        if {$port ni $named} {
+            bulic::fail "port $port of the netlist is no pin or pg_pin of the library cell"
+        }
+    }
+    foreach pin $named {
+        if {$pin ni $ports} {
+            bulic::fail "library pin $pin is no port of the netlist"
+        }
+    }
+
+    set rails {}
+    dict for {pin rail} [dict get $electrical rails] {
+        lappend rails [format "v%-9s %-9s 0 %s" $pin $pin [dict get $rail voltage]]
+    }
+    set sources {}
+    dict for {pin entry} [dict get $electrical inputs] {
+        set low [dict get $entry low]
+        lappend sources [format "v%-9s %-9s 0 pwl(0 %s 1 %s)" $pin $pin $low $low]
+    }
+    set texts {}
+    set index 0
+    foreach point [dict get $plan points] {
+        lappend texts [point_text $index $point $electrical]
+        incr index
+    }
+    return [bulic::decks::fill [bulic::decks::template direct] [dict create \
+        cell        $cell_name \
+        corner      [dict get $corner name] \
+        variant     $variant \
+        models      [dict get $corner models] \
+        process     [dict get $corner process] \
+        temperature [dict get $corner temperature] \
+        options     $bulic::decks::options \
+        netlist     [string trim $netlist] \
+        rails       [join $rails \n] \
+        inputs      [join $sources \n] \
+        ports       $ports \
+        subckt      [bulic::cells::subckt $cell_name] \
+        output      [dict get $electrical output] \
+        points      [join $texts \n\n]]]
+}
+
+# Names of the figures a point prints, lower case as ngspice prints them
+proc bulic::checks::figure_names {point electrical} {
+    switch -- [dict get $point kind] {
+        op {
+            return [lmap pin [dict keys [dict get $electrical rails]] {string tolower current_$pin}]
+        }
+        edge {
+            set names {}
+            foreach pin [Measured $electrical] {
+                lappend names [string tolower charge_$pin]
+            }
+            return [concat $names out_start out_end]
+        }
+        charge {
+            return charge_pin
+        }
+    }
+}
+
+# Power pins and their bias pins, whose charge an edge integrates
+proc bulic::checks::Measured {electrical} {
+    set pins {}
+    foreach pin [dict get $electrical powers] {
+        lappend pins $pin
+        set bias [dict get $electrical rails $pin bias]
+        if {$bias ne "" && $bias ni $pins} {
+            lappend pins $bias
+        }
+    }
+    return $pins
+}
+
+proc bulic::checks::Levels {state inputs} {
+    set lines {}
+    foreach {pin level} $state {
+        set volts [dict get $inputs $pin [expr {$level ? "high" : "low"}]]
+        lappend lines "alter @v$pin\[pwl\] = \[ 0 $volts 1 $volts \]"
+    }
+    return $lines
+}
+
+proc bulic::checks::Time {value} {
+    return [format %.6e $value]
+}
+
+# Control lines of one point, between its begin and end lines. The point
+# passes when every figure was printed and, on an edge, the output starts
+# and ends within the settling share of a rail.
+proc bulic::checks::point_text {index point electrical} {
+    variable settle_share
+    set inputs [dict get $electrical inputs]
+    set names [figure_names $point $electrical]
+    set lines [list "destroy all"]
+    switch -- [dict get $point kind] {
+        op {
+            lappend lines "* operating point at [state_name [dict get $point state]]"
+            lappend lines {*}[Levels [dict get $point state] $inputs]
+            lappend lines "echo \"bulic point $index begin\"" "op"
+            foreach pin [dict keys [dict get $electrical rails]] {
+                lappend lines [string tolower "let current_$pin = i(v$pin)"]
+            }
+        }
+        edge {
+            set pin [dict get $point pin]
+            set entry [dict get $inputs $pin]
+            lassign [expr {[dict get $point edge] eq "rise" ? [list low high] : [list high low]}] first last
+            set start [dict get $point start]
+            set end [expr {$start + [dict get $point ramp]}]
+            set stop [Time [dict get $point stop]]
+            lappend lines "* $pin [dict get $point edge] from [state_name [dict get $point before]],\
+                [point_name [dict get $point slew] [dict get $point load]]"
+            lappend lines "alter cload = [format %.6e [dict get $point load]]"
+            lappend lines {*}[Levels [dict get $point before] $inputs]
+            lappend lines [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %s %s \]" $pin \
+                [dict get $entry $first] [Time $start] [dict get $entry $first] [Time $end] [dict get $entry $last]]
+            lappend lines "echo \"bulic point $index begin\""
+            lappend lines "tran [Time [dict get $point step]] $stop 0 [Time [dict get $point step]]"
+            foreach rail [Measured $electrical] {
+                lappend lines [string tolower "meas tran charge_$rail integ i(v$rail) from=0 to=$stop"]
+            }
+            set output [dict get $electrical output]
+            lappend lines "let out_start = v($output)\[0\]" "let out_end = v($output)\[length(time) - 1\]"
+        }
+        charge {
+            set pin [dict get $point pin]
+            set entry [dict get $inputs $pin]
+            set edge [dict get $point edge]
+            lassign [expr {$edge eq "rise" ? [list low high] : [list high low]}] first last
+            lassign [charge_window $point] from to
+            set start [dict get $point start]
+            set ramp [dict get $point ramp]
+            variable charge_steps
+            variable charge_tail
+            lappend lines "* $pin $edge charge, [point_name [dict get $point slew] [dict get $point load]]"
+            lappend lines "alter cload = [format %.6e [dict get $point load]]"
+            lappend lines {*}[Levels [dict get $point before] $inputs]
+            lappend lines [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %s %s \]" $pin \
+                [dict get $entry $first] [Time $start] [dict get $entry $first] \
+                [Time [expr {$start + $ramp}]] [dict get $entry $last]]
+            lappend lines "echo \"bulic point $index begin\""
+            set step [Time [expr {$ramp / $charge_steps}]]
+            lappend lines "tran $step [Time [expr {$start + (1.0 + $charge_tail) * $ramp}]] 0 $step"
+            lappend lines [string tolower "meas tran charge_pin integ i(v$pin) from=[Time $from] to=[Time $to]"]
+        }
+    }
+
+    # verdict
+    lappend lines "let found = 0"
+    foreach name $names {
+        lappend lines "if length($name) > 0" "    let found = found + 1" "end"
+    }
+    set wanted [llength $names]
+    if {[dict get $point kind] eq "edge"} {
+        set swing [dict get $electrical output_swing]
+        set low [dict get $swing low]
+        set high [dict get $swing high]
+        set tolerance [format %.6g [expr {$settle_share * ($high - $low)}]]
+        foreach name {out_start out_end} {
+            foreach level [list $low $high] {
+                lappend lines "if abs($name - ($level)) < $tolerance" "    let found = found + 1" "end"
+            }
+        }
+        incr wanted 2
+    }
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "if found = $wanted" \
+        "    echo \"bulic point $index pass\"" \
+        "else" \
+        "    echo \"bulic point $index fail\"" \
+        "end" \
+        "echo \"bulic point $index end\""
+    return [join $lines \n]
+}
+
+# Times at which a straight ramp crosses the lower and upper slew
+# thresholds of its own edge, in time order
+proc bulic::checks::charge_window {point} {
+    set header [dict get $point header]
+    set edge [dict get $point edge]
+    set lower [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+    set upper [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    set start [dict get $point start]
+    set ramp [dict get $point ramp]
+    if {$edge eq "rise"} {
+        return [list [expr {$start + $lower * $ramp}] [expr {$start + $upper * $ramp}]]
+    }
+    return [list [expr {$start + (1.0 - $upper) * $ramp}] [expr {$start + (1.0 - $lower) * $ramp}]]
+}
+
+# ---------------------------------------------------------------------------
+# Measurement arithmetic
+# ---------------------------------------------------------------------------
+
+# Static power of every power pin from the source currents of an operating
+# point, the power of its bias pin included. A source current is negative
+# while the source delivers.
+proc bulic::checks::static_power {electrical figures} {
+    set rails [dict get $electrical rails]
+    set result [dict create]
+    foreach pin [dict get $electrical powers] {
+        set power [expr {-[dict get $rails $pin voltage] * [Figure $figures current_$pin]}]
+        set bias [dict get $rails $pin bias]
+        if {$bias ne ""} {
+            set power [expr {$power - [dict get $rails $bias voltage] * [Figure $figures current_$bias]}]
+        }
+        dict set result $pin $power
+    }
+    return $result
+}
+
+# Energy of every power pin over one edge's window: total, the switching
+# part C V squared on an output rise, booked on the output's power pin, the
+# static energy of the state before the input's threshold crossing and of
+# the state after it, and what is left, the internal energy. BEFORE and
+# AFTER are the static powers of the two states.
+proc bulic::checks::edge_energy {electrical point figures before after} {
+    variable settle_share
+    set rails [dict get $electrical rails]
+    set swing [dict get $electrical output_swing]
+    set low [dict get $swing low]
+    set high [dict get $swing high]
+    set tolerance [expr {$settle_share * ($high - $low)}]
+
+    # output edge as the run shows it
+    set levels {}
+    foreach name {out_start out_end} {
+        set value [Figure $figures $name]
+        if {abs($value - $low) < $tolerance} {
+            lappend levels low
+        } elseif {abs($value - $high) < $tolerance} {
+            lappend levels high
+        } else {
+            bulic::fail "output at [format %.4g $value] V is not within [format %.3g $tolerance] V\
+                of a rail at the [expr {$name eq "out_start" ? "start" : "end"}] of the window"
+        }
+    }
+    switch -- $levels {
+        {low high}  { set output_edge rise }
+        {high low}  { set output_edge fall }
+        default     { bulic::fail "output stays [lindex $levels 0] through the edge" }
+    }
+
+    set load [dict get $point load]
+    set cross [dict get $point cross]
+    set stop [dict get $point stop]
+    set result [dict create edge $output_edge rails {}]
+    foreach pin [dict get $electrical powers] {
+        set volts [dict get $rails $pin voltage]
+        set total [expr {-$volts * [Figure $figures charge_$pin]}]
+        set bias [dict get $rails $pin bias]
+        if {$bias ne ""} {
+            set total [expr {$total - [dict get $rails $bias voltage] * [Figure $figures charge_$bias]}]
+        }
+        set switching 0.0
+        if {$output_edge eq "rise" && $pin eq [dict get $swing power]} {
+            set switching [expr {$load * $volts * $volts}]
+        }
+        set leakage [expr {[dict get $before $pin] * $cross + [dict get $after $pin] * ($stop - $cross)}]
+        dict set result rails $pin [dict create total $total switching $switching leakage $leakage \
+            internal [expr {$total - $switching - $leakage}]]
+    }
+    return $result
+}
+
+# Pin capacitance of one edge: the charge into the pin between the slew
+# thresholds over the voltage between them. The source current is negative
+# while it charges the pin.
+proc bulic::checks::pin_capacitance {electrical point figures} {
+    set pin [dict get $point pin]
+    set edge [dict get $point edge]
+    set header [dict get $point header]
+    set entry [dict get $electrical inputs $pin]
+    set span [expr {([dict get $entry high] - [dict get $entry low])
+                    * ([dict get $header slew_upper_threshold_pct_$edge]
+                       - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
+    set charge [Figure $figures charge_pin]
+    return [expr {($edge eq "rise" ? -$charge : $charge) / $span}]
+}
+
+proc bulic::checks::Figure {figures name} {
+    set name [string tolower $name]
+    if {![dict exists $figures $name]} {
+        bulic::fail "figure $name missing"
+    }
+    return [dict get $figures $name]
+}
+
+# Printed figures of point INDEX of a parsed session, or the reason there
+# are none. Every name in NAMES must be there.
+proc bulic::checks::outcome {result index names} {
+    set points [dict get $result points]
+    if {![dict exists $points $index]} {
+        return [list fail "point $index was not reported"]
+    }
+    set point [dict get $points $index]
+    if {[dict get $point status] ne "pass"} {
+        set errors [dict get $point errors]
+        if {$errors eq {}} {
+            return [list fail "point $index did not pass in its deck, so a figure is missing\
+                or the output did not start and end at a rail"]
+        }
+        return [list fail "ngspice failed point $index: [join $errors {; }]"]
+    }
+    set figures [dict get $point figures]
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            return [list fail "figure $name missing from point $index"]
+        }
+    }
+    return [list pass $figures]
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+# Direct values of one cell from its parsed session: static power per
+# state, energy per edge and capacitance per pin edge. Each is {pass VALUE}
+# or {fail REASON}.
+proc bulic::checks::measure {plan result} {
+    set electrical [dict get $plan electrical]
+    set points [dict get $plan points]
+
+    # operating points
+    set statics [dict create]
+    dict for {state index} [dict get $plan op_index] {
+        set point [lindex $points $index]
+        lassign [outcome $result $index [figure_names $point $electrical]] verdict value
+        if {$verdict eq "pass" && [catch {static_power $electrical $value} value]} {
+            set verdict fail
+        }
+        dict set statics $state [list $verdict $value]
+    }
+
+    # edges
+    set energies {}
+    foreach index [dict get $plan edge_index] {
+        set point [lindex $points $index]
+        lassign [outcome $result $index [figure_names $point $electrical]] verdict value
+        if {$verdict eq "pass"} {
+            foreach state [list [dict get $point before] [dict get $point after]] {
+                lassign [dict get $statics $state] static_verdict static
+                if {$static_verdict ne "pass"} {
+                    set verdict fail
+                    set value "operating point [state_name $state] failed: $static"
+                    break
+                }
+            }
+        }
+        if {$verdict eq "pass" && [catch {
+            edge_energy $electrical $point $value \
+                [lindex [dict get $statics [dict get $point before]] 1] \
+                [lindex [dict get $statics [dict get $point after]] 1]
+        } value]} {
+            set verdict fail
+            set value "point $index: $value"
+        }
+        lappend energies [list $verdict $value]
+    }
+
+    # capacitance edges
+    set capacitances [dict create]
+    dict for {key index} [dict get $plan charge_index] {
+        set point [lindex $points $index]
+        lassign [outcome $result $index [figure_names $point $electrical]] verdict value
+        if {$verdict eq "pass" && [catch {pin_capacitance $electrical $point $value} value]} {
+            set verdict fail
+        }
+        dict set capacitances $key [list $verdict $value]
+    }
+    return [dict create statics $statics energies $energies capacitances $capacitances]
+}
+
+# Figures of one cell from its plan and its parsed session. Each holds its
+# kind, place, item, library and direct values in SI units, and a reason
+# when a value is missing.
+proc bulic::checks::figures {plan result} {
+    set base [dict create corner [dict get $plan corner] variant [dict get $plan variant] \
+        cell [dict get $plan cell] library "" direct "" reason ""]
+    set specs [expr {[dict exists $plan specs] ? [dict get $plan specs] : {}}]
+
+    # a cell that could not run fails every figure it has
+    set problem [dict get $plan problem]
+    if {$problem eq ""} {
+        if {$result eq {}} {
+            set problem "the ngspice session gave no result"
+        } elseif {[dict get $result status] ne "ok"} {
+            set problem "the ngspice session failed: [join [dict get $result errors] {; }]"
+        }
+    }
+    if {$problem ne ""} {
+        if {$specs eq {}} {
+            set specs [lmap kind {energy {energy sum} leakage {cell leakage} capacitance} {
+                dict create kind $kind item cell library ""
+            }]
+        }
+        return [lmap spec $specs {
+            dict merge $base [dict create kind [dict get $spec kind] item [dict get $spec item] \
+                library [dict get $spec library] reason $problem]
+        }]
+    }
+    set electrical [dict get $plan electrical]
+    set measured [measure $plan $result]
+    set statics [dict get $measured statics]
+    set energies [dict get $measured energies]
+    set capacitances [dict get $measured capacitances]
+
+    set scales [dict get $plan scales]
+    set output_power [dict get $electrical output_swing power]
+    set output_volts [dict get $electrical rails $output_power voltage]
+    set figures {}
+    foreach spec $specs {
+        set figure [dict merge $base [dict create kind [dict get $spec kind] item [dict get $spec item] \
+            library [dict get $spec library]]]
+        if {[dict exists $spec problem]} {
+            dict set figure reason [dict get $spec problem]
+            lappend figures $figure
+            continue
+        }
+        if {[catch {
+            switch -- [dict get $spec kind] {
+                leakage {
+                    dict set figure direct [Static $statics [dict get $spec state] [dict get $spec rail]]
+                }
+                {cell leakage} {
+                    set sums {}
+                    foreach state [dict get $spec states] {
+                        set sum 0.0
+                        foreach pin [dict get $electrical powers] {
+                            set sum [expr {$sum + [Static $statics $state $pin]}]
+                        }
+                        lappend sums $sum
+                    }
+                    if {$sums eq {}} {
+                        bulic::fail "no leakage state to average"
+                    }
+                    dict set figure direct [expr {[tcl::mathop::+ {*}$sums] / [llength $sums]}]
+                }
+                energy {
+                    lassign [lindex $energies [dict get $spec edge]] verdict energy
+                    if {$verdict ne "pass"} {
+                        bulic::fail $energy
+                    }
+                    set rail [dict get $spec rail]
+                    dict set figure library [Power [dict get $spec tables] $rail [dict get $energy edge]_power \
+                        $spec $scales]
+                    dict set figure direct [dict get $energy rails $rail internal]
+                }
+                {energy sum} {
+                    set library 0.0
+                    set tables [dict get $spec tables]
+                    foreach rail [dict get $electrical powers] {
+                        set groups [expr {[dict exists $tables $rail] ? [dict get $tables $rail] : ""}]
+                        foreach group {rise_power fall_power} {
+                            set library [expr {$library + [Power $groups $rail $group $spec $scales]}]
+                        }
+                    }
+                    dict set figure library $library
+                    set supply 0.0
+                    set leakage 0.0
+                    set edges {}
+                    foreach index [dict get $spec edges] {
+                        lassign [lindex $energies $index] verdict energy
+                        if {$verdict ne "pass"} {
+                            bulic::fail $energy
+                        }
+                        lappend edges [dict get $energy edge]
+                        dict for {rail parts} [dict get $energy rails] {
+                            set supply [expr {$supply + [dict get $parts total]}]
+                            set leakage [expr {$leakage + [dict get $parts leakage]}]
+                        }
+                    }
+                    if {[lsort $edges] ne {fall rise}} {
+                        bulic::fail "the output edges were [join $edges { and }], not one rise and one fall"
+                    }
+                    set load [expr {[dict get $spec y] * [dict get $scales load]}]
+                    dict set figure direct [expr {$supply - $load * $output_volts * $output_volts - $leakage}]
+                }
+                capacitance {
+                    set pin [dict get $spec pin]
+                    set values {}
+                    foreach edge {rise fall} {
+                        lassign [dict get $capacitances "$pin $edge"] verdict value
+                        if {$verdict ne "pass"} {
+                            bulic::fail "$edge edge of $pin: $value"
+                        }
+                        lappend values $value
+                    }
+                    lassign $values rise fall
+                    dict set figure direct [dict get [dict create rise_capacitance $rise \
+                        fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]] [dict get $spec name]]
+                }
+            }
+        } message]} {
+            dict set figure reason $message
+            dict set figure direct ""
+        }
+        lappend figures $figure
+    }
+    return $figures
+}
+
+proc bulic::checks::Static {statics state pin} {
+    lassign [dict get $statics $state] verdict value
+    if {$verdict ne "pass"} {
+        bulic::fail "operating point [state_name $state] failed: $value"
+    }
+    return [dict get $value $pin]
+}
+
+# Library energy of table GROUP of RAIL at the spec's point, in joules.
+# GROUPS is the rail's internal_power tables, empty when it has none.
+proc bulic::checks::Power {groups rail group spec scales} {
+    if {$groups eq ""} {
+        bulic::fail "the library has no internal_power of $rail for this arc"
+    }
+    if {![dict exists $groups $group]} {
+        bulic::fail "the internal_power of $rail for this arc has no $group"
+    }
+    set table [dict get $groups $group]
+    return [expr {[dict get $scales energy] * [bulic::tables::interpolate [dict get $table index_1] \
+        [dict get $table index_2] [dict get $table values] [dict get $spec x] [dict get $spec y]]}]
+}
+
+# ---------------------------------------------------------------------------
+# Judging
+# ---------------------------------------------------------------------------
+
+proc bulic::checks::Finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
+}
+
+# Bound of a figure: its kind's percentage of the direct value or its
+# floor, whichever is larger
+proc bulic::checks::bound {kind direct} {
+    variable bounds
+    if {![dict exists $bounds $kind]} {
+        bulic::fail "no bound for figures of kind $kind"
+    }
+    lassign [dict get $bounds $kind] percent floor
+    return [expr {max(abs($direct) * $percent / 100.0, $floor)}]
+}
+
+# Adds error, bound and verdict to a figure. A figure without both values,
+# or with a reason, fails.
+proc bulic::checks::judge {figure} {
+    dict set figure error ""
+    dict set figure bound ""
+    set library [dict get $figure library]
+    set direct [dict get $figure direct]
+    if {[dict get $figure reason] eq "" && (![Finite $library] || ![Finite $direct])} {
+        dict set figure reason [expr {[Finite $library] ? "no direct value" : "no library value"}]
+    }
+    if {[dict get $figure reason] ne ""} {
+        dict set figure verdict FAIL
+        return $figure
+    }
+    set bound [bound [dict get $figure kind] $direct]
+    set error [expr {abs($library - $direct)}]
+    dict set figure error $error
+    dict set figure bound $bound
+    dict set figure verdict [expr {$error <= $bound ? "pass" : "FAIL"}]
+    return $figure
+}
+
+# Value in the kind's printed unit
+proc bulic::checks::Show {kind value {bound 0}} {
+    variable units
+    lassign [dict get $units $kind] unit size digits
+    if {$bound} {
+        return "[format %.3g [expr {$value / $size}]] $unit"
+    }
+    if {$digits eq "g"} {
+        return "[format %.4g [expr {$value / $size}]] $unit"
+    }
+    return "[format %.${digits}f [expr {$value / $size}]] $unit"
+}
+
+proc bulic::checks::Place {figure} {
+    return "[dict get $figure corner] [dict get $figure variant] [dict get $figure cell] [dict get $figure item]"
+}
+
+proc bulic::checks::line {figure} {
+    set kind [dict get $figure kind]
+    set values {}
+    foreach name {library direct} {
+        if {[Finite [dict get $figure $name]]} {
+            lappend values "$name [Show $kind [dict get $figure $name]]"
+        } else {
+            lappend values "no $name value"
+        }
+    }
+    set text [join $values ", "]
+    if {[dict get $figure error] ne ""} {
+        append text ", error [Show $kind [dict get $figure error]] (bound [Show $kind [dict get $figure bound] 1])"
+    }
+    if {[dict get $figure reason] ne ""} {
+        append text " ([dict get $figure reason])"
+    }
+    return [format "%-4s  %-11s %s: %s" [dict get $figure verdict] $kind [Place $figure] $text]
+}
+
+# The judged figure of each kind with the largest error against its bound
+proc bulic::checks::worst {figures} {
+    set result [dict create]
+    foreach figure $figures {
+        if {[dict get $figure error] eq ""} {
+            continue
+        }
+        set kind [dict get $figure kind]
+        set ratio [expr {[dict get $figure error] / [dict get $figure bound]}]
+        if {![dict exists $result $kind] || $ratio > [lindex [dict get $result $kind] 0]} {
+            dict set result $kind [list $ratio $figure]
+        }
+    }
+    return $result
+}
+
+# Lines of every figure, the worst of each kind and the closing line.
+# Returns the text and the count of failed figures.
+proc bulic::checks::summary {figures} {
+    variable bounds
+    set lines [lmap figure $figures {line $figure}]
+    set worst [worst $figures]
+    foreach kind [dict keys $bounds] {
+        if {![dict exists $worst $kind]} {
+            lappend lines [format "worst %-11s none judged" $kind]
+            continue
+        }
+        lassign [dict get $worst $kind] ratio figure
+        lappend lines [format "worst %-11s %s: error %s (bound %s), %.2f of the bound" $kind [Place $figure] \
+            [Show $kind [dict get $figure error]] [Show $kind [dict get $figure bound] 1] $ratio]
+    }
+    set failed 0
+    foreach figure $figures {
+        if {[dict get $figure verdict] ne "pass"} {
+            incr failed
+        }
+    }
+    lappend lines "bulic check direct: [llength $figures] figures, $failed failed"
+    return [list [join $lines \n] $failed]
+}
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+proc bulic::checks::report_text {figures jobs command commit set_name} {
+    set lines {}
+    lappend lines "Generated by `$command` at commit $commit on set $set_name. Do not edit."
+    lappend lines "" "# Direct-run check" ""
+    lappend lines "Every figure below compares a library value with the direct ngspice run of the\
+        same figure at fixed points drawn off the grid. A figure fails when its error passes the\
+        larger of the bound's percentage of the direct value and its floor, or when it has no value."
+    set section 0
+    foreach job $jobs {
+        set corner [dict get [dict get $job corner] name]
+        set variant [dict get $job variant]
+        set rows [lmap figure $figures {
+            if {[dict get $figure corner] ne $corner || [dict get $figure variant] ne $variant} {
+                continue
+            }
+            set figure
+        }]
+        set failed 0
+        foreach figure $rows {
+            incr failed [expr {[dict get $figure verdict] ne "pass"}]
+        }
+        lappend lines "" "## [incr section] $corner, $variant netlist" ""
+        lappend lines "The table below holds the [llength $rows] figures of\
+            [file tail [dict get $job path]], of which $failed failed."
+        lappend lines "" "| Kind | Cell | Item | Library | Direct | Error | Bound | Verdict |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
+        foreach figure $rows {
+            set kind [dict get $figure kind]
+            set cells {}
+            foreach name {library direct error bound} {
+                set value [dict get $figure $name]
+                lappend cells [expr {[Finite $value] ? [Show $kind $value [expr {$name eq "bound"}]] : "none"}]
+            }
+            set verdict [dict get $figure verdict]
+            if {[dict get $figure reason] ne ""} {
+                append verdict " ([string map {| /} [dict get $figure reason]])"
+            }
+            lappend lines "| $kind | [dict get $figure cell] | [dict get $figure item] | [join $cells { | }] | $verdict |"
+        }
+    }
+    return "[join $lines \n]\n"
+}
