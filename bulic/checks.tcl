@@ -733,11 +733,21 @@ proc bulic::checks::Time {value} {
     return [format %.6e $value]
 }
 
+# Straight ramp of PIN from its level before EDGE to the other, starting at
+# START and lasting RAMP
+proc bulic::checks::Wave {pin entry edge start ramp} {
+    lassign [expr {$edge eq "rise" ? [list low high] : [list high low]}] first last
+    return [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %s %s \]" $pin [dict get $entry $first] \
+        [Time $start] [dict get $entry $first] [Time [expr {$start + $ramp}]] [dict get $entry $last]]
+}
+
 # Control lines of one point, between its begin and end lines. The point
 # passes when every figure was printed and, on an edge, the output starts
 # and ends within the settling share of a rail.
 proc bulic::checks::point_text {index point electrical} {
     variable settle_share
+    variable charge_steps
+    variable charge_tail
     set inputs [dict get $electrical inputs]
     set names [figure_names $point $electrical]
     set lines [list "destroy all"]
@@ -752,17 +762,13 @@ proc bulic::checks::point_text {index point electrical} {
         }
         edge {
             set pin [dict get $point pin]
-            set entry [dict get $inputs $pin]
-            lassign [expr {[dict get $point edge] eq "rise" ? [list low high] : [list high low]}] first last
-            set start [dict get $point start]
-            set end [expr {$start + [dict get $point ramp]}]
             set stop [Time [dict get $point stop]]
             lappend lines "* $pin [dict get $point edge] from [state_name [dict get $point before]],\
                 [point_name [dict get $point slew] [dict get $point load]]"
-            lappend lines "alter cload = [format %.6e [dict get $point load]]"
+            lappend lines "alter cload = [Time [dict get $point load]]"
             lappend lines {*}[Levels [dict get $point before] $inputs]
-            lappend lines [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %s %s \]" $pin \
-                [dict get $entry $first] [Time $start] [dict get $entry $first] [Time $end] [dict get $entry $last]]
+            lappend lines [Wave $pin [dict get $inputs $pin] [dict get $point edge] [dict get $point start] \
+                [dict get $point ramp]]
             lappend lines "echo \"bulic point $index begin\""
             lappend lines "tran [Time [dict get $point step]] $stop 0 [Time [dict get $point step]]"
             foreach rail [Measured $electrical] {
@@ -773,20 +779,14 @@ proc bulic::checks::point_text {index point electrical} {
         }
         charge {
             set pin [dict get $point pin]
-            set entry [dict get $inputs $pin]
             set edge [dict get $point edge]
-            lassign [expr {$edge eq "rise" ? [list low high] : [list high low]}] first last
-            lassign [charge_window $point] from to
             set start [dict get $point start]
             set ramp [dict get $point ramp]
-            variable charge_steps
-            variable charge_tail
+            lassign [charge_window $point] from to
             lappend lines "* $pin $edge charge, [point_name [dict get $point slew] [dict get $point load]]"
-            lappend lines "alter cload = [format %.6e [dict get $point load]]"
+            lappend lines "alter cload = [Time [dict get $point load]]"
             lappend lines {*}[Levels [dict get $point before] $inputs]
-            lappend lines [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %s %s \]" $pin \
-                [dict get $entry $first] [Time $start] [dict get $entry $first] \
-                [Time [expr {$start + $ramp}]] [dict get $entry $last]]
+            lappend lines [Wave $pin [dict get $inputs $pin] $edge $start $ramp]
             lappend lines "echo \"bulic point $index begin\""
             set step [Time [expr {$ramp / $charge_steps}]]
             lappend lines "tran $step [Time [expr {$start + (1.0 + $charge_tail) * $ramp}]] 0 $step"

@@ -188,7 +188,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
 proc bulic::report::change {name old new time load {energy ""} {leakage ""}} {
     set kind [dict get $old kind]
     if {[dict get $new kind] ne $kind} {
-        bulic::fail "$name is a $kind table in the old library and a [dict get $new kind] table in the new"
+        bulic::fail "$name holds $kind values in the old library and [dict get $new kind] values in the new"
     }
     switch -- $kind {
         timing - energy {
@@ -202,7 +202,7 @@ proc bulic::report::change {name old new time load {energy ""} {leakage ""}} {
     }
     set scale [dict get [dict create timing $time capacitance $load energy $energy leakage $leakage] $kind]
     if {$scale eq ""} {
-        bulic::fail "$name is a $kind table, and no $kind unit was given"
+        bulic::fail "$name holds $kind values, and no unit was given for them"
     }
     set unit [expr {$scale / [dict get {timing 1e-12 capacitance 1e-15 energy 1e-15 leakage 1e-12} $kind]}]
     set old_width [expr {max(1, [llength [dict get $old index_2]])}]
@@ -308,8 +308,6 @@ namespace eval bulic::report {
 # reader, so a garbled statement anywhere fails, and so does a group that
 # is not read here, rather than be skipped.
 proc bulic::report::library {path} {
-    variable timing_groups
-    variable capacitances
     variable header_numbers
     if {![file isfile $path]} {
         bulic::fail "library $path does not exist"

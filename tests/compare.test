@@ -345,15 +345,15 @@ test compare-power-11 {a group inside internal_power or the library that the rea
     [list BULIC "[file join [temporaryDirectory] compare_power_unread.lib] line 86: internal_power A_X VPWR of cell lpflow_isobufsrc_1 has a group power, which the library reader does not read"] \
     [list BULIC "[file join [temporaryDirectory] compare_library_unread.lib] line 36: the library group has a group wire_load, which the library reader does not read"]]
 
-test compare-power-12 {a table of one library and the same key as another kind fails} -body {
+test compare-power-12 {tables of one key but of two kinds fail} -body {
     bulic::report::change table [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] \
         [dict create kind timing index_1 {0.1} index_2 {0.01} values {1}] 1e-9 1e-12 1e-12 1e-9
-} -returnCodes error -result {table is a energy table in the old library and a timing table in the new}
+} -returnCodes error -result {table holds energy values in the old library and timing values in the new}
 
 test compare-power-13 {an energy table without an energy unit fails} -body {
     failure {bulic::report::change table [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] \
         [dict create kind energy index_1 {0.1} index_2 {0.01} values {1}] 1e-9 1e-12}
-} -result {BULIC {table is a energy table, and no energy unit was given}}
+} -result {BULIC {table holds energy values, and no unit was given for them}}
 
 # ---------------------------------------------------------------------------
 # Command
