@@ -597,7 +597,7 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
     set specs {}
     set charges {}
     foreach pin [dict keys $inputs] {
-        set names {rise_capacitance fall_capacitance capacitance}
+        set names {rise_capacitance_range fall_capacitance_range rise_capacitance fall_capacitance capacitance}
         if {![dict exists $points $pin] || [dict exists $points $pin problem]} {
             set problem "no timing arc starts at $pin"
             if {[dict exists $points $pin problem]} {
@@ -623,8 +623,14 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
             set spec [dict create kind capacitance item "$pin $name $where" pin $pin name $name library ""]
             if {![dict exists $pin_facts $name]} {
                 dict set spec problem "pin $pin has no $name"
+            } elseif {[string match *_range $name]} {
+                set range [lmap value [dict get $pin_facts $name] {expr {$value * [dict get $library load]}}]
+                dict set spec range $range
+                dict set spec item "$pin $name [Show capacitance [lindex $range 0]] to\
+                    [Show capacitance [lindex $range 1]] $where"
             } else {
                 dict set spec library [expr {[dict get $pin_facts $name] * [dict get $library load]}]
+                dict set spec judged 0
             }
             lappend specs $spec
         }
@@ -1064,6 +1070,9 @@ proc bulic::checks::figures {plan result} {
     foreach spec $specs {
         set figure [dict merge $base [dict create kind [dict get $spec kind] item [dict get $spec item] \
             library [dict get $spec library]]]
+        if {[dict exists $spec judged]} {
+            dict set figure judged [dict get $spec judged]
+        }
         if {[dict exists $spec problem]} {
             dict set figure reason [dict get $spec problem]
             lappend figures $figure
@@ -1139,8 +1148,14 @@ proc bulic::checks::figures {plan result} {
                         lappend values $value
                     }
                     lassign $values rise fall
-                    dict set figure direct [dict get [dict create rise_capacitance $rise \
-                        fall_capacitance $fall capacitance [expr {($rise + $fall) / 2.0}]] [dict get $spec name]]
+                    set direct [dict get [dict create rise_capacitance $rise fall_capacitance $fall \
+                        rise_capacitance_range $rise fall_capacitance_range $fall \
+                        capacitance [expr {($rise + $fall) / 2.0}]] [dict get $spec name]]
+                    dict set figure direct $direct
+
+                    if {[dict exists $spec range]} {
+                        dict set figure library [nearest $direct {*}[dict get $spec range]]
+                    }
                 }
             }
         } message]} {
@@ -1150,6 +1165,15 @@ proc bulic::checks::figures {plan result} {
         lappend figures $figure
     }
     return $figures
+}
+
+# The value of a library range nearest to VALUE, so that a value inside
+# the range has no error and one outside it is measured from its end
+proc bulic::checks::nearest {value least greatest} {
+    if {$least > $greatest} {
+        bulic::fail "a range from [format %.6g $least] to [format %.6g $greatest] runs backwards"
+    }
+    return [expr {min(max($value, $least), $greatest)}]
 }
 
 proc bulic::checks::Static {statics state pin} {
@@ -1194,10 +1218,14 @@ proc bulic::checks::bound {kind direct} {
 }
 
 # Adds error, bound and verdict to a figure. A figure without both values,
-# or with a reason, fails.
+# or with a reason, fails. A figure marked judged 0 is printed with its
+# error as a note and never fails.
 proc bulic::checks::judge {figure} {
     dict set figure error ""
     dict set figure bound ""
+    if {![dict exists $figure judged]} {
+        dict set figure judged 1
+    }
     set library [dict get $figure library]
     set direct [dict get $figure direct]
     if {[dict get $figure reason] eq "" && (![Finite $library] || ![Finite $direct])} {
@@ -1211,7 +1239,11 @@ proc bulic::checks::judge {figure} {
     set error [expr {abs($library - $direct)}]
     dict set figure error $error
     dict set figure bound $bound
-    dict set figure verdict [expr {$error <= $bound ? "pass" : "FAIL"}]
+    if {![dict get $figure judged]} {
+        dict set figure verdict note
+    } else {
+        dict set figure verdict [expr {$error <= $bound ? "pass" : "FAIL"}]
+    }
     return $figure
 }
 
@@ -1256,7 +1288,7 @@ proc bulic::checks::line {figure} {
 proc bulic::checks::worst {figures} {
     set result [dict create]
     foreach figure $figures {
-        if {[dict get $figure error] eq ""} {
+        if {[dict get $figure error] eq "" || [dict get $figure verdict] eq "note"} {
             continue
         }
         set kind [dict get $figure kind]
@@ -1284,12 +1316,19 @@ proc bulic::checks::summary {figures} {
             [Show $kind [dict get $figure error]] [Show $kind [dict get $figure bound] 1] $ratio]
     }
     set failed 0
+    set notes 0
     foreach figure $figures {
-        if {[dict get $figure verdict] ne "pass"} {
-            incr failed
+        switch -- [dict get $figure verdict] {
+            pass    {}
+            note    { incr notes }
+            default { incr failed }
         }
     }
-    lappend lines "bulic check direct: [llength $figures] figures, $failed failed"
+    if {$notes} {
+        lappend lines "notes: $notes scalar capacitances are printed with their error and not judged,\
+            because a pin's charge moves with slew and load beyond the bound, so its range is judged"
+    }
+    lappend lines "bulic check direct: [expr {[llength $figures] - $notes}] figures, $failed failed"
     return [list [join $lines \n] $failed]
 }
 
@@ -1316,7 +1355,7 @@ proc bulic::checks::report_text {figures jobs command commit set_name} {
         }]
         set failed 0
         foreach figure $rows {
-            incr failed [expr {[dict get $figure verdict] ne "pass"}]
+            incr failed [expr {[dict get $figure verdict] ni {pass note}}]
         }
         lappend lines "" "## [incr section] $corner, $variant netlist" ""
         lappend lines "The table below holds the [llength $rows] figures of\

@@ -213,6 +213,10 @@ proc bulic::liberty::cell_text {corner result scales} {
         foreach name {capacitance rise_capacitance fall_capacitance} {
             lappend out "            $name : [number [expr {[dict get $capacitance $name] / $load}]];"
         }
+        foreach name {rise_capacitance_range fall_capacitance_range} {
+            lassign [dict get $capacitance $name] least greatest
+            lappend out "            $name ([number [expr {$least / $load}]], [number [expr {$greatest / $load}]]);"
+        }
         set slew [index_limit $result from $pin slews]
         if {$slew ne ""} {
             lappend out "            max_transition : [number [expr {$slew / $time}]];"

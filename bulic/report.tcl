@@ -493,6 +493,20 @@ proc bulic::report::Cell {path text result_name cell_name children} {
                         [dict create kind capacitance index_1 {} index_2 {} values [list $value]] $at
                 }
             }
+            # least and greatest capacitance of each edge
+            foreach name {rise_capacitance_range fall_capacitance_range} {
+                foreach item [bulic::kit::Find $pin_children complex $name] {
+                    lassign $item - - arguments at
+                    set bounds [lmap number $arguments {
+                        bulic::kit::Number $path $text $at "$name of $pin_where" [string trim $number]
+                    }]
+                    if {[llength $bounds] != 2 || [lindex $bounds 0] > [lindex $bounds 1]} {
+                        bulic::fail "$path line [bulic::kit::Line $text $at]: $name of $pin_where\
+                            is '[join $arguments {, }]', not a least and a greatest value"
+                    }
+                    dict set pin_facts $name $bounds
+                }
+            }
             dict set facts pins $pin_name $pin_facts
 
             # timing arcs

@@ -241,7 +241,11 @@ proc bulic::tables::session_label {name title groups corner variant} {
     foreach group $groups {
         switch -- [dict get $group kind] {
             arc         { lappend arcs [arc_name [dict get $group arc]] }
-            capacitance { lappend pins [dict get $group pin] }
+            capacitance {
+                if {[dict get $group pin] ni $pins} {
+                    lappend pins [dict get $group pin]
+                }
+            }
             leakage     { incr states [llength [dict get $group points]] }
         }
     }
@@ -472,6 +476,8 @@ proc bulic::tables::characterise {cells corner variant} {
 
     # sizing and capacitance, one session a cell
     set sessions {}
+    set ranges {}
+    set range_failures {}
     dict for {name entry} $work {
         set cell [dict get $entry cell]
         set session_groups {}
@@ -479,18 +485,34 @@ proc bulic::tables::characterise {cells corner variant} {
             lappend session_groups [dict create kind arc arc [dict get $record arc] \
                 points [sizing_points $header [dict get $record slews] [dict get $record loads]]]
         }
+        set range_groups {}
         foreach pin [dict keys [dict get $cell inputs]] {
             set arc [capacitance_arc $cell $pin]
             set record [dict get $entry arcs [arc_name $arc]]
             set slews [dict get $record slews]
+            set loads [dict get $record loads]
             set slew [lindex $slews [expr {[llength $slews] / 2}]]
-            set load [lindex [dict get $record loads] 0]
+            set load [lindex $loads 0]
             set point [dict merge [bulic::decks::capacitance_timing $header $slew] \
                 [dict create slew $slew load $load]]
             lappend session_groups [dict create kind capacitance arc $arc pin $pin points [list $point]]
             dict set work $name pins $pin [dict create slew $slew load $load]
+
+            # the range over every kit slew at the smallest and largest load
+            foreach range_slew $slews {
+                foreach range_load [list $load [lindex $loads end]] {
+                    if {$range_slew == $slew && $range_load == $load} {
+                        continue
+                    }
+                    set point [dict merge [bulic::decks::capacitance_timing $header $range_slew] \
+                        [dict create slew $range_slew load $range_load]]
+                    lappend range_groups [dict create kind capacitance arc $arc pin $pin range 1 \
+                        points [list $point]]
+                }
+            }
         }
         lappend session_groups [dict create kind leakage points [bulic::measure::states $cell]]
+        lappend session_groups {*}$range_groups
         dict set sessions $name.sizing [dict create cell $name title sizing groups $session_groups]
     }
     set outcomes [run_sessions $work $corner $variant $sessions]
@@ -525,6 +547,13 @@ proc bulic::tables::characterise {cells corner variant} {
                 set record [dict get $work $name arcs $arc_name]
                 dict set work $name arcs $arc_name sizing \
                     [sizing [dict get $record slews] [dict get $record loads] $figures]
+            } elseif {[dict exists $group range]} {
+                set pin [dict get $group pin]
+                if {$failed ne {}} {
+                    dict lappend range_failures [list $name $pin] {*}$failed
+                    continue
+                }
+                dict lappend ranges [list $name $pin] [lindex $figures 0]
             } else {
                 set pin [dict get $group pin]
                 if {$failed ne {}} {
@@ -534,8 +563,27 @@ proc bulic::tables::characterise {cells corner variant} {
                 }
                 dict set work $name pins $pin [dict merge [dict get $work $name pins $pin] \
                     [lindex $figures 0]]
+                dict lappend ranges [list $name $pin] [lindex $figures 0]
             }
         }
+    }
+
+    # each edge's capacitance range over the kit slews and both loads. A pin
+    # whose own point failed is named once.
+    dict for {key failed} $range_failures {
+        lassign $key name pin
+        if {[dict exists $work $name pins $pin]} {
+            add_failure work $name "pin $pin: capacitance range points failed twice: [join $failed {, }]"
+            dict unset work $name pins $pin
+        }
+    }
+    dict for {key values} $ranges {
+        lassign $key name pin
+        if {![dict exists $work $name pins $pin capacitance]} {
+            continue
+        }
+        dict set work $name pins $pin [dict merge [dict get $work $name pins $pin] \
+            [capacitance_ranges $values]]
     }
 
     # grid and refinement rounds until every arc is done or failed
@@ -731,6 +779,21 @@ proc bulic::tables::netlist_text {cell variant} {
             bulic::fail "netlist variant $variant is not built"
         }
     }
+}
+
+# Least and greatest capacitance of each edge over VALUES, each a dict
+# with rise_capacitance and fall_capacitance
+proc bulic::tables::capacitance_ranges {values} {
+    if {$values eq {}} {
+        bulic::fail "a capacitance range needs at least one point"
+    }
+    set result {}
+    foreach edge {rise fall} {
+        set edge_values [lmap value $values {dict get $value ${edge}_capacitance}]
+        dict set result ${edge}_capacitance_range \
+            [list [tcl::mathfunc::min {*}$edge_values] [tcl::mathfunc::max {*}$edge_values]]
+    }
+    return $result
 }
 
 # The arc whose side state sensitises PIN, used for its capacitance

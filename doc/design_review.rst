@@ -18,9 +18,10 @@ followed it (shared sessions, one plain netlist source, failure and cache
 handling), and findings 24 and 25 from a review of the shared sessions as
 built at commit 3f4e36c, which drove the bench's
 procedures from scratch scripts on hand cells and on lpflow_isobufsrc_1 at
-tt_025C_1v80 and ss_100C_1v60. Findings 26 and 27 came up while release 1
-step 2 was built, from the bench's own leakage runs at four kit corners and
-from a build that ran beside the tests. The table gives each finding with its fix and
+tt_025C_1v80 and ss_100C_1v60. Findings 26 to 28 came up while release 1
+step 2 was built, from the bench's own leakage runs at four kit corners,
+from a build that ran beside the tests, and from the first run of
+``bulic check direct``. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -349,3 +350,17 @@ the test or run that covers it, or the key that holds it in
        file named by the process.
      - ``tests/ngspice.test`` ngspice-folder-7 and 8 (two processes in one
        build folder; both fail with shared folders).
+   * - 28 One pin capacitance cannot hold 3 % across the grid
+     - lpflow_isobufsrc_1 at tt_025C_1v80. A gives 0.95 fF at a 10 ps slew and
+       1.23 fF at 1.5 ns, and SLEEP 1.73 fF to 2.30 fF over slew and load, so
+       ``bulic check direct`` failed 17 capacitance figures against scalars
+       taken at one point.
+     - medium
+     - Every kit slew is run at the smallest and largest load, and
+       rise_capacitance_range and fall_capacitance_range hold the least and
+       greatest values. The check judges the ranges and prints the scalars
+       with their error as notes. The scalar miss stands in
+       ``signoff/pending`` as ``plan:measure:capacitance_scalar``.
+     - ``tests/direct.test`` direct-range-1 to 5 and direct-hand-4 and 5,
+       ``tests/tables.test`` tables-8.1 to 8.3,
+       ``tests/characterise.test`` characterise-good-7.

@@ -281,6 +281,18 @@ test characterise-good-6 {the input pin carries its 1 fF on both edges} -body {
     }
 } -result {1 1 1}
 
+# A linear capacitor gives one value at every slew and load
+test characterise-good-7 {the capacitance ranges of a linear capacitor hold 1 fF at both ends} -body {
+    set pin [dict get $results hand_good pins A]
+    set found {}
+    foreach name {rise_capacitance_range fall_capacitance_range} {
+        lassign [dict get $pin $name] least greatest
+        lappend found [expr {$least <= $greatest}] [expr {[relative $least 1e-15] < 0.02}] \
+            [expr {[relative $greatest 1e-15] < 0.02}]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
 # ---------------------------------------------------------------------------
 # An output that never settles in the sizing window
 # ---------------------------------------------------------------------------
@@ -303,8 +315,9 @@ test characterise-sizing-3 {the failed arc has no tables and no grid run} -body 
 } -result {failed 0 {} {}}
 
 # Points 0 to 3 are the sizing corners, slew low then high and load low then
-# high within each slew, and point 4 is the capacitance of A. hand_slow has
-# no input capacitor, so its capacitance point fails too.
+# high within each slew, and point 4 is the capacitance of A. Points 5 and 6
+# are the leakage states and 7 to 11 the rest of A's capacitance range.
+# hand_slow has no input capacitor, so its capacitance points fail too.
 test characterise-sizing-4 {only the points that failed are rerun, each alone} -body {
     set found {}
     foreach {name deck} [submitted_decks hand_slow.sizing.*] {
@@ -317,7 +330,8 @@ test characterise-sizing-4 {only the points that failed are rerun, each alone} -
         lappend found $name $load $slew
     }
     set found
-} -result {hand_slow.sizing.retry1 5e-13 1e-10 hand_slow.sizing.retry3 5e-13 1e-09 hand_slow.sizing.retry4 capacitance {}}
+} -result [list hand_slow.sizing.retry1 5e-13 1e-10 hand_slow.sizing.retry3 5e-13 1e-09 \
+    {*}[concat {*}[lmap index {4 7 8 9 10 11} {list hand_slow.sizing.retry$index capacitance {}}]]]
 
 test characterise-sizing-5 {a rerun point has a tenth of its first step} -body {
     set sizing_step [dict get [bulic::decks::sizing_timing $header 1e-10] step]
@@ -335,7 +349,8 @@ test characterise-sizing-5 {a rerun point has a tenth of its first step} -body {
 
 test characterise-sizing-6 {the cells that pass take no rerun} -body {
     dict keys [submitted_decks *.retry*]
-} -result {hand_slow.sizing.retry1 hand_slow.sizing.retry3 hand_slow.sizing.retry4}
+} -result [list hand_slow.sizing.retry1 hand_slow.sizing.retry3 \
+    {*}[lmap index {4 7 8 9 10 11} {string cat hand_slow.sizing.retry $index}]]
 
 test characterise-sizing-7 {the Liberty text leaves out the failed cell only} -body {
     set text [bulic::liberty::text $corner plain $results characterise.test]
@@ -403,9 +418,9 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
         lappend found $name [deck_column $deck point_load] [regexp -all {capacitance.sp :} $deck]
     }
     set found
-} -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 1 hand_good {1e-15 2e-14 1e-15 2e-14} 1\
-    hand_pair {1e-15 2e-14 1e-15 2e-14} 2 hand_slow {1e-16 5e-13 1e-16 5e-13} 1\
-    hand_switch {1e-15 2e-14 1e-15 2e-14} 1}
+} -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 6 hand_good {1e-15 2e-14 1e-15 2e-14} 6\
+    hand_pair {1e-15 2e-14 1e-15 2e-14} 12 hand_slow {1e-16 5e-13 1e-16 5e-13} 6\
+    hand_switch {1e-15 2e-14 1e-15 2e-14} 6}
 
 test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
     set deck [dict get [submitted_decks hand_good.grid] hand_good.grid]

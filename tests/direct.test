@@ -147,7 +147,7 @@ proc hand_figures {library} {
 proc failed_lines {figures} {
     set lines {}
     foreach figure $figures {
-        if {[dict get $figure verdict] ne "pass"} {
+        if {[dict get $figure verdict] ni {pass note}} {
             lappend lines [bulic::checks::line $figure]
         }
     }
@@ -194,6 +194,40 @@ test direct-bound-5 {capacitance: 3 % of the direct value binds} -body {
 test direct-bound-6 {capacitance: the 0.05 fF floor binds} -body {
     verdicts capacitance 1e-15 {1.0499e-15 1.0501e-15}
 } -result {pass FAIL}
+
+# A range from 1.0 fF to 1.2 fF: a direct value is judged against the
+# nearer end, so 3 % or 0.05 fF outside either end is the limit
+proc range_verdicts {least greatest directs} {
+    lmap direct $directs {
+        set library [bulic::checks::nearest $direct $least $greatest]
+        dict get [bulic::checks::judge [dict create kind capacitance item range \
+            corner tt variant plain cell hand library $library direct $direct reason ""]] verdict
+    }
+}
+
+test direct-range-1 {capacitance range: inside passes, just past the floor below and above fails} -body {
+    range_verdicts 1.0e-15 1.2e-15 {1.1e-15 0.9501e-15 0.9499e-15 1.2499e-15 1.2501e-15}
+} -result {pass pass FAIL pass FAIL}
+
+# 3 % of 10 fF is 0.3 fF, above the floor
+test direct-range-2 {capacitance range: 3 % of the direct value binds past a wide range} -body {
+    range_verdicts 8e-15 9e-15 {9.27e-15 9.28e-15 7.77e-15 7.76e-15}
+} -result {pass FAIL pass FAIL}
+
+test direct-range-3 {the nearest value of a range, from below, inside and above} -body {
+    lmap value {0.5 1.5 2.5} {bulic::checks::nearest $value 1.0 2.0}
+} -result {1.0 1.5 2.0}
+
+test direct-range-4 {a range that runs backwards fails} -body {
+    bulic::checks::nearest 1.5 2.0 1.0
+} -returnCodes error -errorCode BULIC -match glob -result {*runs backwards*}
+
+test direct-range-5 {a scalar capacitance is printed as a note with its error and never fails} -body {
+    set figure [bulic::checks::judge [dict create kind capacitance item scalar corner tt variant plain \
+        cell hand library 2e-15 direct 1e-15 reason "" judged 0]]
+    list [dict get $figure verdict] [format %.3g [dict get $figure error]] \
+        [lindex [bulic::checks::summary [list $figure]] 1]
+} -result {note 1e-15 0}
 
 # 8.5 fJ is within 8 % of 108.5 fJ but not of 100 fJ, and 7.5 fJ is
 # within 8 % of 100 fJ but not of 92.5 fJ
@@ -441,7 +475,7 @@ test direct-well-1 {the power of the nwell resistor is booked on VPWR through it
 test direct-hand-1 {the hand library passes every figure} -body {
     set figures [hand_figures $library]
     list [llength $figures] [failed_lines $figures]
-} -result {36 {}}
+} -result {42 {}}
 
 proc with_tables {library cell rail group values} {
     set facts [dict get $library facts $cell]
@@ -472,13 +506,26 @@ test direct-hand-3 {leakage booked on the wrong rail fails on both rails} -body 
     lmap line $lines {lindex [split $line :] 0}
 } -result {{FAIL  leakage     hand plain hand_rails !A LOWLVPWR} {FAIL  leakage     hand plain hand_rails A LOWLVPWR}}
 
-test direct-hand-4 {a capacitance twice its value fails} -body {
-    set path [variant direct_capacitance.lib {{rise_capacitance : 0.001;} {rise_capacitance : 0.002;}}]
+test direct-hand-4 {a capacitance range twice its value fails} -body {
+    set path [variant direct_capacitance.lib {{rise_capacitance_range (0.001, 0.001);}
+        {rise_capacitance_range (0.002, 0.002);}}]
     set lines [failed_lines [hand_figures [bulic::report::library $path]]]
     lmap line $lines {lindex [split $line :] 0}
-} -match glob -result {{FAIL  capacitance hand plain hand_switch A rise_capacitance *}\
-    {FAIL  capacitance hand plain hand_rails A rise_capacitance *}\
-    {FAIL  capacitance hand plain hand_well A rise_capacitance *}}
+} -match glob -result {{FAIL  capacitance hand plain hand_switch A rise_capacitance_range *}\
+    {FAIL  capacitance hand plain hand_rails A rise_capacitance_range *}\
+    {FAIL  capacitance hand plain hand_well A rise_capacitance_range *}}
+
+test direct-hand-5 {a scalar capacitance twice its value is a note with its error} -body {
+    set path [variant direct_scalar.lib {{rise_capacitance : 0.001;} {rise_capacitance : 0.002;}}]
+    set figures [hand_figures [bulic::report::library $path]]
+    set notes {}
+    foreach figure $figures {
+        if {[dict get $figure verdict] eq "note" && [string match "A rise_capacitance *" [dict get $figure item]]} {
+            lappend notes [format %.3f [expr {[dict get $figure error] / 1e-15}]]
+        }
+    }
+    list [failed_lines $figures] $notes
+} -result {{} {1.000 1.000 1.000}}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled input
@@ -570,7 +617,7 @@ test direct-input-8 {the reason names the input left unset} -body {
             related_pg_pin : "LOWLVPWR";} {            related_pg_pin : "LOWLVPWR";}}]
     set figures [hand_figures [bulic::report::library $path]]
     lsort -unique [lmap figure $figures {
-        if {[dict get $figure verdict] eq "pass"} {
+        if {[dict get $figure verdict] in {pass note}} {
             continue
         }
         dict get $figure reason
@@ -611,7 +658,7 @@ test direct-input-12 {a figure missing from a passed point fails} -body {
     dict unset result points 3 figures charge_vpwr
     set figures [lmap figure [bulic::checks::figures $switch_plan $result] {bulic::checks::judge $figure}]
     lmap figure $figures {
-        if {[dict get $figure verdict] eq "pass"} {
+        if {[dict get $figure verdict] in {pass note}} {
             continue
         }
         list [dict get $figure kind] [dict get $figure reason]
@@ -633,7 +680,7 @@ test direct-input-14 {a session that failed as a whole fails every figure of its
     set result [dict replace $switch_result status error errors {{ngspice exited with code 1}}]
     set figures [bulic::checks::figures $switch_plan $result]
     list [llength $figures] [lsort -unique [lmap figure $figures {dict get $figure reason}]]
-} -result {9 {{the ngspice session failed: ngspice exited with code 1}}}
+} -result {11 {{the ngspice session failed: ngspice exited with code 1}}}
 
 # The library claims a transition of a picosecond, so the window is about
 # 0.2 ns, while a 100 kohm switch into 8 fF settles in about 5 ns.
@@ -661,7 +708,7 @@ test direct-input-16 {a library without power groups fails every power figure an
         leakage {} powers {} cell_leakage_power ""]
     set figures [lmap figure [hand_figures $changed] {bulic::checks::judge $figure}]
     lsort -unique [lmap figure $figures {
-        if {[dict get $figure cell] ne "hand_switch" || [dict get $figure verdict] eq "pass"} {
+        if {[dict get $figure cell] ne "hand_switch" || [dict get $figure verdict] in {pass note}} {
             continue
         }
         list [dict get $figure kind] [dict get $figure reason]

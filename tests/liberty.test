@@ -181,7 +181,8 @@ proc handResult {name} {
     set pins {}
     foreach pin [dict keys [dict get $cell inputs]] {
         dict set pins $pin [dict create capacitance 2e-15 \
-            rise_capacitance 2.2e-15 fall_capacitance 1.8e-15]
+            rise_capacitance 2.2e-15 fall_capacitance 1.8e-15 \
+            rise_capacitance_range {2.1e-15 2.5e-15} fall_capacitance_range {1.6e-15 1.9e-15}]
     }
     return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins \
         leakage $leakage failures {}]
@@ -419,13 +420,20 @@ test liberty-3.5 {one energy template for the 2x3 energy tables} -body {
         [llength [lindex [complexes $template index_2] 0]]
 } -result {1 input_transition_time total_output_net_capacitance 2 3}
 
-test liberty-3.4 {pin capacitances in library units} -body {
+test liberty-3.4 {pin capacitances and their ranges in library units} -body {
     set wrong {}
     foreach name [list $isolation $shifter] {
         dict for {pin figures} [dict get $results $name pins] {
             set body [group [cellText $name] pin $pin]
             dict for {field value} $figures {
-                if {![nearList [expr {$value / $load}] [attributes $body $field]]} {
+                if {[string match *_range $field]} {
+                    set written [lindex [complexes $body $field] 0]
+                    set expected [lmap bound $value {expr {$bound / $load}}]
+                } else {
+                    set written [attributes $body $field]
+                    set expected [expr {$value / $load}]
+                }
+                if {![nearList $expected $written]} {
                     lappend wrong "$name $pin $field"
                 }
             }

@@ -308,6 +308,21 @@ test tables-7.2 {override of a rail the kit lacks} -body {
     bulic::tables::corner tt_025C_1v80 {nokit_rail 1.2}
 } -returnCodes error -errorCode BULIC -match glob -result {*no rail nokit_rail*}
 
+test tables-8.1 {capacitance ranges take the least and greatest of each edge, in either order} -body {
+    set first  {rise_capacitance 1.2e-15 fall_capacitance 0.9e-15}
+    set second {rise_capacitance 1.0e-15 fall_capacitance 1.1e-15}
+    list [bulic::tables::capacitance_ranges [list $first $second]] \
+         [bulic::tables::capacitance_ranges [list $second $first]]
+} -result [lrepeat 2 {rise_capacitance_range {1.0e-15 1.2e-15} fall_capacitance_range {0.9e-15 1.1e-15}}]
+
+test tables-8.2 {a range of no point fails} -body {
+    bulic::tables::capacitance_ranges {}
+} -returnCodes error -errorCode BULIC -match glob -result {*at least one point*}
+
+test tables-8.3 {a point without its fall capacitance fails} -body {
+    bulic::tables::capacitance_ranges {{rise_capacitance 1e-15}}
+} -returnCodes error -match glob -result {*fall_capacitance*}
+
 rename nearList         {}
 rename surface          {}
 rename handBilinear     {}

@@ -63,6 +63,8 @@ library ("bulic_hand") {
             capacitance : 0.001;
             rise_capacitance : 0.001;
             fall_capacitance : 0.001;
+            rise_capacitance_range (0.001, 0.001);
+            fall_capacitance_range (0.001, 0.001);
         }
         pin ("X") {
             direction : output;
@@ -165,6 +167,8 @@ library ("bulic_hand") {
             capacitance : 0.001;
             rise_capacitance : 0.001;
             fall_capacitance : 0.001;
+            rise_capacitance_range (0.001, 0.001);
+            fall_capacitance_range (0.001, 0.001);
         }
         pin ("X") {
             direction : output;
@@ -276,6 +280,8 @@ library ("bulic_hand") {
             capacitance : 0.001;
             rise_capacitance : 0.001;
             fall_capacitance : 0.001;
+            rise_capacitance_range (0.001, 0.001);
+            fall_capacitance_range (0.001, 0.001);
         }
         pin ("X") {
             direction : output;

@@ -27,9 +27,25 @@ Every arc point runs one transient with the input rising and then falling, and t
 
 Leakage is the operating-point current of each supply source times its voltage, at gmin 1e-15, for every combination of the inputs. Each state and power pin gets a leakage_power group with `when` and related_pg_pin, and cell_leakage_power is the mean over states of the sum over power pins. Power drawn from the input sources is left to the driving cell. An input that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) has no internal_power group, because it is not characterised.
 
+Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
+
 `bin/bulic lib` writes beside each library a record (bulic_CORNER.record) with every grid point's delay, slew and energy parts and the leakage and capacitances of each cell. `bin/bulic point [--corner C] [--variant V] [--out FILE]` prints from it the tables of section 5.1 of the report (delay, output slope, input capacitance, internal energy per supply and leakage per state and supply) for each cell at the middle point of its kit grid.
 
-## 3 Required tools
+## 3 Direct-run check
+
+`bin/bulic check direct [--set NAME] [--report FILE]` judges every library of the set against ngspice runs of its own, at points drawn with a fixed seed strictly inside the grid intervals and away from their midpoints. Its deck (decks/direct.sp) and its arithmetic share nothing with the characterisation but the netlist, the model library and the solver options. Rails, input swings and side states come from the library it judges. Each edge runs alone from the operating point of the state before it, and the output must settle within 0.5 % of its swing. The table below gives what is compared and the bound of each figure, the larger of a share of the direct value and a floor.
+
+| Figure | Library | Direct run | Bound |
+|---|---|---|---|
+| energy | rise_power or fall_power of each power pin, interpolated | supply energy less switching part and leakage | 8 % or 2 fJ |
+| energy sum | rise plus fall internal energy over every power pin | supply energy of both edges less C V squared and leakage | 8 % or 2 fJ |
+| leakage | each leakage_power group | operating point of its `when` state | 15 % or 5 pW |
+| cell leakage | cell_leakage_power | mean over states of the sum over power pins | 15 % or 5 pW |
+| capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at the drawn point | 3 % or 0.05 fF outside the range |
+
+On a level shifter one point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). The scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
+
+## 4 Required tools
 
 The table below lists what the bench and its sign-off need on the machine.
 
@@ -45,7 +61,7 @@ The table below lists what the bench and its sign-off need on the machine.
 
 signoff is the project's sign-off command. `signoff run signoff/bulic.toml` reads the libraries, simulates the cells again and compares them with the kit's tables. Only a run whose last line is SIGNOFF PASS is signed off.
 
-## 4 Cells, corners and netlists
+## 5 Cells, corners and netlists
 
 The cells built so far are listed below, at the kit corners tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. The last is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
 
@@ -67,7 +83,7 @@ The plain netlist of every cell is its subckt in the kit's CDL, converted to ngs
 
 The kit's SPICE gives its devices only w and l, so it leaves out the stress terms and junction geometry that the CDL carries. The kit's SPICE of lpflow_lsbuf_lh_isowell_4 also ties the sources of its output NMOS to an internal net, so X stalls near 0.43 V with A low at tt. tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp shows this.
 
-## 5 Layout
+## 6 Layout
 
 The repository is laid out as below.
 
