@@ -19,6 +19,30 @@ proc bulic::fail {message} {
     return -code error -errorcode {BULIC} $message
 }
 
+# Written beside the target and renamed only when complete, so a reader
+# never sees half a file
+proc bulic::write {path text} {
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $path.tmp w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force -- $path.tmp $path
+    } message]} {
+        catch {close $channel}
+        file delete -- $path.tmp
+        bulic::fail "$path not written: $message"
+    }
+}
+
+# Short hash of the work tree's HEAD, which generated reports name
+proc bulic::commit {} {
+    if {[catch {exec git -C [bulic::root] rev-parse --short HEAD} hash]} {
+        bulic::fail "git rev-parse --short HEAD failed, so the report cannot name its commit: $hash"
+    }
+    return [string trim $hash]
+}
+
 foreach part {kit cells netlist decks ngspice measure tables liberty checks report} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {

@@ -93,28 +93,10 @@ proc bulic::checks::direct {args} {
             append command " --set [dict get $options set]"
         }
         append command " --report [dict get $options report]"
-        Write [dict get $options report] \
-            [report_text $figures $jobs $command [commit] [dict get $options set]]
+        bulic::write [dict get $options report] \
+            [report_text $figures $jobs $command [bulic::commit] [dict get $options set]]
     }
     return [expr {$failed > 0}]
-}
-
-# Short hash of the work tree's HEAD, which the report names
-proc bulic::checks::commit {} {
-    if {[catch {exec git -C [bulic::root] rev-parse --short HEAD} hash]} {
-        bulic::fail "git rev-parse --short HEAD failed, so the report cannot name its commit: $hash"
-    }
-    return [string trim $hash]
-}
-
-proc bulic::checks::Write {path text} {
-    if {[catch {
-        set channel [open $path w]
-        puts -nonewline $channel $text
-        close $channel
-    } message]} {
-        bulic::fail "report $path not written: $message"
-    }
 }
 
 # ---------------------------------------------------------------------------

@@ -331,22 +331,6 @@ proc bulic::liberty::table_text {kind group table time load scale} {
     return $out
 }
 
-# Written beside the target and renamed only when complete, so a reader
-# never sees half a library
-proc bulic::liberty::write {path text} {
-    file mkdir [file dirname $path]
-    if {[catch {
-        set channel [open $path.tmp w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force -- $path.tmp $path
-    } message]} {
-        catch {close $channel}
-        file delete -- $path.tmp
-        bulic::fail "library $path not written: $message"
-    }
-}
-
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
@@ -384,9 +368,9 @@ proc bulic::liberty::build {corner variant cells out} {
         bulic::fail "no cell of [dict get $corner name] ($variant) was characterised, so no library is written"
     }
     set command "bin/bulic lib --corner [dict get $corner name] --variant $variant"
-    write $out [text $corner $variant $results $command]
+    bulic::write $out [text $corner $variant $results $command]
     puts "wrote $out"
-    write [record_path $out] [record $results]
+    bulic::write [record_path $out] [record $results]
     return $left_out
 }
 
