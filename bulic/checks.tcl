@@ -928,20 +928,17 @@ proc bulic::checks::Figure {figures name} {
 # Printed figures of point INDEX of a parsed session, or the reason there
 # are none. Every name in NAMES must be there.
 proc bulic::checks::outcome {result index names} {
-    set points [dict get $result points]
-    if {![dict exists $points $index]} {
+    lassign [bulic::ngspice::point $result $index] verdict figures
+    if {$verdict eq "missing"} {
         return [list fail "point $index was not reported"]
     }
-    set point [dict get $points $index]
-    if {[dict get $point status] ne "pass"} {
-        set errors [dict get $point errors]
-        if {$errors eq {}} {
+    if {$verdict ne "pass"} {
+        if {$figures eq {}} {
             return [list fail "point $index did not pass in its deck, so a figure is missing\
                 or the output did not start and end at a rail"]
         }
-        return [list fail "ngspice failed point $index: [join $errors {; }]"]
+        return [list fail "ngspice failed point $index: [join $figures {; }]"]
     }
-    set figures [dict get $point figures]
     foreach name $names {
         if {![dict exists $figures $name]} {
             return [list fail "figure $name missing from point $index"]

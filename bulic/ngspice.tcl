@@ -469,6 +469,21 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     return $results
 }
 
+# Printed figures of point INDEX of a parsed result as {pass FIGURES},
+# {fail ERRORS} with the point's error lines, empty when the session only
+# withheld its pass line, or {missing {}} when the point was not reported
+proc bulic::ngspice::point {result index} {
+    set points [dict get $result points]
+    if {![dict exists $points $index]} {
+        return {missing {}}
+    }
+    set point [dict get $points $index]
+    if {[dict get $point status] ne "pass"} {
+        return [list fail [dict get $point errors]]
+    }
+    return [list pass [dict get $point figures]]
+}
+
 # Each process runs its workers in folders of its own, because two commands
 # started in one checkout (a build and the tests, say) would otherwise write
 # each other's decks and logs.

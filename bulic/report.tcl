@@ -12,18 +12,8 @@ namespace eval bulic::report {
 # seconds, the transient-analysis seconds that ngspice reports, and their
 # ratio. A session without a transient figure fails the bench.
 proc bulic::report::bench {args} {
-    set options [dict create corner tt_025C_1v80 variant plain \
-        cells {lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1}]
-    if {[llength $args] % 2} {
-        bulic::fail "bench takes --corner, --variant and --cells, each with a value"
-    }
-    foreach {name value} $args {
-        set key [string range $name 2 end]
-        if {![string match --* $name] || ![dict exists $options $key]} {
-            bulic::fail "bench takes --corner, --variant and --cells, not $name"
-        }
-        dict set options $key $value
-    }
+    set options [Options bench $args [dict create corner tt_025C_1v80 variant plain \
+        cells {lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1}]]
 
     set folder [file join [bulic::root] build bench-cache]
     file delete -force $folder
@@ -41,6 +31,24 @@ proc bulic::report::bench {args} {
         }
     }
     return $failed
+}
+
+# Options --NAME VALUE of COMMAND over DEFAULTS
+proc bulic::report::Options {command arguments defaults} {
+    set names [lmap key [dict keys $defaults] {string cat -- $key}]
+    set known "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+    if {[llength $arguments] % 2} {
+        bulic::fail "$command takes $known, each with a value"
+    }
+    set options $defaults
+    foreach {name value} $arguments {
+        set key [string range $name 2 end]
+        if {![string match --* $name] || ![dict exists $defaults $key]} {
+            bulic::fail "$command takes $known, not $name"
+        }
+        dict set options $key $value
+    }
+    return $options
 }
 
 # Rows of the session table and its total line
@@ -522,14 +530,8 @@ proc bulic::report::Cell {path text result_name cell_name children} {
                     sense [bulic::kit::Attribute $path $text $timing_children timing_sense \
                         "timing $arc of $where" ""] \
                     tables {}]
-                foreach group $timing_groups {
-                    foreach item [bulic::kit::Find $timing_children group $group] {
-                        set table [Table $path $text $item "$group of $cell_name $arc" timing \
-                            [dict get $result templates]]
-                        Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
-                        dict set record tables $group $table
-                    }
-                }
+                dict set record tables [Tables $path $text result $timing_children \
+                    $timing_groups timing $cell_name $arc]
                 dict lappend facts arcs $record
             }
 
@@ -545,14 +547,8 @@ proc bulic::report::Cell {path text result_name cell_name children} {
                 set record [dict create related_pin $related pin $pin_name related_pg_pin $rail \
                     when [bulic::kit::Attribute $path $text $power_children when $power_where ""] \
                     tables {}]
-                foreach group $power_groups {
-                    foreach item [bulic::kit::Find $power_children group $group] {
-                        set table [Table $path $text $item "$group of $cell_name $arc" energy \
-                            [dict get $result templates]]
-                        Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
-                        dict set record tables $group $table
-                    }
-                }
+                dict set record tables [Tables $path $text result $power_children \
+                    $power_groups energy $cell_name $arc]
                 dict lappend facts powers $record
             }
         }
@@ -568,6 +564,22 @@ proc bulic::report::Related {path text items name where position} {
             '$value', not one pin"
     }
     return $value
+}
+
+# Tables of the groups GROUPS among CHILDREN, of KIND timing or energy,
+# each also added to the result named RESULT under {cell arc group}
+proc bulic::report::Tables {path text result_name children groups kind cell_name arc} {
+    upvar 1 $result_name result
+    set tables {}
+    foreach group $groups {
+        foreach item [bulic::kit::Find $children group $group] {
+            set table [Table $path $text $item "$group of $cell_name $arc" $kind \
+                [dict get $result templates]]
+            Add $path $text result [list $cell_name $arc $group] $table [lindex $item 3]
+            dict set tables $group $table
+        }
+    }
+    return $tables
 }
 
 # Fails on a group among ITEMS that is not one of KNOWN
@@ -649,17 +661,7 @@ proc bulic::report::Table {path text item where kind templates} {
 # the middle point of the kit grid of each cell's first arc, read from the
 # record that bin/bulic lib wrote beside the library.
 proc bulic::report::point {args} {
-    set options [dict create corner tt_025C_1v80 variant plain out ""]
-    if {[llength $args] % 2} {
-        bulic::fail "point takes --corner, --variant and --out, each with a value"
-    }
-    foreach {name value} $args {
-        set key [string range $name 2 end]
-        if {![string match --* $name] || ![dict exists $options $key]} {
-            bulic::fail "point takes --corner, --variant and --out, not $name"
-        }
-        dict set options $key $value
-    }
+    set options [Options point $args [dict create corner tt_025C_1v80 variant plain out ""]]
     set corner [bulic::tables::corner [dict get $options corner]]
     set variant [dict get $options variant]
     set library [bulic::liberty::path [dict get $options corner] $variant]

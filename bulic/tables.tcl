@@ -264,19 +264,16 @@ proc bulic::tables::session_label {name title groups corner variant} {
 
 # Library figures of one point of a session, or the reason it has none
 proc bulic::tables::point_outcome {cell corner group result index} {
-    set points [dict get $result points]
-    if {![dict exists $points $index]} {
+    lassign [bulic::ngspice::point $result $index] verdict figures
+    if {$verdict eq "missing"} {
         return [list fail "point $index was not reported"]
     }
-    set point [dict get $points $index]
-    if {[dict get $point status] ne "pass"} {
-        set errors [dict get $point errors]
-        if {$errors eq {}} {
-            set errors [list "the session did not pass it"]
+    if {$verdict ne "pass"} {
+        if {$figures eq {}} {
+            set figures [list "the session did not pass it"]
         }
-        return [list fail [join $errors {; }]]
+        return [list fail [join $figures {; }]]
     }
-    set figures [dict get $point figures]
     switch -- [dict get $group kind] {
         arc {
             set status [catch {bulic::measure::arc_point $cell $corner [dict get $group arc] $figures} value]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# report.test : session table of make bench
+# report.test : session table of make bench and the point tables
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -57,5 +57,61 @@ test report-5 {a garbled or zero transient figure fails} -body {
 test report-6 {no session at all fails} -body {
     failure {bulic::report::table {}}
 } -result {BULIC {no ngspice session ran}}
+
+# ---------------------------------------------------------------------------
+# Point tables
+# ---------------------------------------------------------------------------
+
+# A record of lpflow_isobufsrc_1 at tt whose one point is the middle of the
+# kit grid. Every figure differs, so a swapped edge, sense or rail shows.
+set point_corner [bulic::tables::corner tt_025C_1v80]
+set point_cell [bulic::cells::load lpflow_isobufsrc_1]
+set point_kit [bulic::kit::cell [dict get $point_corner libfile] sky130_fd_sc_hd__lpflow_isobufsrc_1]
+lassign [bulic::tables::kit_grid $point_corner $point_kit [lindex [dict get $point_cell arcs] 0]] slews loads
+set point_key [list [bulic::tables::index_value [lindex $slews 3]] [bulic::tables::index_value [lindex $loads 3]]]
+
+proc energy_parts {total switching} {
+    return [dict create VPWR [dict create total $total switching $switching leakage 1e-20 \
+        internal [expr {$total - $switching - 1e-20}]]]
+}
+
+set point_arcs {}
+foreach arc [dict get $point_cell arcs] base {1e-10 2e-10} {
+    dict set point_arcs [bulic::tables::arc_name $arc] [dict create arc $arc points [dict create $point_key \
+        [dict create timing [dict create cell_rise $base cell_fall [expr {$base + 1e-11}] \
+            rise_transition [expr {$base + 2e-11}] fall_transition [expr {$base + 3e-11}]] \
+        energy [dict create rise [energy_parts [expr {$base * 1e-4}] 2e-14] \
+            fall [energy_parts [expr {$base * 5e-5}] 0.0]]]]]
+}
+set point_record [dict create arcs $point_arcs \
+    pins {A {rise_capacitance 1.1e-15 fall_capacitance 1.0e-15}
+          SLEEP {rise_capacitance 2.2e-15 fall_capacitance 1.9e-15}} \
+    leakage {{A 0 SLEEP 0} {VPWR 2e-12} {A 0 SLEEP 1} {VPWR 3e-12}
+             {A 1 SLEEP 0} {VPWR 4e-12} {A 1 SLEEP 1} {VPWR 5e-12}}]
+set table 0
+set point_lines [bulic::report::CellTables $point_corner lpflow_isobufsrc_1 $point_record table]
+
+proc rows {prefix} {
+    lsearch -all -inline -glob $::point_lines "| $prefix*"
+}
+
+test report-point-1 {delay and slope follow the output edge: SLEEP rising gives X falling} -body {
+    concat [rows A_] [rows SLEEP_]
+} -result [list {| A_R_X_R | 0.1 | 0.12 |} {| A_F_X_F | 0.11 | 0.13 |} \
+    {| A_R_X_R | 0.0011 |} {| A_F_X_F | 0.001 |} \
+    {| A_R_X_R | 0.01 | 0.02 | -0.01 | VPWR |} {| A_F_X_F | 0.005 | 0 | 0.005 | VPWR |} \
+    {| SLEEP_R_X_F | 0.21 | 0.23 |} {| SLEEP_F_X_R | 0.2 | 0.22 |} \
+    {| SLEEP_R_X_F | 0.0022 |} {| SLEEP_F_X_R | 0.0019 |} \
+    {| SLEEP_R_X_F | 0.01 | 0 | 0.01 | VPWR |} {| SLEEP_F_X_R | 0.02 | 0.02 | -1e-08 | VPWR |}]
+
+test report-point-2 {leakage rows name each input level and the supply, in nW} -body {
+    rows *_SLEEP
+} -result {{| A0_SLEEP0 | 0.002 | VPWR |} {| A0_SLEEP1 | 0.003 | VPWR |} {| A1_SLEEP0 | 0.004 | VPWR |} {| A1_SLEEP1 | 0.005 | VPWR |}}
+
+test report-point-3 {a record without the kit's middle point fails} -body {
+    set changed $point_record
+    dict set changed arcs A_X points {}
+    failure {bulic::report::CellTables $point_corner lpflow_isobufsrc_1 $changed table}
+} -match glob -result {BULIC {record of lpflow_isobufsrc_1 A_X has no point at slew *}}
 
 cleanupTests
