@@ -259,6 +259,20 @@ proc bulic::checks::full_state {levels inputs what} {
     return $state
 }
 
+# Every combination of the input levels, the first input slowest, each as
+# a pin level list in the library's input order
+proc bulic::checks::all_states {inputs} {
+    set states {{}}
+    foreach pin [dict keys $inputs] {
+        set grown {}
+        foreach state $states {
+            lappend grown [concat $state [list $pin 0]] [concat $state [list $pin 1]]
+        }
+        set states $grown
+    }
+    return $states
+}
+
 proc bulic::checks::state_name {state} {
     set parts {}
     foreach {pin level} $state {
@@ -471,6 +485,15 @@ proc bulic::checks::plan {library cell_name corner variant} {
             lassign [lindex $drawn 0] x y
             dict set capacitance_points $from [dict create slew [expr {$x * [dict get $library time]}] \
                 load [expr {$y * [dict get $library load]}] levels [dict remove [when_levels $when $inputs] $from]]
+            if {[catch {
+                set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $cell_name]]
+                bulic::tables::capacitance_condition $corner $kit_cell [dict create from $from to $to]
+            } condition]} {
+                dict set capacitance_points $from [dict create problem \
+                    "the point where the scalar capacitance of $from is taken is not known: $condition"]
+            } else {
+                dict set capacitance_points $from defining $condition
+            }
         }
     }
     foreach power [dict get $facts powers] {
@@ -499,7 +522,8 @@ proc bulic::checks::plan {library cell_name corner variant} {
     }
     set charge_index {}
     foreach point $charges {
-        dict set charge_index "[dict get $point pin] [dict get $point edge]" [llength $points]
+        dict set charge_index "[dict get $point pin] [dict get $point edge] [dict get $point tag]" \
+            [llength $points]
         lappend points $point
     }
     dict set plan points $points
@@ -526,6 +550,7 @@ proc bulic::checks::leakage_specs {library facts electrical} {
     set states {}
     set leakage_states {}
     set leakage_problem ""
+    set written {}
     foreach group [dict get $facts leakage] {
         set when [dict get $group when]
         set rail [dict get $group related_pg_pin]
@@ -539,15 +564,35 @@ proc bulic::checks::leakage_specs {library facts electrical} {
         } state]} {
             dict set spec problem $state
             set leakage_problem "a leakage_power group fails: $state"
+        } elseif {[dict exists $written [list $state $rail]]} {
+            dict set spec problem "a second group for [state_name $state] on $rail"
+            set leakage_problem "a leakage_power group is given twice"
         } else {
             dict set spec state $state
             dict set spec rail $rail
-            dict set states $state 1
-            if {$state ni $leakage_states} {
-                lappend leakage_states $state
-            }
+            dict set written [list $state $rail] 1
         }
         lappend specs $spec
+    }
+
+    # every input state on every power pin must have its group, and the
+    # cell's mean is over all of them
+    foreach state [all_states $inputs] {
+        dict set states $state 1
+        lappend leakage_states $state
+        if {[dict get $facts leakage] eq {}} {
+            continue
+        }
+        foreach rail [dict get $electrical powers] {
+            if {![dict exists $written [list $state $rail]]} {
+                set problem "the library has no leakage_power group for [state_name $state] on $rail"
+                lappend specs [dict create kind leakage item "[state_name $state] $rail" library "" \
+                    problem $problem]
+                if {$leakage_problem eq ""} {
+                    set leakage_problem $problem
+                }
+            }
+        }
     }
     if {[dict get $facts leakage] eq {}} {
         lappend specs [dict create kind leakage item "cell" library "" \
@@ -591,30 +636,44 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
             continue
         }
         set point [dict get $points $pin]
+        lassign [dict get $point defining] defining_slew defining_load
         set levels [dict get $point levels]
-        foreach edge {rise fall} {
-            dict set levels $pin [expr {$edge eq "rise" ? 0 : 1}]
-            lappend charges [dict create kind charge pin $pin edge $edge \
-                before [full_state $levels $inputs "the side state of $pin"] \
-                slew [dict get $point slew] load [dict get $point load] start $lead_time header $header \
-                ramp [ramp $header [dict get $point slew] $edge]]
+        foreach tag {drawn defining} slew [list [dict get $point slew] $defining_slew] \
+                load [list [dict get $point load] $defining_load] {
+            foreach edge {rise fall} {
+                dict set levels $pin [expr {$edge eq "rise" ? 0 : 1}]
+                lappend charges [dict create kind charge pin $pin edge $edge tag $tag \
+                    before [full_state $levels $inputs "the side state of $pin"] \
+                    slew $slew load $load start $lead_time header $header \
+                    ramp [ramp $header $slew $edge]]
+            }
         }
+
+        # ranges at the drawn point; scalars where they are taken, and as
+        # notes at the drawn point
         set where [point_name [dict get $point slew] [dict get $point load]]
+        set defining [point_name $defining_slew $defining_load]
         set pin_facts [dict get $facts pins $pin]
         foreach name $names {
-            set spec [dict create kind capacitance item "$pin $name $where" pin $pin name $name library ""]
+            set spec [dict create kind capacitance item "$pin $name $where" pin $pin name $name \
+                library "" tag drawn]
             if {![dict exists $pin_facts $name]} {
                 dict set spec problem "pin $pin has no $name"
-            } elseif {[string match *_range $name]} {
+                lappend specs $spec
+                continue
+            }
+            if {[string match *_range $name]} {
                 set range [lmap value [dict get $pin_facts $name] {expr {$value * [dict get $library load]}}]
                 dict set spec range $range
                 dict set spec item "$pin $name [Show capacitance [lindex $range 0]] to\
                     [Show capacitance [lindex $range 1]] $where"
-            } else {
-                dict set spec library [expr {[dict get $pin_facts $name] * [dict get $library load]}]
-                dict set spec judged 0
+                lappend specs $spec
+                continue
             }
-            lappend specs $spec
+            set value [expr {[dict get $pin_facts $name] * [dict get $library load]}]
+            lappend specs [dict replace $spec item "$pin $name where taken, $defining" \
+                library $value tag defining]
+            lappend specs [dict replace $spec library $value judged 0]
         }
     }
     return [list $specs $charges]
@@ -1120,7 +1179,7 @@ proc bulic::checks::figures {plan result} {
                     set pin [dict get $spec pin]
                     set values {}
                     foreach edge {rise fall} {
-                        lassign [dict get $capacitances "$pin $edge"] verdict value
+                        lassign [dict get $capacitances "$pin $edge [dict get $spec tag]"] verdict value
                         if {$verdict ne "pass"} {
                             bulic::fail "$edge edge of $pin: $value"
                         }

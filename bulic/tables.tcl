@@ -488,8 +488,7 @@ proc bulic::tables::characterise {cells corner variant} {
             set record [dict get $entry arcs [arc_name $arc]]
             set slews [dict get $record slews]
             set loads [dict get $record loads]
-            set slew [lindex $slews [expr {[llength $slews] / 2}]]
-            set load [lindex $loads 0]
+            lassign [capacitance_condition $corner [dict get $entry kit_cell] $arc] slew load
             set point [dict merge [bulic::decks::capacitance_timing $header $slew] \
                 [dict create slew $slew load $load]]
             lappend session_groups [dict create kind capacitance arc $arc pin $pin points [list $point]]
@@ -776,6 +775,13 @@ proc bulic::tables::netlist_text {cell variant} {
             bulic::fail "netlist variant $variant is not built"
         }
     }
+}
+
+# Slew and load at which a pin's scalar capacitance is taken: the middle
+# slew of the kit grid of the pin's arc, with its smallest load
+proc bulic::tables::capacitance_condition {corner kit_cell arc} {
+    lassign [kit_grid $corner $kit_cell $arc] slews loads
+    return [list [index_value [lindex $slews [expr {[llength $slews] / 2}]]] [index_value [lindex $loads 0]]]
 }
 
 # Least and greatest capacitance of each edge over VALUES, each a dict

@@ -110,7 +110,8 @@ dict for {name facts} $hand_cells {
 }
 
 set models [makeFile ".lib tt\n.endl tt\n" direct_models.lib]
-set corner [dict create name hand models $models process tt temperature 25.0]
+set corner [dict create name hand models $models process tt temperature 25.0 libfile hand.lib \
+    header {time_unit 1ns capacitive_load_unit {1 pf}}]
 
 # The kit netlists and ports are replaced for the file, so that no kit
 # model is read and every session lasts a fraction of a second.
@@ -123,6 +124,14 @@ proc bulic::cells::kit_ports {name} {
 rename bulic::tables::netlist_text saved_netlist_text
 proc bulic::tables::netlist_text {cell variant} {
     return [dict get $::netlists [dict get $cell name]]
+}
+
+# Kit grid of every hand cell, whose middle slew and smallest load are
+# where its scalar capacitance is taken
+rename bulic::kit::cell saved_kit_cell
+proc bulic::kit::cell {libfile subckt} {
+    return [dict create name $subckt tables [list [dict create pin X related_pin A group cell_rise \
+        kind timing index_1 {0.02 0.08 0.3} index_2 {0.002 0.01 0.04}]]]
 }
 
 set library [bulic::report::library $hand_lib]
@@ -426,12 +435,12 @@ test direct-switch-2 {the switch discharging C draws nothing from VPWR on the fa
         [expr {abs([dict get $parts internal]) < 0.01 * $cv2}]
 } -result {fall 1 0.0 1}
 
-test direct-switch-3 {1 fF on the input is 1 fF on both edges} -body {
-    lmap key {{A rise} {A fall}} {
+test direct-switch-3 {1 fF on the input is 1 fF on both edges, at both points} -body {
+    lmap key {{A rise drawn} {A fall drawn} {A rise defining} {A fall defining}} {
         lassign [dict get $switch_measured capacitances $key] verdict value
         list $verdict [expr {[relative $value 1e-15] < 0.01}]
     }
-} -result {{pass 1} {pass 1}}
+} -result {{pass 1} {pass 1} {pass 1} {pass 1}}
 
 set rails_plan [hand_plan hand_rails]
 set rails_measured [bulic::checks::measure $rails_plan [hand_result $rails_plan]]
@@ -475,7 +484,7 @@ test direct-well-1 {the power of the nwell resistor is booked on VPWR through it
 test direct-hand-1 {the hand library passes every figure} -body {
     set figures [hand_figures $library]
     list [llength $figures] [failed_lines $figures]
-} -result {42 {}}
+} -result {51 {}}
 
 proc with_tables {library cell rail group values} {
     set facts [dict get $library facts $cell]
@@ -515,7 +524,9 @@ test direct-hand-4 {a capacitance range twice its value fails} -body {
     {FAIL  capacitance hand plain hand_rails A rise_capacitance_range *}\
     {FAIL  capacitance hand plain hand_well A rise_capacitance_range *}}
 
-test direct-hand-5 {a scalar capacitance twice its value is a note with its error} -body {
+# The scalar is judged at the point where it is taken, the middle kit slew
+# and the smallest kit load, and shown as a note at the drawn point
+test direct-hand-5 {a scalar capacitance twice its value fails where it is taken and is a note elsewhere} -body {
     set path [variant direct_scalar.lib {{rise_capacitance : 0.001;} {rise_capacitance : 0.002;}}]
     set figures [hand_figures [bulic::report::library $path]]
     set notes {}
@@ -524,8 +535,20 @@ test direct-hand-5 {a scalar capacitance twice its value is a note with its erro
             lappend notes [format %.3f [expr {[dict get $figure error] / 1e-15}]]
         }
     }
-    list [failed_lines $figures] $notes
-} -result {{} {1.000 1.000 1.000}}
+    list [lmap line [failed_lines $figures] {lindex [split $line :] 0}] $notes
+} -result {{{FAIL  capacitance hand plain hand_switch A rise_capacitance where taken, slew 0.08 ns load 2 fF}\
+    {FAIL  capacitance hand plain hand_rails A rise_capacitance where taken, slew 0.08 ns load 2 fF}\
+    {FAIL  capacitance hand plain hand_well A rise_capacitance where taken, slew 0.08 ns load 2 fF}}\
+    {1.000 1.000 1.000}}
+
+# lpflow_isobufsrc_1 A at tt takes 1.156 fF on the rise and 0.985 fF on the
+# fall. Swapped, each edge misses by 16 % or more where it is taken.
+test direct-hand-6 {scalar capacitances with their edges swapped fail in both orders} -body {
+    lmap {written simulated} {0.985e-15 1.156e-15 1.156e-15 0.985e-15} {
+        dict get [bulic::checks::judge [dict create kind capacitance item swapped corner tt \
+            variant plain cell hand library $written direct $simulated reason ""]] verdict
+    }
+} -result {FAIL FAIL}
 
 # ---------------------------------------------------------------------------
 # Missing and garbled input
@@ -610,7 +633,8 @@ test direct-input-7 {a when that leaves an input unset fails its leakage figure 
             related_pg_pin : "LOWLVPWR";} {            related_pg_pin : "LOWLVPWR";}}]
     set lines [failed_lines [hand_figures [bulic::report::library $path]]]
     lmap line $lines {lindex [split $line :] 0}
-} -result {{FAIL  leakage     hand plain hand_rails (no when) LOWLVPWR} {FAIL  cell leakage hand plain hand_rails mean of 2 states}}
+} -result {{FAIL  leakage     hand plain hand_rails (no when) LOWLVPWR} {FAIL  leakage     hand plain hand_rails !A LOWLVPWR}\
+    {FAIL  cell leakage hand plain hand_rails mean of 2 states}}
 
 test direct-input-8 {the reason names the input left unset} -body {
     set path [variant direct_unset.lib {{            when : "!A";
@@ -622,7 +646,8 @@ test direct-input-8 {the reason names the input left unset} -body {
         }
         dict get $figure reason
     }]
-} -result {{a leakage_power group fails: when "" leaves A unset} {when "" leaves A unset}}
+} -result {{a leakage_power group fails: when "" leaves A unset}\
+    {the library has no leakage_power group for !A on LOWLVPWR} {when "" leaves A unset}}
 
 test direct-input-9 {a leakage group on a pin that is no power pin fails} -body {
     set path [variant direct_ground.lib {{            when : "A";
@@ -632,7 +657,26 @@ test direct-input-9 {a leakage group on a pin that is no power pin fails} -body 
             value : 1620;}}]
     set lines [failed_lines [hand_figures [bulic::report::library $path]]]
     lmap line $lines {lindex [split $line :] 0}
-} -result {{FAIL  leakage     hand plain hand_well A VGND} {FAIL  cell leakage hand plain hand_well mean of 1 states}}
+} -result {{FAIL  leakage     hand plain hand_well A VGND} {FAIL  leakage     hand plain hand_well A VPWR}\
+    {FAIL  cell leakage hand plain hand_well mean of 2 states}}
+
+# The mean of the states left would still match a cell_leakage_power
+# written without the dropped state
+test direct-input-18 {a library that drops one leakage state fails on it} -body {
+    set changed $library
+    set groups [dict get $library facts hand_switch leakage]
+    dict set changed facts hand_switch leakage [lrange $groups 1 end]
+    set lines [failed_lines [hand_figures $changed]]
+    lmap line $lines {lindex [split $line :] 0}
+} -match glob -result {{FAIL  leakage     hand plain hand_switch * VPWR} {FAIL  cell leakage hand plain hand_switch mean of 2 states}}
+
+test direct-input-19 {a second group for one state and rail fails} -body {
+    set changed $library
+    set groups [dict get $library facts hand_switch leakage]
+    dict set changed facts hand_switch leakage [concat $groups [lrange $groups 0 0]]
+    set lines [failed_lines [hand_figures $changed]]
+    lmap line $lines {lindex [split $line :] 0}
+} -match glob -result {{FAIL  leakage     hand plain hand_switch * VPWR} {FAIL  cell leakage hand plain hand_switch mean of 2 states}}
 
 # Point 0 is the operating point of !A, point 2 the rising edge of A
 test direct-input-10 {a point that ngspice failed fails the figures that need it, and no other} -body {
@@ -680,7 +724,7 @@ test direct-input-14 {a session that failed as a whole fails every figure of its
     set result [dict replace $switch_result status error errors {{ngspice exited with code 1}}]
     set figures [bulic::checks::figures $switch_plan $result]
     list [llength $figures] [lsort -unique [lmap figure $figures {dict get $figure reason}]]
-} -result {11 {{the ngspice session failed: ngspice exited with code 1}}}
+} -result {14 {{the ngspice session failed: ngspice exited with code 1}}}
 
 # The library claims a transition of a picosecond, so the window is about
 # 0.2 ns, while a 100 kohm switch into 8 fF settles in about 5 ns.
@@ -752,6 +796,8 @@ rename bulic::tables::netlist_text {}
 rename saved_netlist_text bulic::tables::netlist_text
 rename bulic::cells::kit_ports {}
 rename saved_kit_ports bulic::cells::kit_ports
+rename bulic::kit::cell {}
+rename saved_kit_cell bulic::kit::cell
 set bulic::cells::folder $saved_folder
 
 cleanupTests
