@@ -178,3 +178,59 @@ proc bulic::cells::set_named {name} {
     }
     return $entry
 }
+
+# ---------------------------------------------------------------------------
+# Function and hidden states
+# ---------------------------------------------------------------------------
+
+# Value, 0 or 1, of a Liberty function of the inputs at LEVELS (pin -> 0
+# or 1). Knows &, |, +, ^, !, parentheses, 0 and 1; every pin named must
+# have a level.
+proc bulic::cells::evaluate {function levels} {
+    if {![regexp {^[A-Za-z0-9_&|+^!() ]*$} $function] || [string trim $function] eq ""} {
+        bulic::fail "function '$function' holds a character that is no Liberty operator or name"
+    }
+    set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+    set expression $function
+    foreach name [lsort -unique $names] {
+        if {![dict exists $levels $name]} {
+            bulic::fail "function '$function' names $name, which has no level"
+        }
+        set expression [regsub -all "\\m$name\\M" $expression [dict get $levels $name]]
+    }
+    set expression [string map {& " && " | " || " + " || " ^ " ^ "} $expression]
+    if {[catch {expr "!!($expression)"} value]} {
+        bulic::fail "function '$function' does not parse"
+    }
+    return $value
+}
+
+# Input states in which the output ignores an input: {pin PIN side SIDE}
+# for every input and every level of the other inputs at which the output
+# is the same with PIN low and high
+proc bulic::cells::hidden_states {cell} {
+    set output [lindex [dict keys [dict get $cell outputs]] 0]
+    set function [dict get $cell outputs $output function]
+    set inputs [dict keys [dict get $cell inputs]]
+    set result {}
+    foreach pin $inputs {
+        set others [lsearch -all -inline -not -exact $inputs $pin]
+        set sides {{}}
+        foreach other $others {
+            set grown {}
+            foreach side $sides {
+                lappend grown [dict merge $side [dict create $other 0]] \
+                              [dict merge $side [dict create $other 1]]
+            }
+            set sides $grown
+        }
+        foreach side $sides {
+            set low [evaluate $function [dict merge $side [dict create $pin 0]]]
+            set high [evaluate $function [dict merge $side [dict create $pin 1]]]
+            if {$low == $high} {
+                lappend result [dict create pin $pin side $side]
+            }
+        }
+    }
+    return $result
+}

@@ -243,9 +243,11 @@ proc bulic::decks::capacitance_timing {header slew} {
 # ---------------------------------------------------------------------------
 
 # GROUPS run in turn in one ngspice session, so the model library is loaded
-# once. Each is a dict with kind (arc, capacitance or leakage) and points;
-# arc and capacitance groups name their arc, a capacitance group its pin,
-# and the points of a leakage group are input states. Points are numbered
+# once. Each is a dict with kind (arc, hidden, capacitance or leakage) and
+# points; arc, hidden and capacitance groups name their arc, a capacitance
+# group its pin, a hidden group the side state at which the arc's input
+# leaves the output where it is, and the points of a leakage group are
+# input states. Points are numbered
 # through the session in group order.
 proc bulic::decks::session {cell corner variant netlist title groups} {
     variable options
@@ -256,6 +258,11 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
         switch -- [dict get $group kind] {
             arc {
                 lappend texts [arc_group $cell $corner [dict get $group arc] $points $first]
+            }
+            hidden {
+                set arc [dict replace [dict get $group arc] side [dict get $group side]]
+                lappend texts [arc_group $cell $corner $arc $points $first \
+                    [bulic::measure::hidden_lines $cell $corner [dict get $arc from] [dict get $group side]]]
             }
             leakage {
                 set index $first
@@ -300,7 +307,8 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
 
 # POINTS is a list of dicts {slew load step stop rise_start fall_start
 # rise_ramp fall_ramp}, in seconds and farads.
-proc bulic::decks::arc_group {cell corner arc points first} {
+# MEASURES replaces the arc's delay and slew lines, as a hidden group needs.
+proc bulic::decks::arc_group {cell corner arc points first {measures ""}} {
     set from [dict get $arc from]
     set to [dict get $arc to]
     lassign [pin_swing $cell $corner $from] low high
@@ -323,7 +331,10 @@ proc bulic::decks::arc_group {cell corner arc points first} {
     dict set fields from_low  $low
     dict set fields from_high $high
     dict set fields sides     [side_lines $cell $corner $from [dict get $arc side]]
-    dict set fields measures  [bulic::measure::arc_lines $cell $corner $arc]
+    if {$measures eq ""} {
+        set measures [bulic::measure::arc_lines $cell $corner $arc]
+    }
+    dict set fields measures  $measures
     return [fill [template arc] $fields]
 }
 

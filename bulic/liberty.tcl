@@ -76,6 +76,7 @@ proc bulic::liberty::text {corner variant results command} {
 
     # one delay and one energy template per table size
     set sizes {}
+    set inputs {}
     dict for {name result} $results {
         if {[dict get $result failures] ne {}} {
             continue
@@ -83,6 +84,11 @@ proc bulic::liberty::text {corner variant results command} {
         dict for {arc_name record} [dict get $result arcs] {
             set table [dict get $record tables cell_rise]
             dict set sizes [llength [dict get $table index_1]] [llength [dict get $table index_2]] 1
+        }
+        dict for {key record} [dict get $result hidden] {
+            dict for {rail tables} [dict get $record power tables] {
+                dict set inputs [llength [dict get $tables rise_power index_1]] 1
+            }
         }
     }
     foreach {kind group variable} {delay lu_table_template input_net_transition
@@ -97,6 +103,12 @@ proc bulic::liberty::text {corner variant results command} {
                 lappend out "    \}"
             }
         }
+    }
+    foreach rows [lsort -integer [dict keys $inputs]] {
+        lappend out "    power_lut_template (\"energy_in_$rows\") \{"
+        lappend out "        variable_1 : input_transition_time;"
+        lappend out "        index_1 ([quoted_list [Counts $rows]]);"
+        lappend out "    \}"
     }
 
     dict for {name result} $results {
@@ -237,6 +249,28 @@ proc bulic::liberty::cell_text {corner result scales} {
                 lappend out "            isolation_cell_data_pin : true;"
             }
         }
+
+        # energy of the pin while the output holds
+        dict for {key record} [dict get $result hidden] {
+            if {[dict get $record pin] ne $pin} {
+                continue
+            }
+            set side {}
+            foreach input [dict keys [dict get $cell inputs]] {
+                if {[dict exists $record side $input]} {
+                    lappend side $input [dict get $record side $input]
+                }
+            }
+            dict for {rail tables} [dict get $record power tables] {
+                lappend out "            internal_power () \{"
+                lappend out "                related_pg_pin : \"$rail\";"
+                lappend out "                when : \"[state_condition $side]\";"
+                dict for {group table} $tables {
+                    lappend out {*}[input_table_text $group $table $time [dict get $scales energy]]
+                }
+                lappend out "            \}"
+            }
+        }
         lappend out "        \}"
     }
 
@@ -309,6 +343,17 @@ proc bulic::liberty::index_limit {result end pin axis} {
         return ""
     }
     return [tcl::mathfunc::min {*}$limits]
+}
+
+# One-dimensional table over input slew, values in units of SCALE
+proc bulic::liberty::input_table_text {group table time scale} {
+    set index_1 [lmap value [dict get $table index_1] {number [expr {$value / $time}]}]
+    set values [lmap value [dict get $table values] {number [expr {$value / $scale}]}]
+    return [list \
+        "                $group (\"energy_in_[llength $index_1]\") \{" \
+        "                    index_1 ([quoted_list $index_1]);" \
+        "                    values ([quoted_list $values]);" \
+        "                \}"]
 }
 
 # Index in library units of time and load, values in units of SCALE

@@ -307,19 +307,15 @@ proc bulic::measure::leakage {cell corner figures} {
 # Internal energy
 # ---------------------------------------------------------------------------
 
-# Energy of each power pin over both windows of one arc point, keyed by the
-# output edge of the window: {rise {PIN {total T switching S leakage L
-# internal I}} fall {...}}, in joules. The first window runs from 0 to the
-# input fall, the second from there to the stop time. The switching part is
-# C V squared of the load on an output rise, on the pin that charges it.
-# Leakage is the static power of the state before the input crosses its
-# threshold, and of the state after it for the rest of the window. LEAKAGE
-# maps each state key to its power per pin.
-proc bulic::measure::energy {cell corner arc point figures leakage} {
+# Energy of each power pin over both windows of one point in which input
+# FROM rises and then falls, with the other inputs at SIDE, as {first {PIN
+# {total T leakage L}} last {...}} in joules. The first window runs from 0
+# to the input fall, the second from there to the stop time. Leakage is the
+# static power of the state before the input crosses its threshold, and of
+# the state after it for the rest of the window. LEAKAGE maps each state
+# key to its power per pin.
+proc bulic::measure::Windows {cell corner from side point figures leakage} {
     set header [dict get $corner header]
-    set from [dict get $arc from]
-    set to [dict get $arc to]
-    set side [dict get $arc side]
     set low  [state_key $cell [dict merge $side [dict create $from 0]]]
     set high [state_key $cell [dict merge $side [dict create $from 1]]]
     foreach key [list $low $high] {
@@ -336,16 +332,11 @@ proc bulic::measure::energy {cell corner arc point figures leakage} {
     set fall_cross [expr {$fall_start + [dict get $point fall_ramp]
                           * (100.0 - [dict get $header input_threshold_pct_fall]) / 100.0}]
 
-    lassign [bulic::decks::pin_swing $cell $corner $to] out_low out_high
-    set charger [dict get $cell outputs $to power]
-    set switching [expr {[dict get $point load] * ($out_high - $out_low) ** 2}]
-
-    lassign [output_edges $arc] - first_edge - last_edge
     set windows [list \
-        first $first_edge 0.0 $rise_cross $fall_start $low $high \
-        last  $last_edge  $fall_start $fall_cross $stop $high $low]
+        first 0.0         $rise_cross $fall_start $low  $high \
+        last  $fall_start $fall_cross $stop       $high $low]
     set result {}
-    foreach {window edge start cross end before after} $windows {
+    foreach {window start cross end before after} $windows {
         set charges {}
         foreach pin [sources $cell] {
             set name charge_[figure_pin $pin]_$window
@@ -357,10 +348,118 @@ proc bulic::measure::energy {cell corner arc point figures leakage} {
         dict for {pin total} [paid $cell $corner $charges] {
             set static [expr {[dict get $leakage $before $pin] * ($cross - $start)
                               + [dict get $leakage $after $pin] * ($end - $cross)}]
-            set part [expr {$edge eq "rise" && $pin eq $charger ? $switching : 0.0}]
-            dict set result $edge $pin [dict create total $total switching $part \
-                leakage $static internal [expr {$total - $part - $static}]]
+            dict set result $window $pin [dict create total $total leakage $static]
         }
     }
     return $result
+}
+
+# Energy of each power pin over both windows of one arc point, keyed by the
+# output edge of the window: {rise {PIN {total T switching S leakage L
+# internal I}} fall {...}}, in joules. The switching part is C V squared of
+# the load on an output rise, on the pin that charges it.
+proc bulic::measure::energy {cell corner arc point figures leakage} {
+    set to [dict get $arc to]
+    lassign [bulic::decks::pin_swing $cell $corner $to] out_low out_high
+    set charger [dict get $cell outputs $to power]
+    set switching [expr {[dict get $point load] * ($out_high - $out_low) ** 2}]
+
+    lassign [output_edges $arc] - first_edge - last_edge
+    set parts [Windows $cell $corner [dict get $arc from] [dict get $arc side] $point $figures $leakage]
+    set result {}
+    foreach window {first last} edge [list $first_edge $last_edge] {
+        dict for {pin energy} [dict get $parts $window] {
+            set part [expr {$edge eq "rise" && $pin eq $charger ? $switching : 0.0}]
+            dict set result $edge $pin [dict merge $energy [dict create switching $part \
+                internal [expr {[dict get $energy total] - $part - [dict get $energy leakage]}]]]
+        }
+    }
+    return $result
+}
+
+# Energy of each power pin while input PIN rises and falls with the output
+# held by SIDE, keyed by the input edge, with no switching part
+proc bulic::measure::hidden_energy {cell corner pin side point figures leakage} {
+    set parts [Windows $cell $corner $pin $side $point $figures $leakage]
+    set result {}
+    foreach window {first last} edge {rise fall} {
+        dict for {rail energy} [dict get $parts $window] {
+            dict set result $edge $rail [dict merge $energy [dict create switching 0.0 \
+                internal [expr {[dict get $energy total] - [dict get $energy leakage]}]]]
+        }
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Input power with the output held
+# ---------------------------------------------------------------------------
+
+# The output's level while PIN switches at SIDE, and the lines that check
+# it holds there through the whole run and integrate every supply
+proc bulic::measure::held_level {cell corner pin side} {
+    set output [bulic::decks::output_pin $cell]
+    set function [dict get $cell outputs $output function]
+    set low [bulic::cells::evaluate $function [dict merge $side [dict create $pin 0]]]
+    set high [bulic::cells::evaluate $function [dict merge $side [dict create $pin 1]]]
+    if {$low != $high} {
+        bulic::fail "[dict get $cell name] output $output follows $pin at $side"
+    }
+    lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
+    return [expr {$low ? $out_high : $out_low}]
+}
+
+proc bulic::measure::hidden_lines {cell corner pin side} {
+    set output [bulic::decks::output_pin $cell]
+    lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
+    set level [held_level $cell $corner $pin $side]
+    set tolerance [format %.6g [settle_tolerance $out_low $out_high]]
+    set names {}
+    set lines {}
+    lappend lines "meas tran held_lowest min v($output) from=0 to=\$&stop"
+    lappend lines "meas tran held_highest max v($output) from=0 to=\$&stop"
+    lappend names held_lowest held_highest
+    foreach source [sources $cell] {
+        set name [figure_pin $source]
+        lappend lines "meas tran charge_${name}_first integ i(v$source) from=0 to=\$&first_end"
+        lappend lines "meas tran charge_${name}_last integ i(v$source) from=\$&first_end to=\$&stop"
+        lappend names charge_${name}_first charge_${name}_last
+    }
+    lappend lines "let found = 0"
+    foreach name $names {
+        lappend lines "if length($name) > 0" "    let found = found + 1" "end"
+    }
+    lappend lines "if found = [llength $names]" \
+        "    if abs(held_lowest - $level) < $tolerance" \
+        "        if abs(held_highest - $level) < $tolerance" \
+        "            let found = found + 1" \
+        "        end" \
+        "    end" \
+        "end"
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "if found = [expr {[llength $names] + 1}]" \
+        "    echo \"bulic point \$&index pass\"" \
+        "else" \
+        "    echo \"bulic point \$&index fail\"" \
+        "end"
+    return "    [join $lines "\n    "]"
+}
+
+# The figures of one point, once the output is seen to hold its level
+proc bulic::measure::hidden_point {cell corner pin side figures} {
+    set output [bulic::decks::output_pin $cell]
+    lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
+    set level [held_level $cell $corner $pin $side]
+    set tolerance [settle_tolerance $out_low $out_high]
+    foreach name {held_lowest held_highest} {
+        if {![dict exists $figures $name]} {
+            bulic::fail "figure $name missing"
+        }
+        if {abs([dict get $figures $name] - $level) >= $tolerance} {
+            bulic::fail "output moved to [dict get $figures $name] V while $pin switched at $side"
+        }
+    }
+    return $figures
 }

@@ -241,6 +241,7 @@ proc bulic::tables::session_label {name title groups corner variant} {
     foreach group $groups {
         switch -- [dict get $group kind] {
             arc         { lappend arcs [arc_name [dict get $group arc]] }
+            hidden      { lappend arcs "[dict get $group arc from] held" }
             capacitance {
                 if {[dict get $group pin] ni $pins} {
                     lappend pins [dict get $group pin]
@@ -280,6 +281,10 @@ proc bulic::tables::point_outcome {cell corner group result index} {
             if {!$status} {
                 dict set value figures $figures
             }
+        }
+        hidden {
+            set status [catch {bulic::measure::hidden_point $cell $corner \
+                [dict get $group arc from] [dict get $group side] $figures} value]
         }
         capacitance {
             set status [catch {bulic::measure::capacitance $cell $corner [dict get $group pin] $figures} value]
@@ -461,13 +466,13 @@ proc bulic::tables::characterise {cells corner variant} {
         set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $name]]
         set netlist [netlist_text $cell $variant]
         dict set work $name [dict create cell $cell kit_cell $kit_cell netlist $netlist \
-            arcs {} pins {} leakage {} failures {}]
+            arcs {} pins {} leakage {} hidden {} failures {}]
         foreach arc [dict get $cell arcs] {
             lassign [kit_grid $corner $kit_cell $arc] slews loads
             set slews [lmap value $slews {index_value $value}]
             set loads [lmap value $loads {index_value $value}]
             dict set work $name arcs [arc_name $arc] [dict create arc $arc slews $slews \
-                loads $loads store {} round 0 state grid]
+                loads $loads kit_slews $slews store {} round 0 state grid]
         }
     }
 
@@ -601,6 +606,9 @@ proc bulic::tables::characterise {cells corner variant} {
                 lappend wanted [dict create kind arc arc $arc \
                     points [plan_points $header [dict get $record sizing] [dict get $arc sense] $points]]
             }
+            if {$round == 0} {
+                lappend wanted {*}[hidden_groups $header $entry]
+            }
             if {$wanted eq {}} {
                 continue
             }
@@ -618,6 +626,10 @@ proc bulic::tables::characterise {cells corner variant} {
         dict for {tag session} $sessions {
             set name [dict get $session cell]
             foreach group [dict get $session groups] list [dict get $outcomes $tag] {
+                if {[dict get $group kind] eq "hidden"} {
+                    store_hidden work $name $group $list
+                    continue
+                }
                 set arc_name [arc_name [dict get $group arc]]
                 set failed {}
                 foreach point [dict get $group points] outcome $list {
@@ -663,8 +675,91 @@ proc bulic::tables::characterise {cells corner variant} {
             }
             dict set work $name arcs $arc_name power $power
         }
+        if {[dict get $work $name failures] ne {}} {
+            continue
+        }
+        dict for {key record} [dict get $entry hidden] {
+            if {[catch {hidden_tables [dict get $entry cell] $corner $record \
+                    [dict get $entry leakage]} power]} {
+                add_failure work $name "input power of [lindex $key 0] at [lindex $key 1]: $power"
+                continue
+            }
+            dict set work $name hidden $key power $power
+        }
     }
     return $work
+}
+
+# Sessions groups of the input power of a cell: for every state in which
+# an input leaves the output where it is, that input switched at each kit
+# slew of its arc, with the arc's smallest load and step rule
+proc bulic::tables::hidden_groups {header entry} {
+    set cell [dict get $entry cell]
+    set groups {}
+    foreach hidden [bulic::cells::hidden_states $cell] {
+        set pin [dict get $hidden pin]
+        set arc [capacitance_arc $cell $pin]
+        set record [dict get $entry arcs [arc_name $arc]]
+        if {![dict exists $record sizing]} {
+            continue
+        }
+        set load [lindex [dict get $record loads] 0]
+        set pairs [lmap slew [dict get $record kit_slews] {list $slew $load}]
+        lappend groups [dict create kind hidden arc $arc side [dict get $hidden side] \
+            points [plan_points $header [dict get $record sizing] [dict get $arc sense] $pairs]]
+    }
+    return $groups
+}
+
+# Keeps the figures of a hidden group's points, or fails the cell
+proc bulic::tables::store_hidden {work_name name group outcomes} {
+    upvar 1 $work_name work
+    set pin [dict get $group arc from]
+    set side [dict get $group side]
+    set points {}
+    set failed {}
+    foreach point [dict get $group points] outcome $outcomes {
+        lassign $outcome verdict value
+        if {$verdict eq "pass"} {
+            lappend points [dict create plan $point figures $value]
+        } else {
+            lappend failed $value
+        }
+    }
+    if {$failed ne {}} {
+        add_failure work $name "input power of $pin at $side: points failed twice: [join $failed {, }]"
+        return
+    }
+    dict set work $name hidden [list $pin $side] [dict create pin $pin side $side points $points]
+}
+
+# Internal energy of an input with the output held, per power pin and
+# input edge, over the slews of its points: {tables {PIN {rise_power
+# TABLE fall_power TABLE}} points {SLEW ENERGY}}, each table one-dimensional
+proc bulic::tables::hidden_tables {cell corner record leakage} {
+    set slews {}
+    set points {}
+    set values {}
+    foreach point [dict get $record points] {
+        set plan [dict get $point plan]
+        set energy [bulic::measure::hidden_energy $cell $corner [dict get $record pin] \
+            [dict get $record side] $plan [dict get $point figures] $leakage]
+        lappend slews [dict get $plan slew]
+        dict set points [dict get $plan slew] $energy
+        foreach edge {rise fall} {
+            dict for {rail parts} [dict get $energy $edge] {
+                dict lappend values [list $rail $edge] [dict get $parts internal]
+            }
+        }
+    }
+    set tables {}
+    foreach rail [dict keys [bulic::measure::supplies $cell]] {
+        foreach edge {rise fall} {
+            dict set tables $rail ${edge}_power [dict create index_1 $slews \
+                values [dict get $values [list $rail $edge]]]
+        }
+    }
+    return [dict create tables $tables points $points]
 }
 
 # Internal energy of one arc on its own grid, as {tables {PIN {rise_power

@@ -48,7 +48,9 @@ set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit
 # is the curved cell behind an ideal AND of A and B, so both of its arcs
 # refine in the same rounds. The switch cell drives X to VPWR or VGND
 # through an ideal switch and R, so VPWR pays C V squared on each rise and
-# nothing on a fall, and no edge has internal energy.
+# nothing on a fall, and no edge has internal energy. The hidden cell is an
+# ideal AND whose A also charges 5 fF from VPWR through a switch, so A
+# costs C V squared on its rise even while B low holds X low.
 set cells {
     hand_good   {resistance 1k   capacitance 10f input 1f
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02}}
@@ -60,6 +62,8 @@ set cells {
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} pair 1}
     hand_switch {resistance 1k   capacitance 0   input 1f
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} switch 1}
+    hand_hidden {resistance 1k   capacitance 10f input 1f
+                 slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02} pair 1 hidden 5f}
 }
 
 proc hand_ports {name} {
@@ -97,11 +101,16 @@ proc hand_netlist {name} {
     if {[dict get $facts input] ne "0"} {
         lappend lines "C1 A VGND [dict get $facts input]"
     }
-    if {[dict exists $facts switch]} {
-        lappend lines "S1 VPWR X A VGND swon" "S2 X VGND VGND A swoff"
+    if {[dict exists $facts switch] || [dict exists $facts hidden]} {
         foreach {model threshold} {swon 0.9 swoff -0.9} {
             lappend lines ".model $model sw vt=$threshold vh=0 ron=[dict get $facts resistance] roff=1e15"
         }
+    }
+    if {[dict exists $facts hidden]} {
+        lappend lines "S3 VPWR N A VGND swon" "S4 N VGND VGND A swoff" "C4 N VGND [dict get $facts hidden]"
+    }
+    if {[dict exists $facts switch]} {
+        lappend lines "S1 VPWR X A VGND swon" "S2 X VGND VGND A swoff"
     } elseif {[dict exists $facts pair]} {
         lappend lines "C3 B VGND [dict get $facts input]"
         lappend lines "B1 Y VGND V=v(A,VGND)*v(B,VGND)/1.8"
@@ -227,7 +236,7 @@ test characterise-run-1 {the hand cells characterise in one call} -setup {
     lsort [dict keys $results]
 } -cleanup {
     restore_kit
-} -result {hand_curved hand_good hand_pair hand_slow hand_switch}
+} -result {hand_curved hand_good hand_hidden hand_pair hand_slow hand_switch}
 
 # ---------------------------------------------------------------------------
 # A good cell
@@ -419,8 +428,8 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
     }
     set found
 } -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 6 hand_good {1e-15 2e-14 1e-15 2e-14} 6\
-    hand_pair {1e-15 2e-14 1e-15 2e-14} 12 hand_slow {1e-16 5e-13 1e-16 5e-13} 6\
-    hand_switch {1e-15 2e-14 1e-15 2e-14} 6}
+    hand_hidden {1e-15 2e-14 1e-15 2e-14} 12 hand_pair {1e-15 2e-14 1e-15 2e-14} 12\
+    hand_slow {1e-16 5e-13 1e-16 5e-13} 6 hand_switch {1e-15 2e-14 1e-15 2e-14} 6}
 
 test characterise-session-2 {the grid runs with its first midpoints in one session} -body {
     set deck [dict get [submitted_decks hand_good.grid] hand_good.grid]
@@ -438,7 +447,7 @@ test characterise-session-3 {the grid and each round of refinement run every arc
     list [lsort [lsearch -all -inline -not -glob [dict keys $decks] hand_pair.round*]] \
         [expr {[llength $arcs] >= 2}] [lsort -unique $arcs] \
         [dict get $results hand_pair failures]
-} -result {{hand_pair.grid hand_pair.sizing} 1 2 {}}
+} -result {{hand_pair.grid hand_pair.sizing} 1 {2 4} {}}
 
 # ---------------------------------------------------------------------------
 # Energy and leakage
@@ -493,6 +502,37 @@ test characterise-energy-3 {the energy tables are the internal energy on the arc
         [expr {[dict get $table values] eq $expected}] \
         [expr {[dict get $table index_1] eq [dict get $record slews]}]
 } -result {VPWR {fall_power rise_power} 1 1}
+
+# The grid session also holds A switched with B low and B switched with A
+# low, which reuse the arc deck, so it names four arcs and a round two.
+
+# The switch's current jumps when it closes, which costs the integral of
+# the supply current about 3 % here, so the rise is held to 5 %.
+test characterise-hidden-1 {A with B low: C V squared of the inner node on the rise, nothing on the fall} -body {
+    set record [dict get $results hand_hidden hidden [list A {B 0}]]
+    set cv2 [expr {5e-15 * 1.8 ** 2}]
+    set found {}
+    foreach edge {rise fall} {
+        set values [dict get $record power tables VPWR ${edge}_power values]
+        lappend found [llength $values]
+        foreach value $values {
+            lappend found [expr {$edge eq "rise" ? [relative $value $cv2] < 0.05 : abs($value) < 0.02 * $cv2}]
+        }
+    }
+    list [dict keys [dict get $results hand_hidden hidden]] $found \
+        [expr {[dict get $record power tables VPWR rise_power index_1] eq [kit_index hand_hidden slews $time_scale]}]
+} -result {{{A {B 0}} {B {A 0}}} {3 1 1 1 3 1 1 1} 1}
+
+test characterise-hidden-2 {B with A low moves nothing from VPWR} -body {
+    set cv2 [expr {5e-15 * 1.8 ** 2}]
+    lmap value [concat {*}[lmap edge {rise fall} {
+        dict get $results hand_hidden hidden [list B {A 0}] power tables VPWR ${edge}_power values
+    }]] {expr {abs($value) < 0.02 * $cv2}}
+} -result {1 1 1 1 1 1}
+
+test characterise-hidden-3 {a cell whose inputs always move the output has no input energy} -body {
+    dict get $results hand_good hidden
+} -result {}
 
 test characterise-leakage-1 {every input state of a cell has its leakage per power pin} -body {
     dict get $results hand_pair leakage

@@ -184,8 +184,23 @@ proc handResult {name} {
             rise_capacitance 2.2e-15 fall_capacitance 1.8e-15 \
             rise_capacitance_range {2.1e-15 2.5e-15} fall_capacitance_range {1.6e-15 1.9e-15}]
     }
+    # input energy with the output held, each pin and edge its own values
+    set hidden {}
+    set joules 1e-15
+    foreach held [bulic::cells::hidden_states $cell] {
+        set tables {}
+        foreach rail $rails {
+            foreach group {rise_power fall_power} {
+                dict set tables $rail $group [dict create index_1 {1e-11 1e-10 1.5e-9} \
+                    values [list $joules [expr {$joules * 1.5}] [expr {$joules * 3}]]]
+                set joules [expr {$joules * 2.0}]
+            }
+        }
+        dict set hidden [list [dict get $held pin] [dict get $held side]] [dict merge $held \
+            [dict create power [dict create tables $tables points {}]]]
+    }
     return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins \
-        leakage $leakage failures {}]
+        leakage $leakage hidden $hidden failures {}]
 }
 
 set isolation lpflow_isobufsrc_1
@@ -414,7 +429,7 @@ test liberty-3.3 {one template for the 2x3 tables} -body {
 
 test liberty-3.5 {one energy template for the 2x3 energy tables} -body {
     set template [group $library power_lut_template energy_2x3]
-    list [dict size [groups $library power_lut_template]] \
+    list [expr {[dict size [groups $library power_lut_template]] - 1}] \
         [attributes $template variable_1] [attributes $template variable_2] \
         [llength [lindex [complexes $template index_1] 0]] \
         [llength [lindex [complexes $template index_2] 0]]
@@ -509,6 +524,38 @@ test liberty-5.2 {a leakage_power group per state and power pin, in nW, with whe
 test liberty-5.3 {isolation leakage names both inputs in every state} -body {
     lmap {- body} [groups [cellText $isolation] leakage_power] {attributes $body when}
 } -result {!A&!SLEEP !A&SLEEP A&!SLEEP A&SLEEP}
+
+# A of lpflow_isobufsrc_1 leaves X low while SLEEP is high, and SLEEP
+# leaves it low while A is low
+test liberty-5.5 {input energy with the output held: one group per state and rail, under the input, in pJ} -body {
+    set found {}
+    set wrong {}
+    dict for {key record} [dict get $results $isolation hidden] {
+        set pin [dict get $record pin]
+        set groups [groups [group [cellText $isolation] pin $pin] internal_power]
+        foreach {- body} $groups {
+            lappend found $pin [attributes $body when] [attributes $body related_pg_pin] \
+                [attributes $body related_pin]
+            dict for {group table} [dict get $record power tables VPWR] {
+                lassign [groups $body $group] template written
+                set values [lindex [complexes $written values] 0]
+                set index [lindex [complexes $written index_1] 0]
+                if {$template ne "energy_in_3"
+                        || ![nearList [lmap value [dict get $table values] {expr {$value / 1e-12}}] $values]
+                        || ![nearList [lmap value [dict get $table index_1] {expr {$value / 1e-9}}] $index]} {
+                    lappend wrong "$pin $group"
+                }
+            }
+        }
+    }
+    list $found $wrong [llength [groups [group [cellText $shifter] pin A] internal_power]]
+} -result {{A SLEEP VPWR {} SLEEP !A VPWR {}} {} 0}
+
+test liberty-5.6 {one input energy template for the three-slew tables} -body {
+    set template [group $library power_lut_template energy_in_3]
+    list [attributes $template variable_1] [attributes $template variable_2] \
+        [llength [lindex [complexes $template index_1] 0]] [complexes $template index_2]
+} -result {input_transition_time {} 3 {}}
 
 test liberty-5.4 {cell_leakage_power is the mean over states of the sum over rails} -body {
     set found {}
