@@ -30,7 +30,7 @@ proc bulic::write {path text} {
         file rename -force -- $path.tmp $path
     } message]} {
         catch {close $channel}
-        file delete -- $path.tmp
+        catch {file delete -- $path.tmp}
         bulic::fail "$path not written: $message"
     }
 }

@@ -21,7 +21,11 @@ procedures from scratch scripts on hand cells and on lpflow_isobufsrc_1 at
 tt_025C_1v80 and ss_100C_1v60. Findings 26 to 28 came up while release 1
 step 2 was built, from the bench's own leakage runs at four kit corners,
 from a build that ran beside the tests, and from the first run of
-``bulic check direct``. The table gives each finding with its fix and
+``bulic check direct``. C1 to C6 come from a fresh review of the step 2
+changes (energy, leakage, capacitance ranges, the direct check, the
+leakage corner, run folders and planted faults), which drove the bench's
+procedures from scratch scripts on the built CI libraries. Its C4 to C6
+were seen on a state of the tree before the fixes were committed. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -364,3 +368,51 @@ the test or run that covers it, or the key that holds it in
      - ``tests/direct.test`` direct-range-1 to 5 and direct-hand-4 and 5,
        ``tests/tables.test`` tables-8.1 to 8.3,
        ``tests/characterise.test`` characterise-good-7.
+   * - C1 The capacitance check missed swapped edges
+     - Rise and fall swapped in every CI library, scalars and ranges: all
+       12 capacitance figures at tt and ss passed, because lpflow_isobufsrc_1
+       A's direct rise of 1.2316 fF lies 0.0048 fF outside the swapped range,
+       and the scalars were only notes.
+     - high
+     - Each scalar is also judged at the point where it is taken (the
+       middle kit slew and the smallest load), where a swap of A's 1.156 fF
+       and 0.985 fF misses by 16 %.
+     - ``tests/direct.test`` direct-hand-5 and 6, direct-switch-3.
+   * - C2 A library that dropped a leakage state passed
+     - ff_100C_1v95, lpflow_isobufsrc_1 without its A&SLEEP group (2149 pW)
+       and with cell_leakage_power set to the mean of the other three: 31
+       figures, none failed.
+     - medium
+     - Every input state on every power pin must have its group, a second
+       group for one fails, and the direct cell leakage is the mean over
+       all states.
+     - ``tests/direct.test`` direct-input-18 and 19.
+   * - C3 An input that switches with the output held had no energy
+     - tt, lpflow_isobufsrc_1, A over 0.1 ns with SLEEP high: VPWR and VPB
+       deliver 1.01 fJ on the rise and 5.22 fJ on the fall, and no group
+       held them.
+     - medium
+     - Every input and state in which the output ignores the input is run
+       at each kit slew and written as input-pin internal_power with
+       ``when``, and ``bulic check direct`` judges it.
+     - ``tests/characterise.test`` characterise-hidden-1 to 3,
+       ``tests/liberty.test`` liberty-5.5 and 5.6, ``tests/direct.test``.
+   * - C4 The direct check did not gate CI
+     - The committed ``.ci/run`` ran ``bulic check direct`` only inside the
+       planted faults, and its report folder build/check/ did not exist.
+     - high
+     - ``.ci/run`` runs the check with its report, and every report and
+       library is written through one writer that makes its folder.
+     - ``.ci/run`` in CI, ``tests/report.test`` report-write-1.
+   * - C5 A fault entry expected its leakage failure at ss_100C_1v60
+     - The committed ``says`` named ss_100C_1v60, where the inverted
+       ``when`` moves leakage by 3.913 pW and 0.330 pW, under the floor.
+     - medium
+     - The entry names ff_100C_1v95 (finding 26).
+     - signoff ``faults`` in CI.
+   * - C6 Reports named by the review and pending were not committed
+     - ``reports/direct.md`` and the report of the cell figures at one point
+       were not in the tree.
+     - low
+     - Both are committed with the command and commit that made them.
+     - ``reports/direct.md``, ``reports/cell_figures.md``.

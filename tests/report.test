@@ -114,4 +114,26 @@ test report-point-3 {a record without the kit's middle point fails} -body {
     failure {bulic::report::CellTables $point_corner lpflow_isobufsrc_1 $changed table}
 } -match glob -result {BULIC {record of lpflow_isobufsrc_1 A_X has no point at slew *}}
 
+# ---------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------
+
+test report-write-1 {a report is written into a folder that does not exist yet} -setup {
+    set folder [file join [temporaryDirectory] report_write new]
+    file delete -force [file dirname $folder]
+} -body {
+    bulic::write [file join $folder out.md] "text\n"
+    list [file isfile [file join $folder out.md]] [glob -nocomplain -tails -directory $folder *]
+} -cleanup {
+    file delete -force [file dirname $folder]
+} -result {1 out.md}
+
+test report-write-2 {a file that cannot be written fails and leaves nothing} -setup {
+    set plain [makeFile "" report_plain_file]
+} -body {
+    list [failure {bulic::write [file join $plain out.md] text}] [file exists [file join $plain out.md.tmp]]
+} -cleanup {
+    removeFile report_plain_file
+} -match glob -result {{BULIC {*out.md not written: *}} 0}
+
 cleanupTests

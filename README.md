@@ -25,7 +25,9 @@ A session loads the model library once and runs several groups of points. The si
 
 Every arc point runs one transient with the input rising and then falling, and the charge of each supply source is integrated over two windows: from the start to the input's fall, and from there to the stop time. The energy of a power pin (primary_power or backup_power) is its voltage times the charge it delivers, with the charge of its related_bias_pin times that pin's voltage added. The switching part is C V squared of the load on an output rise, booked on the output's related_power_pin, and zero on a fall (Table 5.4 of the report). Leakage is the static power of the state before the input crosses its delay threshold and of the state after it for the rest of the window. Internal energy is the total less the switching part and leakage, so rise plus fall internal energy equals the supply energy less C V squared and leakage. Liberty gets one internal_power group per arc and power pin, with related_pg_pin, the arc's `when`, and rise_power and fall_power on the arc's timing grid, in voltage_unit times capacitive_load_unit (pJ).
 
-Leakage is the operating-point current of each supply source times its voltage, at gmin 1e-15, for every combination of the inputs. Each state and power pin gets a leakage_power group with `when` and related_pg_pin, and cell_leakage_power is the mean over states of the sum over power pins. Power drawn from the input sources is left to the driving cell. An input that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) has no internal_power group, because it is not characterised.
+Leakage is the operating-point current of each supply source times its voltage, at gmin 1e-15, for every combination of the inputs. Each state and power pin gets a leakage_power group with `when` and related_pg_pin, and cell_leakage_power is the mean over states of the sum over power pins. Power drawn from the input sources is left to the driving cell.
+
+An input that switches while the output holds its level (A of lpflow_isobufsrc_1 with SLEEP high, SLEEP with A low) still draws energy from the supplies. Every such input and state of the other inputs, found from the output's function, is run at each kit slew of the input's arc with the smallest load, through the same rising and falling windows and step rule as the arc, and the output must stay within 1 % of its swing of its level. Internal energy is the total less leakage, since no load is charged. Liberty gets one internal_power group under the input pin per state and power pin, with `when` and related_pg_pin, and rise_power and fall_power over input_transition_time alone.
 
 Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
 
@@ -39,6 +41,7 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 |---|---|---|---|
 | energy | rise_power or fall_power of each power pin, interpolated | supply energy less switching part and leakage | 8 % or 2 fJ |
 | energy sum | rise plus fall internal energy over every power pin | supply energy of both edges less C V squared and leakage | 8 % or 2 fJ |
+| hidden energy | rise_power or fall_power of an input pin, interpolated along the slew | supply energy less leakage while the output holds | 8 % or 2 fJ |
 | leakage | each leakage_power group | operating point of its `when` state | 15 % or 5 pW |
 | cell leakage | cell_leakage_power | mean over states of the sum over power pins | 15 % or 5 pW |
 | capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at the drawn point | 3 % or 0.05 fF outside the range |
