@@ -5,6 +5,10 @@
 namespace eval bulic::measure {
     # settled output within this share of its swing
     variable settle_share 0.01
+
+    # an output held by the other inputs may glitch by this share of its
+    # swing, as signoff's logic check allows, while an input couples into it
+    variable glitch_share 0.1
 }
 
 # Voltage at PCT percent of a LOW..HIGH swing
@@ -414,11 +418,14 @@ proc bulic::measure::hidden_lines {cell corner pin side} {
     lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
     set level [held_level $cell $corner $pin $side]
     set tolerance [format %.6g [settle_tolerance $out_low $out_high]]
+    set glitch [format %.6g [glitch_tolerance $out_low $out_high]]
     set names {}
     set lines {}
     lappend lines "meas tran held_lowest min v($output) from=0 to=\$&stop"
     lappend lines "meas tran held_highest max v($output) from=0 to=\$&stop"
-    lappend names held_lowest held_highest
+    lappend lines "meas tran settle_first find v($output) at=\$&first_end"
+    lappend lines "meas tran settle_last find v($output) at=\$&last_end"
+    lappend names held_lowest held_highest settle_first settle_last
     foreach source [sources $cell] {
         set name [figure_pin $source]
         lappend lines "meas tran charge_${name}_first integ i(v$source) from=0 to=\$&first_end"
@@ -430,9 +437,13 @@ proc bulic::measure::hidden_lines {cell corner pin side} {
         lappend lines "if length($name) > 0" "    let found = found + 1" "end"
     }
     lappend lines "if found = [llength $names]" \
-        "    if abs(held_lowest - $level) < $tolerance" \
-        "        if abs(held_highest - $level) < $tolerance" \
-        "            let found = found + 1" \
+        "    if abs(held_lowest - $level) < $glitch" \
+        "        if abs(held_highest - $level) < $glitch" \
+        "            if abs(settle_first - $level) < $tolerance" \
+        "                if abs(settle_last - $level) < $tolerance" \
+        "                    let found = found + 1" \
+        "                end" \
+        "            end" \
         "        end" \
         "    end" \
         "end"
@@ -448,18 +459,25 @@ proc bulic::measure::hidden_lines {cell corner pin side} {
 }
 
 # The figures of one point, once the output is seen to hold its level
+# through the run and to have settled at the end of each window
 proc bulic::measure::hidden_point {cell corner pin side figures} {
     set output [bulic::decks::output_pin $cell]
     lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
     set level [held_level $cell $corner $pin $side]
-    set tolerance [settle_tolerance $out_low $out_high]
-    foreach name {held_lowest held_highest} {
+    foreach name {held_lowest held_highest settle_first settle_last} \
+            tolerance [list [glitch_tolerance $out_low $out_high] [glitch_tolerance $out_low $out_high] \
+                           [settle_tolerance $out_low $out_high] [settle_tolerance $out_low $out_high]] {
         if {![dict exists $figures $name]} {
             bulic::fail "figure $name missing"
         }
         if {abs([dict get $figures $name] - $level) >= $tolerance} {
-            bulic::fail "output moved to [dict get $figures $name] V while $pin switched at $side"
+            bulic::fail "output reached [dict get $figures $name] V ($name) while $pin switched at $side"
         }
     }
     return $figures
+}
+
+proc bulic::measure::glitch_tolerance {low high} {
+    variable glitch_share
+    return [expr {abs($high - $low) * $glitch_share}]
 }

@@ -310,4 +310,45 @@ test measure-energy-6 {a state without leakage fails the energy} -body {
         [dict get $switch_result points 2 figures] [dict remove $switch_leakage {A 1}]
 } -returnCodes error -match glob -result {*no leakage of state A 1*}
 
+# ---------------------------------------------------------------------------
+# Output held while an input switches
+# ---------------------------------------------------------------------------
+
+# X = A & B on VPWR: with B low, A leaves X at 0 V
+set and_cell [dict create name hand_and ports {A B LOW VPWR VGND X} \
+    pg_pins {LOW {pg_type primary_power voltage_name LOW}
+             VPWR {pg_type primary_power voltage_name VPWR}
+             VGND {pg_type primary_ground voltage_name VGND}} \
+    inputs {A {power VPWR ground VGND} B {power VPWR ground VGND}} \
+    outputs {X {power VPWR ground VGND function (A&B)}} \
+    arcs {{from A to X sense positive_unate when "B" side {B 1}}}]
+set held {held_lowest -0.05 held_highest 0.05 settle_first 0.001 settle_last -0.001}
+
+proc held_verdict {figures} {
+    if {[catch {bulic::measure::hidden_point $::and_cell $::corner A {B 0} $figures} message]} {
+        return $message
+    }
+    return pass
+}
+
+test measure-held-1 {a glitch just inside 10 % of the swing passes, just past it fails, either way} -body {
+    lmap {name value} {held_highest 0.1799 held_highest 0.1801 held_lowest -0.1799 held_lowest -0.1801} {
+        string range [held_verdict [dict replace $held $name $value]] 0 3
+    }
+} -result {pass outp pass outp}
+
+test measure-held-2 {the end of each window must be within 1 % of the swing} -body {
+    lmap {name value} {settle_first 0.0179 settle_first 0.0181 settle_last 0.0179 settle_last 0.0181} {
+        string range [held_verdict [dict replace $held $name $value]] 0 3
+    }
+} -result {pass outp pass outp}
+
+test measure-held-3 {a missing figure fails} -body {
+    held_verdict [dict remove $held settle_last]
+} -result {figure settle_last missing}
+
+test measure-held-4 {an input that moves the output at its side state is no held state} -body {
+    bulic::measure::held_level $and_cell $corner A {B 1}
+} -returnCodes error -errorCode BULIC -result {hand_and output X follows A at B 1}
+
 cleanupTests
