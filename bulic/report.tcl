@@ -174,8 +174,7 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
             energy "%+.4f fJ" leakage "%+.4f pW"} [dict get $result kind]] [dict get $result largest]]
         set place ""
         if {[dict get $result at] ne {}} {
-            lassign [dict get $result at] slew capacitance
-            set place [format "%.6g ps, %.6g fF" $slew $capacitance]
+            set place [Point [dict get $result at]]
         }
         lappend lines [format "%s %6d %+9.2f %14s  %s" $row [dict get $result points] \
             [dict get $result median] $largest $place]
@@ -192,16 +191,24 @@ proc bulic::report::comparison {old_path new_path {cell ""}} {
 # and watts; the last two are needed only for power tables. Returns the
 # kind, the point count, the median relative change in percent, the change
 # of largest magnitude in ps, fF, fJ or pW and its point {slew load} in ps
-# and fF.
+# and fF, or {slew} for a table of one index.
 proc bulic::report::change {name old new time load {energy ""} {leakage ""}} {
     set kind [dict get $old kind]
     if {[dict get $new kind] ne $kind} {
         bulic::fail "$name holds $kind values in the old library and [dict get $new kind] values in the new"
     }
+    set single [lmap table [list $old $new] {expr {[dict get $table index_2] eq {}}}]
     switch -- $kind {
         timing - energy {
+            if {[lindex $single 0] != [lindex $single 1]} {
+                set shapes [lmap one $single {expr {$one ? "a table of one index" : "a table of two"}}]
+                bulic::fail "$name is [lindex $shapes 0] in the old library and [lindex $shapes 1] in the new"
+            }
             set rows    [Matches [dict get $old index_1] [dict get $new index_1]]
             set columns [Matches [dict get $old index_2] [dict get $new index_2]]
+            if {[lindex $single 0]} {
+                set columns {0 0}
+            }
         }
         default {
             set rows    {0 0}
@@ -225,8 +232,10 @@ proc bulic::report::change {name old new time load {energy ""} {leakage ""}} {
             set after  [lindex [dict get $new values] [expr {$new_row * $new_width + $new_column}]]
             set point {}
             if {$kind in {timing energy}} {
-                set point [list [expr {[lindex [dict get $old index_1] $old_row] * $time / 1e-12}] \
-                    [expr {[lindex [dict get $old index_2] $old_column] * $load / 1e-15}]]
+                lappend point [expr {[lindex [dict get $old index_1] $old_row] * $time / 1e-12}]
+                if {![lindex $single 0]} {
+                    lappend point [expr {[lindex [dict get $old index_2] $old_column] * $load / 1e-15}]
+                }
             }
             if {$before == 0} {
                 bulic::fail "$name is 0 in the old library[Place $point], so its\
@@ -279,7 +288,15 @@ proc bulic::report::Place {point} {
     if {$point eq {}} {
         return ""
     }
-    return [format " at %.6g ps, %.6g fF" {*}$point]
+    return " at [Point $point]"
+}
+
+# Slew in ps, and load in fF when the table has one
+proc bulic::report::Point {point} {
+    if {[llength $point] == 1} {
+        return [format "%.6g ps" {*}$point]
+    }
+    return [format "%.6g ps, %.6g fF" {*}$point]
 }
 
 proc bulic::report::Short {cell} {
@@ -390,10 +407,16 @@ proc bulic::report::library {path} {
             if {[dict exists $templates $name]} {
                 bulic::fail "$path line [bulic::kit::Line $text $position]: template $name is given twice"
             }
-            set template [dict create kind $kind]
-            foreach variable {variable_1 variable_2} {
-                dict set template $variable [bulic::kit::Attribute $path $text $children $variable \
-                    "$group $name"]
+            set template [dict create kind $kind dimensions 2]
+            dict set template variable_1 [bulic::kit::Attribute $path $text $children variable_1 \
+                "$group $name"]
+
+            # input-pin power runs along the input slew alone
+            set second [expr {$kind eq "energy" ? [list ""] : {}}]
+            dict set template variable_2 [bulic::kit::Attribute $path $text $children variable_2 \
+                "$group $name" {*}$second]
+            if {[dict get $template variable_2] eq ""} {
+                dict set template dimensions 1
             }
             dict set templates $name $template
         }
@@ -487,7 +510,7 @@ proc bulic::report::Cell {path text result_name cell_name children} {
             }
             set pin_facts [dict create direction \
                 [bulic::kit::Attribute $path $text $pin_children direction $pin_where]]
-            foreach name {related_power_pin related_ground_pin} {
+            foreach name {related_power_pin related_ground_pin function} {
                 dict set pin_facts $name [bulic::kit::Attribute $path $text $pin_children $name $pin_where ""]
             }
 
@@ -536,10 +559,16 @@ proc bulic::report::Cell {path text result_name cell_name children} {
             }
 
             # internal energy per related pin and rail
+            set input_powers {}
             foreach power [bulic::kit::Find $pin_children group internal_power] {
                 lassign $power - - power_value at
                 set power_children [lindex $power_value 1]
                 set power_where "an internal_power group of $pin_where"
+                if {[dict get $pin_facts direction] eq "input"} {
+                    lappend input_powers [InputPower $path $text result $cell_name $pin_name \
+                        $power_children $power_where $at]
+                    continue
+                }
                 set related [Related $path $text $power_children related_pin $power_where $at]
                 set rail [Related $path $text $power_children related_pg_pin $power_where $at]
                 set arc "${related}_$pin_name $rail"
@@ -551,9 +580,29 @@ proc bulic::report::Cell {path text result_name cell_name children} {
                     $power_groups energy $cell_name $arc]
                 dict lappend facts powers $record
             }
+            dict set facts pins $pin_name powers $input_powers
         }
     }
     return $facts
+}
+
+# Energy drawn by an input pin while the output holds, one group per state
+# and rail with no related_pin. Its tables are keyed {cell "PIN RAIL WHEN"
+# group}, with - for an empty when, so that no key of an arc (two words)
+# or of a leakage group can match it.
+proc bulic::report::InputPower {path text result_name cell_name pin_name children where position} {
+    upvar 1 $result_name result
+    variable power_groups
+    if {[bulic::kit::Find $children attr related_pin] ne {}} {
+        bulic::fail "$path line [bulic::kit::Line $text $position]: $where has a related_pin,\
+            which internal_power under an input pin does not take"
+    }
+    set rail [Related $path $text $children related_pg_pin $where $position]
+    set when [bulic::kit::Attribute $path $text $children when $where ""]
+    set key "$pin_name $rail [expr {$when eq "" ? "-" : $when}]"
+    Unread $path $text $children $power_groups "internal_power $key of cell $cell_name"
+    return [dict create pin $pin_name related_pg_pin $rail when $when \
+        tables [Tables $path $text result $children $power_groups energy $cell_name $key]]
 }
 
 # The one pin named by attribute NAME, which must be present
@@ -604,7 +653,9 @@ proc bulic::report::Add {path text name key table position} {
 
 # A table group with index_1, index_2 and values, one quoted row per index_1
 # value, each row holding one value per index_2 value. Its template must be
-# one of TEMPLATES of the same KIND.
+# one of TEMPLATES of the same KIND. A table on a template of one variable
+# has no index_2 and one row of values, one per index_1 value, and its
+# index_2 is returned empty.
 proc bulic::report::Table {path text item where kind templates} {
     lassign $item - group value position
     set line [bulic::kit::Line $text $position]
@@ -631,6 +682,14 @@ proc bulic::report::Table {path text item where kind templates} {
         }]
         dict set table $name $rows
     }
+    set dimensions [dict get $templates $template dimensions]
+    if {$dimensions == 1} {
+        if {[dict exists $table index_2]} {
+            bulic::fail "$path line $line: $where has index_2, but its template '$template' has\
+                variable_1 alone"
+        }
+        dict set table index_2 {}
+    }
     foreach name {index_1 index_2 values} {
         if {![dict exists $table $name]} {
             bulic::fail "$path line $line: $where has no $name"
@@ -643,6 +702,15 @@ proc bulic::report::Table {path text item where kind templates} {
     set height [llength [dict get $table index_1]]
     set width  [llength [dict get $table index_2]]
     set rows   [dict get $table values]
+    if {$dimensions == 1} {
+        set lengths [lmap row $rows {llength $row}]
+        if {$lengths ne $height} {
+            bulic::fail "$path line $line: $where has values in rows of [join $lengths {, }],\
+                not one row of $height"
+        }
+        dict set table values [concat {*}$rows]
+        return $table
+    }
     set lengths [lsort -unique [lmap row $rows {llength $row}]]
     if {[llength $rows] != $height || $lengths ne $width} {
         bulic::fail "$path line $line: $where has values in rows of\

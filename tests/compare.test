@@ -356,6 +356,114 @@ test compare-power-13 {an energy table without an energy unit fails} -body {
 } -result {BULIC {table holds energy values, and no unit was given for them}}
 
 # ---------------------------------------------------------------------------
+# Input-pin power, tables of one index
+# ---------------------------------------------------------------------------
+
+set hidden_old [file join $cases compare_hidden_old.lib]
+set hidden_new [file join $cases compare_hidden_new.lib]
+
+# rise_power of A with SLEEP high, in pJ. The old slews are 0.01, 0.1, 0.5
+# and 1.5 ns and the new ones 0.01, 0.1, 0.3 and 1.5 ns, so three are
+# common:
+#   0.001 -> 0.0011   +10 %   +0.1 fJ
+#   0.002 -> 0.0019    -5 %   -0.1 fJ
+#   0.008 -> 0.0084    +5 %   +0.4 fJ
+# The median is +5 % and the largest change +0.4 fJ at 1500 ps. fall_power
+# changes only at 0.5 and 0.3 ns, which are not common, so it shows none.
+test compare-hidden-1 {input-pin power rows compare the slews both tables hold} -body {
+    rows [bulic::report::comparison $hidden_old $hidden_new] {* A VPWR SLEEP *}
+} -result [list \
+    [format "%-32s %-16s %-18s %6d %9s %14s  %s" lpflow_isobufsrc_1 "A VPWR SLEEP" rise_power 3 +5.00 "+0.4000 fJ" "1500 ps"] \
+    [format "%-32s %-16s %-18s %6d %9s %14s  %s" lpflow_isobufsrc_1 "A VPWR SLEEP" fall_power 3 +0.00 "+0.0000 fJ" "10 ps"]]
+
+# rise_power of SLEEP with A low: -0.0002 -> -0.00021 is +5 % and -0.01 fJ,
+# -0.0003 -> -0.00033 is +10 % and -0.03 fJ, and the other two are equal.
+# The median of 0, 0, 5 and 10 % is 2.5 %.
+test compare-hidden-2 {a negative input-pin energy changes by its own sign} -body {
+    rows [bulic::report::comparison $hidden_old $hidden_new] {* SLEEP VPWR !A *rise_power *}
+} -result [list [format "%-32s %-16s %-18s %6d %9s %14s  %s" \
+    lpflow_isobufsrc_1 "SLEEP VPWR !A" rise_power 4 +2.50 "-0.0300 fJ" "100 ps"]]
+
+test compare-hidden-3 {input-pin power, the output function and one-variable templates are read} -body {
+    set library [bulic::report::library $hidden_old]
+    set facts [dict get $library facts lpflow_isobufsrc_1]
+    set power [lindex [dict get $facts pins A powers] 0]
+    list [dict get $library templates energy_in_4] [dict get $facts pins X function] \
+        [dict get $facts pins X powers] [llength [dict get $facts powers]] \
+        [dict get $power pin] [dict get $power related_pg_pin] [dict get $power when] \
+        [dict get $power tables rise_power] [dict get [lindex [dict get $facts pins SLEEP powers] 0] when]
+} -result {{kind energy dimensions 1 variable_1 input_transition_time variable_2 {}} (A&!SLEEP) {} 1\
+    A VPWR SLEEP {kind energy index_1 {0.01 0.1 0.5 1.5} values {0.001 0.002 0.004 0.008} index_2 {}} !A}
+
+test compare-hidden-4 {input-pin tables are keyed apart from the arc tables} -body {
+    lsort [lmap key [dict keys [dict get [bulic::report::library $hidden_old] tables]] {
+        if {[lindex $key 2] ne "rise_power"} {
+            continue
+        }
+        lindex $key 1
+    }]
+} -result {{A VPWR SLEEP} {A_X VPWR} {SLEEP VPWR !A}}
+
+test compare-hidden-5 {a table of one index on a template of two fails} -body {
+    set path [variant compare_hidden_old.lib compare_hidden_two.lib \
+        [list {rise_power ("energy_in_4")} {rise_power ("energy_2x2")}]]
+    failure {bulic::report::library $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_two.lib] line 65: rise_power of lpflow_isobufsrc_1 A VPWR SLEEP has no index_2"]
+
+test compare-hidden-6 {index_2 in a table on a template of one variable fails} -body {
+    set path [variant compare_hidden_old.lib compare_hidden_index_2.lib \
+        {{                    values ("0.001, 0.002, 0.004, 0.008");} {                    index_2 ("0.002, 0.01");
+                    values ("0.001, 0.002, 0.004, 0.008");}}]
+    failure {bulic::report::library $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_index_2.lib] line 65: rise_power of lpflow_isobufsrc_1 A VPWR SLEEP has index_2, but its template 'energy_in_4' has variable_1 alone"]
+
+test compare-hidden-7 {a row of the wrong length, or two rows, in a table of one index fails} -body {
+    set short [variant compare_hidden_old.lib compare_hidden_short.lib {{"0.001, 0.002, 0.004, 0.008"} {"0.001, 0.002, 0.004"}}]
+    set long [variant compare_hidden_old.lib compare_hidden_long.lib {{"0.001, 0.002, 0.004, 0.008"} {"0.001, 0.002, 0.004, 0.008, 0.016"}}]
+    set split [variant compare_hidden_old.lib compare_hidden_split.lib {{"0.001, 0.002, 0.004, 0.008"} {"0.001, 0.002", "0.004, 0.008"}}]
+    lmap path [list $short $long $split] {
+        lindex [failure {bulic::report::library $path}] 1
+    }
+} -result [lmap {name lengths} {short 3 long 5 split {2, 2}} {
+    format "%s line 65: rise_power of lpflow_isobufsrc_1 A VPWR SLEEP has values in rows of %s, not one row of 4" \
+        [file join [temporaryDirectory] compare_hidden_$name.lib] $lengths
+}]
+
+test compare-hidden-8 {a garbled value in a table of one index fails, naming the line} -body {
+    set path [variant compare_hidden_new.lib compare_hidden_garbled.lib {0.0084 0.00B4}]
+    failure {bulic::report::comparison $hidden_old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_garbled.lib] line 67: values of rise_power of lpflow_isobufsrc_1 A VPWR SLEEP value '0.00B4' is not a number"]
+
+test compare-hidden-9 {an input-pin group without related_pg_pin fails, and an output-pin group still needs related_pin} -body {
+    set first [variant compare_hidden_old.lib compare_hidden_rail.lib {{                related_pg_pin : "VPWR";
+                when : "SLEEP";} {                when : "SLEEP";}}]
+    set second [variant compare_hidden_old.lib compare_hidden_output.lib \
+        [list "internal_power () \{\n                related_pin : \"A\";" "internal_power () \{"]]
+    list [failure {bulic::report::library $first}] [failure {bulic::report::library $second}]
+} -result [list \
+    [list BULIC "[file join [temporaryDirectory] compare_hidden_rail.lib]: an internal_power group of pin A of cell lpflow_isobufsrc_1 has no related_pg_pin"] \
+    [list BULIC "[file join [temporaryDirectory] compare_hidden_output.lib]: an internal_power group of pin X of cell lpflow_isobufsrc_1 has no related_pin"]]
+
+test compare-hidden-10 {a delay template of one variable still fails} -body {
+    set path [variant compare_hidden_old.lib compare_hidden_delay.lib \
+        [list "        variable_2 : total_output_net_capacitance;\n" ""]]
+    failure {bulic::report::library $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_delay.lib]: lu_table_template delay_2x2 has no variable_2"]
+
+test compare-hidden-11 {a table of one index in one library and of two in the other fails} -body {
+    bulic::report::change table [dict create kind energy index_1 {0.1 0.2} index_2 {} values {1 2}] \
+        [dict create kind energy index_1 {0.1 0.2} index_2 {0.01} values {1 2}] 1e-9 1e-12 1e-12 1e-9
+} -returnCodes error -result {table is a table of one index in the old library and a table of two in the new}
+
+test compare-hidden-12 {an input-pin group in one library only is listed as such} -body {
+    set path [variant compare_hidden_new.lib compare_hidden_state.lib {{when : "!A";} {when : "A";}}]
+    set text [bulic::report::comparison $hidden_old $path]
+    list [rows $text {*only in OLD}] [rows $text {*only in NEW}]
+} -result [list \
+    [lmap group {rise_power fall_power} {format "%-32s %-16s %-18s only in OLD" lpflow_isobufsrc_1 "SLEEP VPWR !A" $group}] \
+    [lmap group {rise_power fall_power} {format "%-32s %-16s %-18s only in NEW" lpflow_isobufsrc_1 "SLEEP VPWR A" $group}]]
+
+# ---------------------------------------------------------------------------
 # Command
 # ---------------------------------------------------------------------------
 
