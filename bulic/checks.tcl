@@ -10,21 +10,23 @@ namespace eval bulic::checks {
     # Bound of each kind: percent of the direct value and the floor in SI
     # units, whichever is larger
     variable bounds {
-        energy         {8.0  2e-15}
-        {energy sum}   {8.0  2e-15}
-        leakage        {15.0 5e-12}
-        {cell leakage} {15.0 5e-12}
-        capacitance    {3.0  5e-17}
+        energy          {8.0  2e-15}
+        {energy sum}    {8.0  2e-15}
+        {hidden energy} {8.0  2e-15}
+        leakage         {15.0 5e-12}
+        {cell leakage}  {15.0 5e-12}
+        capacitance     {3.0  5e-17}
     }
 
     # printed unit, its size in SI and the digits after the point, or g for
     # four significant digits, because leakage spans six decades
     variable units {
-        energy         {fJ 1e-15 2}
-        {energy sum}   {fJ 1e-15 2}
-        leakage        {pW 1e-12 g}
-        {cell leakage} {pW 1e-12 g}
-        capacitance    {fF 1e-15 4}
+        energy          {fJ 1e-15 2}
+        {energy sum}    {fJ 1e-15 2}
+        {hidden energy} {fJ 1e-15 2}
+        leakage         {pW 1e-12 g}
+        {cell leakage}  {pW 1e-12 g}
+        capacitance     {fF 1e-15 4}
     }
 
     # A draw keeps this share of its interval away from both ends and from
@@ -281,6 +283,130 @@ proc bulic::checks::state_name {state} {
     return [join $parts &]
 }
 
+# " when STATE", or nothing for the state of no other input
+proc bulic::checks::WhenPart {state} {
+    if {$state eq {}} {
+        return ""
+    }
+    return " when [state_name $state]"
+}
+
+# ---------------------------------------------------------------------------
+# Liberty functions
+# ---------------------------------------------------------------------------
+
+# Value, 0 or 1, of a Liberty function with its pins at LEVELS. Inversion
+# binds first, then ^, then &, then | and +, each from the left, which is
+# the order of the Liberty reference manual and of OpenSTA. A function that
+# does not parse, or that names a pin LEVELS does not hold, fails.
+proc bulic::checks::function_value {function levels} {
+    set tokens [FunctionTokens $function]
+    set position 0
+    set value [Either $function $tokens position $levels]
+    if {$position < [llength $tokens]} {
+        bulic::fail "function \"$function\" has '[lindex $tokens $position]' where an operator or its end belongs"
+    }
+    return $value
+}
+
+proc bulic::checks::FunctionTokens {function} {
+    set tokens {}
+    set rest $function
+    while {[string trim $rest] ne ""} {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[&|+!^()])(.*)$} $rest -> token rest]} {
+            bulic::fail "function \"$function\" holds '[string trim $rest]', which is no pin name,\
+                constant or operator"
+        }
+        lappend tokens $token
+    }
+    return $tokens
+}
+
+# | and +
+proc bulic::checks::Either {function tokens position_name levels} {
+    upvar 1 $position_name position
+    set value [Both $function $tokens position $levels]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set value [expr {[Both $function $tokens position $levels] | $value}]
+    }
+    return $value
+}
+
+# &
+proc bulic::checks::Both {function tokens position_name levels} {
+    upvar 1 $position_name position
+    set value [Differ $function $tokens position $levels]
+    while {[lindex $tokens $position] eq "&"} {
+        incr position
+        set value [expr {[Differ $function $tokens position $levels] & $value}]
+    }
+    return $value
+}
+
+# ^
+proc bulic::checks::Differ {function tokens position_name levels} {
+    upvar 1 $position_name position
+    set value [Term $function $tokens position $levels]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set value [expr {[Term $function $tokens position $levels] ^ $value}]
+    }
+    return $value
+}
+
+# !, parentheses, pin names and constants
+proc bulic::checks::Term {function tokens position_name levels} {
+    upvar 1 $position_name position
+    set token [lindex $tokens $position]
+    incr position
+    switch -regexp -- $token {
+        {^!$} {
+            return [expr {![Term $function $tokens position $levels]}]
+        }
+        {^\($} {
+            set value [Either $function $tokens position $levels]
+            if {[lindex $tokens $position] ne ")"} {
+                bulic::fail "function \"$function\" opens a parenthesis that it does not close"
+            }
+            incr position
+            return $value
+        }
+        {^[01]$} {
+            return $token
+        }
+        {^[A-Za-z_]} {
+            if {![dict exists $levels $token]} {
+                bulic::fail "function \"$function\" names $token, which is no input of the cell"
+            }
+            return [expr {[dict get $levels $token] ? 1 : 0}]
+        }
+        {^$} {
+            bulic::fail "function \"$function\" ends where a pin name, a constant or ( belongs"
+        }
+        default {
+            bulic::fail "function \"$function\" has '$token' where a pin name, a constant or ( belongs"
+        }
+    }
+}
+
+# For every input pin, the states of the other inputs in which FUNCTION
+# does not depend on the pin, each as a pin level list in input order
+proc bulic::checks::ignored_states {function inputs} {
+    set result [dict create]
+    foreach pin [dict keys $inputs] {
+        set states {}
+        foreach state [all_states [dict remove $inputs $pin]] {
+            set values [lmap level {0 1} {function_value $function [dict replace $state $pin $level]}]
+            if {[lindex $values 0] == [lindex $values 1]} {
+                lappend states $state
+            }
+        }
+        dict set result $pin $states
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------------------
 # Points
 # ---------------------------------------------------------------------------
@@ -321,6 +447,32 @@ proc bulic::checks::arc_points {table level_shifter} {
 
 proc bulic::checks::point_name {slew load} {
     return [format "slew %.4g ns load %.4g fF" [expr {$slew * 1e9}] [expr {$load * 1e15}]]
+}
+
+# Value of a table of one index at X: linear between the two index values
+# around X and extrapolated linearly past either end, as OpenSTA does
+proc bulic::checks::along {index values x} {
+    set count [llength $index]
+    if {$count < 2} {
+        bulic::fail "a table of $count index values cannot be interpolated"
+    }
+    if {[llength $values] != $count} {
+        bulic::fail "a table has [llength $values] values for $count index values"
+    }
+    for {set next 1} {$next < $count} {incr next} {
+        if {[lindex $index $next] <= [lindex $index $next-1]} {
+            bulic::fail "index values must increase ([lindex $index $next-1] then [lindex $index $next])"
+        }
+    }
+    set lower 0
+    while {$lower < $count - 2 && $x > [lindex $index $lower+1]} {
+        incr lower
+    }
+    set low [lindex $index $lower]
+    set high [lindex $index $lower+1]
+    set first [lindex $values $lower]
+    set second [lindex $values $lower+1]
+    return [expr {$first + ($x - $low) / double($high - $low) * ($second - $first)}]
 }
 
 # Full ramp of an input edge whose library slew is SLEW
@@ -508,7 +660,15 @@ proc bulic::checks::plan {library cell_name corner variant} {
     lassign [capacitance_specs $library $facts $electrical $capacitance_points] capacitance charges
     lappend specs {*}$capacitance
 
-    # deck points: operating points, edges, then capacitance edges
+    # input power with the output held
+    lassign [hidden_specs $library $facts $electrical] hidden runs
+    lappend specs {*}$hidden
+    foreach run $runs {
+        dict set states [dict get $run before] 1
+        dict set states [dict get $run after] 1
+    }
+
+    # deck points: operating points, edges, capacitance edges, input runs
     set points {}
     set op_index {}
     foreach state [dict keys $states] {
@@ -526,10 +686,16 @@ proc bulic::checks::plan {library cell_name corner variant} {
             [llength $points]
         lappend points $point
     }
+    set hidden_index {}
+    foreach point $runs {
+        lappend hidden_index [llength $points]
+        lappend points $point
+    }
     dict set plan points $points
     dict set plan op_index $op_index
     dict set plan edge_index $edge_index
     dict set plan charge_index $charge_index
+    dict set plan hidden_index $hidden_index
     dict set plan specs $specs
     dict set plan scales [dict create time [dict get $library time] load [dict get $library load] \
         energy [dict get $library energy]]
@@ -679,6 +845,153 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
     return [list $specs $charges]
 }
 
+# Input power figures of a cell. Every internal_power group of an input
+# pin gets a rising and a falling run of the pin at a slew drawn from its
+# index_1, the other inputs held by its when and the output loaded with the
+# smallest load of the pin's first timing table. Every state in which the
+# output's function ignores a pin must have a group on every power pin.
+# Returns the specs and the runs, points of kind hidden.
+proc bulic::checks::hidden_specs {library facts electrical} {
+    set inputs [dict get $electrical inputs]
+    set output [dict get $electrical output]
+    set powers [dict get $electrical powers]
+    set header [dict get $library header]
+    set specs {}
+    set runs {}
+
+    # states in which the output ignores each input
+    set function ""
+    if {[dict exists $facts pins $output function]} {
+        set function [dict get $facts pins $output function]
+    }
+    set known [expr {![catch {
+        if {[string trim $function] eq ""} {
+            bulic::fail "output $output has no function"
+        }
+        ignored_states $function $inputs
+    } ignored]}]
+    if {!$known} {
+        lappend specs [dict create kind {hidden energy} item "$output function" library "" \
+            problem "the states in which $output ignores an input are not known: $ignored"]
+    }
+
+    set written {}
+    foreach pin [dict keys $inputs] {
+        set groups {}
+        if {[dict exists $facts pins $pin powers]} {
+            set groups [dict get $facts pins $pin powers]
+        }
+        foreach group $groups {
+            set rail [dict get $group related_pg_pin]
+            set when [dict get $group when]
+            set others [dict remove $inputs $pin]
+            if {[catch {
+                if {$rail ni $powers} {
+                    bulic::fail "related_pg_pin $rail is no power pin"
+                }
+                set levels [when_levels $when $inputs]
+                if {[dict exists $levels $pin]} {
+                    bulic::fail "when \"$when\" names $pin, the pin that switches"
+                }
+                set state [full_state $levels $others "when \"$when\" of $pin"]
+                if {$known && $state ni [dict get $ignored $pin]} {
+                    bulic::fail "$output follows $pin[WhenPart $state], so this energy belongs to an arc"
+                }
+                if {[dict exists $written [list $pin $state $rail]]} {
+                    bulic::fail "a second group for $pin on $rail[WhenPart $state]"
+                }
+            } message]} {
+                set shown [expr {$when eq "" ? "" : " when $when"}]
+                lappend specs [dict create kind {hidden energy} item "$pin $rail$shown" library "" \
+                    problem $message]
+                continue
+            }
+            dict set written [list $pin $state $rail] 1
+
+            # The runs take the window of the pin's first arc at the same slew
+            # and load, because the nodes the pin moves settle no later than
+            # the output that it drives through them.
+            set tables [dict get $group tables]
+            if {[catch {
+                set arc ""
+                foreach candidate [dict get $facts arcs] {
+                    if {[dict get $candidate related_pin] eq $pin && [dict exists $candidate tables cell_rise]} {
+                        set arc $candidate
+                        break
+                    }
+                }
+                if {$arc eq ""} {
+                    bulic::fail "no timing arc with a cell_rise table starts at $pin, so the load of\
+                        its runs is not known"
+                }
+                set load [expr {[tcl::mathfunc::min {*}[dict get $arc tables cell_rise index_2]]
+                                * [dict get $library load]}]
+                dict for {name table} $tables {
+                    if {[dict get $table index_2] ne {}} {
+                        bulic::fail "$name has index_2, but input power runs along the input slew alone"
+                    }
+                }
+                if {[dict size $tables] == 0} {
+                    bulic::fail "the group has no rise_power or fall_power"
+                }
+                set x [draw [dict get [lindex [dict values $tables] 0] index_1]]
+            } message]} {
+                foreach edge {rise fall} {
+                    lappend specs [dict create kind {hidden energy} \
+                        item "$pin $edge $rail[WhenPart $state]" library "" problem $message]
+                }
+                continue
+            }
+
+            set slew [expr {$x * [dict get $library time]}]
+            foreach edge {rise fall} start_level {0 1} {
+                set before [full_state [dict replace $levels $pin $start_level] $inputs "the run of $pin"]
+                set after [full_state [dict replace $levels $pin [expr {1 - $start_level}]] $inputs \
+                    "the run of $pin"]
+                set spec [dict create kind {hidden energy} rail $rail library "" \
+                    item [format "%s %s %s%s slew %.4g ns" $pin $edge $rail [WhenPart $state] \
+                        [expr {$slew * 1e9}]]]
+                if {[catch {
+                    if {![dict exists $tables ${edge}_power]} {
+                        bulic::fail "the group has no ${edge}_power"
+                    }
+                    set table [dict get $tables ${edge}_power]
+                    set value [expr {[dict get $library energy]
+                                     * [along [dict get $table index_1] [dict get $table values] $x]}]
+                    set ramp [ramp $header $slew $edge]
+                    set timing [edge_timing $library $arc $slew $load $ramp]
+                } message]} {
+                    dict set spec problem $message
+                    lappend specs $spec
+                    continue
+                }
+                set pct [dict get $header input_threshold_pct_$edge]
+                set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
+                lappend specs [dict replace $spec library $value run [llength $runs]]
+                lappend runs [dict merge $timing [dict create kind hidden pin $pin edge $edge \
+                    before $before after $after slew $slew load $load ramp $ramp \
+                    cross [expr {[dict get $timing start] + $share * $ramp}]]]
+            }
+        }
+    }
+
+    # every ignored state on every power pin
+    if {$known} {
+        dict for {pin states} $ignored {
+            foreach state $states {
+                foreach rail $powers {
+                    if {![dict exists $written [list $pin $state $rail]]} {
+                        lappend specs [dict create kind {hidden energy} item "$pin $rail[WhenPart $state]" \
+                            library "" problem "the library has no internal_power of $pin on\
+                            $rail[WhenPart $state], where $output does not depend on $pin"]
+                    }
+                }
+            }
+        }
+    }
+    return [list $specs $runs]
+}
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
@@ -741,10 +1054,13 @@ proc bulic::checks::figure_names {point electrical} {
         op {
             return [lmap pin [dict keys [dict get $electrical rails]] {string tolower current_$pin}]
         }
-        edge {
+        edge - hidden {
             set names {}
             foreach pin [Measured $electrical] {
                 lappend names [string tolower charge_$pin]
+            }
+            if {[dict get $point kind] eq "hidden"} {
+                return [concat $names out_start out_high out_low]
             }
             return [concat $names out_start out_end]
         }
@@ -790,7 +1106,8 @@ proc bulic::checks::Wave {pin entry edge start ramp} {
 
 # Control lines of one point, between its begin and end lines. The point
 # passes when every figure was printed and, on an edge, the output starts
-# and ends within the settling share of a rail.
+# and ends within the settling share of a rail. On a hidden run the output
+# must start there and never leave it by more than that share.
 proc bulic::checks::point_text {index point electrical} {
     variable settle_share
     variable charge_steps
@@ -807,7 +1124,7 @@ proc bulic::checks::point_text {index point electrical} {
                 lappend lines [string tolower "let current_$pin = i(v$pin)"]
             }
         }
-        edge {
+        edge - hidden {
             set pin [dict get $point pin]
             set stop [Time [dict get $point stop]]
             lappend lines "* $pin [dict get $point edge] from [state_name [dict get $point before]],\
@@ -822,7 +1139,13 @@ proc bulic::checks::point_text {index point electrical} {
                 lappend lines [string tolower "meas tran charge_$rail integ i(v$rail) from=0 to=$stop"]
             }
             set output [dict get $electrical output]
-            lappend lines "let out_start = v($output)\[0\]" "let out_end = v($output)\[length(time) - 1\]"
+            lappend lines "let out_start = v($output)\[0\]"
+            if {[dict get $point kind] eq "hidden"} {
+                lappend lines [string tolower "meas tran out_high max v($output) from=0 to=$stop"] \
+                    [string tolower "meas tran out_low min v($output) from=0 to=$stop"]
+            } else {
+                lappend lines "let out_end = v($output)\[length(time) - 1\]"
+            }
         }
         charge {
             set pin [dict get $point pin]
@@ -847,17 +1170,28 @@ proc bulic::checks::point_text {index point electrical} {
         lappend lines "if length($name) > 0" "    let found = found + 1" "end"
     }
     set wanted [llength $names]
-    if {[dict get $point kind] eq "edge"} {
-        set swing [dict get $electrical output_swing]
-        set low [dict get $swing low]
-        set high [dict get $swing high]
-        set tolerance [format %.6g [expr {$settle_share * ($high - $low)}]]
-        foreach name {out_start out_end} {
-            foreach level [list $low $high] {
-                lappend lines "if abs($name - ($level)) < $tolerance" "    let found = found + 1" "end"
+    set swing [dict get $electrical output_swing]
+    set low [dict get $swing low]
+    set high [dict get $swing high]
+    set tolerance [format %.6g [expr {$settle_share * ($high - $low)}]]
+    switch -- [dict get $point kind] {
+        edge {
+            foreach name {out_start out_end} {
+                foreach level [list $low $high] {
+                    lappend lines "if abs($name - ($level)) < $tolerance" "    let found = found + 1" "end"
+                }
             }
+            incr wanted 2
         }
-        incr wanted 2
+        hidden {
+            foreach level [list $low $high] {
+                lappend lines "if abs(out_start - ($level)) < $tolerance" "    let found = found + 1" "end"
+            }
+            foreach name {out_high out_low} {
+                lappend lines "if abs($name - out_start) < $tolerance" "    let found = found + 1" "end"
+            }
+            incr wanted 3
+        }
     }
     foreach name $names {
         lappend lines "print $name"
@@ -940,25 +1274,71 @@ proc bulic::checks::edge_energy {electrical point figures before after} {
     }
 
     set load [dict get $point load]
-    set cross [dict get $point cross]
-    set stop [dict get $point stop]
     set result [dict create edge $output_edge rails {}]
     foreach pin [dict get $electrical powers] {
         set volts [dict get $rails $pin voltage]
-        set total [expr {-$volts * [Figure $figures charge_$pin]}]
-        set bias [dict get $rails $pin bias]
-        if {$bias ne ""} {
-            set total [expr {$total - [dict get $rails $bias voltage] * [Figure $figures charge_$bias]}]
-        }
+        set total [Supplied $electrical $pin $figures]
         set switching 0.0
         if {$output_edge eq "rise" && $pin eq [dict get $swing power]} {
             set switching [expr {$load * $volts * $volts}]
         }
-        set leakage [expr {[dict get $before $pin] * $cross + [dict get $after $pin] * ($stop - $cross)}]
+        set leakage [Leaked $point $pin $before $after]
         dict set result rails $pin [dict create total $total switching $switching leakage $leakage \
             internal [expr {$total - $switching - $leakage}]]
     }
     return $result
+}
+
+# Energy of every power pin over an input run in which the output holds:
+# the total, the static energy of the states before and after the input's
+# threshold crossing, and the internal energy left. The output must start
+# within the settling share of a rail and stay within it of its start.
+proc bulic::checks::hidden_energy {electrical point figures before after} {
+    variable settle_share
+    set swing [dict get $electrical output_swing]
+    set low [dict get $swing low]
+    set high [dict get $swing high]
+    set tolerance [expr {$settle_share * ($high - $low)}]
+
+    set start [Figure $figures out_start]
+    if {abs($start - $low) >= $tolerance && abs($start - $high) >= $tolerance} {
+        bulic::fail "output starts at [format %.4g $start] V, not within [format %.3g $tolerance] V\
+            of a rail"
+    }
+    foreach name {out_high out_low} {
+        set value [Figure $figures $name]
+        if {abs($value - $start) >= $tolerance} {
+            bulic::fail "output moves from [format %.4g $start] V to [format %.4g $value] V, more than\
+                [format %.3g $tolerance] V, while it should hold"
+        }
+    }
+
+    set result [dict create rails {}]
+    foreach pin [dict get $electrical powers] {
+        set total [Supplied $electrical $pin $figures]
+        set leakage [Leaked $point $pin $before $after]
+        dict set result rails $pin [dict create total $total leakage $leakage \
+            internal [expr {$total - $leakage}]]
+    }
+    return $result
+}
+
+# Supply energy of a power pin over a run, with that of its bias pin
+proc bulic::checks::Supplied {electrical pin figures} {
+    set rails [dict get $electrical rails]
+    set total [expr {-[dict get $rails $pin voltage] * [Figure $figures charge_$pin]}]
+    set bias [dict get $rails $pin bias]
+    if {$bias ne ""} {
+        set total [expr {$total - [dict get $rails $bias voltage] * [Figure $figures charge_$bias]}]
+    }
+    return $total
+}
+
+# Static energy of a power pin: the state before the threshold crossing up
+# to it, and the state after it for the rest of the window
+proc bulic::checks::Leaked {point pin before after} {
+    set cross [dict get $point cross]
+    return [expr {[dict get $before $pin] * $cross + [dict get $after $pin] * ([dict get $point stop] - $cross)}]
 }
 
 # Pin capacitance of one edge: the charge into the pin between the slew
@@ -1028,9 +1408,30 @@ proc bulic::checks::measure {plan result} {
         dict set statics $state [list $verdict $value]
     }
 
-    # edges
+    # edges, and input runs with the output held
+    set energies [Runs $plan $result $statics edge_index edge_energy]
+    set hiddens [Runs $plan $result $statics hidden_index hidden_energy]
+
+    # capacitance edges
+    set capacitances [dict create]
+    dict for {key index} [dict get $plan charge_index] {
+        set point [lindex $points $index]
+        lassign [outcome $result $index [figure_names $point $electrical]] verdict value
+        if {$verdict eq "pass" && [catch {pin_capacitance $electrical $point $value} value]} {
+            set verdict fail
+        }
+        dict set capacitances $key [list $verdict $value]
+    }
+    return [dict create statics $statics energies $energies capacitances $capacitances hiddens $hiddens]
+}
+
+# Energies of the runs listed under INDEXES in the plan, each worked out by
+# COMMAND from the run's figures and the static power of its two states
+proc bulic::checks::Runs {plan result statics indexes command} {
+    set electrical [dict get $plan electrical]
+    set points [dict get $plan points]
     set energies {}
-    foreach index [dict get $plan edge_index] {
+    foreach index [dict get $plan $indexes] {
         set point [lindex $points $index]
         lassign [outcome $result $index [figure_names $point $electrical]] verdict value
         if {$verdict eq "pass"} {
@@ -1044,7 +1445,7 @@ proc bulic::checks::measure {plan result} {
             }
         }
         if {$verdict eq "pass" && [catch {
-            edge_energy $electrical $point $value \
+            $command $electrical $point $value \
                 [lindex [dict get $statics [dict get $point before]] 1] \
                 [lindex [dict get $statics [dict get $point after]] 1]
         } value]} {
@@ -1053,18 +1454,7 @@ proc bulic::checks::measure {plan result} {
         }
         lappend energies [list $verdict $value]
     }
-
-    # capacitance edges
-    set capacitances [dict create]
-    dict for {key index} [dict get $plan charge_index] {
-        set point [lindex $points $index]
-        lassign [outcome $result $index [figure_names $point $electrical]] verdict value
-        if {$verdict eq "pass" && [catch {pin_capacitance $electrical $point $value} value]} {
-            set verdict fail
-        }
-        dict set capacitances $key [list $verdict $value]
-    }
-    return [dict create statics $statics energies $energies capacitances $capacitances]
+    return $energies
 }
 
 # Figures of one cell from its plan and its parsed session. Each holds its
@@ -1100,6 +1490,7 @@ proc bulic::checks::figures {plan result} {
     set statics [dict get $measured statics]
     set energies [dict get $measured energies]
     set capacitances [dict get $measured capacitances]
+    set hiddens [dict get $measured hiddens]
 
     set scales [dict get $plan scales]
     set output_power [dict get $electrical output_swing power]
@@ -1174,6 +1565,13 @@ proc bulic::checks::figures {plan result} {
                     }
                     set load [expr {[dict get $spec y] * [dict get $scales load]}]
                     dict set figure direct [expr {$supply - $load * $output_volts * $output_volts - $leakage}]
+                }
+                {hidden energy} {
+                    lassign [lindex $hiddens [dict get $spec run]] verdict energy
+                    if {$verdict ne "pass"} {
+                        bulic::fail $energy
+                    }
+                    dict set figure direct [dict get $energy rails [dict get $spec rail] internal]
                 }
                 capacitance {
                     set pin [dict get $spec pin]
@@ -1381,7 +1779,9 @@ proc bulic::checks::report_text {figures jobs command commit set_name} {
     lappend lines "Every figure below compares a library value with the direct ngspice run of the\
         same figure at fixed points drawn off the grid. A figure fails when its error passes the\
         larger of the bound's percentage of the direct value and its floor, or when it has no value.\
-        A capacitance range is judged by the distance of the direct value outside it. The scalar\
+        A capacitance range is judged by the distance of the direct value outside it. Hidden energy\
+        is the internal energy that an input draws from a power pin while the output holds, and\
+        every state in which the output's function ignores an input must have it. The scalar\
         capacitances are printed as notes with their error and are not judged, because one value\
         cannot follow the pin's charge across slews and loads."
     set section 0
