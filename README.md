@@ -13,7 +13,7 @@ Two commands set the bench to work.
 
 `make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff` judges the written libraries.
 
-`bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps or fF, with its slew and load), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
+`bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps, fF, fJ or pW, with its slew and load, or with its slew alone for a table of one index such as an input pin's internal_power), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
 
 The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser and the model files. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
 
@@ -39,9 +39,12 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 |---|---|---|---|
 | energy | rise_power or fall_power of each power pin, interpolated | supply energy less switching part and leakage | 8 % or 2 fJ |
 | energy sum | rise plus fall internal energy over every power pin | supply energy of both edges less C V squared and leakage | 8 % or 2 fJ |
+| hidden energy | rise_power or fall_power of an input pin's internal_power, interpolated along index_1 | supply energy of the input edge with the output held, less leakage | 8 % or 2 fJ |
 | leakage | each leakage_power group | operating point of its `when` state | 15 % or 5 pW |
 | cell leakage | cell_leakage_power | mean over states of the sum over power pins | 15 % or 5 pW |
 | capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at the drawn point | 3 % or 0.05 fF outside the range |
+
+An input pin that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) is judged on its own runs. The states in which the output does not depend on the pin are found from the output's `function`, and each of them must have an internal_power group on every power pin, with a `when` that sets every other input and no related_pin. Each group is run with the pin rising and falling at a slew drawn from its index_1, the output loaded with the smallest load of the pin's first timing table, and the output must stay within 0.5 % of its swing of the rail it starts at. A missing group, a group in a state where the output follows the pin, and a `when` that names the pin or leaves an input unset all fail.
 
 On a level shifter one point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). The scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
 
