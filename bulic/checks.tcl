@@ -35,6 +35,10 @@ namespace eval bulic::checks {
 
     # Edge window and step
     variable settle_share   0.005
+
+    # a held output may glitch by this share of its swing while an input
+    # couples into it, as long as it is back within the settling share
+    variable glitch_share   0.1
     variable lead_time      50e-12
     variable settle_gain    2.0
     variable settle_slews   8.0
@@ -1060,7 +1064,7 @@ proc bulic::checks::figure_names {point electrical} {
                 lappend names [string tolower charge_$pin]
             }
             if {[dict get $point kind] eq "hidden"} {
-                return [concat $names out_start out_high out_low]
+                return [concat $names out_start out_end out_high out_low]
             }
             return [concat $names out_start out_end]
         }
@@ -1110,6 +1114,7 @@ proc bulic::checks::Wave {pin entry edge start ramp} {
 # must start there and never leave it by more than that share.
 proc bulic::checks::point_text {index point electrical} {
     variable settle_share
+    variable glitch_share
     variable charge_steps
     variable charge_tail
     set inputs [dict get $electrical inputs]
@@ -1140,11 +1145,10 @@ proc bulic::checks::point_text {index point electrical} {
             }
             set output [dict get $electrical output]
             lappend lines "let out_start = v($output)\[0\]"
+            lappend lines "let out_end = v($output)\[length(time) - 1\]"
             if {[dict get $point kind] eq "hidden"} {
                 lappend lines [string tolower "meas tran out_high max v($output) from=0 to=$stop"] \
                     [string tolower "meas tran out_low min v($output) from=0 to=$stop"]
-            } else {
-                lappend lines "let out_end = v($output)\[length(time) - 1\]"
             }
         }
         charge {
@@ -1184,13 +1188,15 @@ proc bulic::checks::point_text {index point electrical} {
             incr wanted 2
         }
         hidden {
+            set glitch [format %.6g [expr {$glitch_share * ($high - $low)}]]
             foreach level [list $low $high] {
                 lappend lines "if abs(out_start - ($level)) < $tolerance" "    let found = found + 1" "end"
             }
+            lappend lines "if abs(out_end - out_start) < $tolerance" "    let found = found + 1" "end"
             foreach name {out_high out_low} {
-                lappend lines "if abs($name - out_start) < $tolerance" "    let found = found + 1" "end"
+                lappend lines "if abs($name - out_start) < $glitch" "    let found = found + 1" "end"
             }
-            incr wanted 3
+            incr wanted 4
         }
     }
     foreach name $names {
@@ -1292,24 +1298,27 @@ proc bulic::checks::edge_energy {electrical point figures before after} {
 # Energy of every power pin over an input run in which the output holds:
 # the total, the static energy of the states before and after the input's
 # threshold crossing, and the internal energy left. The output must start
-# within the settling share of a rail and stay within it of its start.
+# within the settling share of a rail, never leave it by the glitch share,
+# and end within the settling share of its start.
 proc bulic::checks::hidden_energy {electrical point figures before after} {
     variable settle_share
+    variable glitch_share
     set swing [dict get $electrical output_swing]
     set low [dict get $swing low]
     set high [dict get $swing high]
     set tolerance [expr {$settle_share * ($high - $low)}]
+    set glitch [expr {$glitch_share * ($high - $low)}]
 
     set start [Figure $figures out_start]
     if {abs($start - $low) >= $tolerance && abs($start - $high) >= $tolerance} {
         bulic::fail "output starts at [format %.4g $start] V, not within [format %.3g $tolerance] V\
             of a rail"
     }
-    foreach name {out_high out_low} {
+    foreach name {out_high out_low out_end} limit [list $glitch $glitch $tolerance] {
         set value [Figure $figures $name]
-        if {abs($value - $start) >= $tolerance} {
-            bulic::fail "output moves from [format %.4g $start] V to [format %.4g $value] V, more than\
-                [format %.3g $tolerance] V, while it should hold"
+        if {abs($value - $start) >= $limit} {
+            bulic::fail "output moves from [format %.4g $start] V to [format %.4g $value] V ($name),\
+                more than [format %.3g $limit] V, while it should hold"
         }
     }
 

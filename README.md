@@ -46,7 +46,7 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 | cell leakage | cell_leakage_power | mean over states of the sum over power pins | 15 % or 5 pW |
 | capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at the drawn point | 3 % or 0.05 fF outside the range |
 
-An input pin that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) is judged on its own runs. The states in which the output does not depend on the pin are found from the output's `function`, and each of them must have an internal_power group on every power pin, with a `when` that sets every other input and no related_pin. Each group is run with the pin rising and falling at a slew drawn from its index_1, the output loaded with the smallest load of the pin's first timing table, and the output must stay within 0.5 % of its swing of the rail it starts at. A missing group, a group in a state where the output follows the pin, and a `when` that names the pin or leaves an input unset all fail.
+An input pin that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) is judged on its own runs. The states in which the output does not depend on the pin are found from the output's `function`, and each of them must have an internal_power group on every power pin, with a `when` that sets every other input and no related_pin. Each group is run with the pin rising and falling at a slew drawn from its index_1, the output loaded with the smallest load of the pin's first timing table, and the output may glitch by 10 % of its swing but must end within 0.5 % of the rail it starts at. A missing group, a group in a state where the output follows the pin, and a `when` that names the pin or leaves an input unset all fail.
 
 On a level shifter one point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). The scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
 
