@@ -456,27 +456,13 @@ proc bulic::checks::point_name {slew load} {
 # Value of a table of one index at X: linear between the two index values
 # around X and extrapolated linearly past either end, as OpenSTA does
 proc bulic::checks::along {index values x} {
-    set count [llength $index]
-    if {$count < 2} {
-        bulic::fail "a table of $count index values cannot be interpolated"
+    if {[llength $values] != [llength $index]} {
+        bulic::fail "a table has [llength $values] values for [llength $index] index values"
     }
-    if {[llength $values] != $count} {
-        bulic::fail "a table has [llength $values] values for $count index values"
-    }
-    for {set next 1} {$next < $count} {incr next} {
-        if {[lindex $index $next] <= [lindex $index $next-1]} {
-            bulic::fail "index values must increase ([lindex $index $next-1] then [lindex $index $next])"
-        }
-    }
-    set lower 0
-    while {$lower < $count - 2 && $x > [lindex $index $lower+1]} {
-        incr lower
-    }
-    set low [lindex $index $lower]
-    set high [lindex $index $lower+1]
+    lassign [bulic::tables::bracket $index $x] lower fraction
     set first [lindex $values $lower]
     set second [lindex $values $lower+1]
-    return [expr {$first + ($x - $low) / double($high - $low) * ($second - $first)}]
+    return [expr {$first + $fraction * ($second - $first)}]
 }
 
 # Full ramp of an input edge whose library slew is SLEW

@@ -69,17 +69,28 @@ proc bulic::measure::arc_lines {cell corner arc} {
     lassign [settled_levels $cell $corner $arc] first last
     set tolerance [format %.6g [settle_tolerance $out_low $out_high]]
     set names [arc_figure_names $cell]
+    lappend lines {*}[Verdict $names [list "abs(settle_first - $first) < $tolerance" \
+        "abs(settle_last - $last) < $tolerance"]]
+    return "    [join $lines "\n    "]"
+}
+
+# In-session verdict of a point: it passes when every figure of NAMES is
+# there and every condition holds. The figures are printed either way.
+proc bulic::measure::Verdict {names conditions} {
+    set lines {}
     lappend lines "let found = 0"
     foreach name $names {
         lappend lines "if length($name) > 0" "    let found = found + 1" "end"
     }
-    lappend lines "if found = [llength $names]" \
-        "    if abs(settle_first - $first) < $tolerance" \
-        "        if abs(settle_last - $last) < $tolerance" \
-        "            let found = found + 1" \
-        "        end" \
-        "    end" \
-        "end"
+    set indent "    "
+    set opening [list "if found = [llength $names]"]
+    set closing [list "end"]
+    foreach condition $conditions {
+        lappend opening "${indent}if $condition"
+        set closing [linsert $closing 0 "${indent}end"]
+        append indent "    "
+    }
+    lappend lines {*}$opening "${indent}let found = found + 1" {*}$closing
     foreach name $names {
         lappend lines "print $name"
     }
@@ -88,7 +99,7 @@ proc bulic::measure::arc_lines {cell corner arc} {
         "else" \
         "    echo \"bulic point \$&index fail\"" \
         "end"
-    return "    [join $lines "\n    "]"
+    return $lines
 }
 
 proc bulic::measure::arc_figure_names {cell} {
@@ -432,29 +443,9 @@ proc bulic::measure::hidden_lines {cell corner pin side} {
         lappend lines "meas tran charge_${name}_last integ i(v$source) from=\$&first_end to=\$&stop"
         lappend names charge_${name}_first charge_${name}_last
     }
-    lappend lines "let found = 0"
-    foreach name $names {
-        lappend lines "if length($name) > 0" "    let found = found + 1" "end"
-    }
-    lappend lines "if found = [llength $names]" \
-        "    if abs(held_lowest - $level) < $glitch" \
-        "        if abs(held_highest - $level) < $glitch" \
-        "            if abs(settle_first - $level) < $tolerance" \
-        "                if abs(settle_last - $level) < $tolerance" \
-        "                    let found = found + 1" \
-        "                end" \
-        "            end" \
-        "        end" \
-        "    end" \
-        "end"
-    foreach name $names {
-        lappend lines "print $name"
-    }
-    lappend lines "if found = [expr {[llength $names] + 1}]" \
-        "    echo \"bulic point \$&index pass\"" \
-        "else" \
-        "    echo \"bulic point \$&index fail\"" \
-        "end"
+    lappend lines {*}[Verdict $names [list "abs(held_lowest - $level) < $glitch" \
+        "abs(held_highest - $level) < $glitch" "abs(settle_first - $level) < $tolerance" \
+        "abs(settle_last - $level) < $tolerance"]]
     return "    [join $lines "\n    "]"
 }
 
