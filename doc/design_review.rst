@@ -19,13 +19,16 @@ handling), and findings 24 and 25 from a review of the shared sessions as
 built at commit 3f4e36c, which drove the bench's
 procedures from scratch scripts on hand cells and on lpflow_isobufsrc_1 at
 tt_025C_1v80 and ss_100C_1v60. Findings 26 to 28 came up while release 1
-step 2 was built, from the bench's own leakage runs at four kit corners,
-from a build that ran beside the tests, and from the first run of
-``bulic check direct``. C1 to C6 come from a fresh review of the step 2
+step 2 was built: 26 from the bench's own leakage decks run at four kit
+corners and from signoff's arcs check, both at commit b08a1cd, 27 from a
+build at that commit that ran beside the tests, and 28 from the first run
+of ``bulic check direct`` and a capacitance sweep of the bench's own
+capacitance deck, both at commit ad28089. C1 to C6 come from a fresh review of the step 2
 changes (energy, leakage, capacitance ranges, the direct check, the
 leakage corner, run folders and planted faults), which drove the bench's
-procedures from scratch scripts on the built CI libraries. Its C4 to C6
-were seen on a state of the tree before the fixes were committed. The table gives each finding with its fix and
+procedures from scratch scripts on the CI libraries built at commit
+3e664dd. Its C4 to C6 were seen on that commit, before the fixes that
+followed it were committed. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 

@@ -27,9 +27,9 @@ Every arc point runs one transient with the input rising and then falling, and t
 
 Leakage is the operating-point current of each supply source times its voltage, at gmin 1e-15, for every combination of the inputs. Each state and power pin gets a leakage_power group with `when` and related_pg_pin, and cell_leakage_power is the mean over states of the sum over power pins. Power drawn from the input sources is left to the driving cell.
 
-An input that switches while the output holds its level (A of lpflow_isobufsrc_1 with SLEEP high, SLEEP with A low) still draws energy from the supplies. Every such input and state of the other inputs, found from the output's function, is run at each kit slew of the input's arc with the smallest load, through the same rising and falling windows and step rule as the arc, and the output must stay within 10 % of its swing of its level throughout (an input's edge couples a glitch of up to 63 mV into X of lpflow_isobufsrc_1 at tt) and within 1 % at the end of each window. Internal energy is the total less leakage, since no load is charged. Liberty gets one internal_power group under the input pin per state and power pin, with `when` and related_pg_pin, and rise_power and fall_power over input_transition_time alone.
+An input that switches while the output holds its level (A of lpflow_isobufsrc_1 with SLEEP high, SLEEP with A low) still draws energy from the supplies. Every such input and state of the other inputs, found from the output's function, is run at each kit slew of the input's arc with the smallest load, through the same rising and falling windows and step rule as the arc, and the output must stay within 10 % of its swing of its level throughout (an input's edge couples a glitch of up to 63 mV into X of lpflow_isobufsrc_1 at tt, in the grid session at commit c6479c9) and within 1 % at the end of each window. Internal energy is the total less leakage, since no load is charged. Liberty gets one internal_power group under the input pin per state and power pin, with `when` and related_pg_pin, and rise_power and fall_power over input_transition_time alone.
 
-Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
+Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt, in a sweep of the capacitance deck at commit ad28089), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
 
 `bin/bulic lib` writes beside each library a record (bulic_CORNER.record) with every grid point's delay, slew and energy parts and the leakage and capacitances of each cell. `bin/bulic point [--corner C] [--variant V] [--out FILE]` prints from it the tables of section 5.1 of the report (delay, output slope, input capacitance, internal energy per supply and leakage per state and supply) for each cell at the middle point of its kit grid.
 
