@@ -690,7 +690,7 @@ proc bulic::tables::characterise {cells corner variant} {
     return $work
 }
 
-# Sessions groups of the input power of a cell: for every state in which
+# Session groups of the input power of a cell: for every state in which
 # an input leaves the output where it is, that input switched at each kit
 # slew of its arc, with the arc's smallest load and step rule
 proc bulic::tables::hidden_groups {header entry} {

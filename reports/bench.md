@@ -36,3 +36,13 @@ Each arc stays well inside its budget of 6 CPU-minutes at tt. lpflow_lsbuf_lh_is
 ## 4 CI run
 
 `.ci/run` on a clean clone of commit ab60ba3, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, took 158 s on the same machine. That covers 279 tests, the CI sample (6 sessions), the corner list check and a signoff run that ended in SIGNOFF PASS.
+
+## 5 After release 1 step 2
+
+Energy, leakage, capacitance ranges and the input power of held outputs add points to the sizing and grid sessions. `make bench` at commit afe9dcf, with BULIC_JOBS=2 on the same machine while other runs shared it, gave the figures below.
+
+| Commit | Sessions | Points | CPU s | Transient s | Ratio |
+|---|---|---|---|---|---|
+| afe9dcf, with energy, leakage and input power | 6 | 837 | 193.2 | 130.0 | 1.49 |
+
+The ratio is within the bound of 1.5 by 0.01, so the margin noted in section 1 is thinner still. `.ci/run` on a clean clone of commit a3690cd, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, took 584 s. That covers 436 tests, the CI sample at tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95 (19 sessions), a signoff run that ended in SIGNOFF PASS with its three planted faults, and `bulic check direct` with 135 figures and none failed.
