@@ -739,27 +739,14 @@ proc bulic::tables::store_hidden {work_name name group outcomes} {
 proc bulic::tables::hidden_tables {cell corner record leakage} {
     set slews {}
     set points {}
-    set values {}
     foreach point [dict get $record points] {
         set plan [dict get $point plan]
-        set energy [bulic::measure::hidden_energy $cell $corner [dict get $record pin] \
-            [dict get $record side] $plan [dict get $point figures] $leakage]
         lappend slews [dict get $plan slew]
-        dict set points [dict get $plan slew] $energy
-        foreach edge {rise fall} {
-            dict for {rail parts} [dict get $energy $edge] {
-                dict lappend values [list $rail $edge] [dict get $parts internal]
-            }
-        }
+        dict set points [dict get $plan slew] [bulic::measure::hidden_energy $cell $corner \
+            [dict get $record pin] [dict get $record side] $plan [dict get $point figures] $leakage]
     }
-    set tables {}
-    foreach rail [dict keys [bulic::measure::supplies $cell]] {
-        foreach edge {rise fall} {
-            dict set tables $rail ${edge}_power [dict create index_1 $slews \
-                values [dict get $values [list $rail $edge]]]
-        }
-    }
-    return [dict create tables $tables points $points]
+    return [dict create tables [power_tables $cell [dict create index_1 $slews] \
+        [dict values $points]] points $points]
 }
 
 # Internal energy of one arc on its own grid, as {tables {PIN {rise_power
@@ -771,28 +758,37 @@ proc bulic::tables::energy_tables {cell corner record leakage} {
     set store [dict get $record store]
     set arc [dict get $record arc]
     set points {}
-    set values {}
     foreach slew $slews {
         foreach load $loads {
             set value [dict get $store [list $slew $load]]
-            set energy [bulic::measure::energy $cell $corner $arc [dict get $value plan] \
-                [dict get $value figures] $leakage]
-            dict set points [list $slew $load] $energy
-            foreach edge {rise fall} {
-                dict for {pin parts} [dict get $energy $edge] {
-                    dict lappend values [list $pin $edge] [dict get $parts internal]
-                }
+            dict set points [list $slew $load] [bulic::measure::energy $cell $corner $arc \
+                [dict get $value plan] [dict get $value figures] $leakage]
+        }
+    }
+    return [dict create tables [power_tables $cell [dict create index_1 $slews index_2 $loads] \
+        [dict values $points]] points $points]
+}
+
+# rise_power and fall_power tables of every power pin, on INDEX (index_1,
+# and index_2 for a table of two), from ENERGIES in table order, each a
+# record of bulic::measure::energy or hidden_energy
+proc bulic::tables::power_tables {cell index energies} {
+    set values {}
+    foreach energy $energies {
+        foreach edge {rise fall} {
+            dict for {pin parts} [dict get $energy $edge] {
+                dict lappend values [list $pin $edge] [dict get $parts internal]
             }
         }
     }
     set tables {}
     foreach pin [dict keys [bulic::measure::supplies $cell]] {
         foreach edge {rise fall} {
-            dict set tables $pin ${edge}_power [dict create index_1 $slews index_2 $loads \
-                values [dict get $values [list $pin $edge]]]
+            dict set tables $pin ${edge}_power [dict merge $index \
+                [dict create values [dict get $values [list $pin $edge]]]]
         }
     }
-    return [dict create tables $tables points $points]
+    return $tables
 }
 
 proc bulic::tables::fail_arc {work_name name arc_name reason} {
