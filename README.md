@@ -103,3 +103,26 @@ The repository is laid out as below.
 | extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
+
+## 7 Error histograms
+
+The error histograms show how far the library's delays and slews lie from the kit's shipped tables, for each arc class, netlist variant and corner (BULIC architecture, section 5.2). They are read from the points that signoff's reference check writes to build/signoff/bulic-VARIANT/models/reference.CORNER.csv, where each line holds the library's value and the kit's value at one index point of the kit's grid. Nothing is simulated again.
+
+    bin/bulic histograms [--runs build/signoff] [--variants "plain extracted"]
+                         [--corners "tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95"] [--out FILE]
+
+The report is printed, or written to FILE by rename. It names the command, the folders read and the commit of the work tree, and holds one table per variant and corner.
+
+An arc is classed by its table (cell_rise, cell_fall, rise_transition or fall_transition) and by one of the kinds below, which is taken from the cell's description in cells/.
+
+| Kind | Arcs |
+|---|---|
+| level-shifted LH | every arc of a level shifter of type LH |
+| level-shifted HL_LH | every arc of a level shifter of type HL_LH, which is lpflow_lsbuf_lh_hl_isowell_tap_1 with its CDL in extracted form (Design review of the BULIC architecture, finding B2) |
+| always-on | every arc of a cell whose description has the key always_on, naming its backup power pin (KAPWR of lpflow_clkbufkapwr_2) |
+| enable | an arc from the enable pin of an isolation cell |
+| data | every other arc |
+
+The error of a point is (own - kit) / |kit| in percent. A kit value below 2 ps in magnitude, the absolute floor of the specification, gives no meaningful percentage, so the point is counted as near zero with its error in ps. This happens on enable arcs, whose kit delays can be near zero or negative. The other points fall in twelve bins: below -50 %, ten bins 10 % wide from -50 % to +50 %, and +50 % and above. A value on an edge is counted in the bin above it. Each row gives the points of the class, the median and worst error over the points with a percentage (the worst with its sign, cell, arc, table and index), the bin counts and the near-zero count with the worst of those in ps. The worst is the first in file order among points of equal magnitude.
+
+Every file named by the variants and corners must exist, and the command fails on the first line it cannot read, naming file and line. The header must be exactly `cell,arc,timing_type,table,index,own_ps,kit_ps`, and a line fails with another number of fields, a value that is not a decimal number, an index that is not two grid positions, a table other than the four above, a point given twice, a cell with no description, or an arc whose FROM pin is no input or whose TO pin is no output of the cell. An empty file and a file with no point also fail. A failed run exits 1 and removes the FILE of --out, so no stale report is left.
