@@ -856,11 +856,13 @@ proc bulic::tables::next_points {work_name name arc_name} {
     }
 }
 
-# Only the plain variant is built so far
 proc bulic::tables::netlist_text {cell variant} {
     switch -- $variant {
         plain {
             return [bulic::netlist::plain $cell]
+        }
+        extracted {
+            return [bulic::extract::netlist $cell]
         }
         default {
             bulic::fail "netlist variant $variant is not built"
