@@ -103,3 +103,20 @@ The repository is laid out as below.
 | extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
+
+## 7 Extracted netlists
+
+The extracted variant simulates Magic's extraction of each kit layout with coupling capacitance, in place of the converted CDL. `bin/bulic lib --variant extracted` runs Magic once on copies of the chosen cells' layouts before its first ngspice session and writes build/extracted/sky130_fd_sc_hd__CELL.spice for each (the full subckt name, as signoff's {cell} gives it). The bench inlines that file into its decks under one comment line, and the extracted signoff configuration sets `netlist = "build/extracted/{cell}.spice"` and includes the same file, so both simulate one text. signoff judges these libraries as extracted, with a median bound of 10 % against the kit's tables. Magic must be on PATH.
+
+Each netlist must hold one subckt with the kit CDL's ports in their order, X instances of sky130_fd_pr models only and at least one capacitor above zero. Device lines are kept as Magic writes them. The capacitors are put in a fixed order, because Magic's order moves between runs, and those of a node held by capacitors alone are removed, because ngspice finds no operating point for it. Every target is removed first and written by rename once all cells have passed, so a failed extraction leaves no netlist. Extraction, sections 2 and 3, gives the rules, and tests/extract.test holds all six cells to them.
+
+The figures below come from runs at commit 22aa198 on an 8-core machine with BULIC_JOBS=2, for lpflow_isobufsrc_1 and lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80.
+
+| Run | Result |
+|---|---|
+| `bin/bulic lib --set ci --corner tt_025C_1v80 --variant extracted` | 6 sessions, 0 tables left out |
+| `bin/bulic bench --variant extracted` | 901 points, 256.0 CPU s, ratio to transient time 1.28 |
+| `bin/bulic bench --variant plain` | 837 points, 165.7 CPU s, ratio to transient time 1.47 |
+| `signoff run` on a scratch copy of the configuration with the extracted netlists at tt only | SIGNOFF PASS, reference median 6.63 % over 928 entries (lpflow_isobufsrc_1 furthest, at 7.56 %) |
+
+The extracted variant costs 1.55 times the CPU of the plain one. Most of the difference is in the grid session of lpflow_lsbuf_lh_isowell_4 (108.2 CPU s against 50.6 s), whose extracted netlist has 22 instances and 54 capacitors where the CDL has 10 devices.
