@@ -29,7 +29,7 @@ if {[catch {
         if {![file isfile $layout]} {
             error "layout copy $layout is missing"
         }
-        file delete -- $netlist $folder/$cell.ext
+        file delete -- $netlist [file join $folder $cell.ext]
 
         # extract beside the copy
         cd $folder
