@@ -126,3 +126,20 @@ An arc is classed by its table (cell_rise, cell_fall, rise_transition or fall_tr
 The error of a point is (own - kit) / |kit| in percent. A kit value below 2 ps in magnitude, the absolute floor of the specification, gives no meaningful percentage, so the point is counted as near zero with its error in ps. This happens on enable arcs, whose kit delays can be near zero or negative. The other points fall in twelve bins: below -50 %, ten bins 10 % wide from -50 % to +50 %, and +50 % and above. A value on an edge is counted in the bin above it. Each row gives the points of the class, the median and worst error over the points with a percentage (the worst with its sign, cell, arc, table and index), the bin counts and the near-zero count with the worst of those in ps. The worst is the first in file order among points of equal magnitude.
 
 Every file named by the variants and corners must exist, and the command fails on the first line it cannot read, naming file and line. The header must be exactly `cell,arc,timing_type,table,index,own_ps,kit_ps`, and a line fails with another number of fields, a value that is not a decimal number, an index that is not two grid positions, a table other than the four above, a point given twice, a cell with no description, or an arc whose FROM pin is no input or whose TO pin is no output of the cell. An empty file and a file with no point also fail. A failed run exits 1 and removes the FILE of --out, so no stale report is left.
+
+## 8 Extracted netlists
+
+The extracted variant simulates Magic's extraction of each kit layout with coupling capacitance, in place of the converted CDL. `bin/bulic lib --variant extracted` runs Magic once on copies of the chosen cells' layouts before its first ngspice session and writes build/extracted/sky130_fd_sc_hd__CELL.spice for each (the full subckt name, as signoff's {cell} gives it). The bench inlines that file into its decks under one comment line, and the extracted signoff configuration sets `netlist = "build/extracted/{cell}.spice"` and includes the same file, so both simulate one text. signoff judges these libraries as extracted, with a median bound of 10 % against the kit's tables. Magic must be on PATH.
+
+Each netlist must hold one subckt with the kit CDL's ports in their order, X instances of sky130_fd_pr models only and at least one capacitor above zero. Device lines are kept as Magic writes them. The capacitors are put in a fixed order, because Magic's order moves between runs, and those of a node held by capacitors alone are removed, because ngspice finds no operating point for it. Every target is removed first and written by rename once all cells have passed, so a failed extraction leaves no netlist. Extraction, sections 2 and 3, gives the rules, and tests/extract.test holds all six cells to them.
+
+The figures below come from runs at commit 22aa198 on an 8-core machine with BULIC_JOBS=2, for lpflow_isobufsrc_1 and lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80.
+
+| Run | Result |
+|---|---|
+| `bin/bulic lib --set ci --corner tt_025C_1v80 --variant extracted` | 6 sessions, 0 tables left out |
+| `bin/bulic bench --variant extracted` | 901 points, 256.0 CPU s, ratio to transient time 1.28 |
+| `bin/bulic bench --variant plain` | 837 points, 165.7 CPU s, ratio to transient time 1.47 |
+| `signoff run` on a scratch copy of the configuration with the extracted netlists at tt only | SIGNOFF PASS, reference median 6.63 % over 928 entries (lpflow_isobufsrc_1 furthest, at 7.56 %) |
+
+The extracted variant costs 1.55 times the CPU of the plain one. Most of the difference is in the grid session of lpflow_lsbuf_lh_isowell_4 (108.2 CPU s against 50.6 s), whose extracted netlist has 22 instances and 54 capacitors where the CDL has 10 devices.
