@@ -18,7 +18,7 @@ proc bulic::report::bench {args} {
     set folder [file join [bulic::root] build bench-cache]
     file delete -force $folder
     set bulic::ngspice::cache_folder $folder
-    set corner [bulic::tables::corner [dict get $options corner]]
+    set corner [bulic::tables::corner [dict get $options corner] [dict get $options cells]]
     set results [bulic::tables::characterise [dict get $options cells] $corner [dict get $options variant]]
     file delete -force $folder
 
@@ -730,7 +730,6 @@ proc bulic::report::Table {path text item where kind templates} {
 # record that bin/bulic lib wrote beside the library.
 proc bulic::report::point {args} {
     set options [Options point $args [dict create corner tt_025C_1v80 variant plain out ""]]
-    set corner [bulic::tables::corner [dict get $options corner]]
     set variant [dict get $options variant]
     set library [bulic::liberty::path [dict get $options corner] $variant]
     set path [bulic::liberty::record_path $library]
@@ -754,11 +753,18 @@ proc bulic::report::point {args} {
         A rising and X falling.\
         Internal energy is the total less the switch part (C V squared of the load on\
         an output rise, on the rail that charges it) and less leakage."
-    set table 0
+    set records {}
     foreach line [split [string trimright $text \n] \n] {
         if {[catch {lassign $line name record; dict size $record}] || [llength $line] != 2} {
             bulic::fail "$path holds a line that is not a cell record"
         }
+        lappend records $name $record
+    }
+
+    # a shifted corner's rails follow the cells of its record
+    set corner [bulic::tables::corner [dict get $options corner] [dict keys $records]]
+    set table 0
+    foreach {name record} $records {
         lappend lines {*}[CellTables $corner $name $record table]
     }
     set report "[join $lines \n]\n"

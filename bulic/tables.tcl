@@ -35,33 +35,163 @@ proc bulic::tables::unit_scale {unit} {
     return [expr {$number * [dict get $prefixes $prefix]}]
 }
 
-# A corner is one kit Liberty file, read for its header; OVERRIDES replaces
-# rail voltages by voltage_map name, as the shifted corners need.
-proc bulic::tables::corner {corner_name {overrides {}} {name ""}} {
+# A kit corner is one kit Liberty file, read for its header. A shifted
+# corner is named as its kit corner with _lh or _hl added, and its CELLS
+# decide which rails move, so its facts need them.
+proc bulic::tables::corner {name {cells {}}} {
     variable kit
-    set libfile [bulic::kit::libfile $kit $corner_name]
+    set kit_corner $name
+    set shift ""
+    regexp {^(.+)_(lh|hl)$} $name -> kit_corner shift
+    set libfile [bulic::kit::libfile $kit $kit_corner]
     set header [bulic::kit::header $libfile]
     set conditions [dict get $header operating_conditions [dict get $header default_operating_conditions]]
     set rails [dict get $header voltage_map]
-    dict for {rail volts} $overrides {
-        if {![dict exists $rails $rail]} {
-            bulic::fail "corner $corner_name has no rail $rail to override"
+    set voltage [dict get $conditions voltage]
+
+    if {$shift ne ""} {
+        if {$cells eq {}} {
+            bulic::fail "corner $name is shifted by its cells, and none was given"
         }
-        dict set rails $rail $volts
+        set shifters {}
+        foreach cell_name $cells {
+            lappend shifters [bulic::cells::load $cell_name] \
+                [bulic::kit::cell $libfile [bulic::cells::subckt $cell_name]]
+        }
+        set rails [shifted_rails $name $shift $rails $shifters]
+        if {![dict exists $rails VPWR]} {
+            bulic::fail "corner $name has no VPWR for its operating voltage"
+        }
+
+        # The library states its own conditions, at the shifted VPWR, so
+        # that no reader takes the kit corner's voltage for it
+        set voltage [dict get $rails VPWR]
+        dict set conditions voltage $voltage
+        dict set header operating_conditions [dict create $name $conditions]
+        dict set header default_operating_conditions $name
+        dict set header nom_voltage $voltage
     }
-    if {$name eq ""} {
-        set name $corner_name
+
+    set shifted {}
+    dict for {rail volts} $rails {
+        if {$volts != [dict get $header voltage_map $rail]} {
+            dict set shifted $rail $volts
+        }
     }
     return [dict create \
         name        $name \
-        kit_corner  $corner_name \
+        kit_corner  $kit_corner \
         libfile     $libfile \
         header      $header \
         process     [bulic::kit::process $header] \
         temperature [dict get $conditions temperature] \
-        voltage     [dict get $conditions voltage] \
+        voltage     $voltage \
         rails       $rails \
+        shifted     $shifted \
         models      [bulic::kit::path $kit models]]
+}
+
+# Rails of a shifted corner from the kit's RAILS. At an lh corner the input
+# rail of every shifter sits at the lower end of its kit cell's
+# input_voltage_range. At an hl corner the output rail sits at the lower
+# end of output_voltage_range and the input rail at the kit's value.
+# SHIFTERS alternates cell descriptions and their kit cells. A rail that two
+# cells would set to different values fails.
+proc bulic::tables::shifted_rails {name shift rails shifters} {
+    switch -- $shift {
+        lh {
+            set types {LH HL_LH}
+            set moved input_voltage_range
+            set held {}
+        }
+        hl {
+            set types {HL HL_LH}
+            set moved output_voltage_range
+            set held input_voltage_range
+        }
+        default {
+            bulic::fail "corner $name: shift $shift is neither lh nor hl"
+        }
+    }
+
+    set kit_rails $rails
+    set setters {}
+    foreach {cell kit_cell} $shifters {
+        set cell_name [dict get $cell name]
+        if {![dict exists $cell level_shifter]} {
+            bulic::fail "$cell_name is no level shifter, so it has no place at corner $name"
+        }
+        set type [dict get $cell level_shifter type]
+        if {$type ni $types} {
+            bulic::fail "$cell_name shifts $type, so it has no place at corner $name"
+        }
+        set ends [dict get $kit_cell $moved]
+        if {[llength $ends] != 2} {
+            bulic::fail "kit cell of $cell_name has no $moved, so corner $name has no rail for it"
+        }
+
+        set settings {}
+        foreach rail [range_rails $cell $moved] {
+            lappend settings $rail [lindex $ends 0]
+        }
+        foreach range $held {
+            foreach rail [range_rails $cell $range] {
+                lappend settings $rail kit
+            }
+        }
+        foreach {rail volts} $settings {
+            if {![dict exists $kit_rails $rail]} {
+                bulic::fail "corner $name: rail $rail of $cell_name is not in the kit's voltage_map"
+            }
+            if {$volts eq "kit"} {
+                set volts [dict get $kit_rails $rail]
+            }
+            if {[dict exists $setters $rail]} {
+                lassign [dict get $setters $rail] other other_volts
+                if {$other_volts != $volts} {
+                    bulic::fail "corner $name: $other sets $rail to $other_volts V and $cell_name to $volts V"
+                }
+            }
+            dict set setters $rail [list $cell_name $volts]
+            dict set rails $rail $volts
+        }
+    }
+    return $rails
+}
+
+# Voltage names of the rails that a shifter range moves: the input rail for
+# input_voltage_range, the output's power rail for output_voltage_range,
+# each with the well that biases it
+proc bulic::tables::range_rails {cell range} {
+    switch -- $range {
+        input_voltage_range {
+            set pin [dict get $cell level_shifter input_rail]
+        }
+        output_voltage_range {
+            set pin [dict get $cell outputs [bulic::decks::output_pin $cell] power]
+        }
+        default {
+            bulic::fail "$range is no shifter range"
+        }
+    }
+    set pins [list $pin]
+    if {[dict exists $cell pg_pins $pin related_bias_pin]} {
+        lappend pins [dict get $cell pg_pins $pin related_bias_pin]
+    }
+    return [lmap pin $pins {dict get $cell pg_pins $pin voltage_name}]
+}
+
+# Ranges that a functional run must pass before they are written: the input
+# range of every shifter, and the output range of one that shifts down
+proc bulic::tables::checked_ranges {cell} {
+    if {![dict exists $cell level_shifter]} {
+        return {}
+    }
+    set ranges input_voltage_range
+    if {[dict get $cell level_shifter type] in {HL HL_LH}} {
+        lappend ranges output_voltage_range
+    }
+    return $ranges
 }
 
 # ---------------------------------------------------------------------------

@@ -235,8 +235,8 @@ test decks-rails-1 {every pg_pin gets one source at its voltage_map value} -body
 } -result {{LOWLVPWR VGND VNB VPB VPWR} {LOWLVPWR VGND VNB VPB VPWR}\
     {{LOWLVPWR 1 1} {VPWR 1 1} {VGND 1 1} {VPB 1 1} {VNB 1 1}}}
 
-test decks-rails-2 {LOWLVPWR comes from the corner and sets the input's high level} -body {
-    set deck [shifter_deck [bulic::tables::corner tt_025C_1v80 {LOWLVPWR 1.2}]]
+test decks-rails-2 {LOWLVPWR comes from the shifted corner and sets the input's high level} -body {
+    set deck [shifter_deck [bulic::tables::corner tt_025C_1v80_lh lpflow_lsbuf_lh_isowell_4]]
     set sources [fixed_sources $deck]
     regexp -line {^\s*let wave\[1\] = (\S+)$} $deck -> low
     regexp -line {^\s*let wave\[5\] = (\S+)$} $deck -> high

@@ -12,7 +12,7 @@ package require bulic
 # corner LOWLVPWR equals VPWR, so a threshold on the wrong rail would not
 # show there.
 set cell [bulic::cells::load lpflow_lsbuf_lh_isowell_4]
-set corner [bulic::tables::corner tt_025C_1v80 {LOWLVPWR 1.2} shifted_lh]
+set corner [bulic::tables::corner tt_025C_1v80_lh lpflow_lsbuf_lh_isowell_4]
 set header [dict get $corner header]
 set arc [lindex [dict get $cell arcs] 0]
 set netlist [bulic::netlist::plain $cell]

@@ -304,10 +304,6 @@ test tables-7.1 {tt corner follows the kit header} -body {
         [expr {[dict get $corner rails] eq [dict get $header voltage_map]}]
 } -result {tt 1 1 1}
 
-test tables-7.2 {override of a rail the kit lacks} -body {
-    bulic::tables::corner tt_025C_1v80 {nokit_rail 1.2}
-} -returnCodes error -errorCode BULIC -match glob -result {*no rail nokit_rail*}
-
 test tables-8.1 {capacitance ranges take the least and greatest of each edge, in either order} -body {
     set first  {rise_capacitance 1.2e-15 fall_capacitance 0.9e-15}
     set second {rise_capacitance 1.0e-15 fall_capacitance 1.1e-15}
