@@ -243,12 +243,12 @@ proc bulic::decks::capacitance_timing {header slew} {
 # ---------------------------------------------------------------------------
 
 # GROUPS run in turn in one ngspice session, so the model library is loaded
-# once. Each is a dict with kind (arc, hidden, capacitance or leakage) and
-# points; arc, hidden and capacitance groups name their arc, a capacitance
-# group its pin, a hidden group the side state at which the arc's input
-# leaves the output where it is, and the points of a leakage group are
-# input states. Points are numbered
-# through the session in group order.
+# once. Each is a dict with kind (arc, hidden, capacitance, leakage or
+# functional) and points; arc, hidden, capacitance and functional groups
+# name their arc, a capacitance group its pin, a hidden group the side state
+# at which the arc's input leaves the output where it is, a functional group
+# its range, end and the rails it moves, and the points of a leakage group
+# are input states. Points are numbered through the session in group order.
 proc bulic::decks::session {cell corner variant netlist title groups} {
     variable options
     set texts {}
@@ -270,6 +270,12 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
                     lappend texts [leakage_group $cell $corner $state $index]
                     incr index
                 }
+            }
+            functional {
+                if {[llength $points] != 1} {
+                    bulic::fail "a functional group holds one point, not [llength $points]"
+                }
+                lappend texts [functional_group $cell $corner $group $first]
             }
             capacitance {
                 if {[llength $points] != 1} {
@@ -357,6 +363,48 @@ proc bulic::decks::capacitance_group {cell corner arc pin point index} {
         fall_wave     [format "0 %s %s %s %.9e %s" $high $start $high $fall_end $low] \
         rise_measures [bulic::measure::capacitance_line $cell $corner $pin rise $start [dict get $point rise_ramp]] \
         fall_measures [bulic::measure::capacitance_line $cell $corner $pin fall $start [dict get $point fall_ramp]]]]
+}
+
+# One end of a shifter range: the range's rails move to the end, A rises
+# and falls between the levels of its own rail there, and every rail goes
+# back to the corner's value before the next group.
+proc bulic::decks::functional_group {cell corner group index} {
+    set point [lindex [dict get $group points] 0]
+    set moved [bulic::measure::functional_corner $corner $group]
+    set arc [dict get $group arc]
+    set pin [dict get $arc from]
+    lassign [pin_swing $cell $moved $pin] low high
+
+    set moves {}
+    set restores {}
+    set volts [rail_voltages $cell $corner]
+    dict for {pg_pin value} [rail_voltages $cell $moved] {
+        if {$value != [dict get $volts $pg_pin]} {
+            lappend moves "alter v$pg_pin dc = $value"
+            lappend restores "alter v$pg_pin dc = [dict get $volts $pg_pin]"
+        }
+    }
+    if {$moves eq {}} {
+        set moves [list "* every rail of the range is at this end already"]
+        set restores [list "* no rail to put back"]
+    }
+
+    set rise_end [expr {[dict get $point rise_start] + [dict get $point rise_ramp]}]
+    set fall_end [expr {[dict get $point fall_start] + [dict get $point fall_ramp]}]
+    return [fill [template functional] [dict create \
+        range    [dict get $group range] \
+        end      [dict get $group end] \
+        index    $index \
+        sides    [side_lines $cell $moved $pin [dict get $arc side]] \
+        moves    [join $moves \n] \
+        restores [join $restores \n] \
+        load     [dict get $point load] \
+        pin      $pin \
+        wave     [format "0 %s %s %s %.9e %s %s %s %.9e %s" $low [dict get $point rise_start] $low \
+                      $rise_end $high [dict get $point fall_start] $high $fall_end $low] \
+        step     [dict get $point step] \
+        stop     [dict get $point stop] \
+        measures [bulic::measure::functional_lines $group]]]
 }
 
 # Operating point of one input state, each input at its rail

@@ -190,11 +190,10 @@ proc bulic::liberty::cell_text {corner result scales} {
         lappend out "        is_level_shifter : true;"
         lappend out "        level_shifter_type : [dict get $shifter type];"
         foreach name {input_voltage_range output_voltage_range} {
-            set range [dict get $kit_cell $name]
-            if {[llength $range] != 2} {
-                bulic::fail "kit cell [dict get $kit_cell name] has no $name"
+            lassign [bulic::measure::range_verdict $result $name] verdict range
+            if {$verdict eq "pass"} {
+                lappend out "        $name ([number [lindex $range 0]], [number [lindex $range 1]]);"
             }
-            lappend out "        $name ([number [lindex $range 0]], [number [lindex $range 1]]);"
         }
     }
     if {[dict exists $cell isolation]} {
@@ -407,6 +406,11 @@ proc bulic::liberty::build {corner variant cells out} {
         incr left_out [expr {4 * [dict size [dict get $result arcs]]}]
         foreach failure [dict get $result failures] {
             puts "left out $name at [dict get $corner name] ($variant): $failure"
+        }
+    }
+    dict for {name result} $results {
+        foreach line [bulic::measure::range_lines $name $corner $variant $result] {
+            puts $line
         }
     }
     if {$written == 0} {

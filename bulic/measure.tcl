@@ -472,3 +472,144 @@ proc bulic::measure::glitch_tolerance {low high} {
     variable glitch_share
     return [expr {abs($high - $low) * $glitch_share}]
 }
+
+# ---------------------------------------------------------------------------
+# Functional run at the ends of a shifter range
+# ---------------------------------------------------------------------------
+
+# One group per end of every checked range of a shifter, with the range's
+# rails at that end and every other rail at the corner. A rises and falls
+# at the largest kit slew of its arc into the smallest kit load, with the
+# long windows of the sizing points, so X has long settled in each window.
+# A range that the kit cell lacks gets no group, and its verdict says so.
+proc bulic::measure::functional_groups {corner entry} {
+    set cell [dict get $entry cell]
+    set groups {}
+    foreach range [bulic::tables::checked_ranges $cell] {
+        set ends [dict get $entry kit_cell $range]
+        if {[llength $ends] != 2} {
+            continue
+        }
+        set arc [bulic::tables::capacitance_arc $cell [dict get $cell level_shifter data]]
+        set record [dict get $entry arcs [bulic::tables::arc_name $arc]]
+        set slew [lindex [dict get $record kit_slews] end]
+        set point [dict merge [bulic::decks::sizing_timing [dict get $corner header] $slew] \
+            [dict create slew $slew load [lindex [dict get $record loads] 0]]]
+        foreach end {low high} volts $ends {
+            set rails {}
+            foreach rail [bulic::tables::range_rails $cell $range] {
+                dict set rails $rail $volts
+            }
+            lappend groups [dict create kind functional range $range end $end arc $arc \
+                rails $rails points [list $point]]
+        }
+    }
+    return $groups
+}
+
+# The corner as a functional point sees it, with its range's rails moved
+proc bulic::measure::functional_corner {corner group} {
+    dict for {rail volts} [dict get $group rails] {
+        if {![dict exists $corner rails $rail]} {
+            bulic::fail "corner [dict get $corner name] has no rail $rail to move"
+        }
+        dict set corner rails $rail $volts
+    }
+    return $corner
+}
+
+# X before A moves, at the end of the high window and at the end of the
+# run. The session checks only that the three were measured, so that a miss
+# comes back with its levels for functional_point to name.
+proc bulic::measure::functional_lines {group} {
+    set to [dict get $group arc to]
+    set point [lindex [dict get $group points] 0]
+    set last [expr {[dict get $point stop] - [dict get $point step]}]
+    set lines {}
+    foreach name {functional_start functional_rise functional_fall} \
+            at [list [dict get $point rise_start] [dict get $point fall_start] [format %.6e $last]] {
+        lappend lines "meas tran $name find v($to) at=$at"
+    }
+    lappend lines {*}[Verdict {functional_start functional_rise functional_fall} {}]
+    return [join $lines \n]
+}
+
+# The figures of a functional point once X is seen at its level before A
+# rises, after it rises and after it falls, each within the settling
+# tolerance of the output's swing at the point's rails
+proc bulic::measure::functional_point {cell corner group figures} {
+    set moved [functional_corner $corner $group]
+    set arc [dict get $group arc]
+    set from [dict get $arc from]
+    set to [dict get $arc to]
+    lassign [bulic::decks::pin_swing $cell $moved $to] low high
+    set tolerance [settle_tolerance $low $high]
+    lassign [settled_levels $cell $moved $arc] first last
+    foreach name {functional_start functional_rise functional_fall} \
+            expected [list $last $first $last] \
+            moment [list "before $from rises" "after $from rises" "after $from falls"] {
+        if {![dict exists $figures $name]} {
+            bulic::fail "figure $name missing"
+        }
+        set value [dict get $figures $name]
+        if {![string is double -strict $value]} {
+            bulic::fail "figure $name is not a number: $value"
+        }
+        if {abs($value - $expected) >= $tolerance} {
+            bulic::fail [format "%s is %.4g V %s, not within %.4g V of %.4g V" \
+                $to $value $moment $tolerance $expected]
+        }
+    }
+    return $figures
+}
+
+# Verdict of one range of a characterised cell: {pass {LOW HIGH}} when the
+# kit cell gives it and its functional run passed at both ends or none is
+# due, {fail REASON} when a run failed or is missing, and {none {}} when the
+# cell is no shifter
+proc bulic::measure::range_verdict {result range} {
+    set cell [dict get $result cell]
+    if {![dict exists $cell level_shifter]} {
+        return {none {}}
+    }
+    set ends [dict get $result kit_cell $range]
+    if {[llength $ends] != 2} {
+        return [list fail "the kit cell gives no $range"]
+    }
+    if {$range ni [bulic::tables::checked_ranges $cell]} {
+        return [list pass $ends]
+    }
+    foreach end {low high} volts $ends {
+        set where "[join [bulic::tables::range_rails $cell $range] { and }] at $volts V"
+        if {![dict exists $result functional [list $range $end]]} {
+            return [list fail "no functional run with $where"]
+        }
+        lassign [dict get $result functional [list $range $end]] verdict reason
+        if {$verdict ne "pass"} {
+            return [list fail "functional run with $where failed: $reason"]
+        }
+    }
+    return [list pass $ends]
+}
+
+# Build lines of a cell's ranges: each one written, and each one left out
+# with its reason
+proc bulic::measure::range_lines {name corner variant result} {
+    set lines {}
+    foreach range {input_voltage_range output_voltage_range} {
+        lassign [range_verdict $result $range] verdict value
+        switch -- $verdict {
+            pass {
+                set how "functional run passed at both ends"
+                if {$range ni [bulic::tables::checked_ranges [dict get $result cell]]} {
+                    set how "as the kit cell gives it, no functional run due"
+                }
+                lappend lines [format "%-28s %s %s V to %s V, %s" $name $range {*}$value $how]
+            }
+            fail {
+                lappend lines "left out $range of $name at [dict get $corner name] ($variant): $value"
+            }
+        }
+    }
+    return $lines
+}

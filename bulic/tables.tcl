@@ -422,6 +422,9 @@ proc bulic::tables::point_outcome {cell corner group result index} {
         leakage {
             set status [catch {bulic::measure::leakage $cell $corner $figures} value]
         }
+        functional {
+            set status [catch {bulic::measure::functional_point $cell $corner $group $figures} value]
+        }
     }
     if {$status} {
         return [list fail $value]
@@ -644,12 +647,18 @@ proc bulic::tables::characterise {cells corner variant} {
         }
         lappend session_groups [dict create kind leakage points [bulic::measure::states $cell]]
         lappend session_groups {*}$range_groups
+        lappend session_groups {*}[bulic::measure::functional_groups $corner $entry]
         dict set sessions $name.sizing [dict create cell $name title sizing groups $session_groups]
     }
     set outcomes [run_sessions $work $corner $variant $sessions]
     dict for {tag session} $sessions {
         set name [dict get $session cell]
         foreach group [dict get $session groups] list [dict get $outcomes $tag] {
+            if {[dict get $group kind] eq "functional"} {
+                dict set work $name functional [list [dict get $group range] [dict get $group end]] \
+                    [lindex $list 0]
+                continue
+            }
             set failed {}
             set figures {}
             foreach outcome $list {

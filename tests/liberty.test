@@ -199,8 +199,16 @@ proc handResult {name} {
         dict set hidden [list [dict get $held pin] [dict get $held side]] [dict merge $held \
             [dict create power [dict create tables $tables points {}]]]
     }
+
+    # a functional run passed at both ends of every range it checks
+    set functional {}
+    foreach range [bulic::tables::checked_ranges $cell] {
+        foreach end {low high} {
+            dict set functional [list $range $end] {pass {}}
+        }
+    }
     return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins \
-        leakage $leakage hidden $hidden failures {}]
+        leakage $leakage hidden $hidden functional $functional failures {}]
 }
 
 set isolation lpflow_isobufsrc_1
