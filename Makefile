@@ -16,6 +16,7 @@ lib:
 ci-lib:
 	$(TCLSH) bin/bulic lib --set ci
 
+# the committed set files of signoff
 corners:
 	$(TCLSH) bin/bulic corners --set ci
 
@@ -26,8 +27,17 @@ test:
 bench:
 	$(TCLSH) bin/bulic bench
 
+# every configuration of the set, each for every variant of its group
 signoff:
-	signoff run signoff/bulic.toml -D variant=$(VARIANT)
+	@runs="$$($(TCLSH) bin/bulic configurations --set $(SET))" || exit 1; \
+	printf '%s\n' "$$runs" | { \
+	    status=0; \
+	    while read -r configuration variant; do \
+	        echo "signoff run $$configuration -D set=$(SET) -D variant=$$variant"; \
+	        signoff run $$configuration -D set=$(SET) -D variant=$$variant </dev/null || status=1; \
+	    done; \
+	    exit $$status; \
+	}
 
 # committed Liberty samples, compared with their rebuild by signoff
 samples:

@@ -159,7 +159,9 @@ proc bulic::cells::load {name} {
     return $cell
 }
 
-# Named sets of cells, corners and variants from cells/sets.tcl
+# A named set from cells/sets.tcl: a dict of groups, each one signoff
+# configuration with its corners, variants and cells. A corner belongs to
+# one group of a set, because its library holds the cells of one group.
 proc bulic::cells::set_named {name} {
     variable folder
     set path [file join $folder sets.tcl]
@@ -170,13 +172,94 @@ proc bulic::cells::set_named {name} {
     if {![dict exists $sets $name]} {
         bulic::fail "no cell set named $name"
     }
-    set entry [dict get $sets $name]
-    foreach key {corners variants cells} {
-        if {![dict exists $entry $key] || [dict get $entry $key] eq {}} {
-            bulic::fail "cell set $name has no $key"
+    set groups [dict get $sets $name]
+    Dict "cell set $name" $groups
+    if {[dict size $groups] == 0} {
+        bulic::fail "cell set $name has no group"
+    }
+    set owners {}
+    set result {}
+    dict for {group entry} $groups {
+        set where "cell set $name group $group"
+        if {![regexp {^[a-z]+$} $group]} {
+            bulic::fail "cell set $name: group name '$group' is not lower-case letters"
+        }
+        Dict $where $entry
+        foreach key [dict keys $entry] {
+            if {$key ni {corners variants cells}} {
+                bulic::fail "$where has unknown key $key"
+            }
+        }
+        foreach key {corners variants cells} {
+            if {![dict exists $entry $key] || [dict get $entry $key] eq {}} {
+                bulic::fail "$where has no $key"
+            }
+            if {[catch {lrange [dict get $entry $key] 0 end} values]} {
+                bulic::fail "$where: $key is not a list"
+            }
+            dict set entry $key $values
+        }
+        foreach corner [dict get $entry corners] {
+            if {[dict exists $owners $corner]} {
+                bulic::fail "cell set $name holds corner $corner in groups\
+                    [dict get $owners $corner] and $group"
+            }
+            dict set owners $corner $group
+        }
+        dict set result $group [dict create corners [dict get $entry corners] \
+            variants [dict get $entry variants] cells [dict get $entry cells]]
+    }
+    return $result
+}
+
+# The groups of set NAME that FILTERS (group, corners, variants, cells, each
+# a list, empty for all) leave, each narrowed to what the filters name. A
+# filter value that no group holds fails.
+proc bulic::cells::set_chosen {name filters} {
+    set groups [set_named $name]
+    set chosen {}
+    dict for {group entry} $groups {
+        if {[dict get $filters group] ne {} && $group ni [dict get $filters group]} {
+            continue
+        }
+        foreach key {corners variants cells} {
+            set wanted [dict get $filters $key]
+            if {$wanted ne {}} {
+                dict set entry $key [lmap value [dict get $entry $key] {
+                    if {$value ni $wanted} continue
+                    set value
+                }]
+            }
+        }
+        if {[dict get $entry corners] ne {} && [dict get $entry variants] ne {}
+                && [dict get $entry cells] ne {}} {
+            dict set chosen $group $entry
         }
     }
-    return $entry
+    foreach key {group corners variants cells} {
+        foreach value [dict get $filters $key] {
+            set found 0
+            dict for {group entry} $chosen {
+                if {$key eq "group" ? $group eq $value : $value in [dict get $entry $key]} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                bulic::fail "no group of cell set $name holds [string trimright $key s] $value\
+                    with the other choices"
+            }
+        }
+    }
+    return $chosen
+}
+
+# signoff configuration of a group: the kit corners have the project's own,
+# every other group one named after it
+proc bulic::cells::configuration {group} {
+    if {$group eq "kit"} {
+        return signoff/bulic.toml
+    }
+    return signoff/bulic-$group.toml
 }
 
 # ---------------------------------------------------------------------------

@@ -71,22 +71,24 @@ proc bulic::checks::direct {args} {
         }
         dict set options $key $value
     }
-    set chosen [bulic::cells::set_named [dict get $options set]]
+    set groups [bulic::cells::set_named [dict get $options set]]
 
-    # every library must be there before any is read
+    # every library of every group must be there before any is read
     set paths {}
-    foreach corner_name [dict get $chosen corners] {
-        foreach variant [dict get $chosen variants] {
-            set path [bulic::liberty::path $corner_name $variant]
-            if {![file isfile $path]} {
-                bulic::fail "library $path does not exist, so $corner_name $variant cannot be checked"
+    dict for {group chosen} $groups {
+        foreach corner_name [dict get $chosen corners] {
+            foreach variant [dict get $chosen variants] {
+                set path [bulic::liberty::path $corner_name $variant]
+                if {![file isfile $path]} {
+                    bulic::fail "library $path does not exist, so $corner_name $variant cannot be checked"
+                }
+                lappend paths $corner_name $variant $path [dict get $chosen cells]
             }
-            lappend paths $corner_name $variant $path
         }
     }
     set jobs {}
-    foreach {corner_name variant path} $paths {
-        lappend jobs [dict create corner [bulic::tables::corner $corner_name] variant $variant \
+    foreach {corner_name variant path cells} $paths {
+        lappend jobs [dict create corner [bulic::tables::corner $corner_name $cells] variant $variant \
             path $path library [bulic::report::library $path]]
     }
 

@@ -1,17 +1,35 @@
 # ---------------------------------------------------------------------------
-# sets.tcl : cell, corner and variant sets of make lib and CI
+# sets.tcl : cell, corner and variant groups of make lib and CI
 # ---------------------------------------------------------------------------
 
-# default is what make lib builds. ci is the fixed sample that every landing
-# characterises afresh and hands to signoff.
+# A set is a dict of groups, and each group is judged by one signoff
+# configuration, which takes every cell of the group at every corner of it.
+# The kit group holds the corners named by their kit library. The lh and hl
+# groups hold the shifted corners and only the shifters that these corners
+# are made for. default is what make lib builds, and ci the fixed sample
+# that every landing characterises afresh and hands to signoff, one line a
+# group.
 dict create \
     default {
-        corners  {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
-        variants {plain}
-        cells    {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4}
+        kit {
+            corners  {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95}
+            variants {plain extracted}
+            cells    {lpflow_isobufsrc_1 lpflow_isobufsrc_8 lpflow_inputiso1n_1
+                      lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
+                      lpflow_clkbufkapwr_2}
+        }
+        lh {
+            corners  {tt_025C_1v80_lh}
+            variants {plain extracted}
+            cells    {lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1}
+        }
+        hl {
+            corners  {tt_025C_1v80_hl}
+            variants {plain extracted}
+            cells    {lpflow_lsbuf_lh_hl_isowell_tap_1}
+        }
     } \
     ci {
-        corners  {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95}
-        variants {plain}
-        cells    {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4}
+        kit {corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95} variants plain cells {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4}}
+        lh  {corners tt_025C_1v80_lh                          variants plain cells {lpflow_lsbuf_lh_isowell_4}}
     }

@@ -278,37 +278,4 @@ test cells-6.8 {description of a cell that the kit does not hold fails} -setup {
     removeDirectory cells_bad
 } -match glob -result {BULIC {subckt sky130_fd_sc_hd__nokit_cell not found in *.cdl}}
 
-# ---------------------------------------------------------------------------
-# Sets
-# ---------------------------------------------------------------------------
-
-test cells-7.1 {the CI sample names described cells and kit corners} -body {
-    set sample [bulic::cells::set_named ci]
-    set unknown {}
-    foreach name [dict get $sample cells] {
-        if {$name ni [bulic::cells::names]} {
-            lappend unknown $name
-        }
-    }
-    foreach corner [dict get $sample corners] {
-        bulic::kit::libfile sky130_fd_sc_hd $corner
-    }
-    set unknown
-} -result {}
-
-test cells-7.2 {an unknown set fails} -body {
-    failure {bulic::cells::set_named nokit_set}
-} -match glob -result {BULIC {no cell set named nokit_set}}
-
-test cells-7.3 {a set without cells fails} -setup {
-    set folder [makeDirectory cells_sets]
-    writeCell $folder sets {dict create ci {corners tt_025C_1v80 variants plain cells {}}}
-    set bulic::cells::folder $folder
-} -body {
-    failure {bulic::cells::set_named ci}
-} -cleanup {
-    set bulic::cells::folder $cellsFolder
-    removeDirectory cells_sets
-} -match glob -result {BULIC {cell set ci has no cells}}
-
 cleanupTests

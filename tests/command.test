@@ -119,4 +119,111 @@ test command-3 {a read-only build folder gives one line naming a folder in it} -
     file delete -force $project
 } -result {1 1 1}
 
+# ---------------------------------------------------------------------------
+# Set files and signoff runs
+# ---------------------------------------------------------------------------
+
+set casesFolder [file join [file dirname [file normalize [info script]]] cases sets]
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A project copy whose sets are those of tests/cases/sets
+proc sets_project {name} {
+    global casesFolder
+    set project [project_copy $name]
+    file copy [file join [bulic::root] signoff] $project
+    file delete -force [file join $project signoff sets]
+    file copy -force [file join $casesFolder sets.tcl] [file join $project cells sets.tcl]
+    return $project
+}
+
+# Runs bin/bulic with ARGUMENTS in PROJECT: exit code, stdout and stderr
+proc run_bulic {project args} {
+    set command [list timeout 120 [info nameofexecutable] [file join $project bin bulic] {*}$args]
+    set errors [makeFile "" command_stderr.txt]
+    set code [catch {exec {*}$command 2> $errors} output options]
+    set exit 0
+    if {$code} {
+        set details [dict get $options -errorcode]
+        set exit [expr {[lindex $details 0] eq "CHILDSTATUS" ? [lindex $details 2] : "error: $output"}]
+    }
+    regsub {\n?child process exited abnormally$} $output "" output
+    set stderr [string trim [read_text $errors]]
+    removeFile command_stderr.txt
+    return [list $exit [string trim $output] $stderr]
+}
+
+test command-4 {corners writes one file a group, as tests/cases/sets holds them, and removes stale ones} -setup {
+    set project [sets_project command_corners]
+    set out [file join $project out]
+    write_text [file join $out small-old.toml] "stale\n"
+    write_text [file join $out other-kit.toml] "another set\n"
+} -body {
+    lassign [run_bulic $project corners --set small --folder out] exit output
+    lassign [run_bulic $project corners --set ci --folder out] ci_exit
+    set same {}
+    foreach file {small-kit.toml small-lh.toml ci-lh.toml} {
+        lappend same [expr {[read_text [file join $out $file]] eq [read_text [file join $casesFolder $file]]}]
+    }
+    list $exit $ci_exit [split $output \n] $same [lsort [glob -tails -directory $out *]]
+} -cleanup {
+    file delete -force $project
+} -result {0 0 {{wrote out/small-kit.toml} {wrote out/small-lh.toml} {removed out/small-old.toml}} {1 1 1}\
+    {ci-lh.toml other-kit.toml small-kit.toml small-lh.toml}}
+
+test command-5 {a set whose corner cannot be built writes no file and keeps the one before} -setup {
+    set project [sets_project command_broken]
+    set out [file join $project out]
+    write_text [file join $out broken-kit.toml] "before\n"
+} -body {
+    lassign [run_bulic $project corners --set broken --folder out] exit output errors
+    list $exit $output $errors [glob -tails -directory $out *] [read_text [file join $out broken-kit.toml]]
+} -cleanup {
+    file delete -force $project
+} -result {1 {} {bulic: lpflow_isobufsrc_1 is no level shifter, so it has no place at corner tt_025C_1v80_lh}\
+    broken-kit.toml {before
+}}
+
+test command-6 {configurations names each group's configuration once per variant} -setup {
+    set project [sets_project command_configurations]
+} -body {
+    list [run_bulic $project configurations --set small] \
+        [run_bulic $project configurations --set nokit_set]
+} -cleanup {
+    file delete -force $project
+} -result {{0 {signoff/bulic.toml plain
+signoff/bulic.toml extracted
+signoff/bulic-lh.toml plain} {}} {1 {} {bulic: no cell set named nokit_set}}}
+
+test command-7 {a group without its configuration fails} -setup {
+    set project [sets_project command_no_configuration]
+    file delete [file join $project signoff bulic-lh.toml]
+} -body {
+    run_bulic $project configurations --set small
+} -cleanup {
+    file delete -force $project
+} -result {1 {} {bulic: group lh has no signoff configuration signoff/bulic-lh.toml}}
+
+test command-8 {lib with a corner that no group holds fails before it removes or builds anything} -setup {
+    set project [sets_project command_lib_corner]
+    set stale [stale_library $project]
+} -body {
+    lassign [run_bulic $project lib --set small --corner ff_n40C_1v95] exit output errors
+    list $exit $errors [file exists $stale]
+} -cleanup {
+    file delete -force $project
+} -result {1 {bulic: no group of cell set small holds corner ff_n40C_1v95 with the other choices} 1}
+
 cleanupTests
