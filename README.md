@@ -11,7 +11,7 @@ Two commands set the bench to work.
     make lib     # characterise the default set and write build/lib/VARIANT/CORNER/*.lib
     make test    # run the tests; the last line reads "N passed, N failed"
 
-`make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff` judges the written libraries.
+`make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff SET=NAME` judges the written libraries of a set, running signoff on every configuration and variant of it.
 
 `bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps, fF, fJ or pW, with its slew and load, or with its slew alone for a table of one index such as an input pin's internal_power), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
 
@@ -68,12 +68,26 @@ signoff is the project's sign-off command. `signoff run signoff/bulic.toml` read
 
 ## 5 Cells, corners and netlists
 
-The cells built so far are listed below, at the kit corners tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95. The last is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
+The cells built so far are listed below, at the kit corners tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and lpflow_lsbuf_lh_isowell_4 also at the shifted corner tt_025C_1v80_lh. The last kit corner is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
 
 | Cell | Function | Rails | Netlist |
 |---|---|---|---|
 | lpflow_lsbuf_lh_isowell_4 | X = A, level shifter LH | LOWLVPWR, VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
 | lpflow_isobufsrc_1 | X = A & !SLEEP, isolation clamp 0 | VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
+
+A set in cells/sets.tcl is a dict of groups, and each group is judged by one signoff configuration, because signoff takes every cell of a configuration at every corner of it. The table below gives the groups.
+
+| Group | Configuration | Corners | Cells |
+|---|---|---|---|
+| kit | signoff/bulic.toml | named by their kit library | every cell |
+| lh | signoff/bulic-lh.toml | tt_025C_1v80_lh | lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1 |
+| hl | signoff/bulic-hl.toml | tt_025C_1v80_hl | lpflow_lsbuf_lh_hl_isowell_tap_1 |
+
+A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_1v80_lh the input rail of each shifter (LOWLVPWR or VPWRIN) sits at the lower end of its kit cell's input_voltage_range. At tt_025C_1v80_hl VPWR and its bias pin VPB sit at the lower end of output_voltage_range, and VPWRIN keeps the header's value. A rail that two cells of one corner would set to different values fails the corner. The library of a shifted corner takes its voltage_map from these rails and has operating_conditions of its own, named as the corner, at VPWR's voltage. No kit table has split rails, so these corners carry `unlike_kit` in signoff.
+
+`bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP.toml for every group of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` chooses (ci by default). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
+
+Before input_voltage_range is written for a shifter, a functional run in the cell's sizing session puts the input rail at each end of the range, with VPWR at the corner's value, and drives A up and down at the largest kit slew of its arc into the smallest kit load. X must be within 1 % of its swing of VGND before A rises and after it falls, and of VPWR after it rises. An HL_LH shifter also runs both ends of output_voltage_range, with VPWR and VPB moved and the input rail at the corner's value. A range whose run fails or is missing is not written, and `bin/bulic lib` names it as it names a left-out table. The output_voltage_range of an LH shifter has no run of its own and is written as the kit cell gives it.
 
 The plain netlist of every cell is its subckt in the kit's CDL, converted to ngspice by one procedure that turns each M device into an instance of its sky130_fd_pr model and keeps the device parameters that the CDL gives. Only mult (always 1), topography, area and perim are dropped, because the models do not take them. The table below gives the device parameters that the CDL carries for each of the six cells of the specification, and tests/netlist.test holds each cell to its set.
 
@@ -96,9 +110,9 @@ The repository is laid out as below.
 |---|---|
 | bin/bulic | command entry point: lib, corners, bench, compare, point, check |
 | bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, checks, report |
-| cells/ | one description per cell, and sets.tcl with the default set and the CI sample |
+| cells/ | one description per cell, and sets.tcl with the groups of the default set and the CI sample |
 | decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, and the direct-run deck |
-| signoff/ | bulic.toml, the generated corner list, the locked limits and pending |
+| signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
 | doc/ | design review |
