@@ -23,9 +23,15 @@ corners:
 test:
 	$(TCLSH) tests/all.tcl
 
-# points, ngspice CPU and transient seconds of every session at tt
+# points, ngspice CPU and transient seconds of every session at tt, the
+# CPU-minutes of the CI sample, and the wall time of .ci/run on two workers,
+# each from an empty cache
 bench:
 	$(TCLSH) bin/bulic bench
+	$(TCLSH) bin/bulic budget --set ci
+	rm -rf build/ci-time-cache
+	CI=true BULIC_JOBS=2 BULIC_CACHE=build/ci-time-cache bash .ci/run
+	rm -rf build/ci-time-cache
 
 # every configuration of the set, each for every variant of its group
 signoff:

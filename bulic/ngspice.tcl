@@ -81,11 +81,16 @@ proc bulic::ngspice::build_dir {args} {
     return [file join [bulic::root] build {*}$args]
 }
 
-# The cache folder can be moved, so make bench measures runs from scratch
+# The cache folder can be moved, so make bench measures runs from scratch.
+# BULIC_CACHE moves it for a whole command and the commands it starts.
 proc bulic::ngspice::cache_root {} {
     variable cache_folder
     if {$cache_folder eq ""} {
-        set cache_folder [build_dir cache]
+        if {[info exists ::env(BULIC_CACHE)] && $::env(BULIC_CACHE) ne ""} {
+            set cache_folder [file normalize $::env(BULIC_CACHE)]
+        } else {
+            set cache_folder [build_dir cache]
+        }
     }
     return $cache_folder
 }

@@ -33,6 +33,56 @@ proc bulic::report::bench {args} {
     return $failed
 }
 
+# ---------------------------------------------------------------------------
+# CI sample budget
+# ---------------------------------------------------------------------------
+
+namespace eval bulic::report {
+    # CPU-minutes of the CI sample's characterisation and own checks
+    variable sample_budget 70.0
+}
+
+# Builds every library of SET and runs its direct-run check into an empty
+# cache with two workers, as CI does, and prints the CPU-minutes of both
+# commands and every process they started, from the shell's times.
+proc bulic::report::budget {args} {
+    variable sample_budget
+    set options [Options budget $args [dict create set ci jobs 2]]
+    set root [bulic::root]
+    set folder [file join $root build budget-cache]
+    file delete -force $folder
+    set set_name [dict get $options set]
+    set script [format {cd %s && tclsh bin/bulic lib --set %s >&2 && tclsh bin/bulic check direct --set %s --report build/check/budget.md >&2; status=$?; times; exit $status} \
+        [list $root] $set_name $set_name]
+    set started [clock milliseconds]
+    set code [catch {exec env BULIC_CACHE=$folder BULIC_JOBS=[dict get $options jobs] \
+        bash -c $script 2>@ stderr} output]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    file delete -force $folder
+    if {$code} {
+        bulic::fail "budget: the build or the direct-run check of set $set_name failed"
+    }
+    set minutes [times_minutes $output]
+    puts [budget_text $set_name [dict get $options jobs] $minutes $wall $sample_budget]
+    return [expr {$minutes > $sample_budget}]
+}
+
+# CPU-minutes of the children in the output of the shell's times: its
+# second line, user and system
+proc bulic::report::times_minutes {output} {
+    set lines [split [string trim $output] \n]
+    if {[llength $lines] < 2 || ![regexp {^([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s$} \
+            [string trim [lindex $lines end]] -> user_minutes user_seconds system_minutes system_seconds]} {
+        bulic::fail "budget: the shell's times is not understood: [string trim $output]"
+    }
+    return [expr {$user_minutes + $user_seconds / 60.0 + $system_minutes + $system_seconds / 60.0}]
+}
+
+proc bulic::report::budget_text {set_name jobs minutes wall budget} {
+    return [format "set %s, %d workers: %.1f CPU-minutes (budget %.0f, %s), %.1f minutes wall" \
+        $set_name $jobs $minutes $budget [expr {$minutes <= $budget ? "met" : "missed"}] [expr {$wall / 60.0}]]
+}
+
 # Options --NAME VALUE of COMMAND over DEFAULTS
 proc bulic::report::Options {command arguments defaults} {
     set names [lmap key [dict keys $defaults] {string cat -- $key}]

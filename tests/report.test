@@ -136,4 +136,27 @@ test report-write-2 {a file that cannot be written fails and leaves nothing} -se
     removeFile report_plain_file
 } -match glob -result {{BULIC {*out.md not written: *}} 0}
 
+# ---------------------------------------------------------------------------
+# CI sample budget
+# ---------------------------------------------------------------------------
+
+test report-budget-1 {the children's CPU of the shell's times, user plus system} -body {
+    format %.4f [bulic::report::times_minutes "0m0.010s 0m0.002s\n65m30.000s 1m15.000s"]
+} -result 66.7500
+
+test report-budget-2 {the last line counts, whatever the commands printed before} -body {
+    format %.4f [bulic::report::times_minutes "done\n0m0.010s 0m0.002s\n0m30.000s 0m0.000s\n"]
+} -result 0.5000
+
+test report-budget-3 {a missing or garbled times line fails} -body {
+    list [failure {bulic::report::times_minutes ""}] \
+         [failure {bulic::report::times_minutes "0m0.010s 0m0.002s"}] \
+         [failure {bulic::report::times_minutes "0m0.010s 0m0.002s\n65m30.000s"}] \
+         [failure {bulic::report::times_minutes "0m0.010s 0m0.002s\nsixty 1m1s"}]
+} -match glob -result {{BULIC {budget:*}} {BULIC {budget:*}} {BULIC {budget:*}} {BULIC {budget:*}}}
+
+test report-budget-4 {the budget is met at 70.0 CPU-minutes and missed just past it} -body {
+    list [bulic::report::budget_text ci 2 70.0 600 70.0] [bulic::report::budget_text ci 2 70.06 600 70.0]
+} -result {{set ci, 2 workers: 70.0 CPU-minutes (budget 70, met), 10.0 minutes wall} {set ci, 2 workers: 70.1 CPU-minutes (budget 70, missed), 10.0 minutes wall}}
+
 cleanupTests
