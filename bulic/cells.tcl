@@ -8,7 +8,7 @@ namespace eval bulic::cells {
 
     # Keys of each part of a description, required then optional
     variable fields {
-        cell          {{name kind ports pg_pins inputs outputs arcs} {isolation level_shifter}}
+        cell          {{name kind ports pg_pins inputs outputs arcs} {isolation level_shifter always_on}}
         pg_pin        {{pg_type voltage_name}                         {related_bias_pin}}
         input         {{power ground}                                 {role}}
         output        {{power ground function power_down}             {}}
@@ -154,6 +154,18 @@ proc bulic::cells::load {name} {
                         [dict get $facts $rail], which is not a pg_pin"
                 }
             }
+        }
+    }
+
+    # always-on supply
+    if {[dict exists $cell always_on]} {
+        set backup [dict get $cell always_on]
+        if {![dict exists $cell pg_pins $backup]} {
+            bulic::fail "$where always_on names $backup, which is not a pg_pin"
+        }
+        if {[dict get $cell pg_pins $backup pg_type] ne "backup_power"} {
+            bulic::fail "$where always_on names $backup, whose pg_type is\
+                [dict get $cell pg_pins $backup pg_type], not backup_power"
         }
     }
     return $cell

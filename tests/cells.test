@@ -278,6 +278,251 @@ test cells-6.8 {description of a cell that the kit does not hold fails} -setup {
     removeDirectory cells_bad
 } -match glob -result {BULIC {subckt sky130_fd_sc_hd__nokit_cell not found in *.cdl}}
 
+# ===========================================================================
+# Supply and kind attributes against the kit's typical Liberty
+# ===========================================================================
+
+# Items of a cell group of the kit's tt_025C_1v80 Liberty, read with the
+# kit reader's own parser
+proc kitCellItems {name} {
+    set libfile [bulic::kit::libfile sky130_fd_sc_hd tt_025C_1v80]
+    set text    [bulic::kit::Text $libfile]
+    set start   [dict get [bulic::kit::CellIndex $libfile] [bulic::cells::subckt $name]]
+    set end     [bulic::kit::BlockEnd $libfile $text $start]
+    set tokens  [bulic::kit::Tokens [string range $text $start $end] $start]
+    lassign [bulic::kit::Body $libfile $text $tokens 0 library] items
+    return [lindex $items 0 2 1]
+}
+
+proc simpleAttributes {items names} {
+    set result {}
+    foreach item $items {
+        lassign $item kind name value
+        if {$kind eq "attr" && $name in $names} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Liberty booleans are written both quoted and bare
+proc truth {value} {
+    return [expr {$value eq "" ? "" : [string is true -strict $value]}]
+}
+
+# Supply facts of a cell as the kit gives them: the pg_pins, the supplies
+# and function of each signal pin, and the kind attributes of the cell
+proc kitFacts {name} {
+    set items [kitCellItems $name]
+    set cell [simpleAttributes $items {is_level_shifter level_shifter_type is_isolation_cell always_on}]
+    set facts [dict create cell [dict create \
+        level_shifter [truth [expr {[dict exists $cell is_level_shifter] ? [dict get $cell is_level_shifter] : ""}]] \
+        level_shifter_type [expr {[dict exists $cell level_shifter_type] ? [dict get $cell level_shifter_type] : ""}] \
+        isolation [truth [expr {[dict exists $cell is_isolation_cell] ? [dict get $cell is_isolation_cell] : ""}]] \
+        always_on [truth [expr {[dict exists $cell always_on] ? [dict get $cell always_on] : ""}]]] \
+        pg_pins {} pins {}]
+    foreach item $items {
+        lassign $item kind group value
+        if {$kind ne "group" || $group ni {pg_pin pin}} {
+            continue
+        }
+        lassign $value arguments children
+        set pin [lindex $arguments 0]
+        if {$group eq "pg_pin"} {
+            dict set facts pg_pins $pin [simpleAttributes $children {pg_type voltage_name related_bias_pin}]
+            continue
+        }
+        set attributes [simpleAttributes $children {direction related_power_pin related_ground_pin
+            function power_down_function input_signal_level level_shifter_data_pin
+            isolation_cell_enable_pin isolation_cell_data_pin}]
+        foreach flag {level_shifter_data_pin isolation_cell_enable_pin isolation_cell_data_pin} {
+            if {[dict exists $attributes $flag]} {
+                dict set attributes $flag [truth [dict get $attributes $flag]]
+            }
+        }
+        dict set facts pins $pin $attributes
+    }
+    return $facts
+}
+
+# The same facts as a description gives them
+proc descriptionFacts {cell} {
+    set shifter [expr {[dict exists $cell level_shifter] ? [dict get $cell level_shifter] : {}}]
+    set isolation [expr {[dict exists $cell isolation] ? [dict get $cell isolation] : {}}]
+    set facts [dict create cell [dict create \
+        level_shifter [expr {$shifter eq {} ? "" : 1}] \
+        level_shifter_type [expr {$shifter eq {} ? "" : [dict get $shifter type]}] \
+        isolation [expr {$isolation eq {} ? "" : 1}] \
+        always_on [expr {[dict exists $cell always_on] ? 1 : ""}]] \
+        pg_pins {} pins {}]
+    dict for {pin pg} [dict get $cell pg_pins] {
+        dict set facts pg_pins $pin [dict filter $pg key pg_type voltage_name related_bias_pin]
+    }
+    foreach {group direction} {inputs input outputs output} {
+        dict for {pin facts_of_pin} [dict get $cell $group] {
+            set attributes [dict create direction $direction \
+                related_power_pin [dict get $facts_of_pin power] \
+                related_ground_pin [dict get $facts_of_pin ground]]
+            if {$direction eq "output"} {
+                dict set attributes function [dict get $facts_of_pin function]
+                dict set attributes power_down_function [dict get $facts_of_pin power_down]
+            }
+            if {$shifter ne {} && [dict get $shifter data] eq $pin} {
+                dict set attributes input_signal_level [dict get $shifter input_rail]
+                dict set attributes level_shifter_data_pin 1
+            }
+            if {$isolation ne {} && [dict get $isolation enable] eq $pin} {
+                dict set attributes isolation_cell_enable_pin 1
+            }
+            if {$isolation ne {} && [dict get $isolation data] eq $pin} {
+                dict set attributes isolation_cell_data_pin 1
+            }
+            dict set facts pins $pin $attributes
+        }
+    }
+    return $facts
+}
+
+# Differences between two fact dicts. Functions are compared by their
+# truth tables over the cell's inputs, so (A) | (!SLEEP_B) equals (A|!SLEEP_B).
+proc factDifferences {cell kit own} {
+    set wrong {}
+    dict for {key value} [dict get $kit cell] {
+        if {$value ne [dict get $own cell $key]} {
+            lappend wrong "$key kit '$value' own '[dict get $own cell $key]'"
+        }
+    }
+    foreach group {pg_pins pins} {
+        if {[lsort [dict keys [dict get $kit $group]]] ne [lsort [dict keys [dict get $own $group]]]} {
+            lappend wrong "$group kit {[lsort [dict keys [dict get $kit $group]]]}\
+                own {[lsort [dict keys [dict get $own $group]]]}"
+            continue
+        }
+        dict for {pin attributes} [dict get $kit $group] {
+            set mine [dict get $own $group $pin]
+            foreach key [lsort -unique [concat [dict keys $attributes] [dict keys $mine]]] {
+                set theirs [expr {[dict exists $attributes $key] ? [dict get $attributes $key] : ""}]
+                set ours [expr {[dict exists $mine $key] ? [dict get $mine $key] : ""}]
+                if {$key eq "function" && $theirs ne "" && $ours ne ""} {
+                    if {[truthTable $cell $theirs] ne [truthTable $cell $ours]} {
+                        lappend wrong "$pin function kit '$theirs' own '$ours'"
+                    }
+                } elseif {$theirs ne $ours} {
+                    lappend wrong "$pin $key kit '$theirs' own '$ours'"
+                }
+            }
+        }
+    }
+    return $wrong
+}
+
+proc truthTable {cell function} {
+    lmap state [bulic::measure::states $cell] {bulic::cells::evaluate $function $state}
+}
+
+foreach name [bulic::cells::names] {
+    test cells-8.$name {supply and kind attributes agree with the kit's typical Liberty} -body {
+        set cell [bulic::cells::load $name]
+        factDifferences $cell [kitFacts $name] [descriptionFacts $cell]
+    } -result {}
+}
+
+# The comparison itself must see a wrong rail, a missing bias pin, a wrong
+# shifter type and a function that differs in one state
+test cells-8.1 {a description that differs from the kit in one attribute is seen} -body {
+    set name lpflow_clkbufkapwr_2
+    set cell [bulic::cells::load $name]
+    set kit [kitFacts $name]
+    set found {}
+    foreach {path value} {
+        {outputs X power}             VPWR
+        {pg_pins VPWR related_bias_pin} {}
+        {outputs X function}          (!A)
+        {pg_pins KAPWR pg_type}       primary_power
+    } {
+        set wrong $cell
+        if {$value eq {}} {
+            dict unset wrong {*}$path
+        } else {
+            dict set wrong {*}$path $value
+        }
+        lappend found [llength [factDifferences $wrong $kit [descriptionFacts $wrong]]]
+    }
+    set shifter [bulic::cells::load lpflow_lsbuf_lh_hl_isowell_tap_1]
+    dict set shifter level_shifter type LH
+    lappend found [factDifferences $shifter [kitFacts lpflow_lsbuf_lh_hl_isowell_tap_1] \
+        [descriptionFacts $shifter]]
+    set isolation [bulic::cells::load lpflow_inputiso1n_1]
+    dict set isolation outputs X function "(A&!SLEEP_B)"
+    lappend found [factDifferences $isolation [kitFacts lpflow_inputiso1n_1] [descriptionFacts $isolation]]
+} -result {1 1 1 1 {{level_shifter_type kit 'HL_LH' own 'LH'}} {{X function kit '(A) | (!SLEEP_B)' own '(A&!SLEEP_B)'}}}
+
+# ===========================================================================
+# The four cells added after the first two
+# ===========================================================================
+
+test cells-9.1 {ports of the four cells, in the kit CDL's order} -body {
+    lmap name {lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_isobufsrc_8 lpflow_inputiso1n_1
+               lpflow_clkbufkapwr_2} {
+        dict get [bulic::cells::load $name] ports
+    }
+} -result {{A VGND VPB VPWRIN VPWR X} {A SLEEP VGND VNB VPB VPWR X} {A SLEEP_B VGND VNB VPB VPWR X} {A KAPWR VGND VNB VPB VPWR X}}
+
+test cells-9.2 {tap_1 shifts from VPWRIN, has no VNB and no bias pin on VGND} -body {
+    set cell [bulic::cells::load lpflow_lsbuf_lh_hl_isowell_tap_1]
+    list [dict get $cell kind] [dict get $cell level_shifter] [dict keys [dict get $cell pg_pins]] \
+        [dict get $cell pg_pins VGND] [dict get $cell inputs A power] [dict get $cell outputs X power] \
+        [dict get $cell outputs X power_down] [bulic::measure::supplies $cell]
+} -result {level_shifter {type HL_LH data A input_rail VPWRIN} {VPWRIN VPWR VGND VPB}\
+    {pg_type primary_ground voltage_name VGND} VPWRIN VPWR (!VPWRIN+!VPWR+VGND)\
+    {VPWRIN VPWRIN VPWR {VPWR VPB}}}
+
+test cells-9.3 {isolation parts of isobufsrc_8 and inputiso1n_1} -body {
+    lmap name {lpflow_isobufsrc_8 lpflow_inputiso1n_1} {
+        set cell [bulic::cells::load $name]
+        list [dict get $cell isolation] [dict get $cell outputs X function] \
+            [lmap arc [dict get $cell arcs] {lmap key {from sense when side} {dict get $arc $key}}]
+    }
+} -result {{{enable SLEEP data A clamp 0} (A&!SLEEP) {{A positive_unate !SLEEP {SLEEP 0}} {SLEEP negative_unate A {A 1}}}}\
+    {{enable SLEEP_B data A clamp 1} (A|!SLEEP_B) {{A positive_unate SLEEP_B {SLEEP_B 1}} {SLEEP_B negative_unate !A {A 0}}}}}
+
+test cells-9.4 {clkbufkapwr_2 is always on from KAPWR, a backup_power pin that both signal pins use} -body {
+    set cell [bulic::cells::load lpflow_clkbufkapwr_2]
+    list [dict get $cell always_on] [dict get $cell pg_pins KAPWR pg_type] \
+        [dict get $cell inputs A power] [dict get $cell outputs X power] \
+        [dict get $cell outputs X power_down] [dict keys [bulic::measure::supplies $cell]]
+} -result {KAPWR backup_power KAPWR KAPWR (!KAPWR+VGND) {KAPWR VPWR}}
+
+test cells-9.5 {only clkbufkapwr_2 carries always_on} -body {
+    lmap name [bulic::cells::names] {
+        if {![dict exists [bulic::cells::load $name] always_on]} {
+            continue
+        }
+        set name
+    }
+} -result lpflow_clkbufkapwr_2
+
+test cells-9.6 {always_on naming no pg_pin, or a pg_pin that is no backup_power, fails} -body {
+    set cell [bulic::cells::load lpflow_clkbufkapwr_2]
+    list [failure {loadCopy [dict replace $cell always_on KPWR]}] \
+         [failure {loadCopy [dict replace $cell always_on VPWR]}] \
+         [failure {loadCopy [dict replace $cell always_on A]}]
+} -result {{BULIC {cell lpflow_clkbufkapwr_2: lpflow_clkbufkapwr_2.tcl always_on names KPWR, which is not a pg_pin}}\
+    {BULIC {cell lpflow_clkbufkapwr_2: lpflow_clkbufkapwr_2.tcl always_on names VPWR, whose pg_type is primary_power, not backup_power}}\
+    {BULIC {cell lpflow_clkbufkapwr_2: lpflow_clkbufkapwr_2.tcl always_on names A, which is not a pg_pin}}}
+
+# X = A | !SLEEP_B is 1 whatever A is while SLEEP_B is low, and whatever
+# SLEEP_B is while A is high
+test cells-9.7 {inputiso1n_1 holds X for A with SLEEP_B low and for SLEEP_B with A high} -body {
+    bulic::cells::hidden_states [bulic::cells::load lpflow_inputiso1n_1]
+} -result {{pin A side {SLEEP_B 0}} {pin SLEEP_B side {A 1}}}
+
+test cells-9.8 {the buffers and shifters hold X for no input, isobufsrc_8 as isobufsrc_1} -body {
+    lmap name {lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_clkbufkapwr_2 lpflow_isobufsrc_8} {
+        bulic::cells::hidden_states [bulic::cells::load $name]
+    }
+} -result {{} {} {{pin A side {SLEEP 1}} {pin SLEEP side {A 0}}}}
+
 # ---------------------------------------------------------------------------
 # Sets
 # ---------------------------------------------------------------------------
