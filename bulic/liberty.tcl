@@ -200,6 +200,9 @@ proc bulic::liberty::cell_text {corner result scales} {
     if {[dict exists $cell isolation]} {
         lappend out "        is_isolation_cell : true;"
     }
+    if {[dict exists $cell always_on]} {
+        lappend out "        always_on : true;"
+    }
 
     # supply pins
     dict for {pin facts} [dict get $cell pg_pins] {
@@ -389,7 +392,7 @@ proc bulic::liberty::build {corner variant cells out} {
     dict for {name result} $results {
         dict for {arc_name record} [dict get $result arcs] {
             if {[dict exists $record tables]} {
-                puts [format "%-28s %-8s %2d slews x %2d loads, %d refinement rounds, worst midpoint %.2f of the bound" \
+                puts [format "%-32s %-9s %2d slews x %2d loads, %d refinement rounds, worst midpoint %.2f of the bound" \
                     $name $arc_name [llength [dict get $record slews]] [llength [dict get $record loads]] \
                     [dict get $record round] [dict get $record worst_midpoint]]
             }

@@ -574,6 +574,142 @@ test liberty-5.4 {cell_leakage_power is the mean over states of the sum over rai
 } -result {1 1}
 
 # ---------------------------------------------------------------------------
+# The four cells added after the first two
+# ---------------------------------------------------------------------------
+
+set added {lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_isobufsrc_8 lpflow_inputiso1n_1 lpflow_clkbufkapwr_2}
+set added_results {}
+foreach name $added {
+    dict set added_results $name [handResult $name]
+}
+set added_library [lindex [groups [bulic::liberty::text $corner plain $added_results "liberty.test"] library] 1]
+
+proc addedCell {name} {
+    global added_library
+    return [group $added_library cell [bulic::cells::subckt $name]]
+}
+
+# Every pg_pin as name, pg_type, voltage_name and related_bias_pin
+proc pgPins {cell} {
+    set found {}
+    foreach {pin body} [groups $cell pg_pin] {
+        lappend found [list $pin [attributes $body pg_type] [attributes $body voltage_name] \
+            [attributes $body related_bias_pin]]
+    }
+    return $found
+}
+
+test liberty-6.1 {the four cells are written, one group each} -body {
+    lmap {name body} [groups $added_library cell] {set name}
+} -result [lmap name $added {bulic::cells::subckt $name}]
+
+test liberty-6.2 {HL_LH shifter: type, data pin on VPWRIN, and a power_down_function with both supplies} -body {
+    set cell [addedCell lpflow_lsbuf_lh_hl_isowell_tap_1]
+    set input [group $cell pin A]
+    set output [group $cell pin X]
+    list [attributes $cell is_level_shifter] [attributes $cell level_shifter_type] \
+        [attributes $input level_shifter_data_pin] [attributes $input input_signal_level] \
+        [attributes $input related_power_pin] [attributes $input related_ground_pin] \
+        [attributes $output related_power_pin] [attributes $output power_down_function] \
+        [attributes $cell always_on] [attributes $cell is_isolation_cell]
+} -result {true HL_LH true VPWRIN VPWRIN VGND VPWR (!VPWRIN+!VPWR+VGND) {} {}}
+
+test liberty-6.3 {HL_LH shifter: four pg_pins and no VNB, VGND without a bias pin} -body {
+    pgPins [addedCell lpflow_lsbuf_lh_hl_isowell_tap_1]
+} -result {{VPWRIN primary_power VPWRIN {}} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND {}} {VPB nwell VPB {}}}
+
+test liberty-6.4 {HL_LH shifter: internal_power on VPWRIN and VPWR, leakage on both for each state} -body {
+    set cell [addedCell lpflow_lsbuf_lh_hl_isowell_tap_1]
+    list [lmap {- body} [groups [group $cell pin X] internal_power] {attributes $body related_pg_pin}] \
+        [lmap {- body} [groups $cell leakage_power] {
+            list [attributes $body when] [attributes $body related_pg_pin]
+        }]
+} -result {{VPWRIN VPWR} {{!A VPWRIN} {!A VPWR} {A VPWRIN} {A VPWR}}}
+
+test liberty-6.5 {always-on buffer: always_on at cell level once, KAPWR a backup_power pg_pin} -body {
+    set cell [addedCell lpflow_clkbufkapwr_2]
+    list [attributes $cell always_on] [pgPins $cell] \
+        [attributes $cell is_level_shifter] [attributes $cell is_isolation_cell]
+} -result {true {{KAPWR backup_power KAPWR {}} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell VPB {}} {VNB pwell VNB {}}} {} {}}
+
+test liberty-6.6 {always-on buffer: A and X on KAPWR, X powered down with KAPWR alone} -body {
+    set cell [addedCell lpflow_clkbufkapwr_2]
+    set input [group $cell pin A]
+    set output [group $cell pin X]
+    list [attributes $input related_power_pin] [attributes $output related_power_pin] \
+        [attributes $output related_ground_pin] [attributes $output power_down_function]
+} -result {KAPWR KAPWR VGND (!KAPWR+VGND)}
+
+# Each rail carries its own hand values, so a group on the wrong rail shows
+test liberty-6.7 {always-on buffer: internal_power on KAPWR and VPWR, each with its own tables} -body {
+    set cell [addedCell lpflow_clkbufkapwr_2]
+    set record [dict get $added_results lpflow_clkbufkapwr_2 arcs A_X]
+    set found {}
+    foreach {- body} [groups [group $cell pin X] internal_power] {
+        set rail [attributes $body related_pg_pin]
+        lappend found $rail
+        dict for {group table} [dict get $record power tables $rail] {
+            lassign [groups $body $group] template written
+            set expected [lmap value [dict get $table values] {expr {$value / 1e-12}}]
+            lappend found [nearList $expected [concat {*}[tableRows $written]]]
+        }
+    }
+    set found
+} -result {KAPWR 1 1 VPWR 1 1}
+
+test liberty-6.8 {a cell without the always_on key has no always_on line} -body {
+    lmap name [concat [lrange $added 0 2] [list $isolation $shifter]] {
+        set text [expr {$name in $added ? [addedCell $name] : [cellText $name]}]
+        llength [attributes $text always_on]
+    }
+} -result {0 0 0 0 0}
+
+test liberty-6.9 {inputiso1n_1: enable SLEEP_B, data A, arcs on SLEEP_B high and A low} -body {
+    set cell [addedCell lpflow_inputiso1n_1]
+    set when {}
+    foreach {- timing} [groups [group $cell pin X] timing] {
+        lappend when [attributes $timing related_pin] [attributes $timing timing_sense] [attributes $timing when]
+    }
+    list [attributes $cell is_isolation_cell] \
+        [attributes [group $cell pin SLEEP_B] isolation_cell_enable_pin] \
+        [attributes [group $cell pin A] isolation_cell_data_pin] \
+        [attributes [group $cell pin X] function] [attributes [group $cell pin X] power_down_function] $when
+} -result {true true true (A|!SLEEP_B) (!VPWR+VGND) {A positive_unate SLEEP_B SLEEP_B negative_unate !A}}
+
+test liberty-6.10 {inputiso1n_1: input energy of A with SLEEP_B low and of SLEEP_B with A high} -body {
+    set cell [addedCell lpflow_inputiso1n_1]
+    lmap pin {A SLEEP_B} {
+        lmap {- body} [groups [group $cell pin $pin] internal_power] {
+            list [attributes $body when] [attributes $body related_pg_pin]
+        }
+    }
+} -result {{{!SLEEP_B VPWR}} {{A VPWR}}}
+
+test liberty-6.11 {isobufsrc_8 is written as isobufsrc_1 is} -body {
+    set cell [addedCell lpflow_isobufsrc_8]
+    list [attributes $cell is_isolation_cell] \
+        [attributes [group $cell pin SLEEP] isolation_cell_enable_pin] \
+        [attributes [group $cell pin A] isolation_cell_data_pin] \
+        [lmap {- timing} [groups [group $cell pin X] timing] {attributes $timing when}] \
+        [lmap pin {A SLEEP} {
+            lmap {- body} [groups [group $cell pin $pin] internal_power] {attributes $body when}
+        }] [pgPins $cell]
+} -result {true true true {!SLEEP A} {SLEEP !A} {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell VPB {}} {VNB pwell VNB {}}}}
+
+# The bench's own library reader takes every new cell back
+test liberty-6.12 {the library reader reads the four cells back with their supplies} -body {
+    set path [makeFile [bulic::liberty::text $corner plain $added_results "liberty.test"] liberty_added.lib]
+    set read [bulic::report::library $path]
+    lmap name $added {
+        set facts [dict get $read facts $name]
+        list $name [lsort [dict keys [dict get $facts pg_pins]]] \
+            [dict get $facts pins X related_power_pin]
+    }
+} -cleanup {
+    removeFile liberty_added.lib
+} -result {{lpflow_lsbuf_lh_hl_isowell_tap_1 {VGND VPB VPWR VPWRIN} VPWR} {lpflow_isobufsrc_8 {VGND VNB VPB VPWR} VPWR} {lpflow_inputiso1n_1 {VGND VNB VPB VPWR} VPWR} {lpflow_clkbufkapwr_2 {KAPWR VGND VNB VPB VPWR} KAPWR}}
+
+# ---------------------------------------------------------------------------
 # Failed cells
 # ---------------------------------------------------------------------------
 
@@ -586,8 +722,9 @@ test liberty-4.1 {a cell with a failure is left out} -body {
 } -result [list [bulic::cells::subckt lpflow_lsbuf_lh_isowell_4]]
 
 foreach name {groups group topLevel attributes complexes tableRows nearList
-              handArc handPower handResult cellText} {
+              handArc handPower handResult cellText addedCell pgPins} {
     rename $name {}
 }
-unset corner libfile header time load isolation shifter results text library
+unset corner libfile header time load isolation shifter results text library\
+    added added_results added_library
 cleanupTests
