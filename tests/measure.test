@@ -311,6 +311,130 @@ test measure-energy-6 {a state without leakage fails the energy} -body {
 } -returnCodes error -match glob -result {*no leakage of state A 1*}
 
 # ---------------------------------------------------------------------------
+# Switching energy on a backup supply
+# ---------------------------------------------------------------------------
+
+# The switch cell again, its output now charged from a backup rail KAPWR at
+# 1.5 V, as lpflow_clkbufkapwr_2 charges X from KAPWR. VPWR is a primary
+# rail at 1.8 V that only leaks through a resistor. The rails differ, so a
+# switching part booked on VPWR or taken at VPWR's voltage shows.
+set backup_corner [dict replace $corner rails {KAPWR 1.5 VPWR 1.8 VGND 0}]
+set backup_netlist [join [list \
+    ".subckt sky130_fd_sc_hd__hand_backup A KAPWR VPWR VGND X" \
+    "S1 KAPWR X A VGND swon" \
+    "S2 X VGND VGND A swoff" \
+    "R1 VPWR VGND $leak_resistance" \
+    ".model swon sw vt=0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".model swoff sw vt=-0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".ends"] \n]
+set backup_cell [dict create name hand_backup ports {A KAPWR VPWR VGND X} \
+    pg_pins {KAPWR {pg_type backup_power  voltage_name KAPWR}
+             VPWR  {pg_type primary_power voltage_name VPWR}
+             VGND  {pg_type primary_ground voltage_name VGND}} \
+    inputs {A {power KAPWR ground VGND}} \
+    outputs {X {power KAPWR ground VGND}} \
+    always_on KAPWR \
+    arcs {{from A to X sense positive_unate when "" side {}}}]
+set backup_arc [lindex [dict get $backup_cell arcs] 0]
+set backup_deck [bulic::decks::session $backup_cell $backup_corner plain $backup_netlist backup [list \
+    [dict create kind leakage points [bulic::measure::states $backup_cell]] \
+    [dict create kind arc arc $backup_arc points [list $switch_plan]]]]
+set backup_result [run_one hand_backup $backup_deck]
+set backup_leakage {}
+foreach state [bulic::measure::states $backup_cell] index {0 1} {
+    dict set backup_leakage [bulic::measure::state_key $backup_cell $state] \
+        [bulic::measure::leakage $backup_cell $backup_corner [dict get $backup_result points $index figures]]
+}
+set backup_figures [dict get $backup_result points 2 figures]
+set backup_energy [bulic::measure::energy $backup_cell $backup_corner $backup_arc $switch_plan \
+    $backup_figures $backup_leakage]
+set backup_cv2 [expr {$switch_load * 1.5 ** 2}]
+
+test measure-backup-1 {the backup cell's session passes every point} -body {
+    list [dict get $backup_result status] \
+        [lmap index {0 1 2} {dict get $backup_result points $index status}]
+} -result {ok {pass pass pass}}
+
+test measure-backup-2 {rise: KAPWR pays C V squared at 1.5 V, all of it switching, no internal energy} -body {
+    set parts [dict get $backup_energy rise KAPWR]
+    list [expr {[relative [dict get $parts total] $backup_cv2] < 0.01}] \
+         [expr {[relative [dict get $parts switching] $backup_cv2] < 1e-9}] \
+         [expr {abs([dict get $parts internal]) < 0.01 * $backup_cv2}]
+} -result {1 1 1}
+
+test measure-backup-3 {VPWR takes no switching part and only its leakage on either edge} -body {
+    set found {}
+    foreach edge {rise fall} {
+        set parts [dict get $backup_energy $edge VPWR]
+        lappend found [dict get $parts switching] \
+            [expr {[relative [dict get $parts leakage] [dict get $parts total]] < 0.001}] \
+            [expr {abs([dict get $parts internal]) < 1e-3 * $backup_cv2}]
+    }
+    set found
+} -result {0.0 1 1 0.0 1 1}
+
+test measure-backup-4 {fall: nothing from KAPWR and no switching part} -body {
+    set parts [dict get $backup_energy fall KAPWR]
+    list [expr {abs([dict get $parts total]) < 0.01 * $backup_cv2}] [dict get $parts switching]
+} -result {1 0.0}
+
+# The same figures with X related to VPWR, as a description that named the
+# primary rail would give: KAPWR keeps C V squared as internal energy and
+# VPWR goes negative by C V squared at 1.8 V
+test measure-backup-5 {switching booked on VPWR instead would leave C V squared internal on KAPWR} -body {
+    set wrong [dict replace $backup_cell outputs {X {power VPWR ground VGND}}]
+    set energy [bulic::measure::energy $wrong $backup_corner $backup_arc $switch_plan \
+        $backup_figures $backup_leakage]
+    list [expr {[relative [dict get $energy rise KAPWR internal] $backup_cv2] < 0.01}] \
+         [expr {[relative [dict get $energy rise VPWR internal] [expr {-$switch_load * 1.8 ** 2}]] < 0.01}]
+} -result {1 1}
+
+# The real description at tt, with a made-up charge on each source: the
+# switching part of a rise is the load times KAPWR squared, on KAPWR alone
+test measure-backup-6 {clkbufkapwr_2 books its switching part on KAPWR} -body {
+    set cell [bulic::cells::load lpflow_clkbufkapwr_2]
+    set tt [bulic::tables::corner tt_025C_1v80]
+    set arc [lindex [dict get $cell arcs] 0]
+    set leakage {}
+    foreach state [bulic::measure::states $cell] {
+        dict set leakage [bulic::measure::state_key $cell $state] {KAPWR 0.0 VPWR 0.0}
+    }
+    set figures {}
+    foreach source [bulic::measure::sources $cell] charge {-3e-14 -1e-16 -2e-16} {
+        set name [bulic::measure::figure_pin $source]
+        dict set figures charge_${name}_first $charge
+        dict set figures charge_${name}_last -1e-15
+    }
+    set point [dict create load 1e-14 rise_start 2e-11 rise_ramp 1e-10 fall_start 2e-9 \
+        fall_ramp 1e-10 stop 4e-9]
+    set energy [bulic::measure::energy $cell $tt $arc $point $figures $leakage]
+    set volts [dict get $tt rails KAPWR]
+    list [bulic::measure::sources $cell] \
+        [expr {[relative [dict get $energy rise KAPWR switching] [expr {1e-14 * $volts ** 2}]] < 1e-12}] \
+        [dict get $energy rise VPWR switching] [dict get $energy fall KAPWR switching] \
+        [expr {[relative [dict get $energy rise KAPWR total] [expr {3e-14 * $volts}]] < 1e-12}]
+} -result {{KAPWR VPB VPWR} 1 0.0 0.0 1}
+
+# ---------------------------------------------------------------------------
+# Rails of a cell without VNB
+# ---------------------------------------------------------------------------
+
+test measure-rails-1 {tap_1 drives its four pg_pins and integrates VPWRIN, VPWR and VPB} -body {
+    set cell [bulic::cells::load lpflow_lsbuf_lh_hl_isowell_tap_1]
+    set tt [bulic::tables::corner tt_025C_1v80]
+    list [lmap line [split [bulic::decks::rail_sources $cell $tt] \n] {lindex $line 0}] \
+        [bulic::measure::sources $cell] \
+        [bulic::decks::pin_swing $cell $tt A] [bulic::decks::pin_swing $cell $tt X]
+} -result {{vVPWRIN vVPWR vVGND vVPB} {VPB VPWR VPWRIN} {0.0 1.8} {0.0 1.8}}
+
+# VPB's charge is paid by VPWR, its related_bias_pin, and VPWRIN pays its own
+test measure-rails-2 {tap_1 energy: VPWR pays its own charge and VPB's, VPWRIN its own} -body {
+    set cell [bulic::cells::load lpflow_lsbuf_lh_hl_isowell_tap_1]
+    set tt [bulic::tables::corner tt_025C_1v80]
+    bulic::measure::paid $cell $tt {VPWRIN -1e-15 VPWR -2e-15 VPB -4e-15}
+} -result {VPWRIN 1.8e-15 VPWR 1.08e-14}
+
+# ---------------------------------------------------------------------------
 # Output held while an input switches
 # ---------------------------------------------------------------------------
 
