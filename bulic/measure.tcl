@@ -77,6 +77,21 @@ proc bulic::measure::arc_lines {cell corner arc} {
 # In-session verdict of a point: it passes when every figure of NAMES is
 # there and every condition holds. The figures are printed either way.
 proc bulic::measure::Verdict {names conditions} {
+    set lines [Found $names $conditions]
+    foreach name $names {
+        lappend lines "print $name"
+    }
+    lappend lines "if found = [expr {[llength $names] + 1}]" \
+        "    echo \"bulic point \$&index pass\"" \
+        "else" \
+        "    echo \"bulic point \$&index fail\"" \
+        "end"
+    return $lines
+}
+
+# Lines that leave found at one more than the count of NAMES when every
+# figure is there and every condition holds
+proc bulic::measure::Found {names conditions} {
     set lines {}
     lappend lines "let found = 0"
     foreach name $names {
@@ -91,14 +106,6 @@ proc bulic::measure::Verdict {names conditions} {
         append indent "    "
     }
     lappend lines {*}$opening "${indent}let found = found + 1" {*}$closing
-    foreach name $names {
-        lappend lines "print $name"
-    }
-    lappend lines "if found = [expr {[llength $names] + 1}]" \
-        "    echo \"bulic point \$&index pass\"" \
-        "else" \
-        "    echo \"bulic point \$&index fail\"" \
-        "end"
     return $lines
 }
 
@@ -410,8 +417,7 @@ proc bulic::measure::hidden_energy {cell corner pin side point figures leakage} 
 # Input power with the output held
 # ---------------------------------------------------------------------------
 
-# The output's level while PIN switches at SIDE, and the lines that check
-# it holds there through the whole run and integrate every supply
+# The output's level while PIN switches at SIDE
 proc bulic::measure::held_level {cell corner pin side} {
     set output [bulic::decks::output_pin $cell]
     set function [dict get $cell outputs $output function]
@@ -424,40 +430,81 @@ proc bulic::measure::held_level {cell corner pin side} {
     return [expr {$low ? $out_high : $out_low}]
 }
 
+# The rise runs from the operating point of the state before it, as the
+# arc deck starts. The fall runs in a second transient from the operating
+# point of the state after the rise, not from the end of the first window.
+# A node that the rise leaves floating (sndPA of lpflow_isobufsrc_8 with A
+# low) settles there by leakage only, over far longer than the window, and
+# in use an enable stays asserted that long.
 proc bulic::measure::hidden_lines {cell corner pin side} {
     set output [bulic::decks::output_pin $cell]
     lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
+    lassign [bulic::decks::pin_swing $cell $corner $pin] in_low in_high
     set level [held_level $cell $corner $pin $side]
     set tolerance [format %.6g [settle_tolerance $out_low $out_high]]
     set glitch [format %.6g [glitch_tolerance $out_low $out_high]]
-    set names {}
-    set lines {}
-    lappend lines "meas tran held_lowest min v($output) from=0 to=\$&stop"
-    lappend lines "meas tran held_highest max v($output) from=0 to=\$&stop"
-    lappend lines "meas tran settle_first find v($output) at=\$&first_end"
-    lappend lines "meas tran settle_last find v($output) at=\$&last_end"
-    lappend names held_lowest held_highest settle_first settle_last
-    foreach source [sources $cell] {
-        set name [figure_pin $source]
-        lappend lines "meas tran charge_${name}_first integ i(v$source) from=0 to=\$&first_end"
-        lappend lines "meas tran charge_${name}_last integ i(v$source) from=\$&first_end to=\$&stop"
-        lappend names charge_${name}_first charge_${name}_last
+
+    # rise, in the transient of the arc deck
+    lassign [HeldMeasures $cell $output first 0 \$&first_end first_end] names lines
+    set conditions [HeldConditions first $level $glitch $tolerance]
+    lappend lines "set held_first = 0" {*}[Found $names $conditions] \
+        "if found = [expr {[llength $names] + 1}]" "    set held_first = 1" "end"
+    foreach name $names {
+        lappend lines "print $name"
     }
-    lappend lines {*}[Verdict $names [list "abs(held_lowest - $level) < $glitch" \
-        "abs(held_highest - $level) < $glitch" "abs(settle_first - $level) < $tolerance" \
-        "abs(settle_last - $level) < $tolerance"]]
+
+    # fall, from the operating point of the state after the rise
+    lappend lines "" \
+        "let held_wave = vector(6)" \
+        "let held_wave\[0\] = 0" \
+        "let held_wave\[1\] = $in_high" \
+        "let held_wave\[2\] = point_fall\[k\]" \
+        "let held_wave\[3\] = $in_high" \
+        "let held_wave\[4\] = point_fall\[k\] + point_ramp_fall\[k\]" \
+        "let held_wave\[5\] = $in_low" \
+        "alter @v$pin\[pwl\] = held_wave" \
+        "tran \$&step \$&stop 0 \$&step"
+    lassign [HeldMeasures $cell $output last \$&first_end \$&stop last_end] names more
+    lappend lines {*}$more
+    set conditions [linsert [HeldConditions last $level $glitch $tolerance] 0 "\$held_first = 1"]
+    lappend lines {*}[Verdict $names $conditions]
     return "    [join $lines "\n    "]"
 }
 
+# Names and lines of the held output's extremes from the start of the run
+# to the end of WINDOW, its level there and the charge of every supply
+# over the window
+proc bulic::measure::HeldMeasures {cell output window from to end} {
+    set names [list held_lowest_$window held_highest_$window settle_$window]
+    set lines [list \
+        "meas tran held_lowest_$window min v($output) from=0 to=$to" \
+        "meas tran held_highest_$window max v($output) from=0 to=$to" \
+        "meas tran settle_$window find v($output) at=\$&$end"]
+    foreach source [sources $cell] {
+        set name charge_[figure_pin $source]_$window
+        lappend lines "meas tran $name integ i(v$source) from=$from to=$to"
+        lappend names $name
+    }
+    return [list $names $lines]
+}
+
+proc bulic::measure::HeldConditions {window level glitch tolerance} {
+    return [list "abs(held_lowest_$window - $level) < $glitch" \
+        "abs(held_highest_$window - $level) < $glitch" \
+        "abs(settle_$window - $level) < $tolerance"]
+}
+
 # The figures of one point, once the output is seen to hold its level
-# through the run and to have settled at the end of each window
+# through both runs and to have settled at the end of each window
 proc bulic::measure::hidden_point {cell corner pin side figures} {
     set output [bulic::decks::output_pin $cell]
     lassign [bulic::decks::pin_swing $cell $corner $output] out_low out_high
     set level [held_level $cell $corner $pin $side]
-    foreach name {held_lowest held_highest settle_first settle_last} \
-            tolerance [list [glitch_tolerance $out_low $out_high] [glitch_tolerance $out_low $out_high] \
-                           [settle_tolerance $out_low $out_high] [settle_tolerance $out_low $out_high]] {
+    set glitch [glitch_tolerance $out_low $out_high]
+    set settle [settle_tolerance $out_low $out_high]
+    foreach name {held_lowest_first held_highest_first settle_first
+                  held_lowest_last held_highest_last settle_last} \
+            tolerance [list $glitch $glitch $settle $glitch $glitch $settle] {
         if {![dict exists $figures $name]} {
             bulic::fail "figure $name missing"
         }

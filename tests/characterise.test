@@ -50,7 +50,12 @@ set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit
 # through an ideal switch and R, so VPWR pays C V squared on each rise and
 # nothing on a fall, and no edge has internal energy. The hidden cell is an
 # ideal AND whose A also charges 5 fF from VPWR through a switch, so A
-# costs C V squared on its rise even while B low holds X low.
+# costs C V squared on its rise even while B low holds X low. The float
+# cell is an ideal AND whose A low grounds a node M through a switch. A
+# high leaves M floating, and 1 Tohm pulls it up to VPWR in milliseconds,
+# so its operating point with A high has M at VPWR. 5 fF from M to VPWR
+# then draws C V squared from VPWR on the fall of A, but only from that
+# operating point, never right after a rise.
 set cells {
     hand_good   {resistance 1k   capacitance 10f input 1f
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02}}
@@ -64,6 +69,8 @@ set cells {
                  slews {0.01 0.05 0.2} loads {0.001 0.005 0.02} switch 1}
     hand_hidden {resistance 1k   capacitance 10f input 1f
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02} pair 1 hidden 5f}
+    hand_float  {resistance 1k   capacitance 10f input 1f
+                 slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02} pair 1 float 5f}
 }
 
 proc hand_ports {name} {
@@ -101,13 +108,16 @@ proc hand_netlist {name} {
     if {[dict get $facts input] ne "0"} {
         lappend lines "C1 A VGND [dict get $facts input]"
     }
-    if {[dict exists $facts switch] || [dict exists $facts hidden]} {
+    if {[dict exists $facts switch] || [dict exists $facts hidden] || [dict exists $facts float]} {
         foreach {model threshold} {swon 0.9 swoff -0.9} {
             lappend lines ".model $model sw vt=$threshold vh=0 ron=[dict get $facts resistance] roff=1e15"
         }
     }
     if {[dict exists $facts hidden]} {
         lappend lines "S3 VPWR N A VGND swon" "S4 N VGND VGND A swoff" "C4 N VGND [dict get $facts hidden]"
+    }
+    if {[dict exists $facts float]} {
+        lappend lines "S5 M VGND VGND A swoff" "R5 VPWR M 1e12" "C5 M VPWR [dict get $facts float]"
     }
     if {[dict exists $facts switch]} {
         lappend lines "S1 VPWR X A VGND swon" "S2 X VGND VGND A swoff"
@@ -236,7 +246,7 @@ test characterise-run-1 {the hand cells characterise in one call} -setup {
     lsort [dict keys $results]
 } -cleanup {
     restore_kit
-} -result {hand_curved hand_good hand_hidden hand_pair hand_slow hand_switch}
+} -result {hand_curved hand_float hand_good hand_hidden hand_pair hand_slow hand_switch}
 
 # ---------------------------------------------------------------------------
 # A good cell
@@ -427,7 +437,8 @@ test characterise-session-1 {each cell's sizing and capacitance share one sessio
         lappend found $name [deck_column $deck point_load] [regexp -all {capacitance.sp :} $deck]
     }
     set found
-} -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 6 hand_good {1e-15 2e-14 1e-15 2e-14} 6\
+} -result {hand_curved {1e-15 2e-14 1e-15 2e-14} 6 hand_float {1e-15 2e-14 1e-15 2e-14} 12\
+    hand_good {1e-15 2e-14 1e-15 2e-14} 6\
     hand_hidden {1e-15 2e-14 1e-15 2e-14} 12 hand_pair {1e-15 2e-14 1e-15 2e-14} 12\
     hand_slow {1e-16 5e-13 1e-16 5e-13} 6 hand_switch {1e-15 2e-14 1e-15 2e-14} 6}
 
@@ -529,6 +540,20 @@ test characterise-hidden-2 {B with A low moves nothing from VPWR} -body {
         dict get $results hand_hidden hidden [list B {A 0}] power tables VPWR ${edge}_power values
     }]] {expr {abs($value) < 0.02 * $cv2}}
 } -result {1 1 1 1 1 1}
+
+# Before the fall of a held input was run from its own operating point,
+# M was still at 0 V from the rise and the fall drew nothing.
+test characterise-hidden-4 {A with B low: a node left floating by the rise costs C V squared on the fall} -body {
+    set record [dict get $results hand_float hidden [list A {B 0}]]
+    set cv2 [expr {5e-15 * 1.8 ** 2}]
+    set found {}
+    foreach edge {rise fall} {
+        foreach value [dict get $record power tables VPWR ${edge}_power values] {
+            lappend found [expr {$edge eq "fall" ? [relative $value $cv2] < 0.05 : abs($value) < 0.02 * $cv2}]
+        }
+    }
+    list [dict get $results hand_float failures] $found
+} -result {{} {1 1 1 1 1 1}}
 
 test characterise-hidden-3 {a cell whose inputs always move the output has no input energy} -body {
     dict get $results hand_good hidden

@@ -446,7 +446,8 @@ set and_cell [dict create name hand_and ports {A B LOW VPWR VGND X} \
     inputs {A {power VPWR ground VGND} B {power VPWR ground VGND}} \
     outputs {X {power VPWR ground VGND function (A&B)}} \
     arcs {{from A to X sense positive_unate when "B" side {B 1}}}]
-set held {held_lowest -0.05 held_highest 0.05 settle_first 0.001 settle_last -0.001}
+set held {held_lowest_first -0.05 held_highest_first 0.05 settle_first 0.001
+          held_lowest_last -0.04 held_highest_last 0.04 settle_last -0.001}
 
 proc held_verdict {figures} {
     if {[catch {bulic::measure::hidden_point $::and_cell $::corner A {B 0} $figures} message]} {
@@ -455,11 +456,14 @@ proc held_verdict {figures} {
     return pass
 }
 
-test measure-held-1 {a glitch just inside 10 % of the swing passes, just past it fails, either way} -body {
-    lmap {name value} {held_highest 0.1799 held_highest 0.1801 held_lowest -0.1799 held_lowest -0.1801} {
+test measure-held-1 {a glitch just inside 10 % of the swing passes, just past it fails, either way, in both runs} -body {
+    lmap {name value} {held_highest_first 0.1799 held_highest_first 0.1801
+                       held_lowest_first -0.1799 held_lowest_first -0.1801
+                       held_highest_last 0.1799 held_highest_last 0.1801
+                       held_lowest_last -0.1799 held_lowest_last -0.1801} {
         string range [held_verdict [dict replace $held $name $value]] 0 3
     }
-} -result {pass outp pass outp}
+} -result {pass outp pass outp pass outp pass outp}
 
 test measure-held-2 {the end of each window must be within 1 % of the swing} -body {
     lmap {name value} {settle_first 0.0179 settle_first 0.0181 settle_last 0.0179 settle_last 0.0181} {
@@ -467,9 +471,33 @@ test measure-held-2 {the end of each window must be within 1 % of the swing} -bo
     }
 } -result {pass outp pass outp}
 
-test measure-held-3 {a missing figure fails} -body {
-    held_verdict [dict remove $held settle_last]
-} -result {figure settle_last missing}
+test measure-held-3 {a missing figure of either run fails} -body {
+    list [held_verdict [dict remove $held settle_last]] [held_verdict [dict remove $held held_lowest_first]]
+} -result {{figure settle_last missing} {figure held_lowest_first missing}}
+
+# The first run ends at the input's fall, and the second starts from the
+# operating point with the input high and falls at the same time
+test measure-held-5 {the fall of a held point runs again from the operating point of the state after the rise} -body {
+    set lines [split [bulic::measure::hidden_lines $and_cell $corner A {B 0}] \n]
+    set trans [lsearch -all -regexp $lines {^\s*tran }]
+    set wave [lmap line [lsearch -all -inline -regexp $lines {held_wave\[[0-9]\] =}] {
+        lindex [split $line =] 1
+    }]
+    list [llength $trans] [string trim [lindex $lines [lindex $trans 0]]] [lmap value $wave {string trim $value}] \
+        [string trim [lsearch -inline -regexp $lines {charge_vpwr_first integ}]] \
+        [string trim [lsearch -inline -regexp $lines {charge_vpwr_last integ}]] \
+        [expr {[lsearch -regexp $lines {charge_vpwr_last integ}] > [lindex $trans 0]}] \
+        [expr {[lsearch -regexp $lines {charge_vpwr_first integ}] < [lindex $trans 0]}]
+} -result {1 {tran $&step $&stop 0 $&step} {0 1.8 {point_fall[k]} 1.8 {point_fall[k] + point_ramp_fall[k]} 0}\
+    {meas tran charge_vpwr_first integ i(vVPWR) from=0 to=$&first_end}\
+    {meas tran charge_vpwr_last integ i(vVPWR) from=$&first_end to=$&stop} 1 1}
+
+test measure-held-6 {the point passes only when the first run passed too} -body {
+    set lines [split [bulic::measure::hidden_lines $and_cell $corner A {B 0}] \n]
+    lmap pattern {{set held_first = 0} {set held_first = 1} {if \$held_first = 1} {bulic point \$&index pass}} {
+        llength [lsearch -all -regexp $lines $pattern]
+    }
+} -result {1 1 1 1}
 
 test measure-held-4 {an input that moves the output at its side state is no held state} -body {
     bulic::measure::held_level $and_cell $corner A {B 1}
