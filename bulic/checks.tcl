@@ -56,11 +56,12 @@ namespace eval bulic::checks {
 # Command
 # ---------------------------------------------------------------------------
 
-# bin/bulic check direct [--set NAME] [--report FILE]. Returns 1 when a
-# figure failed.
+# bin/bulic check direct [--set NAME] [--corner CORNERS] [--cells CELLS]
+# [--report FILE]. Returns 1 when a figure failed. --corner and --cells
+# narrow the set, and a named cell that a library lacks fails there.
 proc bulic::checks::direct {args} {
-    set usage "check direct takes --set NAME and --report FILE"
-    set options [dict create set ci report ""]
+    set usage "check direct takes --set NAME, --corner CORNERS, --cells CELLS and --report FILE"
+    set options [dict create set ci corner "" cells "" report ""]
     if {[llength $args] % 2} {
         bulic::fail $usage
     }
@@ -72,6 +73,22 @@ proc bulic::checks::direct {args} {
         dict set options $key $value
     }
     set chosen [bulic::cells::set_named [dict get $options set]]
+    foreach key {corner cells} plural {corners cells} {
+        if {[dict get $options $key] ne ""} {
+            dict set chosen $plural [dict get $options $key]
+        }
+    }
+    foreach key {corners cells} {
+        set names [dict get $chosen $key]
+        if {[catch {llength $names}]} {
+            bulic::fail "check direct: $key '$names' is no list"
+        }
+        foreach name [lsort $names] next [lrange [lsort $names] 1 end] {
+            if {$name eq $next} {
+                bulic::fail "check direct: $key names $name twice"
+            }
+        }
+    }
 
     # every library must be there before any is read
     set paths {}
@@ -86,8 +103,12 @@ proc bulic::checks::direct {args} {
     }
     set jobs {}
     foreach {corner_name variant path} $paths {
-        lappend jobs [dict create corner [bulic::tables::corner $corner_name] variant $variant \
+        set job [dict create corner [bulic::tables::corner $corner_name] variant $variant \
             path $path library [bulic::report::library $path]]
+        if {[dict get $options cells] ne ""} {
+            dict set job cells [dict get $chosen cells]
+        }
+        lappend jobs $job
     }
 
     set figures [run $jobs]
@@ -97,6 +118,11 @@ proc bulic::checks::direct {args} {
         set command "bin/bulic check direct"
         if {[dict get $options set] ne "ci"} {
             append command " --set [dict get $options set]"
+        }
+        foreach key {corner cells} {
+            if {[dict get $options $key] ne ""} {
+                append command " --$key [list [dict get $options $key]]"
+            }
         }
         append command " --report [dict get $options report]"
         bulic::write [dict get $options report] \
@@ -109,9 +135,9 @@ proc bulic::checks::direct {args} {
 # Runs
 # ---------------------------------------------------------------------------
 
-# JOBS is a list of dicts {corner variant path library}. Every cell of every
-# library is one ngspice session, and all sessions share one pool. Returns
-# the judged figures.
+# JOBS is a list of dicts {corner variant path library}, each with cells
+# when only those are judged. Every cell judged is one ngspice session, and
+# all sessions share one pool. Returns the judged figures.
 proc bulic::checks::run {jobs} {
     set plans {}
     set decks {}
@@ -120,8 +146,17 @@ proc bulic::checks::run {jobs} {
         set corner [dict get $job corner]
         set variant [dict get $job variant]
         set library [dict get $job library]
-        foreach cell_name [dict get $library cells] {
+        set cell_names [dict get $library cells]
+        if {[dict exists $job cells]} {
+            set cell_names [dict get $job cells]
+        }
+        foreach cell_name $cell_names {
             set tag "[dict get $corner name].$variant.$cell_name.direct"
+            if {$cell_name ni [dict get $library cells]} {
+                dict set plans $tag [dict create cell $cell_name corner [dict get $corner name] \
+                    variant $variant problem "the library has no cell $cell_name" points {}]
+                continue
+            }
             set plan [plan $library $cell_name $corner $variant]
             dict set plans $tag $plan
             if {[dict get $plan problem] eq ""} {
