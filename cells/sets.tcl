@@ -30,6 +30,8 @@ dict create \
         }
     } \
     ci {
-        kit {corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95} variants plain cells {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4}}
-        lh  {corners tt_025C_1v80_lh                          variants plain cells {lpflow_lsbuf_lh_isowell_4}}
+        kit {corners tt_025C_1v80                    variants {plain extracted} cells {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4 lpflow_inputiso1n_1 lpflow_clkbufkapwr_2}}
+        hot {corners {ss_100C_1v60 ff_100C_1v95}     variants {plain extracted} cells {lpflow_isobufsrc_1}}
+        lh  {corners tt_025C_1v80_lh                 variants {plain extracted} cells {lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1}}
+        hl  {corners tt_025C_1v80_hl                 variants {plain extracted} cells {lpflow_lsbuf_lh_hl_isowell_tap_1}}
     }

@@ -54,7 +54,7 @@ proc run_lib {project {pdk ""}} {
         set pdk $::env(PDK_ROOT)
     }
     set command [list timeout 120 env PDK_ROOT=$pdk BULIC_JOBS=1 [info nameofexecutable] \
-        [file join $project bin bulic] lib --cells lpflow_isobufsrc_1]
+        [file join $project bin bulic] lib --cells lpflow_isobufsrc_1 --variant plain --corner tt_025C_1v80]
     if {[exec id -u] == 0} {
         set command [list setpriv --bounding-set=-dac_override {*}$command]
     }
