@@ -11,7 +11,7 @@ Two commands set the bench to work.
     make lib     # characterise the default set and write build/lib/VARIANT/CORNER/*.lib
     make test    # run the tests; the last line reads "N passed, N failed"
 
-`make bench` characterises the two cells of the CI sample at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. `make signoff SET=NAME` judges the written libraries of a set, running signoff on every configuration and variant of it.
+`make bench` gives the cost figures of section 9. It characterises the two cells lpflow_isobufsrc_1 and lpflow_lsbuf_lh_isowell_4 at tt from an empty cache and prints, for every ngspice session and in total, the points, the ngspice CPU seconds, the transient-analysis seconds that ngspice reports and their ratio. It then runs `bin/bulic budget --set ci`, which builds every library of the CI sample and runs its direct-run check into an empty cache with two workers and prints their CPU-minutes (every process they start, from the shell's `times`) against the budget of 70, and last it runs `.ci/run` with BULIC_JOBS=2 into an empty cache, which prints its own wall time. `make signoff SET=NAME` judges the written libraries of a set, running signoff on every configuration and variant of it.
 
 `bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps, fF, fJ or pW, with its slew and load, or with its slew alone for a table of one index such as an input pin's internal_power), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
 
@@ -35,7 +35,7 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 
 ## 3 Direct-run check
 
-`bin/bulic check direct [--set NAME] [--report FILE]` judges every library of the set against ngspice runs of its own, at points drawn with a fixed seed strictly inside the grid intervals and away from their midpoints. Its deck (decks/direct.sp) and its arithmetic share nothing with the characterisation but the netlist, the model library and the solver options. Rails, input swings and side states come from the library it judges. Each edge runs alone from the operating point of the state before it, and the output must settle within 0.5 % of its swing. The table below gives what is compared and the bound of each figure, the larger of a share of the direct value and a floor.
+`bin/bulic check direct [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every library of the set (or those of the named corners and cells) against ngspice runs of its own, at points drawn with a fixed seed strictly inside the grid intervals and away from their midpoints. Its deck (decks/direct.sp) and its arithmetic share nothing with the characterisation but the netlist, the model library and the solver options. Rails, input swings and side states come from the library it judges. Each edge runs alone from the operating point of the state before it, and the output must settle within 0.5 % of its swing. The table below gives what is compared and the bound of each figure, the larger of a share of the direct value and a floor.
 
 | Figure | Library | Direct run | Bound |
 |---|---|---|---|
@@ -60,6 +60,7 @@ The table below lists what the bench and its sign-off need on the machine.
 | sha256sum | cache keys of decks and of the model files they read |
 | stdbuf | line-buffered ngspice output, so an error line falls inside its point |
 | ngspice | every simulation |
+| magic | re-extraction of the kit layouts for the extracted netlists |
 | $PDK_ROOT/sky130A | kit Liberty headers, SPICE, CDL and the combined model library |
 | signoff | sign-off of the written libraries |
 | sta, yosys | read by signoff's Liberty check |
@@ -68,18 +69,25 @@ signoff is the project's sign-off command. `signoff run signoff/bulic.toml` read
 
 ## 5 Cells, corners and netlists
 
-The cells built so far are listed below, at the kit corners tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95, and lpflow_lsbuf_lh_isowell_4 also at the shifted corner tt_025C_1v80_lh. The last kit corner is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor. The other cells, corners and the extracted netlist variant are in signoff/pending with the step that adds them.
+The six cells below are characterised at the kit corners tt_025C_1v80, ss_100C_1v60 (hot), ff_n40C_1v95 (cold) and ff_100C_1v95, on plain and extracted netlists, and the shifters also at the shifted corners. ff_100C_1v95 is the fast and hot corner at which leakage states differ by nanowatts in ngspice, so that an inverted isolation `when` moves a leakage value past the 5 pW floor.
 
-| Cell | Function | Rails | Netlist |
+| Cell | Function | Kind | Rails |
 |---|---|---|---|
-| lpflow_lsbuf_lh_isowell_4 | X = A, level shifter LH | LOWLVPWR, VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
-| lpflow_isobufsrc_1 | X = A & !SLEEP, isolation clamp 0 | VPWR, VGND, VPB, VNB | kit CDL, converted to ngspice |
+| lpflow_lsbuf_lh_isowell_4 | X = A | level shifter LH, input rail LOWLVPWR | LOWLVPWR, VPWR, VGND, VPB, VNB |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | X = A | level shifter HL_LH, input rail VPWRIN | VPWRIN, VPWR, VGND, VPB |
+| lpflow_isobufsrc_1 | X = A & !SLEEP | isolation, clamp 0, enable SLEEP | VPWR, VGND, VPB, VNB |
+| lpflow_isobufsrc_8 | X = A & !SLEEP | isolation, clamp 0, enable SLEEP | VPWR, VGND, VPB, VNB |
+| lpflow_inputiso1n_1 | X = A \| !SLEEP_B | isolation, clamp 1, enable SLEEP_B | VPWR, VGND, VPB, VNB |
+| lpflow_clkbufkapwr_2 | X = A | always on, backup_power KAPWR | KAPWR, VPWR, VGND, VPB, VNB |
+
+In lpflow_clkbufkapwr_2 every PMOS source is KAPWR and VPWR reaches no device, so A and X name KAPWR as related_power_pin and the switching energy of an output rise is booked on KAPWR. The cell carries `always_on : true` and KAPWR is written as a backup_power pg_pin.
 
 A set in cells/sets.tcl is a dict of groups, and each group is judged by one signoff configuration, because signoff takes every cell of a configuration at every corner of it. The table below gives the groups.
 
 | Group | Configuration | Corners | Cells |
 |---|---|---|---|
 | kit | signoff/bulic.toml | named by their kit library | every cell |
+| hot | signoff/bulic-hot.toml | ss_100C_1v60 and ff_100C_1v95, in the CI sample only | lpflow_isobufsrc_1 |
 | lh | signoff/bulic-lh.toml | tt_025C_1v80_lh | lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1 |
 | hl | signoff/bulic-hl.toml | tt_025C_1v80_hl | lpflow_lsbuf_lh_hl_isowell_tap_1 |
 
@@ -108,13 +116,14 @@ The repository is laid out as below.
 
 | Path | Contents |
 |---|---|
-| bin/bulic | command entry point: lib, corners, bench, compare, point, check |
-| bulic/ | the Tcl package: kit, cells, netlist, decks, ngspice, measure, tables, liberty, checks, report |
+| bin/bulic | command entry point: lib, corners, configurations, bench, budget, compare, point, check, histograms |
+| bulic/ | the Tcl package: kit, cells, netlist, extract, decks, ngspice, measure, tables, liberty, checks, report, histograms |
 | cells/ | one description per cell, and sets.tcl with the groups of the default set and the CI sample |
 | decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, and the direct-run deck |
 | signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
-| extract/, sta/, designs/ | extraction, OpenSTA scripts and designs of later steps |
+| extract/ | the Magic extraction script and its datasheet |
+| sta/, designs/ | OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
 
