@@ -19,6 +19,7 @@ ci-lib:
 # the committed set files of signoff
 corners:
 	$(TCLSH) bin/bulic corners --set ci
+	$(TCLSH) bin/bulic corners --set default
 
 test:
 	$(TCLSH) tests/all.tcl
@@ -30,11 +31,13 @@ bench:
 	$(TCLSH) bin/bulic bench
 	$(TCLSH) bin/bulic budget --set ci
 	rm -rf build/ci-time-cache
-	CI=true BULIC_JOBS=2 BULIC_CACHE=build/ci-time-cache bash .ci/run
+	taskset -c 0,1 env CI=true BULIC_JOBS=2 BULIC_CACHE=build/ci-time-cache bash .ci/run
 	rm -rf build/ci-time-cache
 
-# every configuration of the set, each for every variant of its group
+# every configuration of the set, each for every variant of its group, from
+# set files written afresh
 signoff:
+	$(TCLSH) bin/bulic corners --set $(SET)
 	@runs="$$($(TCLSH) bin/bulic configurations --set $(SET))" || exit 1; \
 	printf '%s\n' "$$runs" | { \
 	    status=0; \
