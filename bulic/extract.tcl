@@ -174,13 +174,14 @@ proc bulic::extract::check {name text} {
 }
 
 # Fails on an error line, on stderr other than Magic's count of warnings,
-# and on a warning other than a split port. extract.tcl prints a line with
+# and on a warning other than a split rail. extract.tcl prints a line with
 # each cell's name, then its number of warnings, then one line for each.
 #
-# A port label on pieces of metal that the layout leaves apart (the two
+# A pg_pin label on pieces of metal that the layout leaves apart (the two
 # VGND rails of lpflow_lsbuf_lh_isowell_4) is joined by name into one
 # port, as in the kit CDL and as abutment joins it in a row, so that
-# warning is passed. Any other warning fails.
+# warning is passed. A split signal pin fails, because ext2spice would
+# join the pieces just the same and hide a broken net.
 proc bulic::extract::judge {names stdout stderr} {
     variable error_pattern
 
@@ -227,6 +228,10 @@ proc bulic::extract::judge {names stdout stderr} {
                 $reason -> label]
                 || $label ni [bulic::cells::kit_ports $name]} {
             bulic::fail "magic warned on $current: $reason"
+        }
+        if {$label ni [Rails $name]} {
+            bulic::fail "magic warned on $current: signal pin $label is split in the\
+                layout, and ext2spice would join the pieces by name: $reason"
         }
         dict incr seen $current
     }
@@ -284,6 +289,11 @@ proc bulic::extract::floating {text} {
         }
     }
     return $result
+}
+
+# The cell's pg_pins, the rails and wells
+proc bulic::extract::Rails {name} {
+    return [dict keys [dict get [bulic::cells::load $name] pg_pins]]
 }
 
 # Text as the bench and signoff read it, with every device line as Magic

@@ -41,14 +41,14 @@ Every target is removed before Magic starts, and each netlist is written by rena
 | Stage | Fails when |
 |---|---|
 | start | a cell has no layout in the kit, magic is not on PATH, or the kit has no Magic startup file |
-| Magic | it exits non-zero, prints anything on stderr other than its count of warnings, prints a line with the word error, or gives a warning other than a port label on pieces of metal that the layout leaves apart |
+| Magic | it exits non-zero, prints anything on stderr other than its count of warnings, prints a line with the word error, or gives a warning other than a pg_pin label on pieces of metal that the layout leaves apart |
 | warnings | the warnings that extract.tcl prints for a cell differ in number from Magic's count, or the counts of the cells differ from Magic's total |
 | netlist | Magic wrote none, it holds no subckt of the cell, it does not end with .ends, or it holds a line outside the subckt |
 | ports | the ports differ from the kit CDL's subckt line, in names or order |
 | devices | a line is neither an X instance of a sky130_fd_pr model nor a capacitor, a device lacks w or l, or a value is not a number |
 | capacitors | a line has other than two nodes and a value, a value is negative, no capacitor is above zero, or a node is held by capacitors alone |
 
-The one warning passed is on lpflow_lsbuf_lh_isowell_4, whose two VGND rails (at the top and bottom of the double-height cell) are not joined in its own layout. Magic reports 8 warnings for the labels on them. ext2spice joins the rails into the one VGND port by name, as the kit CDL has it and as abutment joins them in a row. The bench reads the file again whenever a deck needs it and applies the netlist checks each time.
+The one warning passed is on lpflow_lsbuf_lh_isowell_4, whose two VGND rails (at the top and bottom of the double-height cell) are not joined in its own layout. Magic reports 8 warnings for the labels on them. ext2spice joins the rails into the one VGND port by name, as the kit CDL has it and as abutment joins them in a row. The same warning on a signal pin fails the run with the pin's name, because ext2spice would join the pieces by name just the same and the netlist of a broken net would equal the intact one. Cutting the X bar of lpflow_lsbuf_lh_isowell_4 (locali `rect 1072 217 1311 282`) at y=240..260 leaves the pull-up and pull-down drains on two labelled pieces, and tests/extract.test shows that this layout fails. The bench reads the file again whenever a deck needs it and applies the netlist checks each time.
 
 ## 4 Cells
 
