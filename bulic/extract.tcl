@@ -12,6 +12,9 @@ namespace eval bulic::extract {
 
     # Magic lines that fail the extraction, on top of anything on stderr
     variable error_pattern {(?i)\merror\M}
+
+    # largest coupling to signal nets of a floating node that is dropped
+    variable stub_limit    1e-17
 }
 
 # ===========================================================================
@@ -296,10 +299,52 @@ proc bulic::extract::Rails {name} {
     return [dict keys [dict get [bulic::cells::load $name] pg_pins]]
 }
 
+# Floating nodes of cell NAME whose capacitors may be removed. Fails on a
+# node whose capacitance to nets other than the pg_pins exceeds the stub
+# limit, because dropping it would take series load off a signal net.
+proc bulic::extract::stubs {name text} {
+    variable stub_limit
+    set floating [floating $text]
+    if {$floating eq {}} {
+        return {}
+    }
+    set rails  [Rails $name]
+    set signal {}
+    foreach node $floating {
+        dict set signal $node 0.0
+    }
+    foreach line [bulic::netlist::Lines $text] {
+        if {[string toupper [string index $line 0]] ne "C"} {
+            continue
+        }
+        lassign [regexp -all -inline {\S+} $line] capacitor first second value
+        foreach {node other} [list $first $second $second $first] {
+            if {$node ni $floating || $other in $rails} {
+                continue
+            }
+            if {[catch {bulic::netlist::Number $value} farads]} {
+                bulic::fail "extracted netlist of [bulic::cells::subckt $name]:\
+                    capacitor value $value is not a number: $line"
+            }
+            dict set signal $node [expr {[dict get $signal $node] + $farads}]
+        }
+    }
+    foreach node $floating {
+        set farads [dict get $signal $node]
+        if {$farads > $stub_limit} {
+            bulic::fail [format "extracted netlist of %s: floating %s has %.4g fF to\
+                signal nets, more than the %.4g fF that may be dropped" \
+                [bulic::cells::subckt $name] $node [expr {$farads * 1e15}] \
+                [expr {$stub_limit * 1e15}]]
+        }
+    }
+    return $floating
+}
+
 # Text as the bench and signoff read it, with every device line as Magic
 # wrote it.
 #
-# The capacitors of floating nodes are removed, because ngspice finds no
+# The capacitors of floating stubs are removed, because ngspice finds no
 # operating point for a node held by capacitors alone (singular matrix).
 # The stub of lpflow_lsbuf_lh_isowell_4 loses 0.38 fF, nearly all of it to
 # the rails, and couples under 0.005 fF to signal nets.
@@ -308,8 +353,8 @@ proc bulic::extract::Rails {name} {
 # a hash table, which moves between runs. The nodes of each are therefore
 # put in order, the lines sorted and numbered afresh, so one layout gives
 # one text and one cache key.
-proc bulic::extract::canonical {text} {
-    set floating [floating $text]
+proc bulic::extract::canonical {name text} {
+    set floating [stubs $name $text]
     set lines  {}
     set slots  {}
     set bodies {}
@@ -430,7 +475,7 @@ proc bulic::extract::Magic {magic rcfile work targets} {
             bulic::fail "magic wrote no netlist for $subckt"
         }
         set text [Read $written]
-        dict set texts $name [canonical $text]
+        dict set texts $name [canonical $name $text]
         dict set counts $name [check $name [dict get $texts $name]]
         dict set counts $name floating [floating $text]
     }

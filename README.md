@@ -154,7 +154,7 @@ Every file named by the variants and corners must exist, and the command fails o
 
 The extracted variant simulates Magic's extraction of each kit layout with coupling capacitance, in place of the converted CDL. `bin/bulic lib --variant extracted` runs Magic once on copies of the chosen cells' layouts before its first ngspice session and writes build/extracted/sky130_fd_sc_hd__CELL.spice for each (the full subckt name, as signoff's {cell} gives it). The bench inlines that file into its decks under one comment line, and the extracted signoff configuration sets `netlist = "build/extracted/{cell}.spice"` and includes the same file, so both simulate one text. signoff judges these libraries as extracted, with a median bound of 10 % against the kit's tables. Magic must be on PATH.
 
-Each netlist must hold one subckt with the kit CDL's ports in their order, X instances of sky130_fd_pr models only and at least one capacitor above zero. Device lines are kept as Magic writes them. The capacitors are put in a fixed order, because Magic's order moves between runs, and those of a node held by capacitors alone are removed, because ngspice finds no operating point for it. A port label on pieces of metal that the layout leaves apart is accepted for the cell's pg_pins only, which abutment joins in a row, and fails for a signal pin. Every target is removed first and written by rename once all cells have passed, so a failed extraction leaves no netlist. Extraction, sections 2 and 3, gives the rules, and tests/extract.test holds all six cells to them.
+Each netlist must hold one subckt with the kit CDL's ports in their order, X instances of sky130_fd_pr models only and at least one capacitor above zero. Device lines are kept as Magic writes them. The capacitors are put in a fixed order, because Magic's order moves between runs. Those of a node held by capacitors alone are removed, because ngspice finds no operating point for it, but only when the node couples to signal nets by no more than a small bound, and a larger one fails the extraction. A port label on pieces of metal that the layout leaves apart is accepted for the cell's pg_pins only, which abutment joins in a row, and fails for a signal pin. Every target is removed first and written by rename once all cells have passed, so a failed extraction leaves no netlist. Extraction, sections 2 and 3, gives the rules, and tests/extract.test holds all six cells to them.
 
 The figures below come from runs at commit 22aa198 on an 8-core machine with BULIC_JOBS=2, for lpflow_isobufsrc_1 and lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80.
 

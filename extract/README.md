@@ -30,7 +30,7 @@ The written file is the one source of the variant. The bench inlines it into eve
 The devices are X instances of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt with w, l, ad, as, pd and ps. The device lines are written exactly as Magic gives them. Two changes are made to the capacitors:
 
 1. Magic writes the capacitor lines, and the two nodes of each line, in the order of a hash table that moves between runs. The two nodes of each capacitor are put in order, the lines are sorted and then numbered C0 upwards, so one layout always gives one text.
-2. A node that no port and no device terminal touches is held by capacitors alone, and ngspice finds no operating point for it (singular matrix, then failed gmin and source stepping). Its capacitors are removed. The only such node in the six cells is the nwell stub at the left edge of lpflow_lsbuf_lh_isowell_4 (w_n38_261#), which the well of a neighbouring cell joins in a row. Its nine capacitors hold 0.38 fF, nearly all of it to the rails, and less than 0.005 fF to signal nets.
+2. A node that no port and no device terminal touches is held by capacitors alone, and ngspice finds no operating point for it (singular matrix, then failed gmin and source stepping). Its capacitors are removed when their sum to nodes other than the cell's pg_pins (rails and wells) is at most 0.01 fF. Above that the node would carry series load between signal nets, and the run fails with the node's name and that capacitance. The only such node in the six cells is the nwell stub at the left edge of lpflow_lsbuf_lh_isowell_4 (w_n38_261#), which the well of a neighbouring cell joins in a row. Its nine capacitors hold 0.38 fF, nearly all of it to the rails, and less than 0.005 fF to signal nets.
 
 Magic names the substrate after the net to which the layout ties it. That is VNB by its pwell label in five cells, and VGND in lpflow_lsbuf_lh_hl_isowell_tap_1, whose substrate contacts join its pwell to VGND. No VSUBS port or node appears, and no port is renamed. The nfet bodies of that cell are on VGND, as in the kit CDL.
 
@@ -44,6 +44,7 @@ Every target is removed before Magic starts, and each netlist is written by rena
 | Magic | it exits non-zero, prints anything on stderr other than its count of warnings, prints a line with the word error, or gives a warning other than a pg_pin label on pieces of metal that the layout leaves apart |
 | warnings | the warnings that extract.tcl prints for a cell differ in number from Magic's count, or the counts of the cells differ from Magic's total |
 | netlist | Magic wrote none, it holds no subckt of the cell, it does not end with .ends, or it holds a line outside the subckt |
+| stubs | a node held by capacitors alone couples to signal nets above the bound of section 2, or one of its capacitors has no numeric value |
 | ports | the ports differ from the kit CDL's subckt line, in names or order |
 | devices | a line is neither an X instance of a sky130_fd_pr model nor a capacitor, a device lacks w or l, or a value is not a number |
 | capacitors | a line has other than two nodes and a value, a value is negative, no capacitor is above zero, or a node is held by capacitors alone |
