@@ -67,10 +67,10 @@ test sets-1.2 {every cell of the CI sample is described, and every corner of it 
 } -result {}
 
 test sets-1.3 {each group of the CI sample has its signoff configuration} -body {
-    lmap group [dict keys [bulic::cells::set_named ci]] {
+    lsort -unique [lmap group [dict keys [bulic::cells::set_named ci]] {
         file isfile [file join [bulic::root] [bulic::cells::configuration $group]]
-    }
-} -result {1 1}
+    }]
+} -result 1
 
 test sets-1.4 {the kit group has the project's configuration, every other group one of its own} -body {
     lmap group {kit lh hl} {bulic::cells::configuration $group}
