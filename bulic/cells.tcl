@@ -198,7 +198,7 @@ proc bulic::cells::set_named {name} {
         }
         Dict $where $entry
         foreach key [dict keys $entry] {
-            if {$key ni {corners variants cells}} {
+            if {$key ni {corners variants cells left_out}} {
                 bulic::fail "$where has unknown key $key"
             }
         }
@@ -220,8 +220,61 @@ proc bulic::cells::set_named {name} {
         }
         dict set result $group [dict create corners [dict get $entry corners] \
             variants [dict get $entry variants] cells [dict get $entry cells]]
+        if {[dict exists $entry left_out]} {
+            dict set result $group left_out [LeftOut $where $entry]
+        }
     }
     return $result
+}
+
+# Libraries of a group that are not built, each {variant corner reason}:
+# a model that misses its accuracy bound is left out and named with its
+# measured error
+proc bulic::cells::LeftOut {where entry} {
+    if {[catch {lrange [dict get $entry left_out] 0 end} items]} {
+        bulic::fail "$where: left_out is not a list"
+    }
+    set seen {}
+    foreach item $items {
+        if {[catch {llength $item} count] || $count != 3} {
+            bulic::fail "$where: left_out item '$item' is not {variant corner reason}"
+        }
+        lassign $item variant corner reason
+        if {$variant ni [dict get $entry variants]} {
+            bulic::fail "$where: left_out names variant $variant, which the group does not hold"
+        }
+        if {$corner ni [dict get $entry corners]} {
+            bulic::fail "$where: left_out names corner $corner, which the group does not hold"
+        }
+        if {[string trim $reason] eq ""} {
+            bulic::fail "$where: left_out $variant $corner gives no reason"
+        }
+        if {"$variant $corner" in $seen} {
+            bulic::fail "$where: left_out names $variant $corner twice"
+        }
+        lappend seen "$variant $corner"
+    }
+    return $items
+}
+
+# Corners of a group that are built on VARIANT, and the reason a library
+# is left out, or an empty string
+proc bulic::cells::built_corners {entry variant} {
+    return [lmap corner [dict get $entry corners] {
+        if {[left_out_reason $entry $variant $corner] ne ""} continue
+        set corner
+    }]
+}
+
+proc bulic::cells::left_out_reason {entry variant corner} {
+    if {[dict exists $entry left_out]} {
+        foreach item [dict get $entry left_out] {
+            if {[lindex $item 0] eq $variant && [lindex $item 1] eq $corner} {
+                return [lindex $item 2]
+            }
+        }
+    }
+    return ""
 }
 
 # The groups of set NAME that FILTERS (group, corners, variants, cells, each

@@ -91,6 +91,9 @@ proc bulic::checks::direct {args} {
     dict for {group chosen} $groups {
         foreach corner_name [dict get $chosen corners] {
             foreach variant [dict get $chosen variants] {
+                if {[bulic::cells::left_out_reason $chosen $variant $corner_name] ne ""} {
+                    continue
+                }
                 set path [bulic::liberty::path $corner_name $variant]
                 if {![file isfile $path]} {
                     bulic::fail "library $path does not exist, so $corner_name $variant cannot be checked"

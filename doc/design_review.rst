@@ -28,7 +28,13 @@ changes (energy, leakage, capacitance ranges, the direct check, the
 leakage corner, run folders and planted faults), which drove the bench's
 procedures from scratch scripts on the CI libraries built at commit
 3e664dd. Its C4 to C6 were seen on that commit, before the fixes that
-followed it were committed. The table gives each finding with its fix and
+followed it were committed. Findings 29 to 31 came up while release 1
+step 3 was built, from signoff runs on the libraries of ``make lib`` at
+commit 6822c22 and from Magic and ngspice runs on the extracted netlists.
+D1 to D9 come from a fresh review of the step 3 changes (extraction,
+shifted corners, the functional range run, sets as groups and the budget
+measure), which ran Magic, ngspice and the bench's procedures in a clone
+of commit f239922. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -69,8 +75,9 @@ the test or run that covers it, or the key that holds it in
        because the output stage is drawn as m=4.
      - Plain: ``tests/netlist.test`` (device count, width per type and m of
        all six cells, ``tests/cases/lsbuf_lh_isowell_4_shipped_spice_stalls.sp``) and
-       ``signoff run signoff/bulic.toml`` in CI. Extracted: not built yet,
-       ``plan:variant:extracted`` and ``plan:variant:extracted_signoff``.
+       ``signoff run signoff/bulic.toml`` in CI. Extracted:
+       ``tests/extract.test`` (ports, devices and widths of all six cells
+       against the CDL) and the extracted run of every configuration in CI.
    * - 3 Yosys cannot map onto a library of these cells alone
      - ``abc -liberty`` on ``y = a & ~b`` and ``z = a | ~c`` stops with
        "cannot detect the invertor gate". ABC never places a buffer (X = A).
@@ -110,9 +117,9 @@ the test or run that covers it, or the key that holds it in
      - high
      - Budgets per arc (6 CPU-minutes at tt, 12 at ss_100C_1v60), the CI
        sample in one file measured by ``make bench``, CI within 45 minutes.
-     - ``make bench`` measures one arc session at tt. The CI sample and its
-       figures are not built yet, ``plan:check:ci_sample`` and
-       ``plan:report:budgets``.
+     - ``make bench`` (the sessions at tt, ``bulic budget --set ci`` and
+       ``.ci/run`` on two cores), with its figures in ``reports/bench.md``
+       section 6.
    * - 7 Bilinear interpolation misses on enable arcs
      - lpflow_isobufsrc_8, SLEEP to X fall, slew 1.5 ns. The delay crosses
        zero between 14.5 fF and 44.5 fF, and the midpoint misses the linear
@@ -125,8 +132,10 @@ the test or run that covers it, or the key that holds it in
        the bound in one round, up to 4 rounds and 16 values per axis.
      - ``tests/tables.test`` (tables-4.1 to 4.8, including a zero-crossing
        kink just past and just inside half the bound) and the between-point
-       items of signoff arcs in CI. The unseen gate is not built yet,
-       ``plan:check:unseen``.
+       items of signoff arcs in CI. At tt_025C_1v80 on plain netlists
+       SLEEP to X of lpflow_isobufsrc_8 grew to 13 slews by 15 loads in two
+       rounds, worst midpoint 0.50 of the bound (``make lib`` at commit
+       6822c22). The unseen gate is not built yet, ``plan:check:unseen``.
    * - 8 Time step differs between sessions
      - At tt, slew 10 ps, load 0.5 fF, a 10 ps maximum step moves the fall
        transition from 3.70 ps to 4.19 ps, which would count against the
@@ -419,3 +428,106 @@ the test or run that covers it, or the key that holds it in
      - low
      - Both are committed with the command and commit that made them.
      - ``reports/direct.md``, ``reports/cell_figures.md``.
+   * - 29 signoff's pin capacitance parts from the report's at a low swing
+     - tt_025C_1v80_lh, A of lpflow_lsbuf_lh_isowell_4 on a 1.2 V LOWLVPWR:
+       the charge between the slew thresholds gives 3.883 fF
+       fall_capacitance, and signoff's charge of the full swing over the
+       swing 5.406 fF, a ratio of 1.39 against its 1.35
+       (lpflow_lsbuf_lh_hl_isowell_tap_1: 3.948 fF against 5.407 fF).
+     - medium
+     - None in the bench, whose definition is the report's section 2.6.
+       The item stands in ``signoff/pending`` as a 'tool:' row, and
+       ``bulic check direct`` judges the ranges at this corner by the
+       report's method.
+     - ``bulic check direct`` in CI (tt_025C_1v80_lh figures) and the
+       ``signoff/pending`` row ``bulic-lh:arcs:*/tt_025C_1v80_lh/capacitance/A``.
+   * - 30 A held input's fall started from an unsettled node
+     - tt_025C_1v80, lpflow_isobufsrc_8, SLEEP rising with A low leaves an
+       internal node floating near 0 V, so a fall run straight after it
+       missed the well's charge: signoff's energy item failed (-0.0026 fJ
+       written, 5.306 fJ in ngspice) and ``bulic check direct`` gave
+       10.03 fJ against 15.57 fJ.
+     - medium
+     - A held input's fall runs in a transient of its own from the
+       operating point of the state after the rise. Arc points still run
+       their fall after the rise, where no floating node shows at tt
+       (worst arc energy error 0.39 fJ).
+     - ``tests/characterise.test`` characterise-hidden-4 (hand cell with a
+       floating node) and signoff ``arcs`` in CI.
+   * - 31 Magic output moved between runs and held a floating well
+     - Capacitor lines came out in another order on each run, and the
+       nwell stub w_n38_261# of lpflow_lsbuf_lh_isowell_4, held by
+       capacitors alone, gave ngspice a singular matrix.
+     - medium
+     - Capacitor lines and their nodes are put in a fixed order. A node
+       held only by capacitors is removed when its capacitance to signal
+       nets is at most 0.01 fF (0.00394 fF for w_n38_261#), and fails the
+       extraction otherwise (finding D7).
+     - ``tests/extract.test`` 2.1 to 2.8, 4.4 and 4.9.
+   * - D1 ``make test`` failed after the merge of the sets and the extraction
+     - command-1 and command-2 ran ``bin/bulic lib`` on the default set,
+       which now holds the extracted variant, in a project copy without
+       extract/.
+     - high
+     - The command tests name the plain variant and one corner.
+     - ``make test`` in CI.
+   * - D2 A signal pin split in the layout passed the extraction
+     - The X bar of lpflow_lsbuf_lh_isowell_4 cut in a copy of its .mag:
+       Magic warned that X was on two unconnected nodes, the warning was
+       accepted because X is a port, and ext2spice joined the pieces, so
+       the netlist equalled the intact one.
+     - high
+     - The warning is accepted only for the cell's pg_pins, which join by
+       abutment, and fails for every signal pin.
+     - ``tests/extract.test`` 3.5 and 6.8 (the cut layout, built in the
+       test from a copy of the kit's .mag).
+   * - D3 No set built the extracted variant or the hl group
+     - ``bulic configurations --set ci`` listed only plain runs of the kit
+       and lh groups, and the default set named cells not yet described.
+     - high
+     - The CI sample holds every group (kit, hot, lh, hl) in both
+       variants, and all six cells are described.
+     - ``.ci/run`` and ``bulic budget --set ci``.
+   * - D4 A failed range run left a shifter without its input range
+     - lpflow_lsbuf_lh_isowell_4 at tt with the kit range edited to 0.8 V
+       to 2.1 V: the run failed, yet the cell was written with
+       is_level_shifter and no input_voltage_range, and nothing was counted.
+     - high
+     - FIXROW_D4
+     - FIXCOV_D4
+   * - D5 The range run passed a shifter that barely switched
+     - ss_100C_1v60, VPWR 1.6 V, 5 ns slew, 0.5 fF: the delay is 68.9 ns at
+       LOWLVPWR 0.88 V, yet X was sampled only at about 20 ps, 208 ns and
+       416 ns, so the run passed at 0.88 V and 0.87 V.
+     - medium
+     - FIXROW_D5
+     - FIXCOV_D5
+   * - D6 The CI wall time was not a two-core figure
+     - signoff sizes its jobs by the CPU affinity (8 here), so a run with
+       BULIC_JOBS=2 still used up to 8 cores.
+     - medium
+     - ``make bench`` runs ``.ci/run`` under ``taskset -c 0,1``, and
+       ``.ci/run`` prints its core count.
+     - ``reports/bench.md`` section 6.
+   * - D7 Any floating node was removed from the extraction
+     - A stub with 3 fF to X and 3 fF to VGND added to lpflow_isobufsrc_1's
+       netlist was removed and the check passed.
+     - low
+     - See finding 31.
+     - ``tests/extract.test`` 2.4 to 2.8 and 4.9.
+   * - D8 ``make signoff`` needed set files it never wrote
+     - ``make signoff`` with SET=default ended in SIGNOFF ERROR for want of
+       signoff/sets/default-kit.toml.
+     - low
+     - ``make signoff`` writes the set files first, both sets' files are
+       committed, and ``.ci/run`` checks both against ``bin/bulic corners``.
+       A library left from an earlier build of other corners can still be
+       judged by a ``make signoff`` after a filtered ``bulic lib``, which CI
+       never runs.
+     - ``.ci/run``.
+   * - D9 ``signoff/pending`` was out of date
+     - It still called extract.tcl and the range run unbuilt.
+     - low
+     - The rows of the parts built in this step are removed and the rest
+       narrowed.
+     - ``signoff/pending``.

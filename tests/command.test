@@ -165,23 +165,25 @@ proc run_bulic {project args} {
     return [list $exit [string trim $output] $stderr]
 }
 
-test command-4 {corners writes one file a group, as tests/cases/sets holds them, and removes stale ones} -setup {
+test command-4 {corners writes one file a group and variant, as tests/cases/sets holds them, and removes stale ones} -setup {
     set project [sets_project command_corners]
     set out [file join $project out]
     write_text [file join $out small-old.toml] "stale\n"
-    write_text [file join $out other-kit.toml] "another set\n"
+    write_text [file join $out small-kit.toml] "stale, named as before variants had files\n"
+    write_text [file join $out other-kit-plain.toml] "another set\n"
 } -body {
     lassign [run_bulic $project corners --set small --folder out] exit output
     lassign [run_bulic $project corners --set ci --folder out] ci_exit
     set same {}
-    foreach file {small-kit.toml small-lh.toml ci-lh.toml} {
+    foreach file {small-kit-plain.toml small-kit-extracted.toml small-lh-plain.toml ci-lh-plain.toml} {
         lappend same [expr {[read_text [file join $out $file]] eq [read_text [file join $casesFolder $file]]}]
     }
     list $exit $ci_exit [split $output \n] $same [lsort [glob -tails -directory $out *]]
 } -cleanup {
     file delete -force $project
-} -result {0 0 {{wrote out/small-kit.toml} {wrote out/small-lh.toml} {removed out/small-old.toml}} {1 1 1}\
-    {ci-lh.toml other-kit.toml small-kit.toml small-lh.toml}}
+} -result {0 0 {{wrote out/small-kit-plain.toml} {wrote out/small-kit-extracted.toml} {wrote out/small-lh-plain.toml}\
+    {removed out/small-kit.toml} {removed out/small-old.toml}} {1 1 1 1}\
+    {ci-lh-plain.toml other-kit-plain.toml small-kit-extracted.toml small-kit-plain.toml small-lh-plain.toml}}
 
 test command-5 {a set whose corner cannot be built writes no file and keeps the one before} -setup {
     set project [sets_project command_broken]

@@ -162,4 +162,55 @@ test sets-3.3 {a choice that no group holds fails, and so do choices that exclud
     {BULIC {no group of cell set small holds cell nokit_cell with the other choices}}\
     {BULIC {no group of cell set small holds corner tt_025C_1v80_lh with the other choices}}}
 
+# ---------------------------------------------------------------------------
+# Libraries left out
+# ---------------------------------------------------------------------------
+
+set leaving {dict create small {
+    kit {corners {tt_025C_1v80 ss_100C_1v60 ff_100C_1v95} variants {plain extracted}
+         cells lpflow_isobufsrc_1
+         left_out {{extracted ss_100C_1v60 "misses by 12 %"} {plain ff_100C_1v95 "misses by 30 %"}}}
+}}
+
+test sets-4.1 {a left-out library is dropped from its variant only, with its reason} -body {
+    withSets $leaving {
+        set entry [dict get [bulic::cells::set_named small] kit]
+        list [bulic::cells::built_corners $entry plain] [bulic::cells::built_corners $entry extracted] \
+            [bulic::cells::left_out_reason $entry extracted ss_100C_1v60] \
+            [bulic::cells::left_out_reason $entry plain ss_100C_1v60]
+    }
+} -result {{tt_025C_1v80 ss_100C_1v60} {tt_025C_1v80 ff_100C_1v95} {misses by 12 %} {}}
+
+test sets-4.2 {a variant whose every corner is left out has no signoff run} -body {
+    withSets {dict create small {
+        kit {corners tt_025C_1v80 variants {plain extracted} cells lpflow_isobufsrc_1
+             left_out {{extracted tt_025C_1v80 "misses"}}}
+    }} {
+        set entry [dict get [bulic::cells::set_named small] kit]
+        list [bulic::cells::built_corners $entry plain] [bulic::cells::built_corners $entry extracted]
+    }
+} -result {tt_025C_1v80 {}}
+
+test sets-4.3 {a left-out item with an unknown variant or corner, no reason, a repeat or a bad shape fails} -body {
+    set results {}
+    foreach item {
+        {{nokit_variant tt_025C_1v80 "misses"}}
+        {{plain nokit_corner "misses"}}
+        {{plain tt_025C_1v80 " "}}
+        {{plain tt_025C_1v80 "misses"} {plain tt_025C_1v80 "again"}}
+        {{plain tt_025C_1v80}}
+        "\{plain"
+    } {
+        lappend results [withSets [list dict create small [list kit [list corners tt_025C_1v80 \
+            variants {plain extracted} cells lpflow_isobufsrc_1 left_out $item]]] \
+            {failure {bulic::cells::set_named small}}]
+    }
+    set results
+} -result {{BULIC {cell set small group kit: left_out names variant nokit_variant, which the group does not hold}}\
+    {BULIC {cell set small group kit: left_out names corner nokit_corner, which the group does not hold}}\
+    {BULIC {cell set small group kit: left_out plain tt_025C_1v80 gives no reason}}\
+    {BULIC {cell set small group kit: left_out names plain tt_025C_1v80 twice}}\
+    {BULIC {cell set small group kit: left_out item 'plain tt_025C_1v80' is not {variant corner reason}}}\
+    {BULIC {cell set small group kit: left_out is not a list}}}
+
 cleanupTests

@@ -93,7 +93,9 @@ A set in cells/sets.tcl is a dict of groups, and each group is judged by one sig
 
 A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_1v80_lh the input rail of each shifter (LOWLVPWR or VPWRIN) sits at the lower end of its kit cell's input_voltage_range. At tt_025C_1v80_hl VPWR and its bias pin VPB sit at the lower end of output_voltage_range, and VPWRIN keeps the header's value. A rail that two cells of one corner would set to different values fails the corner. The library of a shifted corner takes its voltage_map from these rails and has operating_conditions of its own, named as the corner, at VPWR's voltage. No kit table has split rails, so these corners carry `unlike_kit` in signoff.
 
-`bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP.toml for every group of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` chooses (ci by default). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
+`bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP-VARIANT.toml for every group and variant of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` and `-D variant=VARIANT` choose (ci and plain by default).
+
+A group may name libraries that are not built in `left_out`, each as {variant corner reason}. A library is left out when its model misses an accuracy bound, and the reason gives the measured figure. `bin/bulic lib` prints the reason instead of building it, its corner is absent from the set file of that variant, `bulic check direct` passes over it, and it stands in signoff/pending by name. On extracted netlists the kit's ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 tables lie 12.9 % to 15.9 % from the bench's at the median, against a bound of 10 %, so those three extracted libraries are left out of the default set, and ff_100C_1v95 extracted of the CI sample (section 10 gives the figures). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
 
 Before input_voltage_range is written for a shifter, a functional run in the cell's sizing session puts the input rail at each end of the range, with VPWR at the corner's value, and drives A up and down at the largest kit slew of its arc into the smallest kit load. X must be within 1 % of its swing of VGND before A rises and after it falls, and of VPWR after it rises. An HL_LH shifter also runs both ends of output_voltage_range, with VPWR and VPB moved and the input rail at the corner's value. A range whose run fails or is missing is not written, and `bin/bulic lib` names it as it names a left-out table. The output_voltage_range of an LH shifter has no run of its own and is written as the kit cell gives it.
 
