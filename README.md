@@ -168,3 +168,20 @@ The figures below come from runs at commit 22aa198 on an 8-core machine with BUL
 | `signoff run` on a scratch copy of the configuration with the extracted netlists at tt only | SIGNOFF PASS, reference median 6.63 % over 928 entries (lpflow_isobufsrc_1 furthest, at 7.56 %) |
 
 The extracted variant costs 1.55 times the CPU of the plain one. Most of the difference is in the grid session of lpflow_lsbuf_lh_isowell_4 (108.2 CPU s against 50.6 s), whose extracted netlist has 22 instances and 54 capacitors where the CDL has 10 devices.
+
+## 9 Cost
+
+The budgets are those of the BULIC architecture, section 8, and `make bench` measures them. `bin/bulic budget --set ci` at commit 6822c22 built every library of the CI sample and ran its direct-run check into an empty cache, with three workers on an 8-core machine that other runs shared. It took 39.7 CPU-minutes against the budget of 70, in 31.4 minutes of wall time. reports/bench.md gives these figures with the sessions at tt and the wall time of `.ci/run` on two cores.
+
+## 10 Comparison with the kit
+
+signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner that stand in signoff/pending as a 'tool:' row.
+
+| Corner | Plain (bound 25 %) | Extracted (bound 10 %) |
+|---|---|---|
+| tt_025C_1v80 | 15.72 % | 8.39 % |
+| ss_100C_1v60 | 23.63 % | 12.93 %, left out |
+| ff_n40C_1v95 | 12.35 % | 14.29 %, left out |
+| ff_100C_1v95 | 12.89 % | 15.87 %, left out |
+
+The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. reports/histograms.md holds the error histograms per arc class of the same run, with the three left-out corners included as they were measured.
