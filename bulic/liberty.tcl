@@ -191,9 +191,10 @@ proc bulic::liberty::cell_text {corner result scales} {
         lappend out "        level_shifter_type : [dict get $shifter type];"
         foreach name {input_voltage_range output_voltage_range} {
             lassign [bulic::measure::range_verdict $result $name] verdict range
-            if {$verdict eq "pass"} {
-                lappend out "        $name ([number [lindex $range 0]], [number [lindex $range 1]]);"
+            if {$verdict ne "pass"} {
+                bulic::fail "[dict get $cell name] cannot be written without its $name: $range"
             }
+            lappend out "        $name ([number [lindex $range 0]], [number [lindex $range 1]]);"
         }
     }
     if {[dict exists $cell isolation]} {
@@ -412,6 +413,9 @@ proc bulic::liberty::build {corner variant cells out} {
         }
     }
     dict for {name result} $results {
+        if {[dict get $result failures] ne {}} {
+            continue
+        }
         foreach line [bulic::measure::range_lines $name $corner $variant $result] {
             puts $line
         }

@@ -527,8 +527,10 @@ proc bulic::measure::glitch_tolerance {low high} {
 # One group per end of every checked range of a shifter, with the range's
 # rails at that end and every other rail at the corner. A rises and falls
 # at the largest kit slew of its arc into the smallest kit load, with the
-# long windows of the sizing points, so X has long settled in each window.
-# A range that the kit cell lacks gets no group, and its verdict says so.
+# long windows of the sizing points. The group carries the levels that X
+# must reach at that end, because its measures are written before the
+# cell's sizing is known. A range that the kit cell lacks gets no group,
+# and its verdict says so.
 proc bulic::measure::functional_groups {corner entry} {
     set cell [dict get $entry cell]
     set groups {}
@@ -547,8 +549,10 @@ proc bulic::measure::functional_groups {corner entry} {
             foreach rail [bulic::tables::range_rails $cell $range] {
                 dict set rails $rail $volts
             }
-            lappend groups [dict create kind functional range $range end $end arc $arc \
+            set group [dict create kind functional range $range end $end arc $arc \
                 rails $rails points [list $point]]
+            dict set group levels [functional_levels $cell $corner $group]
+            lappend groups $group
         }
     }
     return $groups
@@ -565,55 +569,154 @@ proc bulic::measure::functional_corner {corner group} {
     return $corner
 }
 
-# X before A moves, at the end of the high window and at the end of the
-# run. The session checks only that the three were measured, so that a miss
-# comes back with its levels for functional_point to name.
+# X's level before A rises, after it rises and after it falls, and the
+# settling tolerance, all at the point's rails
+proc bulic::measure::functional_levels {cell corner group} {
+    set moved [functional_corner $corner $group]
+    set arc [dict get $group arc]
+    lassign [bulic::decks::pin_swing $cell $moved [dict get $arc to]] low high
+    lassign [settled_levels $cell $moved $arc] first last
+    return [dict create start $last rise $first fall $last \
+        tolerance [format %.6g [settle_tolerance $low $high]]]
+}
+
+# Hold of each stage of a functional point: from, to and X's level
+proc bulic::measure::functional_stages {group} {
+    set point [lindex [dict get $group points] 0]
+    set levels [dict get $group levels]
+    return [list \
+        rise [dict get $point rise_start] [dict get $point fall_start] [dict get $levels rise] \
+        fall [dict get $point fall_start] [dict get $point stop] [dict get $levels fall]]
+}
+
+# X's extremes before A rises, and after each edge of A the last time that
+# X crosses the edge of its tolerance band, with X at the end of the hold.
+# The window of an arc point needs the cell's sizing, which the same
+# session measures, so the crossing is judged afterwards. X that stays in
+# its band from that time to the next edge has no glitch there. The
+# crossing is looked for only when X is both outside and inside the band
+# in the hold, because a failed measure is an error line that voids the
+# point and hides X's level from the verdict.
 proc bulic::measure::functional_lines {group} {
     set to [dict get $group arc to]
     set point [lindex [dict get $group points] 0]
-    set last [expr {[dict get $point stop] - [dict get $point step]}]
-    set lines {}
-    foreach name {functional_start functional_rise functional_fall} \
-            at [list [dict get $point rise_start] [dict get $point fall_start] [format %.6e $last]] {
-        lappend lines "meas tran $name find v($to) at=$at"
+    set levels [dict get $group levels]
+    set tolerance [dict get $levels tolerance]
+    set last [format %.6e [expr {[dict get $point stop] - [dict get $point step]}]]
+
+    set lines [list \
+        "meas tran functional_start_lowest min v($to) from=0 to=[dict get $point rise_start]" \
+        "meas tran functional_start_highest max v($to) from=0 to=[dict get $point rise_start]" \
+        "meas tran functional_rise find v($to) at=[dict get $point fall_start]" \
+        "meas tran functional_fall find v($to) at=$last"]
+    set settles {}
+    foreach {stage from until level} [functional_stages $group] {
+        lappend lines \
+            "let functional_error_$stage = abs(v($to) - $level)" \
+            "meas tran functional_${stage}_nearest min functional_error_$stage from=$from to=$until" \
+            "meas tran functional_${stage}_farthest max functional_error_$stage from=$from to=$until" \
+            "if functional_${stage}_nearest < $tolerance" \
+            "    if functional_${stage}_farthest > $tolerance" \
+            "        meas tran functional_${stage}_settle when functional_error_$stage=$tolerance cross=LAST from=$from to=$until" \
+            "    end" \
+            "end"
+        lappend settles functional_${stage}_settle
     }
-    lappend lines {*}[Verdict {functional_start functional_rise functional_fall} {}]
+    foreach name $settles {
+        lappend lines "if length($name) > 0" "    print $name" "end"
+    }
+    lappend lines {*}[Verdict {functional_start_lowest functional_start_highest
+        functional_rise functional_fall} {}]
     return [join $lines \n]
 }
 
-# The figures of a functional point once X is seen at its level before A
-# rises, after it rises and after it falls, each within the settling
-# tolerance of the output's swing at the point's rails
+# A figure of a functional point as a number, or an error naming it
+proc bulic::measure::FunctionalFigure {figures name} {
+    if {![dict exists $figures $name]} {
+        bulic::fail "figure $name missing"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value]} {
+        bulic::fail "figure $name is not a number: $value"
+    }
+    return $value
+}
+
+# The figures of a functional point once X is seen at its level all
+# through the hold before A rises and at the end of the hold after each
+# edge, with the time it last came into its band after each edge, each
+# level within the settling tolerance of the output's swing at the
+# point's rails
 proc bulic::measure::functional_point {cell corner group figures} {
-    set moved [functional_corner $corner $group]
-    set arc [dict get $group arc]
-    set from [dict get $arc from]
-    set to [dict get $arc to]
-    lassign [bulic::decks::pin_swing $cell $moved $to] low high
-    set tolerance [settle_tolerance $low $high]
-    lassign [settled_levels $cell $moved $arc] first last
-    foreach name {functional_start functional_rise functional_fall} \
-            expected [list $last $first $last] \
-            moment [list "before $from rises" "after $from rises" "after $from falls"] {
-        if {![dict exists $figures $name]} {
-            bulic::fail "figure $name missing"
+    set from [dict get $group arc from]
+    set to [dict get $group arc to]
+    set levels [functional_levels $cell $corner $group]
+    set tolerance [dict get $levels tolerance]
+    foreach name {functional_start_lowest functional_start_highest} {
+        set value [FunctionalFigure $figures $name]
+        if {abs($value - [dict get $levels start]) >= $tolerance} {
+            bulic::fail [format "%s is %.4g V before %s rises, not within %.4g V of %.4g V" \
+                $to $value $from $tolerance [dict get $levels start]]
         }
-        set value [dict get $figures $name]
-        if {![string is double -strict $value]} {
-            bulic::fail "figure $name is not a number: $value"
+    }
+    foreach {stage start until -} [functional_stages $group] {
+        set level [dict get $levels $stage]
+        set value [FunctionalFigure $figures functional_$stage]
+        if {abs($value - $level) >= $tolerance} {
+            bulic::fail [format "%s is %.4g V after %s %ss, not within %.4g V of %.4g V" \
+                $to $value $from $stage $tolerance $level]
         }
-        if {abs($value - $expected) >= $tolerance} {
-            bulic::fail [format "%s is %.4g V %s, not within %.4g V of %.4g V" \
-                $to $value $moment $tolerance $expected]
+        set settle [FunctionalFigure $figures functional_${stage}_settle]
+        if {$settle < $start || $settle > $until} {
+            bulic::fail [format "figure functional_%s_settle is %.4g s, outside the hold from %.4g s to %.4g s" \
+                $stage $settle $start $until]
         }
+    }
+    return $figures
+}
+
+# Time from each edge of A to the end of the window that an arc point at
+# the group's slew and load gives X to settle: the step rule's first window
+# after the rise, and after the fall up to the last sample before the stop
+proc bulic::measure::functional_windows {corner group sizing} {
+    set point [lindex [dict get $group points] 0]
+    set timing [bulic::decks::timing [dict get $corner header] $sizing \
+        [dict get $group arc sense] [dict get $point slew] [dict get $point load]]
+    return [dict create \
+        rise [expr {[dict get $timing fall_start] - [dict get $timing rise_start]}] \
+        fall [expr {[dict get $timing stop] - [dict get $timing step] - [dict get $timing fall_start]}]]
+}
+
+# A functional point's figures, from functional_point, once X is seen in
+# its band for good within the window of an arc point after each edge of
+# A. The figures gain the time X took and its window after each edge.
+proc bulic::measure::functional_settled {cell corner group sizing figures} {
+    set from [dict get $group arc from]
+    set to [dict get $group arc to]
+    set tolerance [dict get $group levels tolerance]
+    set windows [functional_windows $corner $group $sizing]
+    set where [bulic::tables::point_name [lindex [dict get $group points] 0]]
+    foreach {stage start until level} [functional_stages $group] {
+        set window [dict get $windows $stage]
+        if {$start + $window >= $until} {
+            bulic::fail [format "the %.4g ns window after %s %ss of an arc point at %s outlasts the run's hold of %.4g ns" \
+                [expr {$window * 1e9}] $from $stage $where [expr {($until - $start) * 1e9}]]
+        }
+        set after [expr {[FunctionalFigure $figures functional_${stage}_settle] - $start}]
+        if {$after >= $window} {
+            bulic::fail [format "%s comes within %.4g V of %.4g V for good %.4g ns after %s %ss, past the %.4g ns window of an arc point at %s" \
+                $to $tolerance $level [expr {$after * 1e9}] $from $stage [expr {$window * 1e9}] $where]
+        }
+        dict set figures functional_${stage}_after $after
+        dict set figures functional_${stage}_window $window
     }
     return $figures
 }
 
 # Verdict of one range of a characterised cell: {pass {LOW HIGH}} when the
 # kit cell gives it and its functional run passed at both ends or none is
-# due, {fail REASON} when a run failed or is missing, and {none {}} when the
-# cell is no shifter
+# due, {fail REASON} when a run failed, is missing or was never judged
+# against its window, and {none {}} when the cell is no shifter
 proc bulic::measure::range_verdict {result range} {
     set cell [dict get $result cell]
     if {![dict exists $cell level_shifter]} {
@@ -635,26 +738,62 @@ proc bulic::measure::range_verdict {result range} {
         if {$verdict ne "pass"} {
             return [list fail "functional run with $where failed: $reason"]
         }
+        foreach stage {rise fall} {
+            foreach part {after window} {
+                if {![dict exists $reason functional_${stage}_$part]} {
+                    return [list fail "functional run with $where has no functional_${stage}_$part"]
+                }
+            }
+        }
     }
     return [list pass $ends]
 }
 
-# Build lines of a cell's ranges: each one written, and each one left out
-# with its reason
+# Slowest settling of X over both ends of a checked range, as the largest
+# share of its window: {AFTER WINDOW END STAGE}, the first of equal shares
+proc bulic::measure::range_slowest {result range} {
+    set slowest {}
+    set share -1.0
+    foreach end {low high} {
+        set figures [lindex [dict get $result functional [list $range $end]] 1]
+        foreach stage {rise fall} {
+            set after [dict get $figures functional_${stage}_after]
+            set window [dict get $figures functional_${stage}_window]
+            if {$after / $window > $share} {
+                set share [expr {$after / $window}]
+                set slowest [list $after $window $end $stage]
+            }
+        }
+    }
+    return $slowest
+}
+
+# Build lines of the ranges of a cell that is written. A range that failed
+# has left the cell out, so it cannot be here.
 proc bulic::measure::range_lines {name corner variant result} {
+    set cell [dict get $result cell]
     set lines {}
     foreach range {input_voltage_range output_voltage_range} {
         lassign [range_verdict $result $range] verdict value
         switch -- $verdict {
             pass {
-                set how "functional run passed at both ends"
-                if {$range ni [bulic::tables::checked_ranges [dict get $result cell]]} {
-                    set how "as the kit cell gives it, no functional run due"
+                set line [format "%-28s %s %s V to %s V" $name $range {*}$value]
+                if {$range ni [bulic::tables::checked_ranges $cell]} {
+                    append line ", as the kit cell gives it, no functional run due"
+                } else {
+                    lassign [range_slowest $result $range] after window end stage
+                    set volts [lindex $value [expr {$end eq "low" ? 0 : 1}]]
+                    append line [format ", functional run passed at both ends, slowest X settles\
+                        %.3g ns into its %.3g ns window (%s at %s V, after %s %ss)" \
+                        [expr {$after * 1e9}] [expr {$window * 1e9}] \
+                        [join [bulic::tables::range_rails $cell $range] { and }] $volts \
+                        [dict get $cell level_shifter data] $stage]
                 }
-                lappend lines [format "%-28s %s %s V to %s V, %s" $name $range {*}$value $how]
+                lappend lines $line
             }
             fail {
-                lappend lines "left out $range of $name at [dict get $corner name] ($variant): $value"
+                bulic::fail "$range of $name at [dict get $corner name] ($variant) failed,\
+                    so the cell cannot be written: $value"
             }
         }
     }

@@ -651,12 +651,12 @@ proc bulic::tables::characterise {cells corner variant} {
         dict set sessions $name.sizing [dict create cell $name title sizing groups $session_groups]
     }
     set outcomes [run_sessions $work $corner $variant $sessions]
+    set functional {}
     dict for {tag session} $sessions {
         set name [dict get $session cell]
         foreach group [dict get $session groups] list [dict get $outcomes $tag] {
             if {[dict get $group kind] eq "functional"} {
-                dict set work $name functional [list [dict get $group range] [dict get $group end]] \
-                    [lindex $list 0]
+                lappend functional $name $group [lindex $list 0]
                 continue
             }
             set failed {}
@@ -706,6 +706,14 @@ proc bulic::tables::characterise {cells corner variant} {
                 dict lappend ranges [list $name $pin] [lindex $figures 0]
             }
         }
+    }
+
+    # functional runs against the windows of the sizing, then the ranges
+    foreach {name group outcome} $functional {
+        store_functional work $corner $name $group $outcome
+    }
+    dict for {name entry} $work {
+        fail_ranges work $name
     }
 
     # each edge's capacitance range over the kit slews and both loads. A pin
@@ -848,6 +856,37 @@ proc bulic::tables::hidden_groups {header entry} {
             points [plan_points $header [dict get $record sizing] [dict get $arc sense] $pairs]]
     }
     return $groups
+}
+
+# Keeps the outcome of a functional point under its range and end, once X
+# is seen to settle within the window that the sizing of its arc gives an
+# arc point at the same slew and load
+proc bulic::tables::store_functional {work_name corner name group outcome} {
+    upvar 1 $work_name work
+    lassign $outcome verdict figures
+    if {$verdict eq "pass"} {
+        set arc_name [arc_name [dict get $group arc]]
+        if {![dict exists $work $name arcs $arc_name sizing]} {
+            set outcome [list fail "$arc_name has no sizing, so [dict get $group arc to] has no window to settle in"]
+        } elseif {[catch {bulic::measure::functional_settled [dict get $work $name cell] $corner \
+                $group [dict get $work $name arcs $arc_name sizing] $figures} value]} {
+            set outcome [list fail $value]
+        } else {
+            set outcome [list pass $value]
+        }
+    }
+    dict set work $name functional [list [dict get $group range] [dict get $group end]] $outcome
+}
+
+# A shifter is written with both of its ranges or left out
+proc bulic::tables::fail_ranges {work_name name} {
+    upvar 1 $work_name work
+    foreach range {input_voltage_range output_voltage_range} {
+        lassign [bulic::measure::range_verdict [dict get $work $name] $range] verdict value
+        if {$verdict eq "fail"} {
+            add_failure work $name "$range: $value"
+        }
+    }
 }
 
 # Keeps the figures of a hidden group's points, or fails the cell

@@ -26,11 +26,11 @@ set header [dict create \
     operating_conditions {
         tt_hand {process 1.0 voltage 1.8 temperature 25.0 tree_type balanced_tree}
     } \
-    voltage_map                   {VPWR 1.8 VGND 0.0}]
+    voltage_map                   {LOW 1.8 VPWR 1.8 VGND 0.0}]
 
 set models [makeFile ".lib tt\n.endl tt\n" characterise_models.lib]
 set corner [dict create name hand kit_corner hand libfile hand.lib header $header \
-    process tt temperature 25.0 voltage 1.8 rails {VPWR 1.8 VGND 0.0} models $models]
+    process tt temperature 25.0 voltage 1.8 rails {LOW 1.8 VPWR 1.8 VGND 0.0} models $models]
 
 set time_scale [bulic::tables::unit_scale [dict get $header time_unit]]
 set load_scale [bulic::tables::unit_scale [dict get $header capacitive_load_unit]]
@@ -73,7 +73,19 @@ set cells {
                  slews {0.1 0.4 1.0}   loads {0.001 0.005 0.02} pair 1 float 5f}
 }
 
+# Hand level shifters put A on LOW and switch X to VPWR through 1 kohm into
+# 10 fF, the good one at half of LOW and the stuck one at a fixed 1.5 V, so
+# that X of the stuck one never rises with LOW at the 1.2 V end of its input
+# range. LOW feeds 1 Mohm.
+set shifters {
+    hand_shift_good  {threshold "v(LOW) / 2" slews {0.1 0.4 1.0} loads {0.001 0.005 0.02}}
+    hand_shift_stuck {threshold 1.5          slews {0.1 0.4 1.0} loads {0.001 0.005 0.02}}
+}
+
 proc hand_ports {name} {
+    if {[dict exists $::shifters $name]} {
+        return {A LOW VPWR VGND X}
+    }
     if {[dict exists $::cells $name pair]} {
         return {A B VPWR VGND X}
     }
@@ -101,8 +113,26 @@ dict for {name facts} $cells {
         $name.tcl $cells_folder
 }
 
+dict for {name facts} $shifters {
+    makeFile [list dict create name $name kind level_shifter \
+        ports [hand_ports $name] \
+        pg_pins {LOW  {pg_type primary_power voltage_name LOW}
+                 VPWR {pg_type primary_power voltage_name VPWR}
+                 VGND {pg_type primary_ground voltage_name VGND}} \
+        inputs {A {power LOW ground VGND}} \
+        outputs {X {power VPWR ground VGND function A power_down (!VPWR+VGND)}} \
+        level_shifter {type LH data A input_rail LOW} \
+        arcs {{from A to X sense positive_unate when "" side {}}}] \
+        $name.tcl $cells_folder
+}
+
 # Subckt of a hand cell
 proc hand_netlist {name} {
+    if {[dict exists $::shifters $name]} {
+        return [join [list ".subckt [bulic::cells::subckt $name] [hand_ports $name]" \
+            "B1 Y VGND V = v(VPWR) * 0.5 * (1 + tanh(40 * (v(A) - [dict get $::shifters $name threshold])))" \
+            "R1 Y X 1k" "C1 X VGND 10f" "C2 A VGND 1f" "R2 LOW VGND 1meg" ".ends"] \n]
+    }
     set facts [dict get $::cells $name]
     set lines [list ".subckt [bulic::cells::subckt $name] [hand_ports $name]"]
     if {[dict get $facts input] ne "0"} {
@@ -139,16 +169,23 @@ proc hand_netlist {name} {
 
 # Kit cell with one cell_rise table that holds the grid
 proc hand_kit_cell {libfile subckt} {
-    foreach name [dict keys $::cells] {
+    foreach name [concat [dict keys $::cells] [dict keys $::shifters]] {
         if {[bulic::cells::subckt $name] eq $subckt} {
-            set facts [dict get $::cells $name]
+            set facts [dict get [dict merge $::cells $::shifters] $name]
+            set range {}
+            if {[dict exists $::shifters $name]} {
+                set range {1.2 2.1}
+            }
             set tables {}
             foreach pin [lrange [hand_ports $name] 0 end-3] {
+                if {$pin eq "LOW"} {
+                    continue
+                }
                 lappend tables [dict create pin X related_pin $pin group cell_rise kind timing \
                     index_1 [dict get $facts slews] index_2 [dict get $facts loads]]
             }
-            return [dict create name $subckt area 5.0 input_voltage_range {} \
-                output_voltage_range {} max_capacitance {} max_transition {} \
+            return [dict create name $subckt area 5.0 input_voltage_range $range \
+                output_voltage_range $range max_capacitance {} max_transition {} \
                 tables $tables]
         }
     }
@@ -593,5 +630,26 @@ test characterise-build-2 {a build writes the cells that pass and counts the tab
     restore_kit
     removeDirectory characterise_lib
 } -result {4 1 1 0 {bulic_hand.lib bulic_hand.record}}
+
+# Before the fix the stuck shifter was written without its input range and
+# counted as nothing left out
+test characterise-build-3 {a shifter whose range fails is left out, counted and named, and the good one keeps its ranges} -setup {
+    use_hand_kit
+    set out [file join [makeDirectory characterise_lib] bulic_hand.lib]
+} -body {
+    set left_out [bulic::liberty::build $corner plain {hand_shift_good hand_shift_stuck} $out]
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    list $left_out [regexp -all {cell \("[^"]*"\)} $text] \
+        [string match "*hand_shift_stuck*" $text] \
+        [regexp -all -line {^\s*(in|out)put_voltage_range \(1.2, 2.1\);$} $text]
+} -cleanup {
+    restore_kit
+    removeDirectory characterise_lib
+} -match glob -output {*left out hand_shift_stuck at hand (plain): input_voltage_range: functional run with LOW at 1.2 V failed: slew 1 ns load 1 fF: X is * V after A rises, not within 0.018 V of 1.8 V
+hand_shift_good              input_voltage_range 1.2 V to 2.1 V, functional run passed at both ends, slowest X settles * ns into its * ns window (LOW at *
+hand_shift_good              output_voltage_range 1.2 V to 2.1 V, as the kit cell gives it, no functional run due
+wrote *} -result {4 1 0 2}
 
 cleanupTests

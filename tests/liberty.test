@@ -200,11 +200,13 @@ proc handResult {name} {
             [dict create power [dict create tables $tables points {}]]]
     }
 
-    # a functional run passed at both ends of every range it checks
+    # a functional run passed at both ends of every range it checks, X
+    # settled well inside the window of an arc point after each edge
     set functional {}
     foreach range [bulic::tables::checked_ranges $cell] {
         foreach end {low high} {
-            dict set functional [list $range $end] {pass {}}
+            dict set functional [list $range $end] {pass {functional_rise_after 1e-9 functional_rise_window 3e-9
+                                                         functional_fall_after 1e-9 functional_fall_window 3e-9}}
         }
     }
     return [dict create cell $cell kit_cell $kit_cell arcs $arcs pins $pins \
