@@ -95,7 +95,20 @@ A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_
 
 `bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP.toml for every group of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` chooses (ci by default). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
 
-Before input_voltage_range is written for a shifter, a functional run in the cell's sizing session puts the input rail at each end of the range, with VPWR at the corner's value, and drives A up and down at the largest kit slew of its arc into the smallest kit load. X must be within 1 % of its swing of VGND before A rises and after it falls, and of VPWR after it rises. An HL_LH shifter also runs both ends of output_voltage_range, with VPWR and VPB moved and the input rail at the corner's value. A range whose run fails or is missing is not written, and `bin/bulic lib` names it as it names a left-out table. The output_voltage_range of an LH shifter has no run of its own and is written as the kit cell gives it.
+Before a shifter is written, a functional run in the cell's sizing session puts the input rail at each end of input_voltage_range, with VPWR at the corner's value, and drives A up and down at the largest kit slew of its arc into the smallest kit load, with the 200 ns holds of the sizing points. An HL_LH shifter also runs both ends of output_voltage_range, with VPWR and VPB moved and the input rail at the corner's value. X is held to a band of 1 % of its swing around its level at the point's rails (VGND before A rises and after it falls, VPWR after it rises). It must stay in the band from the start of the run until A rises. After each edge of A it must come into the band for good within the window that the step rule gives an arc point of the cell at the same slew and load, from the cell's sizing at the corner. That window runs from the start of the input rise to the input fall, and from the start of the input fall to the last sample before the stop, where the arc deck checks that the output has settled. The run measures the last time X crosses the edge of the band before the next edge and X's level at that edge, so an X that is slow at the end of the range and a glitch anywhere in the hold both fail, and X stays within the band for the rest of the hold when it passes. The window is known only once the sizing points of the same session are in, so the crossing is judged after the session.
+
+A shifter is written with both of its ranges or not at all. A range whose run fails or is missing, or that the kit cell does not give, is added to the cell's failures, so `bin/bulic lib` leaves the cell out, names it with the reason and counts its tables as left out. For every shifter that is written it prints each range with the slowest settling of X over both ends, as a share of its window. The output_voltage_range of an LH shifter has no run of its own and is written as the kit cell gives it.
+
+The table below gives the slowest settling of each checked range in `BULIC_JOBS=2 bin/bulic lib --set default --variant plain --cells "lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1"` at each of the two corners, on the code of commit 5653e6f. Both builds wrote both cells and left out no table. The extracted netlists and the other corners were not run.
+
+| Corner | Cell | Range | Slowest end and edge | Settled | Window |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | lpflow_lsbuf_lh_isowell_4 | input_voltage_range | LOWLVPWR 1.2 V, A rises | 2.28 ns | 3.06 ns |
+| tt_025C_1v80 | lpflow_lsbuf_lh_hl_isowell_tap_1 | input_voltage_range | VPWRIN 1.2 V, A falls | 2.52 ns | 3.31 ns |
+| tt_025C_1v80 | lpflow_lsbuf_lh_hl_isowell_tap_1 | output_voltage_range | VPWR and VPB 1.2 V, A rises | 1.91 ns | 3.05 ns |
+| ss_100C_1v60 | lpflow_lsbuf_lh_isowell_4 | input_voltage_range | LOWLVPWR 1.2 V, A rises | 7.06 ns | 10.1 ns |
+| ss_100C_1v60 | lpflow_lsbuf_lh_hl_isowell_tap_1 | input_voltage_range | VPWRIN 1.2 V, A rises | 6.71 ns | 9.79 ns |
+| ss_100C_1v60 | lpflow_lsbuf_lh_hl_isowell_tap_1 | output_voltage_range | VPWR and VPB 2.1 V, A rises | 5.3 ns | 9.79 ns |
 
 The plain netlist of every cell is its subckt in the kit's CDL, converted to ngspice by one procedure that turns each M device into an instance of its sky130_fd_pr model and keeps the device parameters that the CDL gives. Only mult (always 1), topography, area and perim are dropped, because the models do not take them. The table below gives the device parameters that the CDL carries for each of the six cells of the specification, and tests/netlist.test holds each cell to its set.
 
