@@ -493,15 +493,24 @@ the test or run that covers it, or the key that holds it in
        to 2.1 V: the run failed, yet the cell was written with
        is_level_shifter and no input_voltage_range, and nothing was counted.
      - high
-     - FIXROW_D4
-     - FIXCOV_D4
+     - A shifter whose range run fails, is missing or has no kit range is
+       left out of the library like a cell whose table misses, counted and
+       named, and the writer refuses a shifter without both ranges.
+     - ``tests/characterise.test`` characterise-build-3 (a good and a stuck
+       hand shifter through the build), ``tests/functional.test``.
    * - D5 The range run passed a shifter that barely switched
      - ss_100C_1v60, VPWR 1.6 V, 5 ns slew, 0.5 fF: the delay is 68.9 ns at
        LOWLVPWR 0.88 V, yet X was sampled only at about 20 ps, 208 ns and
        416 ns, so the run passed at 0.88 V and 0.87 V.
      - medium
-     - FIXROW_D5
-     - FIXCOV_D5
+     - After each edge of A, X must make its last crossing of its 1 % band
+       within the window that an arc point at the same slew and load would
+       use, from the cell's sizing at the corner, and must be in the band at
+       the next edge. Before the rise its least and greatest values are
+       measured. The slowest run used 76 % of its window (lpflow_lsbuf_lh_isowell_4,
+       LOWLVPWR 1.2 V at tt, 2.28 ns of 3.06 ns).
+     - ``tests/functional.test`` (a slow and a glitching hand shifter fail,
+       the real CDL passes at tt).
    * - D6 The CI wall time was not a two-core figure
      - signoff sizes its jobs by the CPU affinity (8 here), so a run with
        BULIC_JOBS=2 still used up to 8 cores.
