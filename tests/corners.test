@@ -34,13 +34,10 @@ proc moved {facts} {
 # Cells
 # ---------------------------------------------------------------------------
 
-# The HL_LH shifter has no description in cells/ yet, so a folder holds the
-# one in tests/cases beside a copy of the LH shifter and the isolation cell
+# A folder of its own holds copies of both shifters and the isolation cell
 set cellsFolder $bulic::cells::folder
 set shiftedFolder [makeDirectory corners_cells]
-file copy -force [file join [file dirname [info script]] cases shifted_cells \
-    lpflow_lsbuf_lh_hl_isowell_tap_1.tcl] $shiftedFolder
-foreach name {lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1} {
+foreach name {lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1} {
     file copy -force [file join $cellsFolder $name.tcl] $shiftedFolder
 }
 set bulic::cells::folder $shiftedFolder

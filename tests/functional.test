@@ -59,9 +59,9 @@ proc rail_alters {text} {
 
 set cellsFolder $bulic::cells::folder
 set shiftedFolder [makeDirectory functional_cells]
-file copy -force [file join [file dirname [info script]] cases shifted_cells \
-    lpflow_lsbuf_lh_hl_isowell_tap_1.tcl] $shiftedFolder
-file copy -force [file join $cellsFolder lpflow_lsbuf_lh_isowell_4.tcl] $shiftedFolder
+foreach name {lpflow_lsbuf_lh_hl_isowell_tap_1 lpflow_lsbuf_lh_isowell_4} {
+    file copy -force [file join $cellsFolder $name.tcl] $shiftedFolder
+}
 set bulic::cells::folder $shiftedFolder
 
 set lh    [bulic::cells::load lpflow_lsbuf_lh_isowell_4]
