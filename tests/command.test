@@ -228,4 +228,15 @@ test command-8 {lib with a corner that no group holds fails before it removes or
     file delete -force $project
 } -result {1 {bulic: no group of cell set small holds corner ff_n40C_1v95 with the other choices} 1}
 
+test command-9 {a library that its group leaves out is not built, and one from before is removed} -setup {
+    set project [sets_project command_left_out]
+    set stale [file join $project build lib extracted ss_100C_1v60 bulic_ss_100C_1v60.lib]
+    write_text $stale "library (stale) { }\n"
+} -body {
+    lassign [run_bulic $project lib --set small --corner ss_100C_1v60 --variant extracted] exit output errors
+    list $exit [lrange [split $errors \n] 0 0] [file exists $stale]
+} -cleanup {
+    file delete -force $project
+} -result {0 {{left out ss_100C_1v60 (extracted): a library left out for the test}} 0}
+
 cleanupTests
