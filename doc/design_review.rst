@@ -108,8 +108,9 @@ the test or run that covers it, or the key that holds it in
      - ``tests/ngspice.test``: ngspice-parse-1 to 12 for the per-point
        verdict, and ngspice-retry-1 to 3, where a point that fails twice is
        named with its slew and load, its arc is left out, and only that point
-       was rerun with a tenfold smaller step. The hot-corner case is not built
-       yet, ``plan:corner:hot``.
+       was rerun with a tenfold smaller step. At ss_100C_1v60 every point of
+       the kit's grid of all six cells simulated, on both variants, with no
+       table left out (``make lib`` at commit 6822c22).
    * - 6 Refinement and enable arcs exceed the planned budgets
      - SLEEP to X of lpflow_isobufsrc_1 grows to about 12 by 10 values (338
        transients). The smallest sample feeding every gate costs about 31
@@ -161,9 +162,10 @@ the test or run that covers it, or the key that holds it in
      - ``tests/measure.test`` (measure-rc-5 and measure-rc-6, 1.2 V input rail
        and 1.5 ns slew, where a threshold on the wrong rail moves the delay by
        a quarter of the ramp and misses the hand value) and
-       ``tests/shifted.test`` (lpflow_lsbuf_lh_isowell_4 at LOWLVPWR 1.2 V).
-       Not built yet, ``plan:corner:shifted_lh``, ``plan:corner:shifted_hl``,
-       ``plan:check:unequal_rails``.
+       ``tests/shifted.test`` (lpflow_lsbuf_lh_isowell_4 at LOWLVPWR 1.2 V),
+       ``tests/corners.test``, and both shifted corners in both variants in
+       the CI sample, each judged by its own signoff configuration. The
+       timed path is not built yet, ``plan:check:unequal_rails``.
    * - 10 Cell centres split both axes and drop enable arcs at the cap
      - A centre that misses, with neither axis missing alone, split both
        axes. lpflow_isobufsrc_8 SLEEP to X at tt grew from 7 by 7 to 11 by
@@ -174,25 +176,25 @@ the test or run that covers it, or the key that holds it in
        of its error. With this rule the two arcs converged at 13 by 15 and
        15 by 12.
      - ``tests/tables.test`` (tables-4.9 and 4.10, the larger share on
-       either axis). Neither arc is in this step, ``plan:cell:isobufsrc_8``
-       and ``plan:corner:hot``.
+       either axis). In ``make lib`` at commit 6822c22 the two arcs reached
+       13 by 15 (tt, plain) and 15 by 14 to 16 by 16 (ss_100C_1v60) for
+       lpflow_isobufsrc_8, and no table was left out.
    * - 11 The same centre rule inflates the hot-corner A to X table
      - lpflow_isobufsrc_1 A to X at ss_100C_1v60 split four load intervals on
        centres alone, 10 by 11 and 403 transients, where 10 by 8 and 289
        suffice.
      - medium
      - The fix of finding 10.
-     - As finding 10. The hot corner is not built yet, ``plan:corner:hot``.
+     - As finding 10.
    * - 12 lpflow_isobufsrc_8 SLEEP to X exceeds the tt budget
      - Converged, the arc took 538 CPU seconds over 16 short sessions, about
        7.3 CPU-minutes in the bench's 6 sessions, against 6 at tt. A
        transient of this cell costs about 0.85 s.
      - medium
-     - None yet, because the cell is not in this step. Windows end at least
-       10.3 tau after the output's 50 % crossing where 3.9 tau reaches 1 %,
-       so the estimate gain or the step after the input ramp can be cut.
-     - ``plan:cell:isobufsrc_8``, measured by ``make bench`` when the cell
-       is added.
+     - None needed as built. Shared sessions and the later rules bring the
+       arc to about 1.7 CPU-minutes at tt, in ``bin/bulic bench`` on the six
+       cells at commit 9bc3834.
+     - ``reports/bench.md`` section 6.
    * - 13 The cost figures of the architecture no longer hold
      - With cell centres, a 7 by 7 grid has 120 midpoints, not 84, and a
        16 by 16 table with its midpoints is 961 transients, not about 740.

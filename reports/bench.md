@@ -46,3 +46,23 @@ Energy, leakage, capacitance ranges and the input power of held outputs add poin
 | afe9dcf, with energy, leakage and input power | 6 | 837 | 193.2 | 130.0 | 1.49 |
 
 The ratio is within the bound of 1.5 by 0.01, so the margin noted in section 1 is thinner still. `.ci/run` on a clean clone of commit a3690cd, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, took 584 s. That covers 436 tests, the CI sample at tt_025C_1v80, ss_100C_1v60 and ff_100C_1v95 (19 sessions), a signoff run that ended in SIGNOFF PASS with its three planted faults, and `bulic check direct` with 135 figures and none failed.
+
+## 6 After release 1 step 3
+
+The CI sample grew to every kind of cell, both netlist variants and the shifted corners. It is defined in cells/sets.tcl and holds the groups below.
+
+| Group | Corners | Variants | Cells |
+|---|---|---|---|
+| kit | tt_025C_1v80 | plain, extracted | lpflow_isobufsrc_1, lpflow_lsbuf_lh_isowell_4, lpflow_inputiso1n_1, lpflow_clkbufkapwr_2 |
+| hot | ss_100C_1v60, ff_100C_1v95 (plain only) | plain, extracted | lpflow_isobufsrc_1 |
+| lh | tt_025C_1v80_lh | plain, extracted | lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1 |
+| hl | tt_025C_1v80_hl | plain, extracted | lpflow_lsbuf_lh_hl_isowell_tap_1 |
+
+`bin/bulic budget --set ci --jobs 3` at commit 6822c22 built these libraries and ran `bulic check direct` on them into an empty cache. That commit still built ff_100C_1v95 on extracted netlists, which is now left out, so the figure is an upper bound for the sample as it stands. The machine had 8 cores and ran other characterisation at the same time.
+
+| Figure | Value | Budget |
+|---|---|---|
+| CPU-minutes of the build and the direct-run check, every process | 39.7 | 70 |
+| wall time of the same, three workers | 31.4 minutes | |
+
+The per-arc budgets of the BULIC architecture, section 8, were met on every arc at tt by a wide margin. `bin/bulic bench` on all six cells at tt on plain netlists, at commit 9bc3834 where the new cells were built, gave 558.1 CPU-s for 2685 points (ratio to transient time 1.49), and SLEEP to X of lpflow_isobufsrc_8, the largest table at 13 slews by 15 loads, took about 1.7 CPU-minutes against its 6. The extracted netlists cost 1.55 times the CPU of the plain ones for the two first cells at tt (256.0 CPU-s against 165.7 CPU-s, in `bin/bulic bench` at commit 22aa198).
