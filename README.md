@@ -184,7 +184,7 @@ The extracted variant costs 1.55 times the CPU of the plain one. Most of the dif
 
 ## 9 Cost
 
-The budgets are those of the BULIC architecture, section 8, and `make bench` measures them. `bin/bulic budget --set ci` at commit 6822c22 built every library of the CI sample and ran its direct-run check into an empty cache, with three workers on an 8-core machine that other runs shared. It took 39.7 CPU-minutes against the budget of 70, in 31.4 minutes of wall time. reports/bench.md gives these figures with the sessions at tt and the wall time of `.ci/run` on two cores.
+The budgets are those of the BULIC architecture, section 8, and `make bench` measures them. `bin/bulic budget --set ci` at commit 6822c22 built every library of the CI sample and ran its direct-run check into an empty cache, with three workers on an 8-core machine that other runs shared. It took 39.7 CPU-minutes against the budget of 70, in 31.4 minutes of wall time. `.ci/run` on a clean clone of commit 9425c36, held to two cores with `taskset -c 0,1`, took 27.8 minutes against the budget of 45. reports/bench.md gives these figures with the sessions at tt.
 
 ## 10 Comparison with the kit
 
