@@ -650,7 +650,7 @@ proc bulic::measure::FunctionalFigure {figures name} {
 proc bulic::measure::functional_point {cell corner group figures} {
     set from [dict get $group arc from]
     set to [dict get $group arc to]
-    set levels [functional_levels $cell $corner $group]
+    set levels [dict get $group levels]
     set tolerance [dict get $levels tolerance]
     foreach name {functional_start_lowest functional_start_highest} {
         set value [FunctionalFigure $figures $name]
