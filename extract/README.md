@@ -64,4 +64,4 @@ The table below gives each cell's extraction, made by `bulic::extract::run` on t
 | lpflow_inputiso1n_1 | 8 | 8 | 4, 1.91 um | 4, 2.26 um | 41 | 8 | |
 | lpflow_clkbufkapwr_2 | 4 | 6 | 3, 1.26 um | 3, 3.00 um | 28 | 3 | m=2 as fingers |
 
-Magic takes about 0.8 s for all six cells on this machine.
+Magic took about 0.8 s for all six cells in that run, on an 8-core machine.
