@@ -43,6 +43,35 @@ proc bulic::commit {} {
     return [string trim $hash]
 }
 
+# The command line of this process as a user would type it, for the
+# headers of generated files
+proc bulic::invocation {} {
+    set script [file tail $::argv0]
+    if {$script eq "bulic"} {
+        set script bin/bulic
+    }
+    set words [list $script]
+    foreach word $::argv {
+        if {$word eq "" || [regexp {[\s"{}]} $word]} {
+            set word "\"$word\""
+        }
+        lappend words $word
+    }
+    return [join $words " "]
+}
+
+# Commit of the work tree, marked when tracked files differ from it
+proc bulic::provenance {} {
+    set hash [bulic::commit]
+    if {[catch {exec git -C [bulic::root] status --porcelain --untracked-files=no} changes]} {
+        bulic::fail "git status failed, so the generated file cannot name its source: $changes"
+    }
+    if {[string trim $changes] ne ""} {
+        return "commit $hash with uncommitted changes"
+    }
+    return "commit $hash"
+}
+
 foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {

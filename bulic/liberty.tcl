@@ -240,7 +240,8 @@ proc bulic::liberty::cell_text {corner result scales} {
             set shifter [dict get $cell level_shifter]
             if {[dict get $shifter data] eq $pin} {
                 lappend out "            level_shifter_data_pin : true;"
-                lappend out "            input_signal_level : \"[dict get $shifter input_rail]\";"
+                set rail [dict get $cell pg_pins [dict get $shifter input_rail] voltage_name]
+                lappend out "            input_signal_level : \"$rail\";"
             }
         }
         if {[dict exists $cell isolation]} {
@@ -423,7 +424,7 @@ proc bulic::liberty::build {corner variant cells out} {
     if {$written == 0} {
         bulic::fail "no cell of [dict get $corner name] ($variant) was characterised, so no library is written"
     }
-    set command "bin/bulic lib --corner [dict get $corner name] --variant $variant"
+    set command "[bulic::invocation], at [bulic::provenance]"
     bulic::write $out [text $corner $variant $results $command]
     puts "wrote $out"
     bulic::write [record_path $out] [record $results]

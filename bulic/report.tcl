@@ -839,12 +839,15 @@ proc bulic::report::CellTables {corner name record table_name} {
         bulic::fail "record of $name holds no arc"
     }
     lassign [bulic::tables::kit_grid $corner $kit_cell [dict get [lindex [dict values $arcs] 0] arc]] slews loads
-    set slew [bulic::tables::index_value [lindex $slews [expr {([llength $slews] - 1) / 2}]]]
-    set load [bulic::tables::index_value [lindex $loads [expr {([llength $loads] - 1) / 2}]]]
+    set slew [bulic::tables::index_value [bulic::tables::middle $slews]]
+    set load [bulic::tables::index_value [bulic::tables::middle $loads]]
     set time [dict get $scales time]
     set farad [dict get $scales load]
     set joule [dict get $scales energy]
     set watt [dict get $scales leakage]
+    foreach {unit quantity symbol} {time_unit time s load_unit load F energy_unit energy J leakage_unit leakage W} {
+        set $unit [Unit [dict get $scales $quantity] $symbol]
+    }
 
     set timing {}
     set capacitance {}
@@ -882,16 +885,26 @@ proc bulic::report::CellTables {corner name record table_name} {
     }
 
     set lines [list "" "## [incr table]. $name" ""]
-    lappend lines "The figures below are at slew [format %.5g [expr {$slew / $time}]] ns and load\
-        [format %.5g [expr {$load / $farad}]] pF."
-    lappend lines "" "| Transition | Delay (ns) | Output slope (ns) |" "|---|---|---|" {*}$timing
+    lappend lines "The figures below are at slew [format %.5g [expr {$slew / $time}]] $time_unit and load\
+        [format %.5g [expr {$load / $farad}]] $load_unit."
+    lappend lines "" "| Transition | Delay ($time_unit) | Output slope ($time_unit) |" "|---|---|---|" {*}$timing
     lappend lines "" "Input capacitance is that of the switching pin on its own edge." ""
-    lappend lines "| Transition | Input capacitance (pF) |" "|---|---|" {*}$capacitance
-    lappend lines "" "Internal energy is given per supply for each transition, in pJ." ""
+    lappend lines "| Transition | Input capacitance ($load_unit) |" "|---|---|" {*}$capacitance
+    lappend lines "" "Internal energy is given per supply for each transition, in $energy_unit." ""
     lappend lines "| Transition | Total | Switch | Internal | Supply |" "|---|---|---|---|---|" {*}$energy
-    lappend lines "" "Leakage is given per input state and supply, in nW." ""
+    lappend lines "" "Leakage is given per input state and supply, in $leakage_unit." ""
     lappend lines "| Condition | Leakpower | Supply |" "|---|---|---|" {*}$leakage
     return $lines
+}
+
+# Name of a library unit from its SI scale, such as pJ for 1e-12 J
+proc bulic::report::Unit {scale symbol} {
+    foreach {prefix value} {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 "" 1.0 k 1e3} {
+        if {abs($scale / $value - 1.0) < 1e-9} {
+            return $prefix$symbol
+        }
+    }
+    return "[format %g $scale] $symbol"
 }
 
 proc bulic::report::Edge {edge} {

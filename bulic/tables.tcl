@@ -1048,11 +1048,20 @@ proc bulic::tables::netlist_text {cell variant} {
     }
 }
 
+# Middle value of an index, the lower of the two middle ones when the
+# count is even
+proc bulic::tables::middle {values} {
+    if {$values eq {}} {
+        bulic::fail "an empty index has no middle value"
+    }
+    return [lindex $values [expr {([llength $values] - 1) / 2}]]
+}
+
 # Slew and load at which a pin's scalar capacitance is taken: the middle
 # slew of the kit grid of the pin's arc, with its smallest load
 proc bulic::tables::capacitance_condition {corner kit_cell arc} {
     lassign [kit_grid $corner $kit_cell $arc] slews loads
-    return [list [index_value [lindex $slews [expr {[llength $slews] / 2}]]] [index_value [lindex $loads 0]]]
+    return [list [index_value [middle $slews]] [index_value [lindex $loads 0]]]
 }
 
 # Least and greatest capacitance of each edge over VALUES, each a dict

@@ -140,7 +140,7 @@ test histograms-8 {the worst near-zero point is the largest in ps in either orde
 # Reference files
 # ---------------------------------------------------------------------------
 
-test histograms-9 {the small case gives the bins, medians and worst points worked by hand} -body {
+test histograms-9 {the small case gives its expected bins, medians and worst points} -body {
     brief_rows [bulic::histograms::summary [read_case small]]
 } -result {{{level-shifted LH} cell_rise 3 -10.00 -10.10 {0 0 0 0 1 1 0 1 0 0 0 0} 0 none}\
     {{level-shifted LH} rise_transition 1 -20.00 -20.00 {0 0 0 0 1 0 0 0 0 0 0 0} 0 none}\

@@ -114,6 +114,37 @@ test report-point-3 {a record without the kit's middle point fails} -body {
     failure {bulic::report::CellTables $point_corner lpflow_isobufsrc_1 $changed table}
 } -match glob -result {BULIC {record of lpflow_isobufsrc_1 A_X has no point at slew *}}
 
+test report-point-4 {units come from the header: a ps, fF and pW library shows its own} -body {
+    set small $point_corner
+    dict set small header time_unit 1ps
+    dict set small header capacitive_load_unit {1 ff}
+    dict set small header leakage_power_unit 1pW
+    lassign [bulic::tables::kit_grid $small $point_kit [lindex [dict get $point_cell arcs] 0]] small_slews small_loads
+    set small_key [list [bulic::tables::index_value [lindex $small_slews 3]] \
+        [bulic::tables::index_value [lindex $small_loads 3]]]
+    set small_record $point_record
+    dict for {arc_name entry} [dict get $point_record arcs] {
+        dict set small_record arcs $arc_name points [dict create $small_key \
+            [dict get $entry points $point_key]]
+    }
+    set table 0
+    set lines [bulic::report::CellTables $small lpflow_isobufsrc_1 $small_record table]
+    list [lsearch -inline -glob $lines "| Transition | Delay*"] \
+        [lsearch -inline -glob $lines "| Transition | Input*"] \
+        [lsearch -inline -glob $lines "Internal energy*"] [lsearch -inline -glob $lines "Leakage is*"] \
+        [lsearch -inline -glob $lines "| A_R_X_R | 100 |*"] [lsearch -inline -glob $lines "| A0_SLEEP0 |*"]
+} -result {{| Transition | Delay (ps) | Output slope (ps) |} {| Transition | Input capacitance (fF) |} {Internal energy is given per supply for each transition, in fJ.} {Leakage is given per input state and supply, in pW.} {| A_R_X_R | 100 | 120 |} {| A0_SLEEP0 | 2 | VPWR |}}
+
+test report-point-5 {the kit's units give ns, pF, pJ and nW} -body {
+    list [lsearch -inline -glob $point_lines "| Transition | Delay*"] \
+        [lsearch -inline -glob $point_lines "Internal energy*"]
+} -result {{| Transition | Delay (ns) | Output slope (ns) |} {Internal energy is given per supply for each transition, in pJ.}}
+
+test report-point-6 {one middle value: the middle of an odd index, the lower middle of an even one} -body {
+    list [bulic::tables::middle {1 2 3}] [bulic::tables::middle {1 2 3 4}] [bulic::tables::middle {7}] \
+        [failure {bulic::tables::middle {}}]
+} -result {2 2 7 {BULIC {an empty index has no middle value}}}
+
 # ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------

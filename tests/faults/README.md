@@ -1,6 +1,6 @@
 # Planted faults
 
-Each fault is a patch that signoff applies to a copy of the project, and its first lines say that it is a deliberate test bug. The table below lists the faults of release 1 and the check that each must fail, as the `[[fault]]` entries of signoff/bulic.toml name them.
+Each fault is a patch that signoff applies to a copy of the project, and its first lines say that it is a deliberate test bug. The table below lists the faults of release 1 and the check that each must fail, as the `[[fault]]` entries of signoff/faults-plain.toml name them. signoff/bulic.toml includes that file for the plain variant, and signoff/faults-extracted.toml, which holds none, for the extracted one.
 
 | Patch | Fault | Must fail |
 |---|---|---|
