@@ -438,11 +438,13 @@ the test or run that covers it, or the key that holds it in
        (lpflow_lsbuf_lh_hl_isowell_tap_1: 3.948 fF against 5.407 fF).
      - medium
      - None in the bench, whose definition is the report's section 2.6.
-       The item stands in ``signoff/pending`` as a 'tool:' row, and
-       ``bulic check direct`` judges the ranges at this corner by the
-       report's method.
-     - ``bulic check direct`` in CI (tt_025C_1v80_lh figures) and the
-       ``signoff/pending`` row ``bulic-lh:arcs:*/tt_025C_1v80_lh/capacitance/A``.
+       signoff/bulic-lh.toml sets signoff's own ``differs`` key for
+       capacitance with this reason, since that key is made for a
+       capacitance that the library defines otherwise, so no 'tool:' row
+       stands. ``bulic check direct`` judges the ranges at this corner by
+       the report's method.
+     - ``bulic check direct`` in CI (tt_025C_1v80_lh figures) and both LH
+       signoff runs in CI, which print the reason as a note.
    * - 30 A held input's fall started from an unsettled node
      - tt_025C_1v80, lpflow_isobufsrc_8, SLEEP rising with A low leaves an
        internal node floating near 0 V, so a fall run straight after it

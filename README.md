@@ -57,6 +57,7 @@ The table below lists what the bench and its sign-off need on the machine.
 | Tool | Use |
 |---|---|
 | tclsh 8.6 with tcltest | the bench and its tests |
+| TclX 8.4 (Debian package tclx8.4, installed by `.ci/run` when missing) | `signal trap`, so that SIGINT or SIGTERM ends every ngspice of the command, removes its run folder and leaves no partial library or cache entry |
 | sha256sum | cache keys of decks and of the model files they read |
 | stdbuf | line-buffered ngspice output, so an error line falls inside its point |
 | ngspice | every simulation |
@@ -188,7 +189,7 @@ The budgets are those of the BULIC architecture, section 8, and `make bench` mea
 
 ## 10 Comparison with the kit
 
-signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner that stand in signoff/pending as a 'tool:' row.
+signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner. signoff takes pin capacitance as the charge of the full swing over the swing, which parts from the report's threshold window by a factor of 1.36 to 1.39 with A on a 1.2 V rail, so signoff/bulic-lh.toml now sets signoff's `differs` for capacitance with that reason, and `bulic check direct` judges the written ranges at that corner.
 
 | Corner | Plain (bound 25 %) | Extracted (bound 10 %) |
 |---|---|---|
