@@ -149,12 +149,25 @@ proc bulic::decks::ramp {header slew edge} {
     return [expr {$slew * $derate / (($upper - $lower) / 100.0)}]
 }
 
-# Output time constant behind a measured library slew
+# Output time constant behind a measured library slew. A rise passes its
+# slew thresholds tau ln((100 - lower) / (100 - upper)) apart, a fall
+# tau ln(upper / lower) apart.
 proc bulic::decks::time_constant {header slew edge} {
     set lower [dict get $header slew_lower_threshold_pct_$edge]
     set upper [dict get $header slew_upper_threshold_pct_$edge]
     set derate [dict get $header slew_derate_from_library]
-    return [expr {$slew * $derate / log((100.0 - $lower) / (100.0 - $upper))}]
+    switch -- $edge {
+        rise {
+            set span [expr {log((100.0 - $lower) / (100.0 - $upper))}]
+        }
+        fall {
+            set span [expr {log($upper / $lower)}]
+        }
+        default {
+            bulic::fail "edge $edge is neither rise nor fall"
+        }
+    }
+    return [expr {$slew * $derate / $span}]
 }
 
 # Estimate of one output edge at a point, bilinear in slew and load over the
@@ -191,6 +204,9 @@ proc bulic::decks::timing {header sizing sense slew load} {
         set edges {rise fall}
     }
 
+    # The estimates are library slews, so an output edge lasts the slew
+    # times the derate between its thresholds.
+    set derate [dict get $header slew_derate_from_library]
     set windows {}
     set fastest {}
     foreach edge $edges ramp [list $ramp_rise $ramp_fall] {
@@ -198,7 +214,7 @@ proc bulic::decks::timing {header sizing sense slew load} {
         set out   [estimate $sizing $edge slew  $slew $load]
         set tau [time_constant $header $out $edge]
         lappend windows [expr {$ramp + $estimate_gain * (max($delay, 0.0) + $settle_tau * $tau)}]
-        lappend fastest $out
+        lappend fastest [expr {$out * $derate}]
     }
 
     set shortest [expr {min($ramp_rise, $ramp_fall, [tcl::mathfunc::min {*}$fastest])}]

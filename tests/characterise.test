@@ -92,8 +92,19 @@ proc hand_ports {name} {
     return {A VPWR VGND X}
 }
 
+# The leaky cell is the switch cell with a second switch that draws V
+# squared over 10 kohm from VPWR while A is high. It runs at the skewed
+# corner only, where its hysteresis closes it at the 60 % input threshold of
+# a rise and opens it at the 40 % one of a fall. The float cell's pull-up
+# leaks V squared over its resistor while A is low.
+set skewed_cells {
+    hand_leaky  {resistance 1k   capacitance 0   input 1f
+                 slews {0.2 0.6 1.5}   loads {0.001 0.005 0.02} switch 1 leak 10k}
+}
+set float_resistance 1e12
+
 set cells_folder [makeDirectory characterise_cells]
-dict for {name facts} $cells {
+dict for {name facts} [dict merge $cells $skewed_cells] {
     set inputs {A {power VPWR ground VGND}}
     set function A
     set arcs {{from A to X sense positive_unate when "" side {}}}
@@ -133,7 +144,7 @@ proc hand_netlist {name} {
             "B1 Y VGND V = v(VPWR) * 0.5 * (1 + tanh(40 * (v(A) - [dict get $::shifters $name threshold])))" \
             "R1 Y X 1k" "C1 X VGND 10f" "C2 A VGND 1f" "R2 LOW VGND 1meg" ".ends"] \n]
     }
-    set facts [dict get $::cells $name]
+    set facts [dict get [dict merge $::cells $::skewed_cells] $name]
     set lines [list ".subckt [bulic::cells::subckt $name] [hand_ports $name]"]
     if {[dict get $facts input] ne "0"} {
         lappend lines "C1 A VGND [dict get $facts input]"
@@ -147,7 +158,12 @@ proc hand_netlist {name} {
         lappend lines "S3 VPWR N A VGND swon" "S4 N VGND VGND A swoff" "C4 N VGND [dict get $facts hidden]"
     }
     if {[dict exists $facts float]} {
-        lappend lines "S5 M VGND VGND A swoff" "R5 VPWR M 1e12" "C5 M VPWR [dict get $facts float]"
+        lappend lines "S5 M VGND VGND A swoff" "R5 VPWR M $::float_resistance" \
+            "C5 M VPWR [dict get $facts float]"
+    }
+    if {[dict exists $facts leak]} {
+        lappend lines ".model swleak sw vt=0.9 vh=0.18 ron=1 roff=1e15" \
+            "S6 VPWR L A VGND swleak" "R6 L VGND [dict get $facts leak]"
     }
     if {[dict exists $facts switch]} {
         lappend lines "S1 VPWR X A VGND swon" "S2 X VGND VGND A swoff"
@@ -169,9 +185,10 @@ proc hand_netlist {name} {
 
 # Kit cell with one cell_rise table that holds the grid
 proc hand_kit_cell {libfile subckt} {
-    foreach name [concat [dict keys $::cells] [dict keys $::shifters]] {
+    set all [dict merge $::cells $::skewed_cells $::shifters]
+    foreach name [dict keys $all] {
         if {[bulic::cells::subckt $name] eq $subckt} {
-            set facts [dict get [dict merge $::cells $::shifters] $name]
+            set facts [dict get $all $name]
             set range {}
             if {[dict exists $::shifters $name]} {
                 set range {1.2 2.1}
@@ -596,9 +613,115 @@ test characterise-hidden-3 {a cell whose inputs always move the output has no in
     dict get $results hand_good hidden
 } -result {}
 
-test characterise-leakage-1 {every input state of a cell has its leakage per power pin} -body {
-    dict get $results hand_pair leakage
-} -match regexp -result {^\{A 0 B 0\} \{VPWR \S+\} \{A 0 B 1\} \{VPWR \S+\} \{A 1 B 0\} \{VPWR \S+\} \{A 1 B 1\} \{VPWR \S+\}$}
+# With A low, the float cell's switch grounds M, and VPWR leaks V squared
+# over the pull-up and the switch. With A high, M floats at VPWR.
+test characterise-leakage-1 {every input state has its leakage per power pin, V squared over R where A is low} -body {
+    set volts [dict get $corner rails VPWR]
+    set expected [expr {$volts ** 2 / ($float_resistance + 1e3)}]
+    set found {}
+    dict for {state rails} [dict get $results hand_float leakage] {
+        set value [dict get $rails VPWR]
+        if {[dict get $state A]} {
+            lappend found $state [expr {abs($value) < 0.01 * $expected}]
+        } else {
+            lappend found $state [expr {[relative $value $expected] < 0.01}]
+        }
+    }
+    list [lsort [dict keys [dict get $results hand_pair leakage]]] $found
+} -result {{{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {{A 0 B 0} 1 {A 0 B 1} 1 {A 1 B 0} 1 {A 1 B 1} 1}}
+
+# ---------------------------------------------------------------------------
+# Energy with unequal thresholds and a derate of 0.5
+# ---------------------------------------------------------------------------
+
+# The switch and leaky cells again, at a corner with the header of
+# kit_skewed.lib: input thresholds 60 % on a rise and 40 % on a fall, slew
+# thresholds 20 to 90 % and 10 to 70 %, and a derate of 0.5. The expected
+# values are computed from these numbers as written here.
+set skewed_header [bulic::kit::header [file join [file dirname [file normalize [info script]]] \
+    cases kit_skewed.lib]]
+set skewed_corner [dict replace $corner name skewed header $skewed_header]
+
+test characterise-skew-1 {the switch and leaky cells characterise at the skewed corner} -setup {
+    use_hand_kit
+} -body {
+    set skewed [bulic::tables::characterise {hand_switch hand_leaky} $skewed_corner plain]
+    set skewed_submitted $::submitted
+    list [dict get $skewed hand_switch failures] [dict get $skewed hand_leaky failures] \
+        [dict get $skewed hand_leaky arcs A_X state]
+} -cleanup {
+    restore_kit
+} -result {{} {} done}
+
+# Window times of every point of a cell's arc sessions, as slew and load
+# in seconds and farads -> rise_start fall_start stop
+proc skewed_windows {name} {
+    set windows {}
+    foreach decks $::skewed_submitted {
+        dict for {deck_name deck} $decks {
+            if {![string match $name.grid $deck_name] && ![string match $name.round* $deck_name]} {
+                continue
+            }
+            foreach slew [deck_column $deck point_slew] load [deck_column $deck point_load] \
+                    rise [deck_column $deck point_rise] fall [deck_column $deck point_fall] \
+                    stop [deck_column $deck point_stop] {
+                dict set windows [list [expr {double($slew)}] [expr {double($load)}]] \
+                    [list $rise $fall $stop]
+            }
+        }
+    }
+    return $windows
+}
+
+test characterise-skew-2 {switch cell: C V squared switching and total on the rise, nothing on the fall} -body {
+    set wrong {}
+    dict for {point energy} [dict get $skewed hand_switch arcs A_X power points] {
+        set cv2 [expr {[lindex $point 1] * 1.8 ** 2}]
+        set rise [dict get $energy rise VPWR]
+        set fall [dict get $energy fall VPWR]
+        if {abs([dict get $rise total] / $cv2 - 1.0) > 0.01
+                || abs([dict get $rise switching] / $cv2 - 1.0) > 1e-9
+                || abs([dict get $rise internal]) > 0.01 * $cv2
+                || abs([dict get $fall total]) > 0.01 * $cv2
+                || [dict get $fall switching] != 0
+                || abs([dict get $fall internal]) > 0.01 * $cv2} {
+            lappend wrong $point
+        }
+    }
+    list [dict size [dict get $skewed hand_switch arcs A_X power points]] $wrong
+} -result {9 {}}
+
+# VPWR leaks V squared over R from A's 60 % crossing to its fall, and from
+# the fall to its 40 % crossing, with the ramps of the slew times the derate
+# over each edge's threshold span. A window split at the other edge's
+# threshold moves a fifth of the ramp, 28 ps or more, which leaves 14 % of
+# C V squared or more in the internal energy.
+test characterise-skew-3 {leaky cell: leakage from each threshold crossing, no internal energy on either edge} -body {
+    set power [expr {1.8 ** 2 / (10e3 + 1.0)}]
+    set windows [skewed_windows hand_leaky]
+    set wrong {}
+    dict for {point energy} [dict get $skewed hand_leaky arcs A_X power points] {
+        lassign $point slew load
+        set key [list [expr {double($slew)}] [expr {double($load)}]]
+        if {![dict exists $windows $key]} {
+            lappend wrong "$point has no deck"
+            continue
+        }
+        lassign [dict get $windows $key] rise_start fall_start stop
+        set rise_cross [expr {$rise_start + 0.60 * $slew * 0.5 / 0.7}]
+        set fall_cross [expr {$fall_start + 0.60 * $slew * 0.5 / 0.6}]
+        set cv2 [expr {$load * 1.8 ** 2}]
+        set rise [dict get $energy rise VPWR]
+        set fall [dict get $energy fall VPWR]
+        if {[relative [dict get $rise leakage] [expr {$power * ($fall_start - $rise_cross)}]] > 1e-3
+                || [relative [dict get $fall leakage] [expr {$power * ($fall_cross - $fall_start)}]] > 1e-3
+                || abs([dict get $rise internal]) > 0.02 * $cv2
+                || abs([dict get $fall internal]) > 0.02 * $cv2} {
+            lappend wrong [list $point [dict get $rise internal] [dict get $fall internal] $cv2]
+        }
+    }
+    list [dict size [dict get $skewed hand_leaky arcs A_X power points]] $wrong
+} -result {9 {}}
 
 # ---------------------------------------------------------------------------
 # Library build

@@ -108,6 +108,86 @@ test decks-settle-1 {the window of each edge covers ramp, delay and seven tau} -
 } -result {}
 
 # ---------------------------------------------------------------------------
+# Unequal thresholds and a derate of 0.5
+# ---------------------------------------------------------------------------
+
+# The expected values are computed from the thresholds of kit_skewed.lib as
+# written below, not from the header the bench reads: slew thresholds 20
+# and 90 % on a rise, 10 and 70 % on a fall, and a derate of 0.5.
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set skewed_header [bulic::kit::header [file join $cases kit_skewed.lib]]
+
+test decks-skew-1 {the skewed header holds the thresholds the expected values use} -body {
+    lmap name {slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+               slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+               slew_derate_from_library} {
+        dict get $skewed_header $name
+    }
+} -result {20.0 90.0 10.0 70.0 0.5}
+
+# A linear ramp spends (upper - lower) / 100 of its length between the
+# slew thresholds, and that time is the library slew times the derate.
+test decks-skew-2 {the full ramp of each edge is the slew times the derate over its own threshold span} -body {
+    set slew 1.5e-9
+    list [expr {[relative [bulic::decks::ramp $skewed_header $slew rise] [expr {$slew * 0.5 / 0.7}]] < 1e-12}] \
+         [expr {[relative [bulic::decks::ramp $skewed_header $slew fall] [expr {$slew * 0.5 / 0.6}]] < 1e-12}]
+} -result {1 1}
+
+# An exponential rise 1 - exp(-t / tau) passes the lower and upper
+# fractions tau ln((1 - lower) / (1 - upper)) apart, a fall exp(-t / tau)
+# passes the upper and lower ones tau ln(upper / lower) apart.
+test decks-skew-3 {the time constant of each edge follows its own exponential and the derate} -body {
+    set slew 3e-10
+    set rise [expr {$slew * 0.5 / log((100.0 - 20.0) / (100.0 - 90.0))}]
+    set fall [expr {$slew * 0.5 / log(70.0 / 10.0)}]
+    list [expr {[relative [bulic::decks::time_constant $skewed_header $slew rise] $rise] < 1e-12}] \
+         [expr {[relative [bulic::decks::time_constant $skewed_header $slew fall] $fall] < 1e-12}]
+} -result {1 1}
+
+# The rule gives each window the input ramp, the estimated delay and
+# settle_tau time constants, both terms times estimate_gain. The times are
+# rounded to three digits, so each window is held to the rounding of its
+# two ends. Rise and fall estimates differ, so a window that took the
+# other edge's estimate or time constant shows.
+test decks-skew-4 {each window of the step rule is the ramp, the delay and the time constants of its own edges} -body {
+    set gain   $bulic::decks::estimate_gain
+    set settle $bulic::decks::settle_tau
+    set sizing [dict create slews {1e-11 1.5e-9} loads {5e-16 2e-13} \
+        rise {delay {1e-10 1e-10 1e-10 1e-10} slew {4e-10 4e-10 4e-10 4e-10}} \
+        fall {delay {3e-10 3e-10 3e-10 3e-10} slew {1e-10 1e-10 1e-10 1e-10}}]
+    set slew 6e-10
+    set ramp_rise [expr {$slew * 0.5 / 0.7}]
+    set ramp_fall [expr {$slew * 0.5 / 0.6}]
+    set tau_rise  [expr {4e-10 * 0.5 / log(80.0 / 10.0)}]
+    set tau_fall  [expr {1e-10 * 0.5 / log(70.0 / 10.0)}]
+    set window_rise [expr {$gain * (1e-10 + $settle * $tau_rise)}]
+    set window_fall [expr {$gain * (3e-10 + $settle * $tau_fall)}]
+    set found {}
+    foreach sense {positive_unate negative_unate} \
+            first [list $window_rise $window_fall] last [list $window_fall $window_rise] {
+        set timing [bulic::decks::timing $skewed_header $sizing $sense $slew 1e-14]
+        set rise_start [dict get $timing rise_start]
+        set fall_start [dict get $timing fall_start]
+        set stop       [dict get $timing stop]
+        lappend found \
+            [expr {abs(($fall_start - $rise_start) - ($ramp_rise + $first))
+                   <= 0.005 * ($rise_start + $fall_start)}] \
+            [expr {abs(($stop - $fall_start) - ($ramp_fall + $last))
+                   <= 0.005 * ($fall_start + $stop)}]
+    }
+    set found
+} -result {1 1 1 1}
+
+# An estimated library slew of 60 ps is an output edge of 30 ps between its
+# thresholds, shorter than either ramp of the 150 ps input
+test decks-skew-5 {the step is a twentieth of the shortest input ramp or output edge} -body {
+    set sizing [hand_sizing 1e-10 6e-11]
+    set timing [bulic::decks::timing $skewed_header $sizing positive_unate 1.5e-10 1e-14]
+    set expected [expr {min(1.5e-10 * 0.5 / 0.7, 1.5e-10 * 0.5 / 0.6, 6e-11 * 0.5) / 20.0}]
+    expr {[relative [dict get $timing step] $expected] < 0.005}
+} -result 1
+
+# ---------------------------------------------------------------------------
 # Estimates from the sizing corners
 # ---------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# measure.test : delay, slew and capacitance against hand calculations
+# measure.test : delay, slew and capacitance against expected values
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -105,20 +105,21 @@ set figures [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_ce
 
 # the load capacitor of the deck sits in parallel with C1
 set tau [expr {$resistance * ($capacitance + [dict get $point load])}]
-set ramp_rise [bulic::decks::ramp $header $slew rise]
-set ramp_fall [bulic::decks::ramp $header $slew fall]
+# full ramps from the slew over each edge's slew threshold span
+set ramp_rise [expr {$slew * 1.0 / ((80.0 - 20.0) / 100.0)}]
+set ramp_fall [expr {$slew * 1.0 / ((70.0 - 30.0) / 100.0)}]
 
-test measure-rc-1 {RC rise delay from the input's own rail equals the hand value} -body {
+test measure-rc-1 {RC rise delay from the input's own rail equals the expected value} -body {
     set expected [expr {[ramp_rc_crossing $ramp_rise $tau 0.5] - $ramp_rise / 2.0}]
     expr {[relative [dict get $figures cell_rise] $expected] < 0.002}
 } -result 1
 
-test measure-rc-2 {RC fall delay equals the hand value} -body {
+test measure-rc-2 {RC fall delay equals the expected value} -body {
     set expected [expr {[ramp_rc_crossing $ramp_fall $tau 0.5] - $ramp_fall / 2.0}]
     expr {[relative [dict get $figures cell_fall] $expected] < 0.002}
 } -result 1
 
-test measure-rc-3 {RC rise slew between 20 and 80 percent equals the hand value} -body {
+test measure-rc-3 {RC rise slew between 20 and 80 percent equals the expected value} -body {
     set expected [expr {[ramp_rc_crossing $ramp_rise $tau 0.8] - [ramp_rc_crossing $ramp_rise $tau 0.2]}]
     expr {[relative [dict get $figures rise_transition] $expected] < 0.002}
 } -result 1
@@ -137,7 +138,7 @@ test measure-rc-5 {the input threshold is 50 percent of LOW, not of VPWR} -body 
 
 # The deck is copied with the input threshold taken on VPWR, as a measurement
 # on the wrong rail would do. The delay moves by a quarter of the ramp.
-test measure-rc-6 {a threshold on the wrong rail gives another delay and misses the hand value} -body {
+test measure-rc-6 {a threshold on the wrong rail gives another delay and misses the expected value} -body {
     set wrong [string map {"trig v(A) val=0.6 rise=1" "trig v(A) val=0.9 rise=1"} $deck]
     set result [run_one hand_rc_wrong_rail $wrong]
     set moved [bulic::measure::arc_point $rc_cell $corner [lindex [dict get $rc_cell arcs] 0] \
@@ -414,6 +415,164 @@ test measure-backup-6 {clkbufkapwr_2 books its switching part on KAPWR} -body {
         [dict get $energy rise VPWR switching] [dict get $energy fall KAPWR switching] \
         [expr {[relative [dict get $energy rise KAPWR total] [expr {3e-14 * $volts}]] < 1e-12}]
 } -result {{KAPWR VPB VPWR} 1 0.0 0.0 1}
+
+# ---------------------------------------------------------------------------
+# Unequal thresholds and a derate of 0.5
+# ---------------------------------------------------------------------------
+
+# kit_skewed.lib puts every threshold of a fall elsewhere than the same
+# threshold of a rise, none of them about 50 %, with a derate of 0.5. The
+# expected values are computed from these numbers as written here, not from
+# the header the bench reads, so a fall that takes a rise threshold or a
+# derate applied the wrong way shows:
+#   input 60 % rise, 40 % fall; output 55 % rise, 35 % fall;
+#   slew 20 to 90 % rise, 10 to 70 % fall; derate 0.5.
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set skewed_header [bulic::kit::header [file join $cases kit_skewed.lib]]
+set skewed_corner [dict replace $corner header $skewed_header]
+
+test measure-skew-1 {the skewed header holds the numbers the expected values use} -body {
+    lmap name {input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+               slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+               slew_derate_from_library} {
+        dict get $skewed_header $name
+    }
+} -result {60.0 40.0 55.0 35.0 20.0 90.0 10.0 70.0 0.5}
+
+# The RC cell of the delay tests, its sizing slew that of the RC's 20 to
+# 90 % rise in library units
+set skew_slew 1.5e-9
+set skew_tau [expr {$resistance * ($capacitance + 1e-15)}]
+set skew_sizing [hand_sizing [expr {0.7 * $skew_tau}] [expr {$skew_tau * log(8.0) / 0.5}]]
+set skew_point [dict merge \
+    [bulic::decks::timing $skewed_header $skew_sizing positive_unate $skew_slew 1e-15] \
+    [dict create slew $skew_slew load 1e-15]]
+set skew_arc [lindex [dict get $rc_cell arcs] 0]
+set skew_result [run_one hand_rc_skewed \
+    [bulic::decks::arc $rc_cell $skewed_corner plain $rc_netlist $skew_arc [list $skew_point]]]
+set skew_figures [bulic::measure::arc_point $rc_cell $skewed_corner $skew_arc \
+    [dict get $skew_result points 0 figures]]
+
+# Full ramps from the slew, the derate and each edge's slew threshold span
+set skew_ramp_rise [expr {$skew_slew * 0.5 / ((90.0 - 20.0) / 100.0)}]
+set skew_ramp_fall [expr {$skew_slew * 0.5 / ((70.0 - 10.0) / 100.0)}]
+
+# A falling output at a share of its swing is a rising one at the rest,
+# and a falling input crosses its threshold share at the rest of its ramp.
+test measure-skew-2 {rise delay: input at 60 %, output at 55 %} -body {
+    set expected [expr {[ramp_rc_crossing $skew_ramp_rise $skew_tau 0.55] - 0.60 * $skew_ramp_rise}]
+    expr {[relative [dict get $skew_figures cell_rise] $expected] < 0.002}
+} -result 1
+
+test measure-skew-3 {fall delay: input at 40 %, output at 35 %} -body {
+    set expected [expr {[ramp_rc_crossing $skew_ramp_fall $skew_tau 0.65] - 0.60 * $skew_ramp_fall}]
+    expr {[relative [dict get $skew_figures cell_fall] $expected] < 0.002}
+} -result 1
+
+test measure-skew-4 {rise transition: 20 to 90 % over the derate} -body {
+    set expected [expr {([ramp_rc_crossing $skew_ramp_rise $skew_tau 0.9]
+                         - [ramp_rc_crossing $skew_ramp_rise $skew_tau 0.2]) / 0.5}]
+    expr {[relative [dict get $skew_figures rise_transition] $expected] < 0.002}
+} -result 1
+
+test measure-skew-5 {fall transition: 70 to 10 % over the derate} -body {
+    set expected [expr {([ramp_rc_crossing $skew_ramp_fall $skew_tau 0.9]
+                         - [ramp_rc_crossing $skew_ramp_fall $skew_tau 0.3]) / 0.5}]
+    expr {[relative [dict get $skew_figures fall_transition] $expected] < 0.002}
+} -result 1
+
+test measure-skew-6 {a printed slew becomes a library transition divided by the derate} -body {
+    set point [bulic::measure::arc_point $rc_cell $skewed_corner $skew_arc $good]
+    list [expr {[relative [dict get $point rise_transition] [expr {3e-11 / 0.5}]] < 1e-12}] \
+         [expr {[relative [dict get $point fall_transition] [expr {4e-11 / 0.5}]] < 1e-12}]
+} -result {1 1}
+
+# The 2 fF capacitor again: each edge's charge is taken between its own
+# slew thresholds and divided by the voltage between them
+test measure-skew-7 {a linear 2 fF capacitor gives 2 fF on both edges between each edge's own thresholds} -body {
+    set arc [lindex [dict get $cap_cell arcs] 0]
+    set deck [bulic::decks::capacitance $cap_cell $skewed_corner plain $cap_netlist $arc 100e-12 1e-15]
+    set result [run_one hand_cap_skewed $deck]
+    set values [bulic::measure::capacitance $cap_cell $skewed_corner A [dict get $result points 0 figures]]
+    set charges [dict get $result points 0 figures]
+    list {*}[lmap name {rise_capacitance fall_capacitance capacitance} {
+            expr {[relative [dict get $values $name] 2e-15] < 0.001}
+        }] \
+        [expr {[relative [dict get $charges charge_rise] [expr {-2e-15 * 1.2 * 0.7}]] < 0.001}] \
+        [expr {[relative [dict get $charges charge_fall] [expr {2e-15 * 1.2 * 0.6}]] < 0.001}]
+} -result {1 1 1 1 1}
+
+# The switch cell with a second switch that draws V squared over R from
+# VPWR while A is high. Its hysteresis closes it at 60 % of A's rail on the
+# rise and opens it at 40 % on the fall, where the bench splits each window
+# between the leakage of the states before and after the edge, so a window
+# split at the wrong threshold leaves leakage in the internal energy.
+set leak_on 20e3
+set leaky_netlist [join [list \
+    ".subckt sky130_fd_sc_hd__hand_leaky A LOW VPWR VGND X" \
+    "S1 VPWR X A VGND swon" \
+    "S2 X VGND VGND A swoff" \
+    "S3 VPWR N A VGND swleak" \
+    "R3 N VGND $leak_on" \
+    ".model swon sw vt=0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".model swoff sw vt=-0.6 vh=0 ron=$switch_resistance roff=1e15" \
+    ".model swleak sw vt=0.6 vh=0.12 ron=1 roff=1e15" \
+    ".ends"] \n]
+set leaky_cell [hand_cell hand_leaky LOW]
+set leaky_arc [lindex [dict get $leaky_cell arcs] 0]
+set leaky_slew 1.5e-9
+set leaky_sizing [hand_sizing [expr {0.7 * $switch_resistance * $switch_load}] \
+    [expr {$switch_resistance * $switch_load * log(8.0) / 0.5}]]
+set leaky_point [dict merge \
+    [bulic::decks::timing $skewed_header $leaky_sizing positive_unate $leaky_slew $switch_load] \
+    [dict create slew $leaky_slew load $switch_load]]
+set leaky_result [run_one hand_leaky [bulic::decks::session $leaky_cell $skewed_corner plain \
+    $leaky_netlist leaky [list \
+        [dict create kind leakage points [bulic::measure::states $leaky_cell]] \
+        [dict create kind arc arc $leaky_arc points [list $leaky_point]]]]]
+set leaky_leakage {}
+foreach state [bulic::measure::states $leaky_cell] index {0 1} {
+    dict set leaky_leakage [bulic::measure::state_key $leaky_cell $state] \
+        [bulic::measure::leakage $leaky_cell $skewed_corner [dict get $leaky_result points $index figures]]
+}
+set leaky_energy [bulic::measure::energy $leaky_cell $skewed_corner $leaky_arc $leaky_point \
+    [dict get $leaky_result points 2 figures] $leaky_leakage]
+
+# VPWR leaks from A's 60 % crossing to the fall, and from the fall to A's
+# 40 % crossing, each at 1.8 V squared over R3 and the switch
+set leaky_power [expr {1.8 ** 2 / ($leak_on + 1.0)}]
+set leaky_rise_cross [expr {[dict get $leaky_point rise_start] + 0.60 * $leaky_slew * 0.5 / 0.7}]
+set leaky_fall_cross [expr {[dict get $leaky_point fall_start] + 0.60 * $leaky_slew * 0.5 / 0.6}]
+
+test measure-skew-8 {the leaky switch cell's session passes every point} -body {
+    list [dict get $leaky_result status] \
+        [lmap index {0 1 2} {dict get $leaky_result points $index status}]
+} -result {ok {pass pass pass}}
+
+test measure-skew-9 {the leakage of A high is V squared over R, of A low nothing} -body {
+    list [expr {[relative [dict get $leaky_leakage {A 1} VPWR] $leaky_power] < 1e-3}] \
+         [expr {abs([dict get $leaky_leakage {A 0} VPWR]) < 1e-6 * $leaky_power}]
+} -result {1 1}
+
+test measure-skew-10 {each window's leakage runs from or to A's own threshold crossing} -body {
+    set rise [expr {$leaky_power * ([dict get $leaky_point fall_start] - $leaky_rise_cross)}]
+    set fall [expr {$leaky_power * ($leaky_fall_cross - [dict get $leaky_point fall_start])}]
+    list [expr {[relative [dict get $leaky_energy rise VPWR leakage] $rise] < 1e-3}] \
+         [expr {[relative [dict get $leaky_energy fall VPWR leakage] $fall] < 1e-3}]
+} -result {1 1}
+
+# A window split at the other edge's input threshold moves a fifth of the
+# ramp, which leaves over half of C V squared in the internal energy.
+test measure-skew-11 {rise: C V squared switching and no internal energy; fall: no internal energy} -body {
+    set rise [dict get $leaky_energy rise VPWR]
+    set fall [dict get $leaky_energy fall VPWR]
+    list [expr {[relative [dict get $rise switching] $cv2] < 1e-9}] \
+         [expr {abs([dict get $rise internal]) < 0.02 * $cv2}] \
+         [dict get $fall switching] \
+         [expr {abs([dict get $fall internal]) < 0.02 * $cv2}]
+} -result {1 1 0.0 1}
 
 # ---------------------------------------------------------------------------
 # Rails of a cell without VNB
