@@ -362,6 +362,7 @@ proc bulic::kit::header {libfile} {
         dict set header $name \
             [NumberAttribute $libfile $text $items $name $where]
     }
+    Thresholds $libfile $text $items $header
 
     # units
     foreach name $units {
@@ -438,6 +439,38 @@ proc bulic::kit::header {libfile} {
 
     dict set headers $key $header
     return $header
+}
+
+# A bad threshold or derate is caught here, because ngspice would only
+# report measures that never trigger.
+proc bulic::kit::Thresholds {libfile text items header} {
+    foreach edge {rise fall} {
+        set lower slew_lower_threshold_pct_$edge
+        set upper slew_upper_threshold_pct_$edge
+        foreach name [list input_threshold_pct_$edge \
+                output_threshold_pct_$edge $lower $upper] {
+            set value [dict get $header $name]
+            if {$value < 0.0 || $value > 100.0} {
+                bulic::fail "[AttributeLine $libfile $text $items $name]:\
+                    $name $value is outside 0 to 100 %"
+            }
+        }
+        if {[dict get $header $lower] >= [dict get $header $upper]} {
+            bulic::fail "[AttributeLine $libfile $text $items $lower]:\
+                $lower [dict get $header $lower] is not below\
+                $upper [dict get $header $upper]"
+        }
+    }
+    set name slew_derate_from_library
+    if {[dict get $header $name] <= 0.0} {
+        bulic::fail "[AttributeLine $libfile $text $items $name]:\
+            $name [dict get $header $name] is not positive"
+    }
+}
+
+proc bulic::kit::AttributeLine {libfile text items name} {
+    set position [lindex [Find $items attr $name] 0 3]
+    return "$libfile line [Line $text $position]"
 }
 
 # ---------------------------------------------------------------------------

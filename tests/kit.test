@@ -124,6 +124,13 @@ test kit-4.2 {level shifter grids and input range at tt} -body {
         [expr {[lindex $range 0] < [lindex $range 1]}]
 } -result {7 7 2 1}
 
+# Pin limits as written for lpflow_isobufsrc_1 in the kit's tt file
+test kit-4.3 {isolation buffer pin limits at tt} -body {
+    set file [bulic::kit::libfile $kit tt_025C_1v80]
+    set cell [bulic::kit::cell $file sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    list [dict get $cell max_capacitance] [dict get $cell max_transition]
+} -result {{X 0.082407} {A 1.5 SLEEP 1.5 X 1.496919}}
+
 # ---------------------------------------------------------------------------
 # Small project cases
 # ---------------------------------------------------------------------------
@@ -142,6 +149,11 @@ test kit-5.2 {small cell reads} -body {
         [dict get $cell max_capacitance] [dict get $table related_pin] \
         [dict get $table index_1] [dict get $table index_2]
 } -result {2.0 {0.8 1.2} {X 0.1} A {0.1 1.0} {0.01 0.1}}
+
+test kit-5.3 {skewed header reads as written} -body {
+    set header [bulic::kit::header [file join $cases kit_skewed.lib]]
+    lmap name [lrange $numbers 0 8] {dict get $header $name}
+} -result {60.0 40.0 55.0 35.0 20.0 10.0 90.0 70.0 0.5}
 
 # ---------------------------------------------------------------------------
 # Failures
@@ -177,8 +189,116 @@ test kit-6.6 {corner without a file} -body {
 } -returnCodes error -errorCode BULIC -match glob \
     -result {kit sky130_fd_sc_hd has no Liberty file for corner nocorner*}
 
-rename headerText {}
-rename fileValue  {}
-rename gridSizes  {}
+# ---------------------------------------------------------------------------
+# Threshold and derate limits
+# ---------------------------------------------------------------------------
+
+proc headerFailure {file} {
+    if {![catch {bulic::kit::header $file} message options]} {
+        return "no failure"
+    }
+    return [list [dict get $options -errorcode] $message]
+}
+
+# Copy of kit_small.lib with NAME set to VALUE, under a name of its own,
+# because headers are kept by path
+proc smallVariant {name value} {
+    global cases
+    set channel [open [file join $cases kit_small.lib] r]
+    set text [read $channel]
+    close $channel
+    set count [regsub "\\m$name : \[^;\]+;" $text "$name : $value;" text]
+    if {$count != 1} {
+        return -code error "kit_small.lib sets $name $count times"
+    }
+    return [makeFile $text kit_small_${name}_$value.lib]
+}
+
+test kit-7.1 {a threshold just above 100 % fails, naming the file, line and attribute} -body {
+    headerFailure [file join $cases kit_threshold_over.lib]
+} -result [list BULIC "[file join $cases kit_threshold_over.lib] line 27:\
+    input_threshold_pct_rise 100.5 is outside 0 to 100 %"]
+
+test kit-7.2 {a threshold just below 0 % fails} -body {
+    headerFailure [file join $cases kit_threshold_under.lib]
+} -result [list BULIC "[file join $cases kit_threshold_under.lib] line 31:\
+    output_threshold_pct_fall -0.5 is outside 0 to 100 %"]
+
+test kit-7.3 {a lower slew threshold equal to the upper one fails} -body {
+    headerFailure [file join $cases kit_slew_equal.lib]
+} -result [list BULIC "[file join $cases kit_slew_equal.lib] line 34:\
+    slew_lower_threshold_pct_fall 70.0 is not below slew_upper_threshold_pct_fall 70.0"]
+
+test kit-7.4 {a lower slew threshold just above the upper one fails} -body {
+    headerFailure [file join $cases kit_slew_crossed.lib]
+} -result [list BULIC "[file join $cases kit_slew_crossed.lib] line 35:\
+    slew_lower_threshold_pct_rise 90.5 is not below slew_upper_threshold_pct_rise 90.0"]
+
+test kit-7.5 {a derate of zero fails} -body {
+    headerFailure [file join $cases kit_derate_zero.lib]
+} -result [list BULIC "[file join $cases kit_derate_zero.lib] line 33:\
+    slew_derate_from_library 0.0 is not positive"]
+
+test kit-7.6 {every threshold at its limit and a lower slew threshold just below the upper one read} -body {
+    set header [bulic::kit::header [file join $cases kit_threshold_edges.lib]]
+    lmap name [lrange $numbers 0 8] {dict get $header $name}
+} -result {100.0 0.0 0.0 100.0 0.0 89.5 100.0 90.0 0.001}
+
+# Each threshold in turn, just past each limit and at it. A lower slew
+# threshold at 100 % or an upper one at 0 % is not below the other
+# threshold of its edge, which kit-7.3 and kit-7.4 cover.
+set number 0
+foreach name [lrange $numbers 0 7] {
+    foreach value {-0.5 100.5} {
+        incr number
+        test kit-8.$number "$name $value fails" -body {
+            lindex [headerFailure [smallVariant $name $value]] 1
+        } -match glob -result "*kit_small_${name}_$value.lib line *: $name $value is outside 0 to 100 %"
+    }
+    foreach value {0.0 100.0} {
+        if {($value == 100.0 && [string match slew_lower* $name])
+                || ($value == 0.0 && [string match slew_upper* $name])} {
+            continue
+        }
+        incr number
+        test kit-8.$number "$name $value reads" -body {
+            dict get [bulic::kit::header [smallVariant $name $value]] $name
+        } -result $value
+    }
+}
+
+test kit-8.[incr number] {the issue's input_threshold_pct_rise of 150 fails} -body {
+    lindex [headerFailure [smallVariant input_threshold_pct_rise 150]] 1
+} -match glob -result {*kit_small_input_threshold_pct_rise_150.lib line 27: input_threshold_pct_rise 150.0 is outside 0 to 100 %}
+
+test kit-8.[incr number] {a negative derate fails and a small positive one reads} -body {
+    list [lindex [headerFailure [smallVariant slew_derate_from_library -0.5]] 1] \
+        [dict get [bulic::kit::header [smallVariant slew_derate_from_library 1e-3]] \
+            slew_derate_from_library]
+} -match glob -result {{*line 33: slew_derate_from_library -0.5 is not positive} 0.001}
+
+# A kit whose tt header is the over-limit case: the corner fails on the
+# header before any deck is written
+test kit-8.[incr number] {a corner on a kit with a bad header names the header} -setup {
+    set saved $::env(PDK_ROOT)
+    set root [makeDirectory kit_bad_root]
+    set folder [file join $root sky130A libs.ref sky130_fd_sc_hd lib]
+    file mkdir $folder
+    file copy -force [file join $cases kit_threshold_over.lib] \
+        [file join $folder sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set ::env(PDK_ROOT) $root
+} -body {
+    list [catch {bulic::tables::corner tt_025C_1v80} message] $message
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+    removeDirectory kit_bad_root
+} -match glob -result {1 {*kit_bad_root/sky130A/*/sky130_fd_sc_hd__tt_025C_1v80.lib line 27:\
+    input_threshold_pct_rise 100.5 is outside 0 to 100 %}}
+
+rename headerText    {}
+rename fileValue     {}
+rename gridSizes     {}
+rename headerFailure {}
+rename smallVariant  {}
 unset kit cases numbers units number
 cleanupTests
