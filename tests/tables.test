@@ -46,7 +46,7 @@ foreach x $index_1 {
 
 # Bilinear formula on the cell with corners x0 x1 and y0 y1, also valid
 # outside the cell
-proc handBilinear {x0 x1 y0 y1 x y} {
+proc formulaBilinear {x0 x1 y0 y1 x y} {
     set v00 [surface $x0 $y0]
     set v01 [surface $x0 $y1]
     set v10 [surface $x1 $y0]
@@ -63,11 +63,11 @@ test tables-1.1 {grid values all differ} -body {
 test tables-1.2 {off the grid in both axes} -body {
     set got [bulic::tables::interpolate $index_1 $index_2 $values 1.5 25.0]
     list $got [expr {$got != [surface 1.5 25.0]}]
-} -match near -result [list [handBilinear 1.0 2.0 20.0 30.0 1.5 25.0] 1]
+} -match near -result [list [formulaBilinear 1.0 2.0 20.0 30.0 1.5 25.0] 1]
 
 test tables-1.3 {last interval of each axis} -body {
     bulic::tables::interpolate $index_1 $index_2 $values 3.0 40.0
-} -match near -result [handBilinear 2.0 4.0 30.0 50.0 3.0 40.0]
+} -match near -result [formulaBilinear 2.0 4.0 30.0 50.0 3.0 40.0]
 
 test tables-1.4 {grid point is exact} -body {
     expr {[bulic::tables::interpolate $index_1 $index_2 $values 2.0 30.0]
@@ -76,11 +76,11 @@ test tables-1.4 {grid point is exact} -body {
 
 test tables-1.5 {past the last index value extrapolates} -body {
     bulic::tables::interpolate $index_1 $index_2 $values 5.0 60.0
-} -match near -result [handBilinear 2.0 4.0 30.0 50.0 5.0 60.0]
+} -match near -result [formulaBilinear 2.0 4.0 30.0 50.0 5.0 60.0]
 
 test tables-1.6 {before the first index value extrapolates} -body {
     bulic::tables::interpolate $index_1 $index_2 $values 0.5 5.0
-} -match near -result [handBilinear 1.0 2.0 10.0 20.0 0.5 5.0]
+} -match near -result [formulaBilinear 1.0 2.0 10.0 20.0 0.5 5.0]
 
 # The bad pair is away from the interval that holds the value, so the
 # whole index has to be checked.
@@ -293,16 +293,35 @@ test tables-6.3 {unit with no number} -body {
     bulic::tables::unit_scale abc
 } -returnCodes error -errorCode BULIC -match glob -result {*not understood*}
 
+# Values as written in the kit's tt_025C_1v80 Liberty file: its operating
+# conditions, its voltage_map lines in file order, and its thresholds
 test tables-7.1 {tt corner follows the kit header} -body {
-    set header [bulic::kit::header [bulic::kit::libfile $kit tt_025C_1v80]]
-    set conditions [dict get $header operating_conditions \
-        [dict get $header default_operating_conditions]]
     set corner [bulic::tables::corner tt_025C_1v80]
-    list [dict get $corner process] \
-        [expr {[dict get $corner temperature] == [dict get $conditions temperature]}] \
-        [expr {[dict get $corner voltage] == [dict get $conditions voltage]}] \
-        [expr {[dict get $corner rails] eq [dict get $header voltage_map]}]
-} -result {tt 1 1 1}
+    set header [dict get $corner header]
+    list [dict get $corner process] [dict get $corner temperature] \
+        [dict get $corner voltage] [dict get $corner rails] \
+        [lmap name {input_threshold_pct_rise input_threshold_pct_fall
+                    output_threshold_pct_rise output_threshold_pct_fall
+                    slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+                    slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+                    slew_derate_from_library time_unit capacitive_load_unit} {
+            dict get $header $name
+        }]
+} -result {tt 25.0 1.8 {VSS 0.0 KAPWR 1.8 LOWLVPWR 1.8 VGND 0.0 VNB 0.0 VPB 1.8 VPWR 1.8 VPWRIN 1.8}\
+    {50.0 50.0 50.0 50.0 20.0 80.0 20.0 80.0 1.0 1ns {1.0 pf}}}
+
+# index_1 and index_2 of cell_rise of A to X of lpflow_isobufsrc_1 in the
+# kit's tt_025C_1v80 file, in ns and pF there
+test tables-7.2 {the kit grid of an arc is the kit file's index in seconds and farads} -body {
+    set corner [bulic::tables::corner tt_025C_1v80]
+    set cell [bulic::cells::load lpflow_isobufsrc_1]
+    set kit_cell [bulic::kit::cell [dict get $corner libfile] sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    set arc [bulic::tables::capacitance_arc $cell A]
+    lassign [bulic::tables::kit_grid $corner $kit_cell $arc] slews loads
+    list [nearList {1e-11 2.30506e-11 5.31329e-11 1.22474e-10 2.82311e-10 6.50743e-10 1.5e-9} $slews] \
+        [nearList {5e-16 1.17076e-15 2.74138e-15 6.41901e-15 1.50303e-14 3.51939e-14 8.24074e-14} $loads] \
+        [bulic::tables::capacitance_condition $corner $kit_cell $arc]
+} -result {1 1 {1.22474e-10 5e-16}}
 
 test tables-8.1 {capacitance ranges take the least and greatest of each edge, in either order} -body {
     set first  {rise_capacitance 1.2e-15 fall_capacitance 0.9e-15}
@@ -319,13 +338,48 @@ test tables-8.3 {a point without its fall capacitance fails} -body {
     bulic::tables::capacitance_ranges {{rise_capacitance 1e-15}}
 } -returnCodes error -match glob -result {*fall_capacitance*}
 
+# ---------------------------------------------------------------------------
+# Pin limits written to the library
+# ---------------------------------------------------------------------------
+
+# max_capacitance of an output and max_transition of an input are the last
+# load and slew of their arcs' grids, the least over the arcs
+proc limitResult {arcs} {
+    set records {}
+    foreach {name from to slews loads} $arcs {
+        dict set records $name [dict create arc [dict create from $from to $to] \
+            slews $slews loads $loads]
+    }
+    return [dict create arcs $records]
+}
+
+test tables-9.1 {max_capacitance is the least last load over the arcs into the pin, in either order} -body {
+    set first  {A_X     A     X {1e-11 1.5e-9} {5e-16 2e-14 8.2e-14}}
+    set second {SLEEP_X SLEEP X {1e-11 1.5e-9} {5e-16 6.1e-14}}
+    list [bulic::liberty::index_limit [limitResult [concat $first $second]] to X loads] \
+         [bulic::liberty::index_limit [limitResult [concat $second $first]] to X loads]
+} -result {6.1e-14 6.1e-14}
+
+test tables-9.2 {max_transition is the least last slew over the arcs from the pin, in either order} -body {
+    set first  {A_X A X {1e-11 4e-10 1.5e-9} {5e-16 8.2e-14}}
+    set second {A_Y A Y {1e-11 9e-10} {5e-16 8.2e-14}}
+    list [bulic::liberty::index_limit [limitResult [concat $first $second]] from A slews] \
+         [bulic::liberty::index_limit [limitResult [concat $second $first]] from A slews]
+} -result {9e-10 9e-10}
+
+test tables-9.3 {a pin that no arc starts from has no limit} -body {
+    bulic::liberty::index_limit [limitResult {A_X A X {1e-11 1.5e-9} {5e-16 8.2e-14}}] from SLEEP slews
+} -result {}
+
+rename limitResult      {}
 rename nearList         {}
 rename surface          {}
-rename handBilinear     {}
+rename formulaBilinear     {}
 rename surfaceStore     {}
 rename planeSurface     {}
 rename slewCurveSurface {}
 rename kinkSurface      {}
 rename twoErrors        {}
 unset kit index_1 index_2 values groups slews loads
+unset -nocomplain first second
 cleanupTests
