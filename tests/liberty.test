@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# liberty.test : library text written from hand-made results
+# liberty.test : library text written from results composed in the test
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -115,7 +115,7 @@ proc tableRows {table} {
 }
 
 # ---------------------------------------------------------------------------
-# Hand-made results
+# Results composed in the test
 # ---------------------------------------------------------------------------
 
 # Tables are in seconds, listed over index_2 fastest, so the first three
