@@ -3,8 +3,12 @@
 # ---------------------------------------------------------------------------
 
 namespace eval bulic::cells {
-    variable folder [file join [bulic::root] cells]
-    variable kit    sky130_fd_sc_hd
+    variable folder   [file join [bulic::root] cells]
+    variable kit      sky130_fd_sc_hd
+
+    # pg_types the bench handles, and the kit's names of the body pins
+    variable pg_types {primary_power backup_power primary_ground nwell pwell}
+    variable bodies   {VPB nwell VNB pwell}
 
     # Keys of each part of a description, required then optional
     variable fields {
@@ -168,7 +172,79 @@ proc bulic::cells::load {name} {
                 [dict get $cell pg_pins $backup pg_type], not backup_power"
         }
     }
+
+    PgTypes $where $cell
     return $cell
+}
+
+# Fails on a pg_type that does not fit its pin. A pin that signal pins take
+# as power is a supply (primary_power or backup_power), and one they take
+# as ground is primary_ground. The related_bias_pin of a supply is a PMOS
+# body, so nwell, and that of a ground an NMOS body, so pwell. A pin or
+# voltage named as one of the kit's body pins (VPB, VNB) must be that body
+# whatever names it, and a well that nothing above places fails, because
+# its body cannot be told.
+proc bulic::cells::PgTypes {where cell} {
+    variable pg_types
+    variable bodies
+    set pins [dict get $cell pg_pins]
+    dict for {pin facts} $pins {
+        set type [dict get $facts pg_type]
+        if {$type ni $pg_types} {
+            bulic::fail "$where pg_pin $pin has pg_type $type, which is none of [join $pg_types {, }]"
+        }
+    }
+
+    # types that each pin's part allows, with the part
+    set parts {}
+    foreach {group part} {inputs input outputs output} {
+        dict for {pin facts} [dict get $cell $group] {
+            lappend parts [dict get $facts power] {primary_power backup_power} "the power of $part $pin"
+            lappend parts [dict get $facts ground] primary_ground "the ground of $part $pin"
+        }
+    }
+    dict for {pin facts} $pins {
+        if {![dict exists $facts related_bias_pin]} {
+            continue
+        }
+        set bias [dict get $facts related_bias_pin]
+        if {![dict exists $pins $bias]} {
+            bulic::fail "$where pg_pin $pin has related_bias_pin $bias, which is not a pg_pin"
+        }
+        switch -- [dict get $facts pg_type] {
+            primary_power - backup_power {
+                lappend parts $bias nwell "the related_bias_pin of supply $pin"
+            }
+            primary_ground {
+                lappend parts $bias pwell "the related_bias_pin of ground $pin"
+            }
+            default {
+                bulic::fail "$where pg_pin $pin is [dict get $facts pg_type], so it has no related_bias_pin"
+            }
+        }
+    }
+    dict for {pin facts} $pins {
+        foreach name [lsort -unique [list $pin [dict get $facts voltage_name]]] {
+            if {[dict exists $bodies $name]} {
+                lappend parts $pin [dict get $bodies $name] "a body named $name"
+            }
+        }
+    }
+
+    set placed {}
+    foreach {pin types part} $parts {
+        set type [dict get $pins $pin pg_type]
+        if {$type ni $types} {
+            bulic::fail "$where pg_pin $pin has pg_type $type, but as $part it must be [join $types { or }]"
+        }
+        lappend placed $pin
+    }
+    dict for {pin facts} $pins {
+        if {[dict get $facts pg_type] in {nwell pwell} && $pin ni $placed} {
+            bulic::fail "$where pg_pin $pin is [dict get $facts pg_type], but no supply or ground\
+                names it as related_bias_pin and its name is no body pin of the kit"
+        }
+    }
 }
 
 # A named set from cells/sets.tcl: a dict of groups, each one signoff

@@ -182,6 +182,60 @@ test cells-5.12 {pin groups and arcs that are no dicts fail} -body {
     list [failure {loadCopy $pins}] [failure {loadCopy $arcs}]
 } -match glob -result {{BULIC {*input A is not a dict with distinct keys}} {BULIC {*arc 1 is not a dict with distinct keys}}}
 
+test cells-5.13 {a body pin given the other well fails, naming the cell, pin and type} -body {
+    set cell [bulic::cells::load lpflow_isobufsrc_1]
+    set nwell $cell
+    dict set nwell pg_pins VNB pg_type nwell
+    set pwell $cell
+    dict set pwell pg_pins VPB pg_type pwell
+    list [failure {loadCopy $nwell}] [failure {loadCopy $pwell}]
+} -result {{BULIC {cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin VNB has pg_type nwell, but as the related_bias_pin of ground VGND it must be pwell}}\
+    {BULIC {cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin VPB has pg_type pwell, but as the related_bias_pin of supply VPWR it must be nwell}}}
+
+# The tap cell has no VNB, and without VPWR's related_bias_pin its VPB is
+# placed by its name alone
+test cells-5.14 {a well that no supply names takes its body from the kit name, and fails without one} -body {
+    set cell [bulic::cells::load lpflow_lsbuf_lh_hl_isowell_tap_1]
+    dict unset cell pg_pins VPWR related_bias_pin
+    set named $cell
+    dict set named pg_pins VPB pg_type pwell
+    set renamed [bulic::cells::load lpflow_isobufsrc_1]
+    dict set renamed ports {A SLEEP VGND BODY VPB VPWR X}
+    dict unset renamed pg_pins VNB
+    dict unset renamed pg_pins VGND related_bias_pin
+    dict set renamed pg_pins BODY {pg_type pwell voltage_name BODY}
+    set results [list [dict get [loadCopy $cell] pg_pins VPB pg_type] [failure {loadCopy $named}]]
+    useHandPorts {A SLEEP VGND BODY VPB VPWR X}
+    lappend results [failure {loadCopy $renamed}]
+} -cleanup {
+    restoreKitPorts
+} -result {nwell\
+    {BULIC {cell lpflow_lsbuf_lh_hl_isowell_tap_1: lpflow_lsbuf_lh_hl_isowell_tap_1.tcl pg_pin VPB has pg_type pwell, but as a body named VPB it must be nwell}}\
+    {BULIC {cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin BODY is pwell, but no supply or ground names it as related_bias_pin and its name is no body pin of the kit}}}
+
+test cells-5.15 {a signal pin's power that is no supply, or ground that is no ground, fails} -body {
+    set cell [bulic::cells::load lpflow_isobufsrc_1]
+    set ground $cell
+    dict set ground pg_pins VGND pg_type primary_power
+    set power $cell
+    dict set power pg_pins VPWR pg_type primary_ground
+    list [failure {loadCopy $ground}] [failure {loadCopy $power}]
+} -result {{BULIC {cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin VGND has pg_type primary_power, but as the ground of input A it must be primary_ground}}\
+    {BULIC {cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin VPWR has pg_type primary_ground, but as the power of input A it must be primary_power or backup_power}}}
+
+test cells-5.16 {an unknown pg_type, a related_bias_pin that is no pg_pin, and one on a well fail} -body {
+    set cell [bulic::cells::load lpflow_isobufsrc_1]
+    set unknown $cell
+    dict set unknown pg_pins VPB pg_type nwel
+    set missing $cell
+    dict set missing pg_pins VPWR related_bias_pin VPX
+    set well $cell
+    dict set well pg_pins VPB related_bias_pin VNB
+    list [failure {loadCopy $unknown}] [failure {loadCopy $missing}] [failure {loadCopy $well}]
+} -match glob -result {{BULIC {*pg_pin VPB has pg_type nwel, which is none of primary_power, backup_power, primary_ground, nwell, pwell}}\
+    {BULIC {*pg_pin VPWR has related_bias_pin VPX, which is not a pg_pin}}\
+    {BULIC {*pg_pin VPB is nwell, so it has no related_bias_pin}}}
+
 # ===========================================================================
 # Load failures
 # ===========================================================================
