@@ -43,7 +43,7 @@ proc bulic::commit {} {
     return [string trim $hash]
 }
 
-foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms} {
+foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms inputs} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -5,6 +5,7 @@
 namespace eval bulic::cells {
     variable folder   [file join [bulic::root] cells]
     variable kit      sky130_fd_sc_hd
+    variable variants {plain extracted}
 
     # pg_types the bench handles, and the kit's names of the body pins
     variable pg_types {primary_power backup_power primary_ground nwell pwell}
@@ -252,6 +253,7 @@ proc bulic::cells::PgTypes {where cell} {
 # one group of a set, because its library holds the cells of one group.
 proc bulic::cells::set_named {name} {
     variable folder
+    variable variants
     set path [file join $folder sets.tcl]
     if {![file readable $path]} {
         bulic::fail "cell sets file $path not found"
@@ -285,7 +287,18 @@ proc bulic::cells::set_named {name} {
             if {[catch {lrange [dict get $entry $key] 0 end} values]} {
                 bulic::fail "$where: $key is not a list"
             }
+            foreach value [lsort $values] next [lrange [lsort $values] 1 end] {
+                if {$value eq $next} {
+                    bulic::fail "$where names [string trimright $key s] $value twice"
+                }
+            }
             dict set entry $key $values
+        }
+        foreach variant [dict get $entry variants] {
+            if {$variant ni $variants} {
+                bulic::fail "$where names unknown variant $variant (the variants are\
+                    [join $variants { and }])"
+            }
         }
         foreach corner [dict get $entry corners] {
             if {[dict exists $owners $corner]} {
@@ -378,7 +391,15 @@ proc bulic::cells::set_chosen {name filters} {
         }
     }
     foreach key {group corners variants cells} {
+        set held [dict keys $groups]
+        if {$key ne "group"} {
+            set held [lsort -unique [concat {*}[lmap entry [dict values $groups] {dict get $entry $key}]]]
+        }
         foreach value [dict get $filters $key] {
+            if {$value ni $held} {
+                bulic::fail "unknown [string trimright $key s] $value: cell set $name holds\
+                    [join $held {, }]"
+            }
             set found 0
             dict for {group entry} $chosen {
                 if {$key eq "group" ? $group eq $value : $value in [dict get $entry $key]} {

@@ -382,30 +382,20 @@ proc bulic::extract::canonical {name text} {
 # Extraction
 # ===========================================================================
 
-# Extracts cells NAMES in one Magic run and writes each netlist by rename
-# once every one has passed its check. Each target is removed first, so a
-# failed extraction leaves no netlist behind.
-proc bulic::extract::run {names} {
+# Layouts of cells NAMES, Magic and its startup file, all of which must
+# be there before anything is removed
+proc bulic::extract::sources {names} {
     variable kit
     variable script
-
-    # targets and layouts
-    set layouts [bulic::kit::path $kit mag]
-    set targets {}
+    set folder [bulic::kit::path $kit mag]
+    set layouts {}
     foreach name $names {
-        set target [path $name]
-        file delete -- $target $target.tmp
-        set layout [file join $layouts [bulic::cells::subckt $name].mag]
+        set layout [file join $folder [bulic::cells::subckt $name].mag]
         if {![file isfile $layout]} {
             bulic::fail "kit $kit has no layout $layout"
         }
-        lappend targets $name $target $layout
+        dict set layouts $name $layout
     }
-    if {$targets eq {}} {
-        return
-    }
-
-    # tools
     set magic  [Tool magic]
     set root   [bulic::kit::Root $kit]
     set rcfile [file join $root libs.tech magic [file tail $root].magicrc]
@@ -415,6 +405,26 @@ proc bulic::extract::run {names} {
     if {![file isfile $script]} {
         bulic::fail "Magic script $script is missing"
     }
+    return [dict create magic $magic rcfile $rcfile layouts $layouts]
+}
+
+# Extracts cells NAMES in one Magic run and writes each netlist by rename
+# once every one has passed its check. Each target is removed first, so a
+# failed extraction leaves no netlist behind.
+proc bulic::extract::run {names} {
+    if {$names eq {}} {
+        return
+    }
+    foreach name $names {
+        file delete -- [path $name] [path $name].tmp
+    }
+    set sources [sources $names]
+    set targets {}
+    dict for {name layout} [dict get $sources layouts] {
+        lappend targets $name [path $name] $layout
+    }
+    set magic  [dict get $sources magic]
+    set rcfile [dict get $sources rcfile]
 
     # The work folder goes whatever the outcome, so a half-made netlist
     # in it is never taken for one of the variant.

@@ -13,7 +13,7 @@ namespace eval bulic::report {
 # ratio. A session without a transient figure fails the bench.
 proc bulic::report::bench {args} {
     set options [Options bench $args [dict create corner tt_025C_1v80 variant plain \
-        cells {lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1}]]
+        cells {lpflow_lsbuf_lh_isowell_4 lpflow_isobufsrc_1}] {corner variant}]
 
     set folder [file join [bulic::root] build bench-cache]
     file delete -force $folder
@@ -47,11 +47,12 @@ namespace eval bulic::report {
 # commands and every process they started, from the shell's times.
 proc bulic::report::budget {args} {
     variable sample_budget
-    set options [Options budget $args [dict create set ci jobs 2]]
+    set options [Options budget $args [dict create set ci jobs 2] {set jobs}]
     set root [bulic::root]
     set folder [file join $root build budget-cache]
-    file delete -force $folder
     set set_name [dict get $options set]
+    bulic::inputs::budget $set_name [dict get $options jobs] $folder
+    file delete -force $folder
     set script [format {cd %s && tclsh bin/bulic lib --set %s >&2 && tclsh bin/bulic check direct --set %s --report build/check/budget.md >&2; status=$?; times; exit $status} \
         [list $root] $set_name $set_name]
     set started [clock milliseconds]
@@ -83,22 +84,9 @@ proc bulic::report::budget_text {set_name jobs minutes wall budget} {
         $set_name $jobs $minutes $budget [expr {$minutes <= $budget ? "met" : "missed"}] [expr {$wall / 60.0}]]
 }
 
-# Options --NAME VALUE of COMMAND over DEFAULTS
-proc bulic::report::Options {command arguments defaults} {
-    set names [lmap key [dict keys $defaults] {string cat -- $key}]
-    set known "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
-    if {[llength $arguments] % 2} {
-        bulic::fail "$command takes $known, each with a value"
-    }
-    set options $defaults
-    foreach {name value} $arguments {
-        set key [string range $name 2 end]
-        if {![string match --* $name] || ![dict exists $defaults $key]} {
-            bulic::fail "$command takes $known, not $name"
-        }
-        dict set options $key $value
-    }
-    return $options
+# Options --NAME VALUE of COMMAND over DEFAULTS, lists but for WORDS
+proc bulic::report::Options {command arguments defaults {words {}}} {
+    return [bulic::inputs::options $command $arguments $defaults $words]
 }
 
 # Rows of the session table and its total line
@@ -779,7 +767,8 @@ proc bulic::report::Table {path text item where kind templates} {
 # the middle point of the kit grid of each cell's first arc, read from the
 # record that bin/bulic lib wrote beside the library.
 proc bulic::report::point {args} {
-    set options [Options point $args [dict create corner tt_025C_1v80 variant plain out ""]]
+    set options [Options point $args [dict create corner tt_025C_1v80 variant plain out ""] \
+        {corner variant out}]
     set variant [dict get $options variant]
     set library [bulic::liberty::path [dict get $options corner] $variant]
     set path [bulic::liberty::record_path $library]
@@ -809,6 +798,9 @@ proc bulic::report::point {args} {
             bulic::fail "$path holds a line that is not a cell record"
         }
         lappend records $name $record
+    }
+    if {$records eq {}} {
+        bulic::fail "record $path holds no cell, so it has no figures to show"
     }
 
     # a shifted corner's rails follow the cells of its record

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# command.test : bin/bulic lib on a broken kit and unwritable folders
+# command.test : bin/bulic on bad inputs, broken kits and unwritable folders
 # ---------------------------------------------------------------------------
 
 package require tcltest 2.5
@@ -151,7 +151,14 @@ proc sets_project {name} {
 
 # Runs bin/bulic with ARGUMENTS in PROJECT: exit code, stdout and stderr
 proc run_bulic {project args} {
-    set command [list timeout 120 [info nameofexecutable] [file join $project bin bulic] {*}$args]
+    return [run_with {} $project {*}$args]
+}
+
+# The same with the environment changed by SETTINGS, as env takes them
+# (NAME=VALUE or -u NAME)
+proc run_with {settings project args} {
+    set command [list timeout 120 env {*}$settings [info nameofexecutable] \
+        [file join $project bin bulic] {*}$args]
     set errors [makeFile "" command_stderr.txt]
     set code [catch {exec {*}$command 2> $errors} output options]
     set exit 0
@@ -226,7 +233,7 @@ test command-8 {lib with a corner that no group holds fails before it removes or
     list $exit $errors [file exists $stale]
 } -cleanup {
     file delete -force $project
-} -result {1 {bulic: no group of cell set small holds corner ff_n40C_1v95 with the other choices} 1}
+} -result {1 {bulic: unknown corner ff_n40C_1v95: cell set small holds ss_100C_1v60, tt_025C_1v80, tt_025C_1v80_lh} 1}
 
 test command-9 {a library that its group leaves out is not built, and one from before is removed} -setup {
     set project [sets_project command_left_out]
@@ -238,5 +245,254 @@ test command-9 {a library that its group leaves out is not built, and one from b
 } -cleanup {
     file delete -force $project
 } -result {0 {{left out ss_100C_1v60 (extracted): a library left out for the test}} 0}
+
+# ---------------------------------------------------------------------------
+# Inputs checked before anything is removed
+# ---------------------------------------------------------------------------
+
+# ngspice runs as a stand-in that prints the real version and fails any
+# session, so that an input that slips past the checks starts no simulation
+set standin [file join [tcltest::temporaryDirectory] command_standin]
+write_text [file join $standin ngspice] [format {#!/bin/sh
+# Stand-in ngspice of the input tests: the real version, and no session
+if [ "$1" = "-v" ]; then exec %s -v; fi
+echo "stand-in ngspice: an input test started a session" >&2
+exit 1
+} [lindex [auto_execok ngspice] 0]]
+file attributes [file join $standin ngspice] -permissions 0755
+
+# Options of lib1 in the issue, a build of one cell at one corner
+set lib1 {--set ci --group kit --corner tt_025C_1v80 --variant plain --cells lpflow_isobufsrc_1}
+
+# Runs bin/bulic with ARGUMENTS in PROJECT, which holds a stale library at
+# tt_025C_1v80, through the stand-in with one worker and SETTINGS (NAME=VALUE,
+# or -NAME to unset). Returns the exit code, the stderr lines with the
+# project's path as PROJECT, and whether the library is still there.
+proc run_input {project settings args} {
+    global standin
+    set stale [stale_library $project]
+    set first {}
+    set last [list PATH=$standin:$::env(PATH) BULIC_JOBS=1]
+    foreach setting $settings {
+        if {[string match -* $setting]} {
+            lappend first -u [string range $setting 1 end]
+        } else {
+            lappend last $setting
+        }
+    }
+    set command [list timeout 120 env {*}$first {*}$last [info nameofexecutable] \
+        [file join $project bin bulic] {*}$args]
+    if {[exec id -u] == 0} {
+        set command [list setpriv --bounding-set=-dac_override {*}$command]
+    }
+    set errors [makeFile "" command_stderr.txt]
+    set code [catch {exec {*}$command 2> $errors} output options]
+    set exit 0
+    if {$code} {
+        set details [dict get $options -errorcode]
+        set exit [expr {[lindex $details 0] eq "CHILDSTATUS" ? [lindex $details 2] : "error: $output"}]
+    }
+    set lines [split [string map [list $project PROJECT] [string trim [read_text $errors]]] \n]
+    removeFile command_stderr.txt
+    return [list $exit $lines [file exists $stale]]
+}
+
+test command-10.1 {a garbled list in an option fails in one line and leaves the library} -setup {
+    set project [project_copy command_garbled]
+} -body {
+    run_input $project {} lib {*}[dict replace $lib1 --cells "\{lpflow_isobufsrc_1"]
+} -cleanup {
+    file delete -force $project
+} -result [list 1 [list "bulic: lib --cells '\{lpflow_isobufsrc_1' is not a well-formed list"] 1]
+
+test command-10.2 {an empty value of any option fails, and never widens the build to every name} -setup {
+    set project [project_copy command_empty]
+} -body {
+    lmap option {--set --group --corner --variant --cells} {
+        run_input $project {} lib {*}[dict replace $lib1 $option ""]
+    }
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: lib needs a value of --set}} 1} {1 {{bulic: lib needs at least one value of --group}} 1}\
+    {1 {{bulic: lib needs at least one value of --corner}} 1} {1 {{bulic: lib needs at least one value of --variant}} 1}\
+    {1 {{bulic: lib needs at least one value of --cells}} 1}}
+
+test command-10.3 {an unknown option, one given twice and one without a value each fail in one line} -setup {
+    set project [project_copy command_options]
+} -body {
+    list [run_input $project {} lib --set ci --cell lpflow_isobufsrc_1] \
+        [run_input $project {} lib {*}$lib1 --cells lpflow_isobufsrc_1] \
+        [run_input $project {} lib --set ci --cells] \
+        [run_input $project {} lib --cells --corner tt_025C_1v80] \
+        [run_input $project {} lib --set ci tt_025C_1v80]
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: lib takes --set, --group, --corner, --variant and --cells, not --cell}} 1}\
+    {1 {{bulic: lib is given --cells twice}} 1}\
+    {1 {{bulic: lib takes --set, --group, --corner, --variant and --cells, each with a value}} 1}\
+    {1 {{bulic: lib takes --set, --group, --corner, --variant and --cells, each with a value}} 1}\
+    {1 {{bulic: lib takes --set, --group, --corner, --variant and --cells, not tt_025C_1v80}} 1}}
+
+test command-10.4 {a folder left where a library's or its record's .tmp goes fails before the library is removed} -setup {
+    set project [project_copy command_leftover]
+    set folder [file join $project build lib plain tt_025C_1v80]
+} -body {
+    set results {}
+    foreach tail {bulic_tt_025C_1v80.lib.tmp bulic_tt_025C_1v80.record.tmp} {
+        file mkdir [file join $folder $tail]
+        write_text [file join $folder $tail part] "left from an earlier run\n"
+        lappend results [run_input $project {} lib {*}$lib1] [file exists [file join $folder $tail part]]
+        file delete -force [file join $folder $tail]
+    }
+    set results
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: PROJECT/build/lib/plain/tt_025C_1v80/bulic_tt_025C_1v80.lib.tmp is no file, where bulic lib writes one; remove it and run again}} 1} 1\
+    {1 {{bulic: PROJECT/build/lib/plain/tt_025C_1v80/bulic_tt_025C_1v80.record.tmp is no file, where bulic lib writes one; remove it and run again}} 1} 1}
+
+test command-10.5 {an unknown cell, corner, variant or group is named as such} -setup {
+    set project [sets_project command_unknown]
+} -body {
+    list [run_input $project {} lib --set small --cells lpflow_nocell] \
+        [run_input $project {} lib --set small --corner nokit_corner] \
+        [run_input $project {} lib --set small --variant nokit_variant] \
+        [run_input $project {} lib --set small --group nokit]
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: unknown cell lpflow_nocell: cell set small holds lpflow_isobufsrc_1, lpflow_lsbuf_lh_isowell_4}} 1}\
+    {1 {{bulic: unknown corner nokit_corner: cell set small holds ss_100C_1v60, tt_025C_1v80, tt_025C_1v80_lh}} 1}\
+    {1 {{bulic: unknown variant nokit_variant: cell set small holds extracted, plain}} 1}\
+    {1 {{bulic: unknown group nokit: cell set small holds kit, lh}} 1}}
+
+test command-10.6 {a worker count of 0 or 2x fails before the library is removed} -setup {
+    set project [project_copy command_jobs]
+} -body {
+    list [run_input $project BULIC_JOBS=0 lib {*}$lib1] [run_input $project BULIC_JOBS=2x lib {*}$lib1]
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: BULIC_JOBS '0' is not a positive decimal worker count}} 1}\
+    {1 {{bulic: BULIC_JOBS '2x' is not a positive decimal worker count}} 1}}
+
+test command-10.7 {PDK_ROOT unset, missing or without the kit fails before the library is removed} -setup {
+    set project [project_copy command_pdk]
+    file mkdir [file join $project empty]
+} -body {
+    list [run_input $project -PDK_ROOT lib {*}$lib1] \
+        [run_input $project PDK_ROOT=[file join $project empty] lib {*}$lib1] \
+        [run_input $project PDK_ROOT=[file join $project missing] lib {*}$lib1]
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: PDK_ROOT is not set, so kit sky130_fd_sc_hd cannot be found}} 1}\
+    {1 {{bulic: PDK_ROOT PROJECT/empty holds no sky130A, so kit sky130_fd_sc_hd cannot be found}} 1}\
+    {1 {{bulic: PDK_ROOT PROJECT/missing is no folder, so kit sky130_fd_sc_hd cannot be found}} 1}}
+
+# A kit whose only Liberty file, at tt_025C_1v80, has a garbled header. The
+# rest of the kit is linked.
+proc garbled_kit {project} {
+    set real [file join $::env(PDK_ROOT) sky130A]
+    set folder [file join $project kit]
+    set library [file join $folder sky130A libs.ref sky130_fd_sc_hd]
+    file mkdir [file join $library lib]
+    file link -symbolic [file join $folder sky130A libs.tech] [file join $real libs.tech]
+    foreach part {cdl spice mag} {
+        file link -symbolic [file join $library $part] [file join $real libs.ref sky130_fd_sc_hd $part]
+    }
+    file copy [file join [file dirname $::casesFolder] kit_garbled_value.lib] \
+        [file join $library lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    return $folder
+}
+
+test command-10.8 {a garbled kit header fails before the library is removed} -setup {
+    set project [project_copy command_header]
+    set kit [garbled_kit $project]
+} -body {
+    run_input $project PDK_ROOT=$kit lib {*}$lib1
+} -cleanup {
+    file delete -force $project
+} -match glob -result {1 {{bulic: PROJECT/kit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib line * slew_derate_from_library *}} 1}
+
+test command-10.9 {a description with the wrong well fails before the library is removed} -setup {
+    set project [project_copy command_description]
+    set path [file join $project cells lpflow_isobufsrc_1.tcl]
+    write_text $path [string map [list "VNB  \{pg_type pwell" "VNB  \{pg_type nwell"] [read_text $path]]
+} -body {
+    run_input $project {} lib {*}$lib1
+} -cleanup {
+    file delete -force $project
+} -result {1 {{bulic: cell lpflow_isobufsrc_1: lpflow_isobufsrc_1.tcl pg_pin VNB has pg_type nwell, but as the related_bias_pin of ground VGND it must be pwell}} 1}
+
+test command-10.10 {ngspice missing from PATH fails before the library is removed} -setup {
+    set project [project_copy command_path]
+    file mkdir [file join $project empty]
+} -body {
+    run_input $project PATH=[file join $project empty] lib {*}$lib1
+} -cleanup {
+    file delete -force $project
+} -result {1 {{bulic: ngspice is not on PATH}} 1}
+
+test command-10.11 {a read-only cache folder fails before the library is removed} -setup {
+    set project [project_copy command_cache_first]
+    set cache [file join $project build cache]
+    file mkdir $cache
+    exec chmod 555 $cache
+} -body {
+    run_input $project {} lib {*}$lib1
+} -cleanup {
+    exec chmod -R u+w $project
+    file delete -force $project
+} -result {1 {{bulic: build folder PROJECT/build/cache is not writable}} 1}
+
+test command-10.12 {a set that names a variant twice fails lib before the library is removed} -setup {
+    set project [project_copy command_twice]
+    file copy -force [file join $casesFolder variant_twice.tcl] [file join $project cells sets.tcl]
+} -body {
+    run_input $project {} lib --set twice
+} -cleanup {
+    file delete -force $project
+} -result {1 {{bulic: cell set twice group kit names variant plain twice}} 1}
+
+test command-10.13 {magic missing from PATH fails an extracted build before its library is removed} -setup {
+    set project [project_copy command_magic]
+    set library [file join $project build lib extracted tt_025C_1v80 bulic_tt_025C_1v80.lib]
+    write_text $library "library (stale) { }\n"
+} -body {
+    list {*}[lrange [run_input $project PATH=$standin \
+        lib {*}[dict replace $lib1 --variant extracted]] 0 1] [file exists $library]
+} -cleanup {
+    file delete -force $project
+} -result {1 {{bulic: magic is not on PATH, so no extracted netlist can be made}} 1}
+
+test command-11.1 {point on an empty record fails in one line} -setup {
+    set project [project_copy command_point]
+    set record [file join $project build lib plain tt_025C_1v80 bulic_tt_025C_1v80.record]
+    write_text $record ""
+} -body {
+    lassign [run_bulic $project point --corner tt_025C_1v80 --variant plain] exit output errors
+    list $exit $output [string map [list $project PROJECT] $errors]
+} -cleanup {
+    file delete -force $project
+} -result {1 {} {bulic: record PROJECT/build/lib/plain/tt_025C_1v80/bulic_tt_025C_1v80.record holds no cell, so it has no figures to show}}
+
+test command-12.1 {budget fails on a bad option or set before it removes its cache or a library} -setup {
+    set project [sets_project command_budget]
+    set library [file join $project build lib plain tt_025C_1v80_lh bulic_tt_025C_1v80_lh.lib]
+    write_text $library "library (stale) { }\n"
+    set marker [file join $project build budget-cache marker]
+    write_text $marker "cache of an earlier budget\n"
+} -body {
+    set results {}
+    foreach arguments {{--jobs 0} {--jobs 2x} {--jobs 2 --jobs 3} {--set {}} {--sets ci} {--set nokit_set}} {
+        lappend results [lrange [run_input $project {} budget {*}$arguments] 0 1] \
+            [file exists $library] [file exists $marker]
+    }
+    set results
+} -cleanup {
+    file delete -force $project
+} -result {{1 {{bulic: budget --jobs '0' is not a positive decimal worker count}}} 1 1\
+    {1 {{bulic: budget --jobs '2x' is not a positive decimal worker count}}} 1 1\
+    {1 {{bulic: budget is given --jobs twice}}} 1 1\
+    {1 {{bulic: budget needs a value of --set}}} 1 1\
+    {1 {{bulic: budget takes --set and --jobs, not --sets}}} 1 1\
+    {1 {{bulic: no cell set named nokit_set}}} 1 1}
 
 cleanupTests

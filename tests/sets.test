@@ -126,6 +126,31 @@ test sets-2.6 {a group name that is not lower-case letters, or a garbled group, 
     {BULIC {cell set ci is not a dict with distinct keys}}\
     {BULIC {cell set ci group kit: corners is not a list}}}
 
+set casesFolder [file join [file dirname [file normalize [info script]]] cases sets]
+
+proc caseText {name} {
+    global casesFolder
+    set channel [open [file join $casesFolder $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test sets-2.7 {a group that names a variant, corner or cell twice fails} -body {
+    list [withSets [caseText variant_twice.tcl] {failure {bulic::cells::set_named twice}}] \
+         [withSets {dict create ci {kit {corners {tt_025C_1v80 ss_100C_1v60 tt_025C_1v80} variants plain
+             cells lpflow_isobufsrc_1}}} {failure {bulic::cells::set_named ci}}] \
+         [withSets {dict create ci {kit {corners tt_025C_1v80 variants plain
+             cells {lpflow_isobufsrc_1 lpflow_isobufsrc_1}}}} {failure {bulic::cells::set_named ci}}]
+} -result {{BULIC {cell set twice group kit names variant plain twice}}\
+    {BULIC {cell set ci group kit names corner tt_025C_1v80 twice}}\
+    {BULIC {cell set ci group kit names cell lpflow_isobufsrc_1 twice}}}
+
+test sets-2.8 {a group with a variant that the bench does not build fails} -body {
+    withSets {dict create ci {kit {corners tt_025C_1v80 variants {plain nokit_variant} cells lpflow_isobufsrc_1}}} \
+        {failure {bulic::cells::set_named ci}}
+} -result {BULIC {cell set ci group kit names unknown variant nokit_variant (the variants are plain and extracted)}}
+
 # ---------------------------------------------------------------------------
 # Choices of bulic lib
 # ---------------------------------------------------------------------------
@@ -151,16 +176,23 @@ test sets-3.2 {a group, a corner, a variant or a cell keeps the groups that hold
 } -result {lh {lh {corners tt_025C_1v80_lh variants plain cells lpflow_lsbuf_lh_isowell_4}}\
     ss_100C_1v60 kit kit lpflow_lsbuf_lh_isowell_4}
 
-test sets-3.3 {a choice that no group holds fails, and so do choices that exclude each other} -body {
+test sets-3.3 {a choice that no group holds is named unknown, with what the set holds} -body {
     withSets $small {
         list [failure {chosen corners nokit_corner}] [failure {chosen group nokit}] \
-            [failure {chosen cells nokit_cell}] \
-            [failure {chosen corners tt_025C_1v80_lh cells lpflow_isobufsrc_1}]
+            [failure {chosen variants nokit_variant}] [failure {chosen cells nokit_cell}]
     }
-} -result {{BULIC {no group of cell set small holds corner nokit_corner with the other choices}}\
-    {BULIC {no group of cell set small holds group nokit with the other choices}}\
-    {BULIC {no group of cell set small holds cell nokit_cell with the other choices}}\
-    {BULIC {no group of cell set small holds corner tt_025C_1v80_lh with the other choices}}}
+} -result {{BULIC {unknown corner nokit_corner: cell set small holds ss_100C_1v60, tt_025C_1v80, tt_025C_1v80_lh}}\
+    {BULIC {unknown group nokit: cell set small holds kit, lh}}\
+    {BULIC {unknown variant nokit_variant: cell set small holds extracted, plain}}\
+    {BULIC {unknown cell nokit_cell: cell set small holds lpflow_isobufsrc_1, lpflow_lsbuf_lh_isowell_4}}}
+
+test sets-3.4 {choices that exclude each other fail} -body {
+    withSets $small {
+        list [failure {chosen corners tt_025C_1v80_lh cells lpflow_isobufsrc_1}] \
+            [failure {chosen group lh variants extracted}]
+    }
+} -result {{BULIC {no group of cell set small holds corner tt_025C_1v80_lh with the other choices}}\
+    {BULIC {no group of cell set small holds group lh with the other choices}}}
 
 # ---------------------------------------------------------------------------
 # Libraries left out
