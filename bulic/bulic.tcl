@@ -72,7 +72,7 @@ proc bulic::provenance {} {
     return "commit $hash"
 }
 
-foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms} {
+foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms inputs} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path
