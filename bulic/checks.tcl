@@ -1071,6 +1071,7 @@ proc bulic::checks::deck {plan electrical corner variant} {
         ports       $ports \
         subckt      [bulic::cells::subckt $cell_name] \
         output      [dict get $electrical output] \
+        count       $index \
         points      [join $texts \n\n]]]
 }
 

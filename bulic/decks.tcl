@@ -308,6 +308,7 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
         ports       [dict get $cell ports] \
         subckt      [bulic::cells::subckt [dict get $cell name]] \
         output      [output_pin $cell] \
+        count       $first \
         groups      [string trim [join $texts \n\n]]]]
 }
 

@@ -11,6 +11,7 @@ namespace eval bulic::ngspice {
     variable active    {}
     variable results   {}
     variable decks     {}
+    variable expected  {}
     variable keys      {}
     variable labels    {}
     variable simulated 0
@@ -29,6 +30,10 @@ namespace eval bulic::ngspice {
 
     # printed by rusage trantime, summed over every tran of the session
     variable transient_pattern {^Transient analysis time\s*=\s*(.*)$}
+
+    # Comment line by which a deck states how many points it runs. ngspice
+    # can exit 0 after a part of them, so the log is held to this count.
+    variable count_pattern {^\* bulic points ([0-9]+)$}
 
     # Shell line of one run. ngspice writes errors to stderr at once but
     # buffers stdout in a file, so stdout is made line-buffered to keep each
@@ -125,9 +130,10 @@ proc bulic::ngspice::key {deck} {
     variable error_pattern
     variable number_pattern
     variable transient_pattern
+    variable count_pattern
     variable script
-    set parser [list [info body [namespace current]::parse] $error_pattern $number_pattern \
-        $transient_pattern $script]
+    set parser [list [info body [namespace current]::parse] [info body [namespace current]::point_count] \
+        $error_pattern $number_pattern $transient_pattern $count_pattern $script]
     return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]"]
 }
 
@@ -220,9 +226,10 @@ proc bulic::ngspice::cache_path {key} {
     return [file join [cache_root] [string range $key 0 1] $key.tcl]
 }
 
-# Result of the entry for KEY, or an empty string when there is none. A
-# damaged entry is removed and named, and the deck is then simulated again.
-proc bulic::ngspice::cache_read {key} {
+# Result of the entry for KEY, whose deck has COUNT points, or an empty
+# string when there is none. A damaged entry is removed and named, and the
+# deck is then simulated again.
+proc bulic::ngspice::cache_read {key count} {
     set path [cache_path $key]
     if {![file exists $path]} {
         return {}
@@ -234,7 +241,7 @@ proc bulic::ngspice::cache_read {key} {
     } message]} {
         bulic::fail "cache entry $path can't be read: $message"
     }
-    set reason [cache_damage $key $text]
+    set reason [cache_damage $key $text $count]
     if {$reason eq ""} {
         return [dict get $text result]
     }
@@ -245,8 +252,9 @@ proc bulic::ngspice::cache_read {key} {
     return {}
 }
 
-# Why the entry TEXT can't be served for KEY, or an empty string
-proc bulic::ngspice::cache_damage {key text} {
+# Why the entry TEXT can't be served for KEY, whose deck has COUNT points,
+# or an empty string
+proc bulic::ngspice::cache_damage {key text count} {
     variable number_pattern
     if {[catch {dict size $text}]} {
         return "not a dict"
@@ -269,11 +277,20 @@ proc bulic::ngspice::cache_damage {key text} {
             || [catch {dict size [dict get $result points]}]} {
         return "result is not a parsed session"
     }
+    set points [dict get $result points]
+    if {[dict size $points] != $count} {
+        return "holds [dict size $points] of the deck's $count points"
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $points $index]} {
+            return "has no point $index of the deck's $count"
+        }
+    }
     set transient [dict get $result transient]
     if {$transient ne "" && ![regexp $number_pattern $transient]} {
         return "transient time is not a number: [shorten $transient]"
     }
-    dict for {index point} [dict get $result points] {
+    dict for {index point} $points {
         if {[catch {dict size $point}] || ![dict exists $point status]} {
             return "point [shorten $index] has no status"
         }
@@ -314,12 +331,33 @@ proc bulic::ngspice::cache_write {key result} {
 # Log parser
 # ---------------------------------------------------------------------------
 
+# Points the deck states it runs, from its bulic points line
+proc bulic::ngspice::point_count {name deck} {
+    variable count_pattern
+    set counts {}
+    foreach {line count} [regexp -all -inline -line $count_pattern $deck] {
+        lappend counts [scan $count %d]
+    }
+    if {$counts eq {}} {
+        bulic::fail "deck [label $name] states no point count in a line \"* bulic points N\""
+    }
+    if {[llength $counts] > 1} {
+        bulic::fail "deck [label $name] states its point count [llength $counts] times: [join $counts {, }]"
+    }
+    if {$counts == 0} {
+        bulic::fail "deck [label $name] states 0 points"
+    }
+    return $counts
+}
+
 # A point is the text between its begin and end lines. It passes when the
 # session said so, no error line fell inside it and every printed figure is
-# a number. An error line outside every point, or a point that never ended,
-# makes the whole run an error. The transient time is the last one that
-# rusage printed, and stays empty when it printed none.
-proc bulic::ngspice::parse {log exit_code} {
+# a number. The run is an error when an error line falls outside every
+# point, or any of the COUNT points of the deck, numbered from 0, was not
+# both begun and ended, or a point outside them was begun. The transient
+# time is the last one that rusage printed, and stays empty when it
+# printed none.
+proc bulic::ngspice::parse {log exit_code count} {
     variable error_pattern
     variable number_pattern
     variable transient_pattern
@@ -339,6 +377,11 @@ proc bulic::ngspice::parse {log exit_code} {
         if {[regexp {^bulic point ([0-9]+) begin$} $line -> index]} {
             if {$current ne ""} {
                 lappend errors "point $current has no end line"
+            }
+            if {[dict exists $points $index]} {
+                lappend errors "point $index begun twice"
+            } elseif {![regexp {^(0|[1-9][0-9]*)$} $index] || $index >= $count} {
+                lappend errors "point $index is not one of the deck's $count"
             }
             set current $index
             dict set points $index [dict create status fail figures {} errors {} said ""]
@@ -387,8 +430,17 @@ proc bulic::ngspice::parse {log exit_code} {
     if {$exit_code != 0} {
         lappend errors "ngspice exited with code $exit_code"
     }
+    set missing {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {![dict exists $points $index]} {
+            lappend missing $index
+        }
+    }
     if {[dict size $points] == 0} {
         lappend errors "no point was reported"
+    } elseif {$missing ne {}} {
+        lappend errors "[llength $missing] of the deck's $count points were not reported,\
+            the first being point [lindex $missing 0]"
     }
     dict for {index point} $points {
         if {[dict get $point said] eq "pass" && [dict get $point errors] eq {}
@@ -419,6 +471,7 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     variable active
     variable results
     variable decks
+    variable expected
     variable keys
     variable labels
     variable served
@@ -426,6 +479,7 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
     set decks $decks_in
     set labels $labels_in
     set results {}
+    set expected {}
     set keys {}
     set queue {}
     set active {}
@@ -437,11 +491,16 @@ proc bulic::ngspice::run_all {decks_in {labels_in {}}} {
         writable $folder
     }
 
+    # point counts, before any session starts
+    dict for {name deck} $decks {
+        dict set expected $name [point_count $name $deck]
+    }
+
     # cache hits
     dict for {name deck} $decks {
         set key [key $deck]
         dict set keys $name $key
-        set cached [cache_read $key]
+        set cached [cache_read $key [dict get $expected $name]]
         if {$cached ne {}} {
             incr served
             dict set results $name $cached
@@ -562,6 +621,7 @@ proc bulic::ngspice::collect {pipe} {
     variable wake
     variable active
     variable results
+    variable expected
     variable keys
     variable simulated
 
@@ -602,7 +662,7 @@ proc bulic::ngspice::collect {pipe} {
         append log $said
     }
 
-    set result [parse $log $code]
+    set result [parse $log $code [dict get $expected $name]]
     set cpu [record_usage $name $folder $result]
     if {[dict get $result status] eq "ok"} {
         cache_write [dict get $keys $name] $result

@@ -3,6 +3,9 @@
 * direct.sp : operating points and single edges of the direct check
 * -----------------------------------------------------------------------------
 
+* Every point from 0 must be begun and ended in the log
+* bulic points {{count}}
+
 .lib "{{models}}" {{process}}
 .temp {{temperature}}
 .option {{options}}

@@ -3,6 +3,9 @@
 * session.sp : one ngspice session of a cell, its groups in turn
 * -----------------------------------------------------------------------------
 
+* Every point from 0 must be begun and ended in the log
+* bulic points {{count}}
+
 .lib "{{models}}" {{process}}
 .temp {{temperature}}
 .option {{options}}

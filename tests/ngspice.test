@@ -103,7 +103,7 @@ set clean [log_text \
     "ngspice-45 done"]
 
 test ngspice-parse-1 {a clean two-point log passes both points with their figures} -body {
-    set result [bulic::ngspice::parse $clean 0]
+    set result [bulic::ngspice::parse $clean 0 2]
     list [dict get $result status] [dict get $result errors] \
         [dict get [point_of $result 0] status] [dict get [point_of $result 0] figures] \
         [dict get [point_of $result 1] status] [dict get [point_of $result 1] figures]
@@ -113,7 +113,7 @@ test ngspice-parse-1 {a clean two-point log passes both points with their figure
 test ngspice-parse-2 {an error line inside a point fails that point only} -body {
     set log [string map {"delay_rise = 2.750000000e-10"
         "Error: measure  delay_rise  trig(TARG) : out of interval"} $clean]
-    set result [bulic::ngspice::parse $log 0]
+    set result [bulic::ngspice::parse $log 0 2]
     list [dict get $result status] \
         [dict get [point_of $result 0] status] \
         [dict get [point_of $result 1] status] [dict get [point_of $result 1] errors]
@@ -121,12 +121,12 @@ test ngspice-parse-2 {an error line inside a point fails that point only} -body 
 
 test ngspice-parse-3 {an error line before the first point makes the run an error} -body {
     set line {doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node "x"}
-    set result [bulic::ngspice::parse [log_text $line $clean] 0]
+    set result [bulic::ngspice::parse [log_text $line $clean] 0 2]
     list [dict get $result status] [dict get $result errors]
 } -result [list error [list {doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-21: trouble with node "x"}]]
 
 test ngspice-parse-4 {a .control command ngspice does not know makes the run an error} -body {
-    set result [bulic::ngspice::parse [log_text "altr: no such command available in ngspice" $clean] 0]
+    set result [bulic::ngspice::parse [log_text "altr: no such command available in ngspice" $clean] 0 2]
     dict get $result status
 } -result error
 
@@ -135,7 +135,7 @@ test ngspice-parse-4 {a .control command ngspice does not know makes the run an 
 test ngspice-parse-5 {a figure that is not a finite number fails its point} -body {
     lmap value {nan -nan inf -inf 1.2e-1x 0x1f} {
         set log [string map [list "delay_rise = 1.523000000e-10" "delay_rise = $value"] $clean]
-        set result [bulic::ngspice::parse $log 0]
+        set result [bulic::ngspice::parse $log 0 2]
         list [dict get $result status] [dict get [point_of $result 0] status] \
             [dict get [point_of $result 0] errors] [dict get [point_of $result 1] status]
     }
@@ -149,42 +149,42 @@ test ngspice-parse-5 {a figure that is not a finite number fails its point} -bod
 
 test ngspice-parse-6 {a point with no end line at the end of the log makes the run an error} -body {
     set log [string map {"bulic point 1 end" ""} $clean]
-    set result [bulic::ngspice::parse $log 0]
+    set result [bulic::ngspice::parse $log 0 2]
     list [dict get $result status] [dict get $result errors] [dict get [point_of $result 1] status]
 } -result {error {{point 1 has no end line}} fail}
 
 test ngspice-parse-7 {a point cut off by the next begin makes the run an error} -body {
     set log [string map {"bulic point 0 end" ""} $clean]
-    set result [bulic::ngspice::parse $log 0]
+    set result [bulic::ngspice::parse $log 0 2]
     list [dict get $result status] [dict get $result errors] [dict get [point_of $result 0] status]
 } -result {error {{point 0 has no end line}} fail}
 
 test ngspice-parse-8 {the end line of another point makes the run an error} -body {
     set log [string map {"bulic point 1 end" "bulic point 0 end"} $clean]
-    set result [bulic::ngspice::parse $log 0]
+    set result [bulic::ngspice::parse $log 0 2]
     list [dict get $result status] [dict get $result errors] [dict get [point_of $result 1] status]
 } -result {error {{end of point 0 outside it}} fail}
 
 test ngspice-parse-9 {a session that said fail fails the point with every figure present} -body {
     set log [string map {"bulic point 1 pass" "bulic point 1 fail"} $clean]
-    set result [bulic::ngspice::parse $log 0]
+    set result [bulic::ngspice::parse $log 0 2]
     list [dict get $result status] [dict get [point_of $result 1] status] \
         [dict get [point_of $result 1] figures]
 } -result {ok fail {delay_rise 2.750000000e-10 slew_rise 8.800000000e-11}}
 
 test ngspice-parse-10 {a point that gave no verdict fails} -body {
     set log [string map {"bulic point 1 pass" ""} $clean]
-    dict get [point_of [bulic::ngspice::parse $log 0] 1] status
+    dict get [point_of [bulic::ngspice::parse $log 0 2] 1] status
 } -result fail
 
 test ngspice-parse-11 {a non-zero exit code makes the run an error with every point passed} -body {
-    set result [bulic::ngspice::parse $clean 1]
+    set result [bulic::ngspice::parse $clean 1 2]
     list [dict get $result status] [dict get $result errors] \
         [dict get [point_of $result 0] status] [dict get [point_of $result 1] status]
 } -result {error {{ngspice exited with code 1}} pass pass}
 
 test ngspice-parse-12 {an empty log is an error} -body {
-    set result [bulic::ngspice::parse "" 0]
+    set result [bulic::ngspice::parse "" 0 2]
     list [dict get $result status] [dict get $result errors] [dict get $result points]
 } -result {error {{no point was reported}} {}}
 
@@ -193,19 +193,19 @@ test ngspice-parse-13 {the transient time is the last one printed, whichever is 
     lmap order {{0.053 0.118} {0.118 0.053}} {
         lassign $order first last
         set log [log_text $clean "Transient analysis time = $first" "Transient analysis time = $last"]
-        set result [bulic::ngspice::parse $log 0]
+        set result [bulic::ngspice::parse $log 0 2]
         list [dict get $result status] [dict get $result transient]
     }
 } -result {{ok 0.118} {ok 0.053}}
 
 test ngspice-parse-14 {a log without a transient time gives an empty one and no error} -body {
-    set result [bulic::ngspice::parse $clean 0]
+    set result [bulic::ngspice::parse $clean 0 2]
     list [dict get $result status] [dict get $result transient]
 } -result {ok {}}
 
 test ngspice-parse-15 {a transient time that is not a number makes the run an error} -body {
     lmap value {abc nan {} 0.1s} {
-        set result [bulic::ngspice::parse [log_text $clean "Transient analysis time = $value"] 0]
+        set result [bulic::ngspice::parse [log_text $clean "Transient analysis time = $value"] 0 2]
         list [dict get $result status] [dict get $result errors]
     }
 } -result [list \
@@ -213,6 +213,29 @@ test ngspice-parse-15 {a transient time that is not a number makes the run an er
     {error {{transient analysis time is not a number: nan}}} \
     {error {{transient analysis time is not a number: }}} \
     {error {{transient analysis time is not a number: 0.1s}}}]
+
+# A session can stop early and still exit 0, so the deck's count decides
+test ngspice-parse-16 {a log that stops after a point's end with exit 0 is an error} -body {
+    set log [string range $clean 0 [expr {[string first "bulic point 0 end" $clean] + 16}]]
+    set result [bulic::ngspice::parse $log 0 2]
+    list [dict get $result status] [dict get $result errors] [dict keys [dict get $result points]]
+} -result {error {{1 of the deck's 2 points were not reported, the first being point 1}} 0}
+
+test ngspice-parse-17 {a deck of one point fewer or one more than the log reports is an error} -body {
+    lmap count {1 3} {
+        set result [bulic::ngspice::parse $clean 0 $count]
+        list [dict get $result status] [dict get $result errors]
+    }
+} -result {{error {{point 1 is not one of the deck's 1}}}\
+    {error {{1 of the deck's 3 points were not reported, the first being point 2}}}}
+
+test ngspice-parse-18 {a point begun twice or numbered with a leading zero is an error} -body {
+    lmap number {0 01} {
+        set result [bulic::ngspice::parse [string map [list "point 1 " "point $number "] $clean] 0 2]
+        dict get $result errors
+    }
+} -result {{{point 0 begun twice} {1 of the deck's 2 points were not reported, the first being point 1}}\
+    {{point 01 is not one of the deck's 2} {1 of the deck's 2 points were not reported, the first being point 1}}}
 
 # ---------------------------------------------------------------------------
 # Worker count
@@ -262,6 +285,7 @@ test ngspice-jobs-3 {BULIC_JOBS of 0, with a sign, a space, hex or a word fails}
 proc probe_deck {title {volts 1}} {
     return [log_text \
         "* $title" \
+        "* bulic points 1" \
         "r1 a 0 1k" \
         "v1 a 0 $volts" \
         ".control" \
@@ -344,6 +368,22 @@ test ngspice-cache-2 {a deck run twice starts ngspice once and counts one hit} -
         [dict get $first status] [dict get [point_of $first 0] figures] \
         [expr {$first eq $second}]
 } -result {{run 1 cache 0} {run 0 cache 1} ok {level 1.000000e+00} 1}
+
+# The count line is a SPICE comment, so ngspice itself ignores it
+test ngspice-count-1 {a deck states its point count once, and at least 1} -body {
+    list [bulic::ngspice::point_count count_probe "* deck\n* bulic points 3\n.end\n"] \
+        [failure {bulic::ngspice::point_count count_probe "* deck\n.end\n"}] \
+        [failure {bulic::ngspice::point_count count_probe "* deck\n* bulic points 2\n* bulic points 3\n"}] \
+        [failure {bulic::ngspice::point_count count_probe "* deck\n* bulic points 0\n"}]
+} -result {3 {BULIC {deck count_probe states no point count in a line "* bulic points N"}}\
+    {BULIC {deck count_probe states its point count 2 times: 2, 3}} {BULIC {deck count_probe states 0 points}}}
+
+test ngspice-count-2 {a deck without its point count fails run_all before any session starts} -body {
+    set uncounted [string map {"* bulic points 1\n" ""} [probe_deck "ngspice.test uncounted"]]
+    set before [bulic::ngspice::simulated]
+    list [failure {bulic::ngspice::run_all [dict create counted [probe_deck "ngspice.test counted [clock clicks]"] \
+        uncounted $uncounted]}] [expr {[bulic::ngspice::simulated] - $before}]
+} -result {{BULIC {deck uncounted states no point count in a line "* bulic points N"}} 0}
 
 # ---------------------------------------------------------------------------
 # Damaged cache entries
@@ -441,6 +481,39 @@ test ngspice-damage-5 {an entry with a point without a status is simulated again
     damaged_rerun [probe_deck "ngspice.test point without status"] statusless_point
 } -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: point 0 has no status}} 1}
 
+# Probe deck with a second point that prints the same level
+proc two_point_deck {title} {
+    return [string map [list "* bulic points 1" "* bulic points 2" \
+        "echo \"bulic point 0 end\"\n" \
+        "echo \"bulic point 0 end\"\necho \"bulic point 1 begin\"\nprint level\necho \"bulic point 1 pass\"\necho \"bulic point 1 end\"\n"] \
+        [probe_deck $title]]
+}
+
+proc missing_point {text} {
+    with_result $text {dict unset result points 1}
+}
+
+proc extra_point {text} {
+    with_result $text {dict set result points 2 [dict get $result points 1]}
+}
+
+proc renumbered_point {text} {
+    with_result $text {
+        dict set result points 2 [dict get $result points 1]
+        dict unset result points 1
+    }
+}
+
+test ngspice-damage-6 {an entry holding fewer points than its deck is removed, named and simulated again} -body {
+    damaged_rerun [two_point_deck "ngspice.test missing point"] missing_point
+} -result {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: holds 1 of the deck's 2 points}} 1}
+
+test ngspice-damage-7 {an entry with a point more than its deck, or a point renumbered, is simulated again} -body {
+    list [damaged_rerun [two_point_deck "ngspice.test extra point"] extra_point] \
+        [damaged_rerun [two_point_deck "ngspice.test renumbered point"] renumbered_point]
+} -result {{1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: holds 3 of the deck's 2 points}} 1}\
+    {1 {level 1.000000e+00} {{removed damaged cache entry ENTRY: has no point 1 of the deck's 2}} 1}}
+
 # A release 1 entry is the parsed result alone, without key and sum. The
 # junk is text that is not a dict and a dict without points and errors.
 set release_1_entry {status ok errors {} points {0 {status pass figures {level 1.100000e+00} errors {} said pass}}}
@@ -470,7 +543,7 @@ proc outside_error_run {name deck} {
     lassign [failed_copies $name] log saved
     set copied [expr {[file exists $log] && [file exists $saved] && [read_text $saved] eq $deck}]
     return [list [dict get $result status] $copied \
-        [expr {[bulic::ngspice::cache_read [bulic::ngspice::key $deck]] eq {}}]]
+        [expr {[bulic::ngspice::cache_read [bulic::ngspice::key $deck] 1] eq {}}]]
 }
 
 test ngspice-outside-1 {an unknown dot command gives an error run and a saved copy} -body {
@@ -684,6 +757,7 @@ test ngspice-folder-8 {two processes in one checkout keep their own logs} -setup
 # session fails
 set slow_deck [log_text \
     "* ngspice.test slow session" \
+    "* bulic points 1" \
     "v1 a 0 sin(0 1 1g)" \
     "r1 a b 1k" \
     "c1 b 0 1p" \
@@ -723,6 +797,7 @@ test ngspice-handler-1 {an error in a handler ends run_all with its message and 
 # Deck with two transients, which rusage adds up
 set timed_deck [log_text \
     "* ngspice.test transient time" \
+    "* bulic points 1" \
     "v1 a 0 pulse(0 1 0 1n 1n 5n 10n)" \
     "r1 a b 1k" \
     "c1 b 0 1p" \
@@ -786,6 +861,84 @@ test ngspice-progress-1 {a line as each session starts and ends, and one for a c
     "start  probe fresh, tt" \
     "end    probe fresh, tt: 1 point, N CPU s" \
     "start  ngspice_test_progress" \
-    "failed ngspice_test_progress: Error on line 4 or its substitute:"]
+    "failed ngspice_test_progress: Error on line 5 or its substitute:"]
+
+# ---------------------------------------------------------------------------
+# A session cut short with exit 0
+# ---------------------------------------------------------------------------
+
+# The command runs in a copy of the project, so its cache and libraries are
+# never the work tree's own
+proc project_copy {name} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach part {bin bulic cells decks} {
+        file copy [file join $::bench $part] $folder
+    }
+    return $folder
+}
+
+# Folder holding an ngspice that runs the real one, but passes on the log
+# of a sizing session only up to the end of point 20 and then exits 0
+proc cut_ngspice {folder} {
+    file mkdir $folder
+    set path [file join $folder ngspice]
+    write_text $path [string map [list @REAL@ [auto_execok ngspice]] {#!/bin/sh
+# Deliberate test fault: a sizing session reports points 0 to 20 and exits 0
+if [ "$1" = -b ] && grep -q '^\* BULIC sizing ' "$2"; then
+    @REAL@ "$@" 2>&1 | sed '/^bulic point 20 end$/q'
+    exit 0
+fi
+exec @REAL@ "$@"
+}]
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+# bin/bulic lib of one cell at one corner in PROJECT, with FOLDER first on
+# PATH when given. Gives the exit code and the stderr lines.
+proc cell_lib {project {folder ""}} {
+    set path $::env(PATH)
+    if {$folder ne ""} {
+        set path $folder:$path
+    }
+    set errors [file join $project lib.err]
+    set command [list timeout 600 env -u BULIC_CACHE PATH=$path BULIC_JOBS=1 [info nameofexecutable] \
+        [file join $project bin bulic] lib --set ci --group kit --corner tt_025C_1v80 --variant plain \
+        --cells lpflow_isobufsrc_1]
+    set code 0
+    if {[catch {exec {*}$command 2> $errors} message options]} {
+        set details [dict get $options -errorcode]
+        set code [expr {[lindex $details 0] eq "CHILDSTATUS" ? [lindex $details 2] : $message}]
+    }
+    return [list $code [split [string trimright [read_text $errors] \n] \n]]
+}
+
+proc cache_entries {project} {
+    return [glob -nocomplain -tails -directory [file join $project build cache] */*]
+}
+
+# The sizing session has 40 points, and the stand-in stops after 21. The
+# real run that follows must simulate every session afresh.
+test ngspice-cut-1 {a session cut short with exit 0 ends the command naming it and is never served} -setup {
+    set project [project_copy ngspice_cut]
+    set standin [cut_ngspice [file join $project standin]]
+} -body {
+    lassign [cell_lib $project $standin] cut_code cut_lines
+    set cut [list $cut_code [lindex $cut_lines end] [cache_entries $project] \
+        [glob -nocomplain -tails -directory [file join $project build lib plain tt_025C_1v80] *]]
+    lassign [cell_lib $project] code lines
+    set real [list $code [lsearch -all -inline -glob $lines "cache *"] \
+        [regsub {, [0-9.]+ CPU s$} [lsearch -inline -glob $lines "end    lpflow_isobufsrc_1, sizing,*"] ""] \
+        [lindex $lines end]]
+    list $cut $real
+} -cleanup {
+    file delete -force $project
+} -result [list \
+    [list 1 "bulic: session lpflow_isobufsrc_1, sizing, A_X SLEEP_X, pins A SLEEP, 4 leakage states,\
+        tt_025C_1v80 plain failed: 19 of the deck's 40 points were not reported, the first being point 21" {} {}] \
+    [list 0 {} "end    lpflow_isobufsrc_1, sizing, A_X SLEEP_X, pins A SLEEP, 4 leakage states,\
+        tt_025C_1v80 plain: 40 points" "bulic lib: 4 sessions run, 0 from the cache, 0 tables left out"]]
 
 cleanupTests

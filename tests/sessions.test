@@ -108,6 +108,11 @@ test sessions-1 {two arcs and a pin run in one deck, each group with its own poi
         [deck_columns $deck point_load] [regexp -all {bulic point 3 begin} $deck]
 } -result {hand_slow.round1 1 {{1e-15 1e-12} 2e-15} 1}
 
+test sessions-count-1 {a deck states the points of all its groups, and a retry deck its one point} -body {
+    list [regexp -all -inline -line {^\* bulic points .*$} [dict get $first hand_slow.round1]] \
+        [regexp -all -inline -line {^\* bulic points .*$} [dict get $retries hand_slow.round1.retry1]]
+} -result {{{* bulic points 4}} {{* bulic points 1}}}
+
 test sessions-2 {each group sets the side input of its own arc} -body {
     set deck [dict get $first hand_slow.round1]
     regexp -all -line -inline {^alter @v[AB]\[pwl\] = \[ 0 \S+ 1 \S+ \]$} $deck
