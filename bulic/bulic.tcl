@@ -22,6 +22,7 @@ proc bulic::fail {message} {
 # Written beside the target and renamed only when complete, so a reader
 # never sees half a file
 proc bulic::write {path text} {
+    bulic::signals::unfinished $path.tmp
     if {[catch {
         file mkdir [file dirname $path]
         set channel [open $path.tmp w]
@@ -31,8 +32,10 @@ proc bulic::write {path text} {
     } message]} {
         catch {close $channel}
         catch {file delete -- $path.tmp}
+        bulic::signals::finished $path.tmp
         bulic::fail "$path not written: $message"
     }
+    bulic::signals::finished $path.tmp
 }
 
 # Short hash of the work tree's HEAD, which generated reports name
@@ -43,7 +46,7 @@ proc bulic::commit {} {
     return [string trim $hash]
 }
 
-foreach part {kit cells netlist extract decks ngspice measure tables liberty checks report histograms} {
+foreach part {kit cells netlist extract decks ngspice signals measure tables liberty checks report histograms} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

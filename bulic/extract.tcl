@@ -420,10 +420,12 @@ proc bulic::extract::run {names} {
     # in it is never taken for one of the variant.
     set work [file join [folder] work]
     file delete -force -- $work
+    bulic::signals::unfinished $work
     try {
         Magic $magic $rcfile $work $targets
     } finally {
         file delete -force -- $work
+        bulic::signals::finished $work
     }
 }
 

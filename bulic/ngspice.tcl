@@ -321,10 +321,12 @@ proc bulic::ngspice::shorten {text} {
 proc bulic::ngspice::cache_write {key result} {
     set path [cache_path $key]
     file mkdir [file dirname $path]
+    bulic::signals::unfinished $path.[pid].tmp
     set channel [open $path.[pid].tmp w]
     puts -nonewline $channel [dict create key $key sha256 [sha256 $result] result $result]
     close $channel
     file rename -force $path.[pid].tmp $path
+    bulic::signals::finished $path.[pid].tmp
 }
 
 # ---------------------------------------------------------------------------
