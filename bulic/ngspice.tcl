@@ -66,7 +66,7 @@ proc bulic::ngspice::version {} {
     bulic::fail "ngspice -v printed no version line"
 }
 
-# Decimal digits only, because Tcl would read 010 as octal 8
+# Worker count from BULIC_JOBS, else from nproc
 proc bulic::ngspice::jobs {} {
     if {[info exists ::env(BULIC_JOBS)] && $::env(BULIC_JOBS) ne ""} {
         set text $::env(BULIC_JOBS)
@@ -76,10 +76,7 @@ proc bulic::ngspice::jobs {} {
     } else {
         set source "nproc"
     }
-    if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
-        bulic::fail "$source '$text' is not a positive decimal worker count"
-    }
-    return [scan $text %d]
+    return [bulic::inputs::workers $text $source]
 }
 
 proc bulic::ngspice::build_dir {args} {

@@ -34,7 +34,10 @@ commit 6822c22 and from Magic and ngspice runs on the extracted netlists.
 D1 to D9 come from a fresh review of the step 3 changes (extraction,
 shifted corners, the functional range run, sets as groups and the budget
 measure), which ran Magic, ngspice and the bench's procedures in a clone
-of commit f239922. The table gives each finding with its fix and
+of commit f239922. R1 to R14 come from bad inputs and faults tried on a
+copy of commit 48d3eca as a new user would try them, and from reading its
+code and tests. Each of their failing cases is a test that failed on a
+checkout of 48d3eca and passes after the fix. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -544,3 +547,129 @@ the test or run that covers it, or the key that holds it in
      - The rows of the parts built in this step are removed and the rest
        narrowed.
      - ``signoff/pending``.
+   * - R1 A session cut short was cached as a result
+     - A stand-in ngspice that printed the real version line and stopped
+       after point 20 of the 40 sizing points of lpflow_isobufsrc_1 with
+       exit 0 was cached as 21 points, and the next real build served it and
+       wrote a library whose capacitance ranges differed from a clean build.
+     - high
+     - Every session deck states its point count. A session that has not
+       begun and ended each of its points is an error that is never cached
+       and ends the command naming the session, and a cache entry whose
+       points do not match its deck is removed and named.
+     - ``tests/ngspice.test`` ngspice-cut-1, ngspice-damage-6 and 7,
+       ngspice-count-1 and 2, ``tests/sessions.test`` sessions-count-1.
+   * - R2 ``bulic check direct`` read a template's axes by position
+     - A library whose template puts total_output_net_capacitance first was
+       judged with its axes swapped.
+     - medium
+     - The reader takes variable_1 and variable_2 of every template and
+       fails, naming the file and line, on an order it does not expect.
+     - ``tests/direct.test`` (template cases).
+   * - R3 ``bulic check direct`` judged one point of each arc
+     - A_X rise_power of lpflow_isobufsrc_1 doubled at the largest slew and
+       load passed with 25 figures and none failed.
+     - high
+     - Every energy and capacitance table is judged at four or more drawn
+       points spread over it, with at least one in the last interval of
+       each axis.
+     - ``tests/direct.test`` (doubled corner and spread cases) and
+       ``bulic check direct`` in CI.
+   * - R4 A kit threshold out of range ran ngspice
+     - input_threshold_pct_rise 150 in a kit header ran 58 s of failing
+       ngspice and never named the header.
+     - medium
+     - The header reader fails, naming the file, line and attribute, on a
+       threshold outside 0 to 100 %, a lower slew threshold at or above the
+       upper one, or a derate that is not positive.
+     - ``tests/kit.test`` kit-7.1 to 7.5 and kit-8.1 to 8.31.
+   * - R5 A well pin with the wrong pg_type was written
+     - VNB given ``pg_type nwell`` was written into the library, and VPB
+       given ``pwell`` was accepted.
+     - medium
+     - The cell check fits each pg_type to the pin: supplies and grounds by
+       the signal pins that name them, wells by the bias pin that names
+       them or by their VPB or VNB name, and an unplaced well fails.
+     - ``tests/cells.test`` cells-5.13 to 5.16, ``tests/command.test``
+       command-10.9.
+   * - R6 A bad input was found after the library was removed
+     - ``--cells "{lpflow_isobufsrc_1"`` gave a Tcl stack trace, ``--cells
+       ""`` built every cell, a leftover .tmp folder beside a library, a
+       BULIC_JOBS of 0 or 2x, a missing PDK_ROOT, a garbled kit header,
+       ngspice or magic missing and a read-only cache each failed only after
+       the library was gone, and an option given twice was taken silently.
+     - high
+     - ``bulic lib`` and ``bulic budget`` check the options, the worker
+       count, PDK_ROOT and the kit header of every corner, the cell
+       descriptions, the set, ngspice, magic for an extracted build and
+       every folder before anything is removed, each with a one-line error.
+     - ``tests/command.test`` command-10.1 to 10.13 and command-12.1.
+   * - R7 Wrong names were reported as their group
+     - An unknown cell, corner or variant was reported as a group with no
+       such choice, a variant named twice in a set was accepted, and
+       ``bulic point`` on an empty record wrote an empty report.
+     - low
+     - Each is named as what it is, a set fails on a variant, corner or
+       cell named twice, and an empty record fails.
+     - ``tests/command.test`` command-8, 10.5, 10.12 and 11.1,
+       ``tests/sets.test`` sets-2.7, 2.8 and 3.3.
+   * - R8 A stopped command left ngspice running
+     - ``kill -TERM`` to the PID of a build in its grid session left ngspice
+       running and build/runs/PID behind.
+     - medium
+     - A TclX signal trap on SIGINT and SIGTERM stops every session and
+       child, removes the run folder and every unfinished file, and exits
+       non-zero with one line naming the signal. ``.ci/run`` installs TclX
+       when it is missing.
+     - ``tests/signals.test`` signals-1 to 5.
+   * - R9 The falling step rule used the rising time constant
+     - With slew thresholds of 10 % and 70 % on the fall, the window used
+       ln 3 where the fall needs ln 7, 1.77 times too long. Every test
+       header was symmetric, so nothing showed it.
+     - low
+     - The time constant is worked out per edge.
+     - ``tests/decks.test`` decks-skew-3 and 4 on a header with unequal
+       thresholds and a derate of 0.5.
+   * - R10 The step ignored the slew derate
+     - At a derate of 0.5 the maximum step was twice as coarse as the rule
+       intends, and the rise energy of an ideal switch came out 1.2 % short
+       of C V squared.
+     - low
+     - The step is sized from the library slew times the derate.
+     - ``tests/decks.test`` decks-skew-5, ``tests/characterise.test``
+       characterise-skew-2.
+   * - R11 Tests could not see a swapped edge or derate
+     - A falling-edge formula that used the rising thresholds, or a derate
+       applied the wrong way, passed every test, because every test header
+       was symmetric about 50 % with derate 1.0.
+     - medium
+     - One header written for the tests has unequal thresholds on each
+       edge and derate 0.5, and the measurement, window, energy and time
+       constant tests run on it with values computed from the formula. 13
+       bugs planted in copies were each caught.
+     - ``tests/measure.test`` measure-skew-1 to 11, ``tests/decks.test``
+       decks-skew-1 to 5, ``tests/characterise.test`` characterise-skew-1
+       to 3.
+   * - R12 The Liberty header named a command that does not make it
+     - The CI sample named ``bin/bulic lib --corner tt_025C_1v80 --variant
+       plain``, which builds six cells where the sample holds four, and no
+       commit.
+     - low
+     - The header names the command line of the build and its commit,
+       marked when tracked files differ from it.
+     - ``tests/liberty.test`` liberty-7.2 and 7.3.
+   * - R13 input_signal_level took the pg_pin name
+     - A description whose input rail's voltage_name differs from its
+       pg_pin name wrote the pin name, which no voltage_map holds.
+     - low
+     - input_signal_level takes the voltage_name of the input rail.
+     - ``tests/liberty.test`` liberty-7.1.
+   * - R14 A 'tool:' row stood where signoff has a key
+     - The LH capacitance row said signoff could not serve the design, but
+       its ``differs`` key is made for a capacitance that the library
+       defines otherwise.
+     - low
+     - signoff/bulic-lh.toml sets ``differs`` for capacitance with the
+       reason and figures of finding 29, the row is removed, and
+       ``bulic check direct`` judges the ranges at that corner.
+     - Both LH signoff runs in CI end in SIGNOFF PASS.
