@@ -370,6 +370,13 @@ namespace eval bulic::report {
         slew_derate_from_library
     }
     variable power_groups {rise_power fall_power}
+
+    # variable_1 and variable_2 that each template group may take, as the
+    # bench writes them, "" standing for none
+    variable template_variables {
+        lu_table_template  {input_net_transition  total_output_net_capacitance}
+        power_lut_template {input_transition_time {total_output_net_capacitance ""}}
+    }
 }
 
 # Reads the header, the voltage map and every cell of a library the bench
@@ -449,7 +456,7 @@ proc bulic::report::library {path} {
 
     # table templates
     set templates [dict create]
-    foreach group {lu_table_template power_lut_template} kind {timing energy} {
+    foreach group {lu_table_template power_lut_template} {
         foreach item [bulic::kit::Find $library group $group] {
             lassign $item - - value position
             lassign $value arguments children
@@ -457,18 +464,7 @@ proc bulic::report::library {path} {
             if {[dict exists $templates $name]} {
                 bulic::fail "$path line [bulic::kit::Line $text $position]: template $name is given twice"
             }
-            set template [dict create kind $kind dimensions 2]
-            dict set template variable_1 [bulic::kit::Attribute $path $text $children variable_1 \
-                "$group $name"]
-
-            # input-pin power runs along the input slew alone
-            set second [expr {$kind eq "energy" ? [list ""] : {}}]
-            dict set template variable_2 [bulic::kit::Attribute $path $text $children variable_2 \
-                "$group $name" {*}$second]
-            if {[dict get $template variable_2] eq ""} {
-                dict set template dimensions 1
-            }
-            dict set templates $name $template
+            dict set templates $name [Template $path $text $group $name $children $position]
         }
     }
     dict set result templates $templates
@@ -484,6 +480,44 @@ proc bulic::report::library {path} {
         dict set result facts $cell_name [Cell $path $text result $cell_name $children]
     }
     return $result
+}
+
+# Kind, dimensions and variables of a template group. Every table is read
+# with index_1 as the input slew and index_2 as the load, so a template
+# whose variables say otherwise fails on its line.
+proc bulic::report::Template {path text group name children position} {
+    variable template_variables
+    set where "$group $name"
+    set line [bulic::kit::Line $text $position]
+    set template [dict create kind [dict get {lu_table_template timing power_lut_template energy} $group] \
+        dimensions 2]
+    foreach variable {variable_1 variable_2} expected [dict get $template_variables $group] {
+        set value [bulic::kit::Attribute $path $text $children $variable $where ""]
+        set found [bulic::kit::Find $children attr $variable]
+        if {$value in $expected && ($value ne "" || $found eq {})} {
+            dict set template $variable $value
+            continue
+        }
+        if {$found eq {}} {
+            bulic::fail "$path line $line: $where has no $variable"
+        }
+        set wanted [join [lmap option $expected {expr {$option eq "" ? "absent" : $option}}] " or "]
+        bulic::fail "$path line [bulic::kit::Line $text [lindex $found 0 3]]: $variable of $where is\
+            '$value', not $wanted"
+    }
+    foreach item [bulic::kit::Find $children attr variable_3] {
+        bulic::fail "$path line [bulic::kit::Line $text [lindex $item 3]]: $where has variable_3,\
+            which the library reader does not read"
+    }
+
+    # input-pin power runs along the input slew alone
+    if {[dict get $template variable_2] eq ""} {
+        if {[bulic::kit::Find $children complex index_2] ne {}} {
+            bulic::fail "$path line $line: $where has index_2 but no variable_2"
+        }
+        dict set template dimensions 1
+    }
+    return $template
 }
 
 # Facts of one cell, with its tables added to the result named RESULT

@@ -448,7 +448,15 @@ test compare-hidden-10 {a delay template of one variable still fails} -body {
     set path [variant compare_hidden_old.lib compare_hidden_delay.lib \
         [list "        variable_2 : total_output_net_capacitance;\n" ""]]
     failure {bulic::report::library $path}
-} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_delay.lib]: lu_table_template delay_2x2 has no variable_2"]
+} -result [list BULIC "[file join [temporaryDirectory] compare_hidden_delay.lib] line 24: lu_table_template delay_2x2 has no variable_2"]
+
+test compare-hidden-13 {a template with its variables swapped fails the comparison, naming its line} -body {
+    set path [variant compare_old.lib compare_swapped.lib {{variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;} {variable_1 : total_output_net_capacitance;
+        variable_2 : input_net_transition;}}]
+    failure {bulic::report::comparison $old $path}
+} -result [list BULIC "[file join [temporaryDirectory] compare_swapped.lib] line 37: variable_1 of lu_table_template\
+    delay_3x3 is 'total_output_net_capacitance', not input_net_transition"]
 
 test compare-hidden-11 {a table of one index in one library and of two in the other fails} -body {
     bulic::report::change table [dict create kind energy index_1 {0.1 0.2} index_2 {} values {1 2}] \
