@@ -33,6 +33,11 @@ namespace eval bulic::checks {
     # the midpoint, where the characterisation has simulated.
     variable draw_margin 0.1
 
+    # The point in the last interval of both axes lies at least this share
+    # into each of them, so it weighs the table's corner value by 0.56 or
+    # more, and a doubled corner moves the library's value that far.
+    variable corner_share 0.75
+
     # Edge window and step
     variable settle_share   0.005
 
@@ -461,28 +466,119 @@ proc bulic::checks::Fraction {} {
     return $fraction
 }
 
-# A value strictly inside a randomly chosen interval of INDEX
-proc bulic::checks::draw {index} {
-    set count [llength $index]
-    if {$count < 2} {
-        bulic::fail "an index of $count values has no interval to draw from"
+# A value strictly inside a randomly chosen interval of INDEX among those
+# of PART: all, the lower or the upper half of the intervals (one interval
+# is both), or last, the last interval from corner_share of it on
+proc bulic::checks::draw {index {part all}} {
+    variable draw_margin
+    variable corner_share
+    set count [expr {[llength $index] - 1}]
+    if {$count < 1} {
+        bulic::fail "an index of [llength $index] values has no interval to draw from"
     }
-    set lower [expr {int(rand() * ($count - 1))}]
+    switch -- $part {
+        all     { set range [list 0 [expr {$count - 1}]] }
+        lower   { set range [list 0 [expr {($count - 1) / 2}]] }
+        upper   { set range [list [expr {$count / 2}] [expr {$count - 1}]] }
+        last    { set range [list [expr {$count - 1}] [expr {$count - 1}]] }
+        default { bulic::fail "no part $part of an index to draw from" }
+    }
+    lassign $range first last
+    set lower [expr {$first + int(rand() * ($last - $first + 1))}]
+    if {$part eq "last"} {
+        set fraction [expr {$corner_share + rand() * (1.0 - $draw_margin - $corner_share)}]
+    } else {
+        set fraction [Fraction]
+    }
     set low [lindex $index $lower]
     set high [lindex $index $lower+1]
-    return [expr {$low + [Fraction] * ($high - $low)}]
+    return [expr {$low + $fraction * ($high - $low)}]
 }
 
-# Points of one arc in library units: one drawn, and on a level shifter one
-# more at the last load with a drawn slew
+# Points of one table in library units, {x y} each, or {x} on a table of
+# one index. One point is drawn in each pair of halves of the two axes, the
+# last of them in the last interval of both, so a changed corner value
+# moves the library's value there by at least corner_share squared of the
+# change. Every table of one arc, or of one input pin and state, takes the
+# points of one such draw.
+proc bulic::checks::table_points {index_1 {index_2 {}}} {
+    set points {}
+    foreach parts {{lower lower} {lower upper} {upper lower} {last last}} {
+        lassign $parts first second
+        set point [list [draw $index_1 $first]]
+        if {$index_2 ne {}} {
+            lappend point [draw $index_2 $second]
+        }
+        lappend points $point
+    }
+    return $points
+}
+
+# Why POINTS do not spread over a table on INDEX_1 and INDEX_2, or "" when
+# they do: four or more, each strictly inside an interval of each axis and
+# off its midpoint by the draw margin, and one in the last interval of
+# each axis
+proc bulic::checks::spread {points index_1 {index_2 {}}} {
+    variable draw_margin
+    if {[llength $points] < 4} {
+        return "[llength $points] points, not four or more"
+    }
+    set axes [list index_1 $index_1]
+    if {$index_2 ne {}} {
+        lappend axes index_2 $index_2
+    }
+    set position 0
+    foreach {name index} $axes {
+        set last 0
+        foreach point $points {
+            set value [lindex $point $position]
+            if {[llength $index] < 2 || $value <= [lindex $index 0] || $value >= [lindex $index end]} {
+                return "$name value [format %.6g $value] is not inside the table"
+            }
+            lassign [bulic::tables::bracket $index $value] lower fraction
+            set slack [expr {$draw_margin - 1e-9}]
+            if {$fraction < $slack || $fraction > 1.0 - $slack || abs($fraction - 0.5) < $slack} {
+                return "$name value [format %.6g $value] lies within [format %.3g $draw_margin] of its\
+                    interval's end or midpoint"
+            }
+            if {$lower == [llength $index] - 2} {
+                set last 1
+            }
+        }
+        if {!$last} {
+            return "no point lies in the last interval of $name"
+        }
+        incr position
+    }
+    return ""
+}
+
+# Points of one arc in library units: those of its cell_rise table, and on
+# a level shifter one more at the last load with a drawn slew, where C V
+# squared dominates the supply energy. Returns both lists.
 proc bulic::checks::arc_points {table level_shifter} {
     set index_1 [dict get $table index_1]
     set index_2 [dict get $table index_2]
-    set points [list [list [draw $index_1] [draw $index_2]]]
+    set drawn [table_points $index_1 $index_2]
+    set extra {}
     if {$level_shifter} {
-        lappend points [list [draw $index_1] [lindex $index_2 end]]
+        lappend extra [list [draw $index_1] [lindex $index_2 end]]
     }
-    return $points
+    return [list $drawn $extra]
+}
+
+# Why the points drawn for an arc do not spread over one of its power
+# tables, TABLES being {RAIL {GROUP TABLE ...} ...}, or "" when they do
+proc bulic::checks::Misfit {tables points} {
+    dict for {rail groups} $tables {
+        dict for {group table} $groups {
+            set reason [spread $points [dict get $table index_1] [dict get $table index_2]]
+            if {$reason ne ""} {
+                return "the points drawn from cell_rise do not spread over $group of $rail: $reason"
+            }
+        }
+    }
+    return ""
 }
 
 proc bulic::checks::point_name {slew load} {
@@ -599,7 +695,7 @@ proc bulic::checks::plan {library cell_name corner variant} {
             if {![dict exists $arc tables cell_rise]} {
                 bulic::fail "the arc has no cell_rise table to draw points from"
             }
-            set drawn [arc_points [dict get $arc tables cell_rise] [dict get $facts level_shifter]]
+            lassign [arc_points [dict get $arc tables cell_rise] [dict get $facts level_shifter]] drawn extra
         } message]} {
             lappend specs [dict create kind energy item $arc_item library "" problem $message]
             if {![dict exists $capacitance_points $from]} {
@@ -617,8 +713,14 @@ proc bulic::checks::plan {library cell_name corner variant} {
                 lappend used_powers $power
             }
         }
+        set pairs [concat $drawn $extra]
+        set misfit [Misfit $tables $drawn]
+        if {$misfit ne ""} {
+            lappend specs [dict create kind energy item $arc_item library "" problem $misfit]
+            set pairs {}
+        }
 
-        foreach pair $drawn {
+        foreach pair $pairs {
             lassign $pair x y
             set slew [expr {$x * [dict get $library time]}]
             set load [expr {$y * [dict get $library load]}]
@@ -660,9 +762,12 @@ proc bulic::checks::plan {library cell_name corner variant} {
         }
         if {![dict exists $capacitance_points $from]
                 || [dict exists $capacitance_points $from problem]} {
-            lassign [lindex $drawn 0] x y
-            dict set capacitance_points $from [dict create slew [expr {$x * [dict get $library time]}] \
-                load [expr {$y * [dict get $library load]}] levels [dict remove [when_levels $when $inputs] $from]]
+            set places [lmap pair $drawn {
+                lassign $pair x y
+                list [expr {$x * [dict get $library time]}] [expr {$y * [dict get $library load]}]
+            }]
+            dict set capacitance_points $from [dict create drawn $places \
+                levels [dict remove [when_levels $when $inputs] $from]]
             if {[catch {
                 set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $cell_name]]
                 bulic::tables::capacitance_condition $corner $kit_cell [dict create from $from to $to]
@@ -807,8 +912,9 @@ proc bulic::checks::leakage_specs {library facts electrical} {
 }
 
 # Capacitance figures of every input pin and the rise and fall runs they
-# need. POINTS maps a pin to the slew, load and side levels of the first
-# arc from it, or to the problem of that arc.
+# need. POINTS maps a pin to the points drawn for the first arc from it,
+# each {slew load}, the side levels of that arc and the point where the
+# scalars are taken, or to the problem of that arc.
 proc bulic::checks::capacitance_specs {library facts electrical points} {
     variable lead_time
     set inputs [dict get $electrical inputs]
@@ -828,10 +934,15 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
             continue
         }
         set point [dict get $points $pin]
-        lassign [dict get $point defining] defining_slew defining_load
+        set places {}
+        set tag 0
+        foreach place [dict get $point drawn] {
+            lappend places [incr tag] $place
+        }
+        lappend places defining [dict get $point defining]
         set levels [dict get $point levels]
-        foreach tag {drawn defining} slew [list [dict get $point slew] $defining_slew] \
-                load [list [dict get $point load] $defining_load] {
+        foreach {tag place} $places {
+            lassign $place slew load
             foreach edge {rise fall} {
                 dict set levels $pin [expr {$edge eq "rise" ? 0 : 1}]
                 lappend charges [dict create kind charge pin $pin edge $edge tag $tag \
@@ -841,47 +952,48 @@ proc bulic::checks::capacitance_specs {library facts electrical points} {
             }
         }
 
-        # ranges at the drawn point; scalars where they are taken, and as
-        # notes at the drawn point
-        set where [point_name [dict get $point slew] [dict get $point load]]
-        set defining [point_name $defining_slew $defining_load]
+        # ranges at the drawn points; scalars where they are taken, and as
+        # notes at the drawn points
+        set defining [point_name {*}[dict get $point defining]]
         set pin_facts [dict get $facts pins $pin]
         foreach name $names {
-            set spec [dict create kind capacitance item "$pin $name $where" pin $pin name $name \
-                library "" tag drawn]
             if {![dict exists $pin_facts $name]} {
-                dict set spec problem "pin $pin has no $name"
-                lappend specs $spec
+                lappend specs [dict create kind capacitance item "$pin $name" library "" \
+                    problem "pin $pin has no $name"]
                 continue
             }
+            set values [lmap value [dict get $pin_facts $name] {expr {$value * [dict get $library load]}}]
+            set shown $name
             if {[string match *_range $name]} {
-                set range [lmap value [dict get $pin_facts $name] {expr {$value * [dict get $library load]}}]
-                dict set spec range $range
-                dict set spec item "$pin $name [Show capacitance [lindex $range 0]] to\
-                    [Show capacitance [lindex $range 1]] $where"
-                lappend specs $spec
-                continue
+                set shown "$name [Show capacitance [lindex $values 0]] to [Show capacitance [lindex $values 1]]"
+            } else {
+                lappend specs [dict create kind capacitance item "$pin $name where taken, $defining" \
+                    pin $pin name $name library $values tag defining]
             }
-            set value [expr {[dict get $pin_facts $name] * [dict get $library load]}]
-            lappend specs [dict replace $spec item "$pin $name where taken, $defining" \
-                library $value tag defining]
-            lappend specs [dict replace $spec library $value judged 0]
+            foreach {tag place} [lrange $places 0 end-2] {
+                set spec [dict create kind capacitance item "$pin $shown [point_name {*}$place]" pin $pin \
+                    name $name library "" tag $tag]
+                if {[string match *_range $name]} {
+                    lappend specs [dict replace $spec range $values]
+                } else {
+                    lappend specs [dict replace $spec library $values judged 0]
+                }
+            }
         }
     }
     return [list $specs $charges]
 }
 
-# Input power figures of a cell. Every internal_power group of an input
-# pin gets a rising and a falling run of the pin at a slew drawn from its
-# index_1, the other inputs held by its when and the output loaded with the
-# smallest load of the pin's first timing table. Every state in which the
-# output's function ignores a pin must have a group on every power pin.
-# Returns the specs and the runs, points of kind hidden.
+# Input power figures of a cell. The input-pin groups of each pin and
+# state of the other inputs get rising and falling runs of the pin at the
+# slews drawn from their index_1, with the other inputs held and the output
+# loaded with the smallest load of the pin's first timing table. Every
+# state in which the output's function ignores a pin must have a group on
+# every power pin. Returns the specs and the runs, points of kind hidden.
 proc bulic::checks::hidden_specs {library facts electrical} {
     set inputs [dict get $electrical inputs]
     set output [dict get $electrical output]
     set powers [dict get $electrical powers]
-    set header [dict get $library header]
     set specs {}
     set runs {}
 
@@ -907,10 +1019,11 @@ proc bulic::checks::hidden_specs {library facts electrical} {
         if {[dict exists $facts pins $pin powers]} {
             set groups [dict get $facts pins $pin powers]
         }
+        set members [dict create]
         foreach group $groups {
             set rail [dict get $group related_pg_pin]
             set when [dict get $group when]
-            set others [dict remove $inputs $pin]
+            set tables [dict get $group tables]
             if {[catch {
                 if {$rail ni $powers} {
                     bulic::fail "related_pg_pin $rail is no power pin"
@@ -919,7 +1032,7 @@ proc bulic::checks::hidden_specs {library facts electrical} {
                 if {[dict exists $levels $pin]} {
                     bulic::fail "when \"$when\" names $pin, the pin that switches"
                 }
-                set state [full_state $levels $others "when \"$when\" of $pin"]
+                set state [full_state $levels [dict remove $inputs $pin] "when \"$when\" of $pin"]
                 if {$known && $state ni [dict get $ignored $pin]} {
                     bulic::fail "$output follows $pin[WhenPart $state], so this energy belongs to an arc"
                 }
@@ -933,25 +1046,7 @@ proc bulic::checks::hidden_specs {library facts electrical} {
                 continue
             }
             dict set written [list $pin $state $rail] 1
-
-            # The runs take the window of the pin's first arc at the same slew
-            # and load, because the nodes the pin moves settle no later than
-            # the output that it drives through them.
-            set tables [dict get $group tables]
             if {[catch {
-                set arc ""
-                foreach candidate [dict get $facts arcs] {
-                    if {[dict get $candidate related_pin] eq $pin && [dict exists $candidate tables cell_rise]} {
-                        set arc $candidate
-                        break
-                    }
-                }
-                if {$arc eq ""} {
-                    bulic::fail "no timing arc with a cell_rise table starts at $pin, so the load of\
-                        its runs is not known"
-                }
-                set load [expr {[tcl::mathfunc::min {*}[dict get $arc tables cell_rise index_2]]
-                                * [dict get $library load]}]
                 dict for {name table} $tables {
                     if {[dict get $table index_2] ne {}} {
                         bulic::fail "$name has index_2, but input power runs along the input slew alone"
@@ -960,7 +1055,6 @@ proc bulic::checks::hidden_specs {library facts electrical} {
                 if {[dict size $tables] == 0} {
                     bulic::fail "the group has no rise_power or fall_power"
                 }
-                set x [draw [dict get [lindex [dict values $tables] 0] index_1]]
             } message]} {
                 foreach edge {rise fall} {
                     lappend specs [dict create kind {hidden energy} \
@@ -968,36 +1062,13 @@ proc bulic::checks::hidden_specs {library facts electrical} {
                 }
                 continue
             }
-
-            set slew [expr {$x * [dict get $library time]}]
-            foreach edge {rise fall} start_level {0 1} {
-                set before [full_state [dict replace $levels $pin $start_level] $inputs "the run of $pin"]
-                set after [full_state [dict replace $levels $pin [expr {1 - $start_level}]] $inputs \
-                    "the run of $pin"]
-                set spec [dict create kind {hidden energy} rail $rail library "" \
-                    item [format "%s %s %s%s slew %.4g ns" $pin $edge $rail [WhenPart $state] \
-                        [expr {$slew * 1e9}]]]
-                if {[catch {
-                    if {![dict exists $tables ${edge}_power]} {
-                        bulic::fail "the group has no ${edge}_power"
-                    }
-                    set table [dict get $tables ${edge}_power]
-                    set value [expr {[dict get $library energy]
-                                     * [along [dict get $table index_1] [dict get $table values] $x]}]
-                    set ramp [ramp $header $slew $edge]
-                    set timing [edge_timing $library $arc $slew $load $ramp]
-                } message]} {
-                    dict set spec problem $message
-                    lappend specs $spec
-                    continue
-                }
-                set pct [dict get $header input_threshold_pct_$edge]
-                set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
-                lappend specs [dict replace $spec library $value run [llength $runs]]
-                lappend runs [dict merge $timing [dict create kind hidden pin $pin edge $edge \
-                    before $before after $after slew $slew load $load ramp $ramp \
-                    cross [expr {[dict get $timing start] + $share * $ramp}]]]
-            }
+            dict lappend members $state [dict create rail $rail tables $tables]
+        }
+        dict for {state state_groups} $members {
+            lassign [hidden_runs $library $facts $electrical $pin $state $state_groups [llength $runs]] \
+                state_specs state_runs
+            lappend specs {*}$state_specs
+            lappend runs {*}$state_runs
         }
     }
 
@@ -1016,6 +1087,120 @@ proc bulic::checks::hidden_specs {library facts electrical} {
         }
     }
     return [list $specs $runs]
+}
+
+# Specs and runs of the input-pin groups MEMBERS of PIN in STATE, each
+# {rail tables}. The slews are drawn once, from the first table, and each
+# slew and edge is one run that gives the energy of every power pin. FIRST
+# is the index of the first run among the cell's runs.
+proc bulic::checks::hidden_runs {library facts electrical pin state members first} {
+    set inputs [dict get $electrical inputs]
+    set header [dict get $library header]
+    set specs {}
+    set runs {}
+
+    # The runs take the window of the pin's first arc at the same slew and
+    # load, because the nodes the pin moves settle no later than the output
+    # that it drives through them.
+    if {[catch {
+        set arc [HiddenArc $facts $pin]
+        set load [expr {[tcl::mathfunc::min {*}[dict get $arc tables cell_rise index_2]]
+                        * [dict get $library load]}]
+        set tables [dict get [lindex $members 0] tables]
+        set slews [table_points [dict get [lindex [dict values $tables] 0] index_1]]
+    } message]} {
+        foreach member $members {
+            foreach edge {rise fall} {
+                lappend specs [dict create kind {hidden energy} library "" problem $message \
+                    item "$pin $edge [dict get $member rail][WhenPart $state]"]
+            }
+        }
+        return [list $specs {}]
+    }
+
+    lassign [Covered $members $slews $pin $state] specs judged
+
+    foreach point $slews {
+        set x [lindex $point 0]
+        set slew [expr {$x * [dict get $library time]}]
+        foreach edge {rise fall} start_level {0 1} {
+            set before [full_state [dict replace $state $pin $start_level] $inputs "the run of $pin"]
+            set after [full_state [dict replace $state $pin [expr {1 - $start_level}]] $inputs \
+                "the run of $pin"]
+            set planned [expr {![catch {
+                set ramp [ramp $header $slew $edge]
+                edge_timing $library $arc $slew $load $ramp
+            } timing]}]
+            set figured 0
+            foreach member $judged {
+                set spec [dict create kind {hidden energy} rail [dict get $member rail] library "" \
+                    item [format "%s %s %s%s slew %.4g ns" $pin $edge [dict get $member rail] \
+                        [WhenPart $state] [expr {$slew * 1e9}]]]
+                set tables [dict get $member tables]
+                if {[catch {
+                    if {![dict exists $tables ${edge}_power]} {
+                        bulic::fail "the group has no ${edge}_power"
+                    }
+                    set table [dict get $tables ${edge}_power]
+                    set value [expr {[dict get $library energy]
+                                     * [along [dict get $table index_1] [dict get $table values] $x]}]
+                    if {!$planned} {
+                        bulic::fail $timing
+                    }
+                } message]} {
+                    lappend specs [dict replace $spec problem $message]
+                    continue
+                }
+                lappend specs [dict replace $spec library $value run [expr {$first + [llength $runs]}]]
+                incr figured
+            }
+            if {!$figured} {
+                continue
+            }
+            set pct [dict get $header input_threshold_pct_$edge]
+            set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
+            lappend runs [dict merge $timing [dict create kind hidden pin $pin edge $edge \
+                before $before after $after slew $slew load $load ramp $ramp \
+                cross [expr {[dict get $timing start] + $share * $ramp}]]]
+        }
+    }
+    return [list $specs $runs]
+}
+
+# The first arc from PIN with a cell_rise table
+proc bulic::checks::HiddenArc {facts pin} {
+    foreach arc [dict get $facts arcs] {
+        if {[dict get $arc related_pin] eq $pin && [dict exists $arc tables cell_rise]} {
+            return $arc
+        }
+    }
+    bulic::fail "no timing arc with a cell_rise table starts at $pin, so the load of its runs is not known"
+}
+
+# Failed specs of the input-pin groups among MEMBERS whose tables SLEWS do
+# not spread over, and the groups left
+proc bulic::checks::Covered {members slews pin state} {
+    set specs {}
+    set judged {}
+    foreach member $members {
+        set reason ""
+        dict for {name table} [dict get $member tables] {
+            set reason [spread $slews [dict get $table index_1]]
+            if {$reason ne ""} {
+                set reason "the slews drawn for $pin[WhenPart $state] do not spread over $name: $reason"
+                break
+            }
+        }
+        if {$reason eq ""} {
+            lappend judged $member
+            continue
+        }
+        foreach edge {rise fall} {
+            lappend specs [dict create kind {hidden energy} library "" problem $reason \
+                item "$pin $edge [dict get $member rail][WhenPart $state]"]
+        }
+    }
+    return [list $specs $judged]
 }
 
 # ---------------------------------------------------------------------------
@@ -1808,7 +1993,10 @@ proc bulic::checks::report_text {figures jobs command commit set_name} {
     lappend lines "# Direct-run check" ""
     lappend lines "Generated by `$command` at commit $commit on set $set_name. Do not edit." ""
     lappend lines "Every figure below compares a library value with the direct ngspice run of the\
-        same figure at fixed points drawn off the grid. A figure fails when its error passes the\
+        same figure at fixed points drawn off the grid. The energy tables of each arc are judged\
+        at four points, one in each pair of halves of the slew and load axes, the last of them\
+        0.75 to 0.9 into the last interval of both. The capacitance ranges of an input take the\
+        points of its first arc, and input power four slews drawn the same way. A figure fails when its error passes the\
         larger of the bound's percentage of the direct value and its floor, or when it has no value.\
         A capacitance range is judged by the distance of the direct value outside it. Hidden energy\
         is the internal energy that an input draws from a power pin while the output holds, and\
