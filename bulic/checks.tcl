@@ -1978,7 +1978,7 @@ proc bulic::checks::summary {figures} {
         }
     }
     if {$notes} {
-        lappend lines "notes: $notes scalar capacitances are printed with their error and not judged,\
+        lappend lines "notes: $notes scalar capacitances at drawn points are printed with their error and not judged,\
             because a pin's charge moves with slew and load beyond the bound, so its range is judged"
     }
     lappend lines "bulic check direct: [expr {[llength $figures] - $notes}] figures, $failed failed"
@@ -2002,7 +2002,8 @@ proc bulic::checks::report_text {figures jobs command commit set_name} {
         A capacitance range is judged by the distance of the direct value outside it. Hidden energy\
         is the internal energy that an input draws from a power pin while the output holds, and\
         every state in which the output's function ignores an input must have it. The scalar\
-        capacitances are printed as notes with their error and are not judged, because one value\
+        capacitances are judged at the slew and load where they are taken, and at the drawn\
+        points they are printed as notes with their error and are not judged, because one value\
         cannot follow the pin's charge across slews and loads."
     set section 0
     foreach job $jobs {

@@ -44,7 +44,7 @@ proc pair {values} {
 # Changes of the case files
 # ---------------------------------------------------------------------------
 
-# cell_rise by hand, in ns at the nine common points (slew 0.01, 0.1, 1.5 ns
+# cell_rise expected from the two case files, in ns at the nine common points (slew 0.01, 0.1, 1.5 ns
 # by load 0.0005, 0.005, 0.05 pF), old and new:
 #   0.05  -> 0.052    +4 %    +2.00 ps
 #   0.1   -> 0.099    -1 %    -1.00 ps
@@ -57,12 +57,12 @@ proc pair {values} {
 #   0.55  -> 0.5434   -1.2 %  -6.60 ps
 # Sorted, the fifth of the nine changes is +0.5 %. The largest is -6.60 ps
 # at 1500 ps, 50 fF, though +4 % is the largest relative change.
-test compare-1 {median and largest change of cell_rise match the hand figures} -body {
+test compare-1 {median and largest change of cell_rise match the expected figures} -body {
     rows [bulic::report::comparison $old $new] {* cell_rise *}
 } -result [list [format "%-32s %-16s %-18s %6d %9s %14s  %s" \
     lpflow_isobufsrc_1 A_X cell_rise 9 +0.50 "-6.60 ps" "1500 ps, 50 fF"]]
 
-test compare-2 {the hand figures of cell_rise hold to 1e-9} -body {
+test compare-2 {the expected figures of cell_rise hold to 1e-9} -body {
     set tables [dict get [bulic::report::library $new] tables]
     set result [bulic::report::change cell_rise \
         [dict get [bulic::report::library $old] tables {lpflow_isobufsrc_1 A_X cell_rise}] \
@@ -252,7 +252,7 @@ test compare-28 {a library cut short fails} -body {
 set power_old [file join $cases compare_power_old.lib]
 set power_new [file join $cases compare_power_new.lib]
 
-# rise_power by hand, in pJ at slew 0.1, 0.5 ns by load 0.002, 0.01 pF:
+# rise_power expected from the two case files, in pJ at slew 0.1, 0.5 ns by load 0.002, 0.01 pF:
 #   0.004 -> 0.0042   +5 %    +0.2 fJ
 #   0.005 -> 0.005     0 %     0
 #   0.006 -> 0.0057   -5 %    -0.3 fJ

@@ -1,5 +1,5 @@
 /* ---------------------------------------------------------------------------
- * direct_hidden.lib : hand AND cell whose input power is known by hand
+ * direct_hidden.lib : AND cell made for the tests, whose input power is known in closed form
  * ------------------------------------------------------------------------- */
 library ("bulic_hidden") {
     technology (cmos);

@@ -35,7 +35,7 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 
 ## 3 Direct-run check
 
-`bin/bulic check direct [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every library of the set (or those of the named corners and cells) against ngspice runs of its own, at points drawn with a fixed seed strictly inside the grid intervals and away from their midpoints. Its deck (decks/direct.sp) and its arithmetic share nothing with the characterisation but the netlist, the model library and the solver options. Rails, input swings and side states come from the library it judges. Each edge runs alone from the operating point of the state before it, and the output must settle within 0.5 % of its swing. The table below gives what is compared and the bound of each figure, the larger of a share of the direct value and a floor.
+`bin/bulic check direct [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every library of the set (or those of the named corners and cells) against ngspice runs of its own, at points drawn with a fixed seed strictly inside the grid intervals and away from their midpoints. Its deck (decks/direct.sp) and its measurement arithmetic are its own. It shares with the characterisation the netlist, the model library, the solver options, the bilinear interpolation of a table at a point (bulic::tables::interpolate, as OpenSTA interpolates) and the slew and load at which a scalar capacitance is taken. Each library it reads must give every template's variable_1 and variable_2 in the order the bench writes them (input_net_transition or input_transition_time, then total_output_net_capacitance), and any other order fails, naming the line. Rails, input swings and side states come from the library it judges. Each edge runs alone from the operating point of the state before it, and the output must settle within 0.5 % of its swing. The table below gives what is compared and the bound of each figure, the larger of a share of the direct value and a floor.
 
 | Figure | Library | Direct run | Bound |
 |---|---|---|---|
@@ -44,11 +44,14 @@ Input capacitance is measured as in section 2.6 of the report, the charge into t
 | hidden energy | rise_power or fall_power of an input pin's internal_power, interpolated along index_1 | supply energy of the input edge with the output held, less leakage | 8 % or 2 fJ |
 | leakage | each leakage_power group | operating point of its `when` state | 15 % or 5 pW |
 | cell leakage | cell_leakage_power | mean over states of the sum over power pins | 15 % or 5 pW |
-| capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at the drawn point | 3 % or 0.05 fF outside the range |
+| capacitance | rise_capacitance_range and fall_capacitance_range | charge over swing of the pin at each drawn point | 3 % or 0.05 fF outside the range |
+| scalar capacitance | rise_capacitance and fall_capacitance | charge over swing at the slew and load where the scalar is taken | 3 % or 0.05 fF |
 
-An input pin that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) is judged on its own runs. The states in which the output does not depend on the pin are found from the output's `function`, and each of them must have an internal_power group on every power pin, with a `when` that sets every other input and no related_pin. Each group is run with the pin rising and falling at a slew drawn from its index_1, the output loaded with the smallest load of the pin's first timing table, and the output may glitch by 10 % of its swing but must end within 0.5 % of the rail it starts at. A missing group, a group in a state where the output follows the pin, and a `when` that names the pin or leaves an input unset all fail.
+Each arc's energy tables are judged at four points drawn once with a fixed seed, one in each pair of lower and upper halves of the slew and load intervals, the last of them 0.75 to 0.9 into the last interval of both axes, and none within 10 % of an interval's ends or midpoint. A value doubled at the largest slew and load therefore moves the last point by at least 0.56 of that value. The energy of every power pin at a point comes from the same rising and falling runs. The capacitance ranges of an input are judged at the four points of its first arc, and each input-pin power group at four slews drawn the same way along its index_1.
 
-On a level shifter one point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). The scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
+An input pin that switches without moving the output (A of lpflow_isobufsrc_1 with SLEEP high) is judged on its own runs. The states in which the output does not depend on the pin are found from the output's `function`, and each of them must have an internal_power group on every power pin, with a `when` that sets every other input and no related_pin. Each group is run with the pin rising and falling at each of its four drawn slews, the output loaded with the smallest load of the pin's first timing table, and the output may glitch by 10 % of its swing but must end within 0.5 % of the rail it starts at. A missing group, a group in a state where the output follows the pin, and a `when` that names the pin or leaves an input unset all fail.
+
+On a level shifter one more point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). At the drawn points the scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
 
 ## 4 Required tools
 
