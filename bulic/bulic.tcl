@@ -63,16 +63,22 @@ proc bulic::invocation {} {
     return [join $words " "]
 }
 
-# Commit of the work tree, marked when tracked files differ from it
+# Commit of the work tree, marked when tracked files differ from it. It is
+# read once, so a commit made while a build runs is not named by it.
 proc bulic::provenance {} {
+    variable provenance
+    if {[info exists provenance]} {
+        return $provenance
+    }
     set hash [bulic::commit]
     if {[catch {exec git -C [bulic::root] status --porcelain --untracked-files=no} changes]} {
         bulic::fail "git status failed, so the generated file cannot name its source: $changes"
     }
+    set provenance "commit $hash"
     if {[string trim $changes] ne ""} {
-        return "commit $hash with uncommitted changes"
+        append provenance " with uncommitted changes"
     }
-    return "commit $hash"
+    return $provenance
 }
 
 foreach part {kit cells netlist extract decks ngspice signals measure tables liberty checks report histograms inputs} {
