@@ -64,19 +64,22 @@ proc bulic::invocation {} {
 }
 
 # Commit of the work tree, marked when tracked files differ from it. It is
-# read once, so a commit made while a build runs is not named by it.
+# read once, so a commit made while a build runs is not named by it. The
+# figures do not depend on git, so a tree that git cannot read still
+# builds, and the header then says that its source is unknown.
 proc bulic::provenance {} {
     variable provenance
     if {[info exists provenance]} {
         return $provenance
     }
-    set hash [bulic::commit]
-    if {[catch {exec git -C [bulic::root] status --porcelain --untracked-files=no} changes]} {
-        bulic::fail "git status failed, so the generated file cannot name its source: $changes"
-    }
-    set provenance "commit $hash"
-    if {[string trim $changes] ne ""} {
-        append provenance " with uncommitted changes"
+    if {[catch {bulic::commit} hash]} {
+        set provenance "an unknown commit, because git rev-parse failed"
+    } elseif {[catch {exec git -C [bulic::root] status --porcelain --untracked-files=no} changes]} {
+        set provenance "commit $hash, work tree state unknown because git status failed"
+    } elseif {[string trim $changes] ne ""} {
+        set provenance "commit $hash with uncommitted changes"
+    } else {
+        set provenance "commit $hash"
     }
     return $provenance
 }

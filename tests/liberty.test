@@ -762,6 +762,16 @@ test liberty-7.3 {the command line quotes a word with spaces and an empty word} 
     set line
 } -result {bin/bulic lib --cells "lpflow_isobufsrc_1 lpflow_isobufsrc_8" --set ""}
 
+test liberty-7.4 {a tree that git cannot read still builds, and its header says the source is unknown} -body {
+    set saved_root $bulic::root
+    set bulic::root [file join [temporaryDirectory] no_such_tree]
+    unset -nocomplain bulic::provenance
+    set said [bulic::provenance]
+    set bulic::root $saved_root
+    unset -nocomplain bulic::provenance
+    list $said [regexp {^commit [0-9a-f]+} [bulic::provenance]]
+} -result {{an unknown commit, because git rev-parse failed} 1}
+
 foreach name {groups group topLevel attributes complexes tableRows nearList
               handArc handPower handResult cellText addedCell pgPins} {
     rename $name {}
