@@ -604,6 +604,16 @@ proc bulic::checks::ramp {header slew edge} {
     return [expr {$slew * [dict get $header slew_derate_from_library] / (($upper - $lower) / 100.0)}]
 }
 
+# Time at which an input ramp of EDGE that starts with TIMING crosses the
+# input threshold of that edge
+proc bulic::checks::crossing {header timing edge ramp} {
+    set share [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+    if {$edge eq "fall"} {
+        set share [expr {1.0 - $share}]
+    }
+    return [expr {[dict get $timing start] + $share * $ramp}]
+}
+
 # Stop time and maximum step of an edge at one point. The delay and
 # transition of the library judged only size the window; an output that has
 # not settled by its end fails the run.
@@ -736,11 +746,9 @@ proc bulic::checks::plan {library cell_name corner variant} {
                     }
                     continue
                 }
-                set pct [dict get $header input_threshold_pct_$edge]
-                set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
                 set point [dict merge $timing [dict create kind edge pin $from edge $edge \
                     before $before after $after slew $slew load $load ramp $ramp \
-                    cross [expr {[dict get $timing start] + $share * $ramp}]]]
+                    cross [crossing $header $timing $edge $ramp]]]
                 dict set states $before 1
                 dict set states $after 1
                 lappend pair_edges [llength $edges]
@@ -1157,11 +1165,9 @@ proc bulic::checks::hidden_runs {library facts electrical pin state members firs
             if {!$figured} {
                 continue
             }
-            set pct [dict get $header input_threshold_pct_$edge]
-            set share [expr {$edge eq "rise" ? $pct / 100.0 : 1.0 - $pct / 100.0}]
             lappend runs [dict merge $timing [dict create kind hidden pin $pin edge $edge \
                 before $before after $after slew $slew load $load ramp $ramp \
-                cross [expr {[dict get $timing start] + $share * $ramp}]]]
+                cross [crossing $header $timing $edge $ramp]]]
         }
     }
     return [list $specs $runs]

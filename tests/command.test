@@ -495,4 +495,5 @@ test command-12.1 {budget fails on a bad option or set before it removes its cac
     {1 {{bulic: budget takes --set and --jobs, not --sets}}} 1 1\
     {1 {{bulic: no cell set named nokit_set}}} 1 1}
 
+file delete -force $standin
 cleanupTests

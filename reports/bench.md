@@ -68,3 +68,7 @@ The CI sample grew to every kind of cell, both netlist variants and the shifted 
 The per-arc budgets of the BULIC architecture, section 8, were met on every arc at tt by a wide margin. `bin/bulic bench` on all six cells at tt on plain netlists, at commit 9bc3834 where the new cells were built, gave 558.1 CPU-s for 2685 points (ratio to transient time 1.49), and SLEEP to X of lpflow_isobufsrc_8, the largest table at 13 slews by 15 loads, took about 1.7 CPU-minutes against its 6. The extracted netlists cost 1.55 times the CPU of the plain ones for the two first cells at tt (256.0 CPU-s against 165.7 CPU-s, in `bin/bulic bench` at commit 22aa198).
 
 `.ci/run` on a clean clone of commit 9425c36, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, ran under `taskset -c 0,1`, so that it and signoff saw two cores (it printed `workers: 2, cores: 2`). It took 1667 s (27.8 minutes) against the budget of 45 minutes. That covers 659 tests, the CI sample with its two variants built side by side, eight signoff runs (the kit and hot groups passed, the lh group ended OPEN on its 'tool:' row, the hl group passed, and the faults check passed 3 of 3 in 334 s), and `bulic check direct` with 365 figures and none failed.
+
+## 7 After the repairs of partial sessions, input checks and whole-table direct runs
+
+`.ci/run` on a clean clone of commit bab4513, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, ran under `taskset -c 0,1` (it printed `workers: 2, cores: 2`) and took 1285 s (21.4 minutes) against the budget of 45 minutes. That covers 786 tests, the CI sample with its two variants built side by side, eight signoff runs that all ended in SIGNOFF PASS (the faults check passed 3 of 3 in 259 s), and `bulic check direct` with 869 figures and none failed. The direct check now judges each energy table at four points, where it judged one point of each arc before. On the CI sample with BULIC_JOBS=2 and an empty cache it took 164.0 CPU-s against 121.8 CPU-s before in one pair of runs, and 132.5 CPU-s against 103.3 CPU-s in a second pair, on a shared 8-core machine at the commits that built the change.
