@@ -71,4 +71,4 @@ The per-arc budgets of the BULIC architecture, section 8, were met on every arc 
 
 ## 7 After the repairs of partial sessions, input checks and whole-table direct runs
 
-`.ci/run` on a clean clone of commit bab4513, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, ran under `taskset -c 0,1` (it printed `workers: 2, cores: 2`) and took 1285 s (21.4 minutes) against the budget of 45 minutes. That covers 786 tests, the CI sample with its two variants built side by side, eight signoff runs that all ended in SIGNOFF PASS (the faults check passed 3 of 3 in 259 s), and `bulic check direct` with 869 figures and none failed. The direct check now judges each energy table at four points, where it judged one point of each arc before. On the CI sample with BULIC_JOBS=2 and an empty cache it took 164.0 CPU-s against 121.8 CPU-s before in one pair of runs, and 132.5 CPU-s against 103.3 CPU-s in a second pair, on a shared 8-core machine at the commits that built the change.
+`.ci/run` on a clean clone of commit bab4513, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, ran under `taskset -c 0,1` (it printed `workers: 2, cores: 2`) and took 1285 s (21.4 minutes) against the budget of 45 minutes. That covers 786 tests, the CI sample with its two variants built side by side, eight signoff runs that all ended in SIGNOFF PASS (the faults check passed 3 of 3 in 259 s), and `bulic check direct` with 869 figures and none failed. The direct check now judges each energy table at four points, where it judged one point of each arc before. On the CI sample with BULIC_JOBS=2 and an empty cache it took 164.0 CPU-s against 121.8 CPU-s before in one pair of runs, and 132.5 CPU-s against 103.3 CPU-s in a second pair, on a shared 8-core machine (`bin/bulic check direct --set ci` at commit 48d3eca, and on the branch of commit 63c4d21 that made the change).
