@@ -1991,11 +1991,11 @@ proc bulic::checks::worst_by_cell {figures} {
 # The judged figure of each kind with the largest error against its bound
 proc bulic::checks::worst {figures} {
     set result [dict create]
-    foreach figure $figures {
-        if {[dict get $figure error] eq "" || [dict get $figure verdict] eq "note"} {
+    foreach entry [worst_by_cell $figures] {
+        lassign $entry kind cell count failed figure
+        if {[dict get $figure error] eq ""} {
             continue
         }
-        set kind [dict get $figure kind]
         set ratio [expr {[dict get $figure error] / [dict get $figure bound]}]
         if {![dict exists $result $kind] || $ratio > [lindex [dict get $result $kind] 0]} {
             dict set result $kind [list $ratio $figure]
