@@ -577,7 +577,8 @@ the test or run that covers it, or the key that holds it in
        ``bulic check direct`` in CI.
    * - R4 A kit threshold out of range ran ngspice
      - input_threshold_pct_rise 150 in a kit header ran 58 s of failing
-       ngspice and never named the header.
+       ngspice and never named the header (a build of lpflow_isobufsrc_1 at
+       tt_025C_1v80 on commit 48d3eca, as the repair issue reports it).
      - medium
      - The header reader fails, naming the file, line and attribute, on a
        threshold outside 0 to 100 %, a lower slew threshold at or above the
@@ -624,7 +625,8 @@ the test or run that covers it, or the key that holds it in
      - ``tests/signals.test`` signals-1 to 5.
    * - R9 The falling step rule used the rising time constant
      - With slew thresholds of 10 % and 70 % on the fall, the window used
-       ln 3 where the fall needs ln 7, 1.77 times too long. Every test
+       ln 3 where the fall needs ln 7, so the time constant was ln 7 over
+       ln 3, 1.77 times, too long by the formula. Every test
        header was symmetric, so nothing showed it.
      - low
      - The time constant is worked out per edge.
@@ -633,7 +635,7 @@ the test or run that covers it, or the key that holds it in
    * - R10 The step ignored the slew derate
      - At a derate of 0.5 the maximum step was twice as coarse as the rule
        intends, and the rise energy of an ideal switch came out 1.2 % short
-       of C V squared.
+       of C V squared (characterise-skew-2 run on the code of commit 48d3eca).
      - low
      - The step is sized from the library slew times the derate.
      - ``tests/decks.test`` decks-skew-5, ``tests/characterise.test``

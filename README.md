@@ -192,7 +192,7 @@ The budgets are those of the BULIC architecture, section 8, and `make bench` mea
 
 ## 10 Comparison with the kit
 
-signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner. signoff takes pin capacitance as the charge of the full swing over the swing, which parts from the report's threshold window by a factor of 1.36 to 1.39 with A on a 1.2 V rail, so signoff/bulic-lh.toml now sets signoff's `differs` for capacitance with that reason, and `bulic check direct` judges the written ranges at that corner.
+signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner. signoff takes pin capacitance as the charge of the full swing over the swing, which parts from the report's threshold window by a factor of 1.36 to 1.39 with A on a 1.2 V rail (`make signoff SET=ci` at commit 94a2b13), so signoff/bulic-lh.toml now sets signoff's `differs` for capacitance with that reason, and `bulic check direct` judges the written ranges at that corner.
 
 | Corner | Plain (bound 25 %) | Extracted (bound 10 %) |
 |---|---|---|
