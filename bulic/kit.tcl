@@ -578,7 +578,44 @@ proc bulic::kit::Table {libfile text item base} {
         }
         dict set grids index_1 {}
     }
-    return [dict merge $table $grids]
+    set table [dict merge $table $grids]
+    set found [Find $children complex values]
+    if {[llength $found]} {
+        dict set table values [Values $libfile $text [lindex $found 0] $table]
+    }
+    return $table
+}
+
+# Rows of a table along index_1, each along index_2. A table with one index
+# has one row, and a scalar one value. A row count or length that the index
+# does not give fails on the line.
+proc bulic::kit::Values {libfile text item table} {
+    lassign $item - - arguments at
+    set where "$libfile line [Line $text $at]: values of [dict get $table group]"
+    set rows {}
+    foreach argument $arguments {
+        set row {}
+        foreach value [split $argument ,] {
+            lappend row [Number $libfile $text $at values [string trim $value]]
+        }
+        lappend rows $row
+    }
+    set columns [llength [dict get $table index_1]]
+    set expected 1
+    if {[dict exists $table index_2]} {
+        set expected $columns
+        set columns [llength [dict get $table index_2]]
+    }
+    set columns [expr {max($columns, 1)}]
+    if {[llength $rows] != $expected} {
+        bulic::fail "$where has [llength $rows] rows, not $expected"
+    }
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            bulic::fail "$where has a row of [llength $row] values, not $columns"
+        }
+    }
+    return $rows
 }
 
 proc bulic::kit::Range {libfile text items name} {

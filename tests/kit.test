@@ -150,6 +150,30 @@ test kit-5.2 {small cell reads} -body {
         [dict get $table index_1] [dict get $table index_2]
 } -result {2.0 {0.8 1.2} {X 0.1} A {0.1 1.0} {0.01 0.1}}
 
+test kit-5.4 {small table values read along index_1, then index_2} -body {
+    set cell  [bulic::kit::cell [file join $cases kit_small.lib] small_buf_1]
+    dict get [lindex [dict get $cell tables] 0] values
+} -result {{0.1 0.2} {0.3 0.4}}
+
+test kit-5.5 {kit table values at tt, one row per input slew} -body {
+    set file  [bulic::kit::libfile $kit tt_025C_1v80]
+    set cell  [bulic::kit::cell $file sky130_fd_sc_hd__lpflow_isobufsrc_1]
+    foreach table [dict get $cell tables] {
+        if {[dict get $table group] eq "cell_rise"} break
+    }
+    list [llength [dict get $table values]] [llength [lindex [dict get $table values] 0]]
+} -result {7 7}
+
+foreach {number name pattern} {
+    6 kit_values_rows.lib  {*kit_values_rows.lib line *values of cell_rise has 1 rows, not 2}
+    7 kit_values_short.lib {*kit_values_short.lib line *values of cell_rise has a row of 1 values, not 2}
+    8 kit_values_word.lib  {*kit_values_word.lib line *values value 'x4' is not a number}
+} {
+    test kit-5.$number "table values fail: $name" -body {
+        bulic::kit::cell [file join $cases $name] small_buf_1
+    } -returnCodes error -errorCode BULIC -match glob -result $pattern
+}
+
 test kit-5.3 {skewed header reads as written} -body {
     set header [bulic::kit::header [file join $cases kit_skewed.lib]]
     lmap name [lrange $numbers 0 8] {dict get $header $name}
