@@ -105,7 +105,7 @@ proc bulic::study::run {jobs points_path} {
 
     set extracted [lsort -unique [lmap item $sessions {
         if {[lindex $item 2] ne "extracted"} continue
-        bulic::cells::subckt [lindex $item 0]
+        lindex $item 0
     }]]
     bulic::extract::run $extracted
 
