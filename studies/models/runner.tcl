@@ -36,7 +36,7 @@ proc bulic::study::sessions {} {
 
 proc bulic::study::Start {name folder} {
     variable running
-    set pipe [open "|ngspice -b [list [file join $folder deck.sp]] 2>@1 << {}" r]
+    set pipe [open "|ngspice -b [list [file join $folder deck.sp]] << {} 2>@1" r]
     fconfigure $pipe -blocking 0
     dict set running $pipe [dict create name $name folder $folder log ""]
     fileevent $pipe readable [list bulic::study::Read $pipe]
