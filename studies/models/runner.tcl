@@ -34,17 +34,20 @@ proc bulic::study::sessions {} {
 # Job control
 # ---------------------------------------------------------------------------
 
+# The shell's times gives the CPU of ngspice, which rusage in a batch
+# session does not print
 proc bulic::study::Start {name folder} {
     variable running
-    set pipe [open "|ngspice -b [list [file join $folder deck.sp]] << {} 2>@1" r]
+    set script {cd "$1" || exit 125; ngspice -b deck.sp > log 2>&1 < /dev/null; code=$?; times > cpu.txt; exit $code}
+    set pipe [open |[list /bin/sh -c $script sh $folder 2>@1] r]
     fconfigure $pipe -blocking 0
-    dict set running $pipe [dict create name $name folder $folder log ""]
+    dict set running $pipe [dict create name $name folder $folder]
     fileevent $pipe readable [list bulic::study::Read $pipe]
 }
 
 proc bulic::study::Read {pipe} {
     variable running
-    dict set running $pipe log "[dict get $running $pipe log][read $pipe]"
+    read $pipe
     if {![eof $pipe]} {
         return
     }
@@ -52,19 +55,18 @@ proc bulic::study::Read {pipe} {
     set failed [catch {close $pipe} message]
     set entry [dict get $running $pipe]
     dict unset running $pipe
-    set log [dict get $entry log]
-    bulic::write [file join [dict get $entry folder] log] $log
-    set ::bulic::study::done [list [dict get $entry name] $failed $message $log]
+    set ::bulic::study::done [list [dict get $entry name] [dict get $entry folder] $failed $message]
 }
 
 # Runs every deck of DECKS (name to text), at most JOBS at a time, each in
-# its own folder. Returns the log of each. A session that exits non-zero
-# stops the study once the running ones have ended.
+# its own folder. Returns the log and the CPU seconds of each. A session
+# that exits non-zero stops the study once the running ones have ended.
 proc bulic::study::run_decks {decks jobs} {
     variable work
     variable running
     set queue [dict keys $decks]
     set logs [dict create]
+    set cpu [dict create]
     set errors {}
     set total [llength $queue]
     while {[llength $queue] || [dict size $running]} {
@@ -78,18 +80,29 @@ proc bulic::study::run_decks {decks jobs} {
             break
         }
         vwait ::bulic::study::done
-        lassign $::bulic::study::done name failed message log
+        lassign $::bulic::study::done name folder failed message
         if {$failed} {
             lappend errors "$name: ngspice failed: [string range $message 0 300]"
         }
-        dict set logs $name $log
+        dict set logs $name [Text [file join $folder log]]
+        dict set cpu $name [Cpu $name [Text [file join $folder cpu.txt]]]
         puts "done [dict size $logs]/$total $name"
         flush stdout
     }
     if {$errors ne {}} {
         bulic::fail [join $errors \n]
     }
-    return $logs
+    return [list $logs $cpu]
+}
+
+proc bulic::study::Text {path} {
+    if {![file readable $path]} {
+        bulic::fail "$path was not written"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # ---------------------------------------------------------------------------
@@ -117,7 +130,7 @@ proc bulic::study::run {jobs points_path} {
         dict set decks $name $deck
         dict set plans $name $plan
     }
-    set logs [run_decks $decks $jobs]
+    lassign [run_decks $decks $jobs] logs seconds
 
     set lines [list $csv_header]
     set cpu 0.0
@@ -127,7 +140,7 @@ proc bulic::study::run {jobs points_path} {
         set log [dict get $logs $name]
         set figures [parse $log $cell $corner [dict get $plans $name]]
         lappend lines {*}[rows $cell $corner $variant $set [dict get $plans $name] $figures]
-        set cpu [expr {$cpu + [Cpu $name $log]}]
+        set cpu [expr {$cpu + [dict get $seconds $name]}]
     }
     bulic::write $points_path "[join $lines \n]\n"
     bulic::write [file join $work run.txt] [join [list \
@@ -140,11 +153,14 @@ proc bulic::study::run {jobs points_path} {
         "jobs $jobs"] \n]\n
 }
 
-proc bulic::study::Cpu {name log} {
-    if {![regexp -line {^Total CPU time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        bulic::fail "$name: the log gives no total CPU time"
+# CPU seconds of the children from the last line of the shell's times
+proc bulic::study::Cpu {name text} {
+    set last [lindex [split [string trim $text] \n] end]
+    if {![regexp {^([0-9]+)m([0-9.]+)s\s+([0-9]+)m([0-9.]+)s$} $last -> user_minutes user_seconds \
+            system_minutes system_seconds]} {
+        bulic::fail "$name: CPU figure not understood: $last"
     }
-    return $seconds
+    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
 }
 
 # Facts of the run that wrote the points file, from run.txt beside it
@@ -198,7 +214,11 @@ proc bulic::study::report {points points_path} {
     if {$count != [dict get $run points]} {
         bulic::fail "the points file holds $count points, and its run wrote [dict get $run points]"
     }
-    set text [string map [list @COMMIT@ [dict get $run commit] @NGSPICE@ [dict get $run ngspice] \
+    set near 0
+    dict for {key group} $summary {
+        incr near [dict get $group near_zero]
+    }
+    set text [string map [list @NEAR@ $near @COMMIT@ [dict get $run commit] @NGSPICE@ [dict get $run ngspice] \
         @SESSIONS@ $sessions @POINTS@ $count @CPU@ [dict get $run cpu] @WALL@ [dict get $run wall] \
         @JOBS@ [dict get $run jobs] @BOUND@ [Percent $bound] \
         @LOW@ [format %.3f [expr {1.0 / (1.0 + $bound)}]] @HIGH@ [format %.3f [expr {1.0 / (1.0 - $bound)}]] \
@@ -217,11 +237,11 @@ The kit's corner tables of the six cells are compared here with ngspice on two m
 
 ## 1 Run
 
-The figures below come from `tclsh studies/models/run.tcl` at commit @COMMIT@, with @NGSPICE@. It ran @SESSIONS@ sessions with @JOBS@ at a time, each ngspice on one thread, and gave @POINTS@ table points in @CPU@ ngspice CPU-seconds and @WALL@ s of wall time. Every session runs one cell on one netlist and one model set at one corner, and holds every arc of the cell at every point of the kit's 7 by 7 grid of that corner, so every timing table of the kit (cell_rise, cell_fall, rise_transition and fall_transition of each arc) is compared at all of its points.
+The figures below come from `tclsh studies/models/run.tcl` at commit @COMMIT@, with @NGSPICE@. It ran @SESSIONS@ sessions with @JOBS@ at a time, each ngspice on one thread, and gave @POINTS@ table points in @CPU@ ngspice CPU-seconds and @WALL@ s of wall time. Every session runs one cell on one netlist and one model set at one corner, and holds every arc of the cell at every point of the kit's grid of that corner, so every timing table of the kit (cell_rise, cell_fall, rise_transition and fall_transition of each arc) is compared at all of its points.
 
 Each point drives the input through one rise and one fall, a ramp whose slew between the kit's slew thresholds is the kit's index value, with the other inputs at the arc's side state and the output loaded by the kit's index load. The window of each output edge is sized from the kit's own delay and slew at the point, and an output that has not settled to within 1 % of its rail before the next edge or the stop fails the run. Delay and slew are measured at the kit header's thresholds, the input on its own rail and the output on its related power rail, and the slew is divided by the header's derate. The netlists are the bench's own: the kit CDL converted for ngspice (plain), and Magic's extraction with coupling capacitance (extracted), extracted afresh by the run.
 
-The ratio of a table point is the kit's value over the simulated one, and its error is the simulated value less the kit's, over the kit's, in magnitude. A point whose kit or simulated value lies below 2 ps in magnitude gives no meaningful ratio and is counted apart (these are delays of the enable arcs near zero). Medians are taken over every other point of a cell's tables at one corner.
+The ratio of a table point is the kit's value over the simulated one, and its error is the simulated value less the kit's, over the kit's, in magnitude. A point whose kit or simulated value lies below 2 ps in magnitude gives no meaningful ratio and is counted apart, and @NEAR@ of the table points are. Medians are taken over every other point of a cell's tables at one corner.
 
 ## 2 Median ratio of kit over simulation
 

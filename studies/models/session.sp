@@ -27,7 +27,6 @@ set numdgt=10
 
 {{arcs}}
 
-rusage totcputime
 echo "study end"
 quit
 .endc

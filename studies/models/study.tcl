@@ -265,9 +265,10 @@ proc bulic::study::arc_text {cell corner arc points first} {
         measures [measures $cell $corner $arc]]]]
 }
 
-# One session of a cell: every arc at every kit point. Returns the deck and
-# its plan, one {arc point} a point in the order of the deck.
-proc bulic::study::session {cell_name corner_name variant set} {
+# One session of a cell: every arc at every kit point, or at the points of
+# ONLY, each {row column} of the kit grid. Returns the deck and its plan,
+# one {arc point} a point in the order of the deck.
+proc bulic::study::session {cell_name corner_name variant set {only {}}} {
     set cell [bulic::cells::load $cell_name]
     set corner [bulic::tables::corner $corner_name]
     set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $cell_name]]
@@ -275,6 +276,16 @@ proc bulic::study::session {cell_name corner_name variant set} {
     set plan {}
     foreach arc [dict get $cell arcs] {
         set points [kit_points $corner $kit_cell $arc]
+        if {$only ne {}} {
+            set size [llength [dict get [kit_tables [dict get $corner libfile] $kit_cell $arc] cell_rise index_2]]
+            set points [lmap place $only {
+                lassign $place row column
+                if {$row < 0 || $column < 0 || $column >= $size || $row * $size + $column >= [llength $points]} {
+                    bulic::fail "kit grid of [bulic::tables::arc_name $arc] has no point $row $column"
+                }
+                lindex $points [expr {$row * $size + $column}]
+            }]
+        }
         lappend texts [arc_text $cell $corner $arc $points [llength $plan]]
         foreach point $points {
             lappend plan [list $arc $point]
