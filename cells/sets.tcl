@@ -10,7 +10,8 @@
 # that every landing characterises afresh and hands to signoff, one line a
 # group. left_out names a library that is not built, because its model
 # misses an accuracy bound, with the measured figure from signoff's
-# reference check on the libraries of make lib at commit 6822c22.
+# reference check on the libraries of make lib at commit 6822c22, which a
+# rebuild at commit 2216342 gave again. signoff/pending gives each cell.
 dict create \
     default {
         kit {

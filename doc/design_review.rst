@@ -37,7 +37,13 @@ measure), which ran Magic, ngspice and the bench's procedures in a clone
 of commit f239922. R1 to R14 come from bad inputs and faults tried on a
 copy of commit 48d3eca as a new user would try them, and from reading its
 code and tests. Each of their failing cases is a test that failed on a
-checkout of 48d3eca and passes after the fix. The table gives each finding with its fix and
+checkout of 48d3eca and passes after the fix. F1 to F3 come from the review
+of the netlist and model-set changes that followed release 1 step 3, which
+measured diffusion distances in the kit's layouts and ran short ngspice
+sessions on lpflow_isobufsrc_8. Their fixes are covered by the model-set
+study (Kit tables against the combined and micro-binned models), which ran
+every cell at the four kit corners on both netlists and both model sets at
+commit cf51fde. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -675,3 +681,43 @@ the test or run that covers it, or the key that holds it in
        reason and figures of finding 29, the row is removed, and
        ``bulic check direct`` judges the ranges at that corner.
      - Both LH signoff runs in CI end in SIGNOFF PASS.
+   * - F1 Stress terms copied from the CDL onto extracted devices
+     - The CDL's sa=0.265, sb=0.265 and sd=0.28, with the area and
+       perimeter of a 0.42 by 0.15 um gate, are on every device of five
+       cells. The layouts give 0.03 (lpflow_isobufsrc_8) to 0.57
+       (lpflow_isobufsrc_1) of that stress term, and copying it moves SLEEP
+       cell_rise of extracted lpflow_isobufsrc_8 by -27 %.
+     - high
+     - Extracted devices stay as Magic writes them, with no stress terms.
+       The extraction datasheet says that the variants differ in stress as
+       well as parasitics and gives the stress part of lpflow_isobufsrc_1,
+       measured by taking the terms off its plain netlist (Extraction,
+       section 2.1).
+     - ``tests/extract.test`` extract-4.4 (device lines equal Magic's) and
+       extract-4.10 (no device of the six cells carries a stress term),
+       ``tests/study.test`` study-4.1 and 4.2, and section 5 of the study.
+   * - F2 No extracted library at a hot corner left in the CI sample
+     - With the CDL's terms the extracted lpflow_isobufsrc_1 at
+       ss_100C_1v60, the one extracted hot library of the CI sample, goes
+       from 4.9 % to 12.2 % against the kit and would be left out, so the
+       direct, leakage and unseen gates would judge no extracted library
+       at a hot corner.
+     - medium
+     - Falls with F1. The CI sample keeps extracted lpflow_isobufsrc_1 at
+       ss_100C_1v60 in its hot group. The study gives it 5.8 % there, and
+       signoff's reference check 4.9 %.
+     - The extracted run of signoff/bulic-hot.toml and ``bulic check
+       direct`` on the hot group in CI.
+   * - F3 The model-set reason taken from two cells for all
+     - The reason was measured on lpflow_isobufsrc_1 and lpflow_inputiso1n_1
+       and given to every cell of the three left-out extracted libraries,
+       while lpflow_isobufsrc_8 is already 12.3 % off at tt with an ss
+       shift of only 1.103.
+     - medium
+     - A cell carries the model set as its reason only when it holds 10 %
+       at tt and its tt ratio, moved by the shift that the micro-binned
+       models give the same cell, stays within the band of 10 %. Every
+       other cell stands unexplained in signoff/pending with its error.
+     - ``tests/study.test`` study-2.1 to 2.9 (each limit just passed on
+       both sides), and section 4 of the study, whose reasons signoff/pending
+       gives cell by cell.

@@ -126,6 +126,8 @@ proc bulic::study::run {jobs points_path} {
     set plans [dict create]
     foreach item $sessions {
         set name [join $item -]
+        puts "deck [dict size $decks]/[llength $sessions] $name"
+        flush stdout
         lassign [session {*}$item] deck plan
         dict set decks $name $deck
         dict set plans $name $plan
@@ -218,7 +220,10 @@ proc bulic::study::report {points points_path} {
     dict for {key group} $summary {
         incr near [dict get $group near_zero]
     }
-    set text [string map [list @NEAR@ $near @COMMIT@ [dict get $run commit] @NGSPICE@ [dict get $run ngspice] \
+    if {![regexp {ngspice-\S+} [dict get $run ngspice] version]} {
+        bulic::fail "the run record names no ngspice version: [dict get $run ngspice]"
+    }
+    set text [string map [list @NEAR@ $near @COMMIT@ [dict get $run commit] @NGSPICE@ $version \
         @SESSIONS@ $sessions @POINTS@ $count @CPU@ [dict get $run cpu] @WALL@ [dict get $run wall] \
         @JOBS@ [dict get $run jobs] @BOUND@ [Percent $bound] \
         @LOW@ [format %.3f [expr {1.0 / (1.0 + $bound)}]] @HIGH@ [format %.3f [expr {1.0 / (1.0 - $bound)}]] \

@@ -103,6 +103,10 @@ proc bulic::study::unstressed {text} {
 # Every kit table is read with index_1 as the input slew and index_2 as the
 # load, so a template whose variables say otherwise fails.
 proc bulic::study::CheckTemplate {libfile name} {
+    variable checked
+    if {[info exists checked] && [dict exists $checked $libfile $name]} {
+        return
+    }
     set text [bulic::kit::Text $libfile]
     set pattern [format {lu_table_template\s*\(\s*"?%s"?\s*\)} [string map {. \\.} $name]]
     if {![regexp -indices $pattern $text found]} {
@@ -115,6 +119,7 @@ proc bulic::study::CheckTemplate {libfile name} {
             bulic::fail "$libfile: $variable of template $name is not $expected"
         }
     }
+    dict set checked $libfile $name 1
 }
 
 # The four tables of ARC in the kit cell, one of each, on one grid
@@ -265,13 +270,23 @@ proc bulic::study::arc_text {cell corner arc points first} {
         measures [measures $cell $corner $arc]]]]
 }
 
+# The kit reader parses a cell afresh on every call, and sessions of both
+# netlists and model sets share it
+proc bulic::study::KitCell {libfile subckt} {
+    variable kit_cells
+    if {![info exists kit_cells] || ![dict exists $kit_cells $libfile $subckt]} {
+        dict set kit_cells $libfile $subckt [bulic::kit::cell $libfile $subckt]
+    }
+    return [dict get $kit_cells $libfile $subckt]
+}
+
 # One session of a cell: every arc at every kit point, or at the points of
 # ONLY, each {row column} of the kit grid. Returns the deck and its plan,
 # one {arc point} a point in the order of the deck.
 proc bulic::study::session {cell_name corner_name variant set {only {}}} {
     set cell [bulic::cells::load $cell_name]
     set corner [bulic::tables::corner $corner_name]
-    set kit_cell [bulic::kit::cell [dict get $corner libfile] [bulic::cells::subckt $cell_name]]
+    set kit_cell [KitCell [dict get $corner libfile] [bulic::cells::subckt $cell_name]]
     set texts {}
     set plan {}
     foreach arc [dict get $cell arcs] {
@@ -639,7 +654,7 @@ proc bulic::study::stress_table {changes} {
             if {![dict exists $changes $key]} {
                 bulic::fail "no stress change for [join $key {, }]"
             }
-            format %+.1f%% [expr {100.0 * [dict get $changes $key]}]
+            format "%+.1f %%" [expr {100.0 * [dict get $changes $key]}]
         }]
         lappend lines "| [lindex $arc 0] | [lindex $arc 1] | [join $values { | }] |"
     }

@@ -99,7 +99,7 @@ A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_
 
 `bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP-VARIANT.toml for every group and variant of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` and `-D variant=VARIANT` choose (ci and plain by default).
 
-A group may name libraries that are not built in `left_out`, each as {variant corner reason}. A library is left out when its model misses an accuracy bound, and the reason gives the measured figure. `bin/bulic lib` prints the reason instead of building it, its corner is absent from the set file of that variant, `bulic check direct` passes over it, and it stands in signoff/pending by name. On extracted netlists the kit's ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 tables lie 12.9 % to 15.9 % from the bench's at the median, against a bound of 10 %, so those three extracted libraries are left out of the default set, and ff_100C_1v95 extracted of the CI sample (section 10 gives the figures). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
+A group may name libraries that are not built in `left_out`, each as {variant corner reason}. A library is left out when its model misses an accuracy bound, and the reason gives the measured figure. `bin/bulic lib` prints the reason instead of building it, its corner is absent from the set file of that variant, `bulic check direct` passes over it, and it stands in signoff/pending by name. On extracted netlists the kit's ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 tables lie 12.9 % to 15.9 % from the bench's at the median, against a bound of 10 %, so those three extracted libraries are left out of the default set, and ff_100C_1v95 extracted of the CI sample (section 10 gives the figures and each cell's reason). `bin/bulic configurations --set NAME` lists the configuration and variant of every run, and `.ci/run` and `make signoff` make them in turn.
 
 Before a shifter is written, a functional run in the cell's sizing session puts the input rail at each end of input_voltage_range, with VPWR at the corner's value, and drives A up and down at the largest kit slew of its arc into the smallest kit load, with the 200 ns holds of the sizing points. An HL_LH shifter also runs both ends of output_voltage_range, with VPWR and VPB moved and the input rail at the corner's value. X is held to a band of 1 % of its swing around its level at the point's rails (VGND before A rises and after it falls, VPWR after it rises). It must stay in the band from the start of the run until A rises. After each edge of A it must come into the band for good within the window that the step rule gives an arc point of the cell at the same slew and load, from the cell's sizing at the corner. That window runs from the start of the input rise to the input fall, and from the start of the input fall to the last sample before the stop, where the arc deck checks that the output has settled. The run measures the last time X crosses the edge of the band before the next edge and X's level at that edge, so an X that is slow at the end of the range and a glitch anywhere in the hold both fail, and X stays within the band for the rest of the hold when it passes. The window is known only once the sizing points of the same session are in, so the crossing is judged after the session.
 
@@ -142,6 +142,7 @@ The repository is laid out as below.
 | signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/ | the Magic extraction script and its datasheet |
+| studies/ | the model-set study (`tclsh studies/models/run.tcl`), with decks and a runner of its own that feed no library or gate |
 | sta/, designs/ | OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
@@ -201,4 +202,8 @@ signoff's reference check gives the median error of the bench's delays and slews
 | ff_n40C_1v95 | 12.35 % | 14.29 %, left out |
 | ff_100C_1v95 | 12.89 % | 15.87 %, left out |
 
-The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. reports/histograms.md holds the error histograms per arc class of the same run, with the three left-out corners included as they were measured.
+The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. A rebuild of those libraries at commit 2216342, in a scratch copy with nothing left out, gave the same medians in signoff's reference check. reports/histograms.md holds the error histograms per arc class of the run at commit 6822c22, with the three left-out corners included as they were measured.
+
+The kit's ss and ff tables move with the corner as the older micro-binned models (libs.tech/ngspice/sky130.lib.spice) do, and not as the combined ones that the bench and signoff use. Kit tables against the combined and micro-binned models, section 3, gives the shift of each cell's median from tt on both model sets, and its section 4 gives each missing cell's reason by one rule. A cell carries the model set as its reason only when it holds 10 % at tt and its tt ratio, moved by the micro-binned shift of the same cell, stays within 10 %. Every other cell stands in signoff/pending as unexplained, with its error. lpflow_isobufsrc_8 and lpflow_inputiso1n_1 already miss 10 % at tt on extracted netlists, although the tt library as a whole holds.
+
+The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60 (4.9 % in signoff's reference check), so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.

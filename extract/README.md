@@ -34,6 +34,17 @@ The devices are X instances of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01
 
 Magic names the substrate after the net to which the layout ties it. That is VNB by its pwell label in five cells, and VGND in lpflow_lsbuf_lh_hl_isowell_tap_1, whose substrate contacts join its pwell to VGND. No VSUBS port or node appears, and no port is renamed. The nfet bodies of that cell are on VGND, as in the kit CDL.
 
+### 2.1 Stress terms
+
+Magic writes no stress terms (sa, sb and sd), so every extracted device runs at the models' reference diffusion length. The kit CDL gives every device of five cells the same sa=0.265, sb=0.265 and sd=0.28, with area=0.063 and perim=1.14, which is the gate of a 0.42 by 0.15 um device, on widths from 0.42 to 1.0 um and m up to 8. These are schematic defaults and not the layout. The gate-to-diffusion distances in the kit's layouts give from 0.03 (lpflow_isobufsrc_8) to 0.57 (lpflow_isobufsrc_1) of the CDL's stress term (Design review of the BULIC architecture, review of the netlist and model-set changes after release 1 step 3, finding F1). The CDL's terms are therefore not copied onto extracted devices, and the plain and extracted variants differ in stress as well as in parasitics. lpflow_lsbuf_lh_hl_isowell_tap_1 has its CDL in extracted form and no stress terms in either variant.
+
+The table below gives the size of the stress part for lpflow_isobufsrc_1 at tt_025C_1v80 on the combined models. It is the median change of each table when the CDL's terms are taken off its plain netlist, point by point over the kit's grid (Kit tables against the combined and micro-binned models, section 5, which gives the other four cells).
+
+| Arc | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|
+| A to X | +8.0 % | +4.1 % | +13.8 % | -2.3 % |
+| SLEEP to X | +15.2 % | -7.1 % | +12.9 % | -3.6 % |
+
 ## 3 Checks
 
 Every target is removed before Magic starts, and each netlist is written by rename only after every cell of the run has passed. A failed run therefore leaves no netlist of any of its cells. The run fails in the cases below.
