@@ -1,0 +1,300 @@
+# ---------------------------------------------------------------------------
+# analysis.tcl : kit over simulation ratios and their medians
+# ---------------------------------------------------------------------------
+
+namespace eval study {
+    variable groups {cell_rise cell_fall rise_transition fall_transition}
+
+    # A kit value below this, in seconds, gives no meaningful ratio
+    variable floor 2e-12
+}
+
+# One row per arc, table and kit grid point: {arc group row column slew
+# load sim kit}, in seconds and farads
+proc study::rows {result kit} {
+    variable groups
+    set rows {}
+    dict for {arc_name record} $result {
+        set from [dict get $record arc from]
+        foreach group $groups {
+            set table [dict get $kit [list $from $group]]
+            foreach axis {index_1 index_2} own [list [dict get $record slews] [dict get $record loads]] {
+                if {![Same [dict get $table $axis] $own]} {
+                    bulic::fail "$arc_name $group: kit $axis is not the simulated grid"
+                }
+            }
+            set row 0
+            foreach slew [dict get $record slews] {
+                set column 0
+                foreach load [dict get $record loads] {
+                    set sim [dict get $record store [list $slew $load] $group]
+                    lappend rows [list $arc_name $group $row $column $slew $load $sim \
+                        [kit_value $table $row $column]]
+                    incr column
+                }
+                incr row
+            }
+        }
+    }
+    return $rows
+}
+
+proc study::Same {kit own} {
+    if {[llength $kit] != [llength $own]} {
+        return 0
+    }
+    foreach a $kit b $own {
+        if {abs($a - $b) > 1e-5 * abs($a)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc study::median {values} {
+    set count [llength $values]
+    if {$count == 0} {
+        bulic::fail "a median of no values"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# Kit over simulation of the rows that FILTER (arc group row column) keeps
+proc study::ratio_median {rows {filter {}}} {
+    variable floor
+    set ratios {}
+    foreach entry $rows {
+        lassign $entry arc group row column slew load sim kit
+        if {abs($kit) < $floor} {
+            continue
+        }
+        if {$filter ne {} && ![{*}$filter $arc $group $row $column]} {
+            continue
+        }
+        lappend ratios [expr {$kit / $sim}]
+    }
+    return [median $ratios]
+}
+
+# Median over matching points of SIM in ROWS over SIM in BASE
+proc study::move_median {rows base {filter {}}} {
+    set moves {}
+    foreach entry $rows reference $base {
+        lassign $entry arc group row column slew load sim
+        if {$filter ne {} && ![{*}$filter $arc $group $row $column]} {
+            continue
+        }
+        lappend moves [expr {$sim / [lindex $reference 6]}]
+    }
+    return [median $moves]
+}
+
+proc study::largest_move {rows base {filter {}}} {
+    set largest 0.0
+    foreach entry $rows reference $base {
+        lassign $entry arc group row column slew load sim
+        if {$filter ne {} && ![{*}$filter $arc $group $row $column]} {
+            continue
+        }
+        set largest [expr {max($largest, 100.0 * abs($sim / [lindex $reference 6] - 1.0))}]
+    }
+    return $largest
+}
+
+proc study::table_filter {arc_name group} {
+    return [list apply {{want_arc want_group arc group row column} {
+        expr {$arc eq $want_arc && $group eq $want_group}
+    }} $arc_name $group]
+}
+
+proc study::points_text {name rows} {
+    set lines [list "# $name: arc table slew(s) load(F) sim(s) kit(s) kit/sim"]
+    foreach entry $rows {
+        lassign $entry arc group row column slew load sim kit
+        lappend lines [format "%-8s %-16s %-11s %-11s %-12.5e %-12.5e %.4f" \
+            $arc $group $slew $load $sim $kit [expr {$kit / $sim}]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# ---------------------------------------------------------------------------
+# Summary
+# ---------------------------------------------------------------------------
+
+proc study::Columns {} {
+    variable groups
+    set columns {}
+    foreach arc {A_X SLEEP_X} {
+        foreach group $groups {
+            lappend columns $arc $group
+        }
+    }
+    return $columns
+}
+
+proc study::Header {first} {
+    set names [list $first]
+    foreach {arc group} [Columns] {
+        lappend names "[lindex [split $arc _] 0] $group"
+    }
+    return [list "| [join $names { | }] | all |" "|[string repeat ---| [expr {[llength $names] + 1}]]"]
+}
+
+proc study::summary_text {results pairs} {
+    set lines [list "# isobufsrc_8 experiments at tt_025C_1v80" ""]
+    set command [join [list tclsh studies/isobufsrc_8/probe.tcl {*}$::argv]]
+    lappend lines "Generated by `$command` at [bulic::provenance]." ""
+    lappend lines "Median of kit over simulation, per table, over the kit grid points whose kit value is at least 2 ps." ""
+    lappend lines {*}[Header experiment]
+    dict for {name entry} $results {
+        set cells [list $name]
+        foreach {arc group} [Columns] {
+            lappend cells [format %.3f [ratio_median [dict get $entry rows] [table_filter $arc $group]]]
+        }
+        lappend cells [format %.3f [ratio_median [dict get $entry rows]]]
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    # movement against the first experiment of the same cell
+    lappend lines "" "Median of simulation over the first experiment of the same cell, per table." ""
+    lappend lines {*}[Header experiment]
+    set bases {}
+    dict for {name entry} $results {
+        set cell [dict get $entry cell]
+        if {![dict exists $bases $cell]} {
+            dict set bases $cell $name
+            continue
+        }
+        set base [dict get $results [dict get $bases $cell] rows]
+        set cells [list "$name / [dict get $bases $cell]"]
+        foreach {arc group} [Columns] {
+            lappend cells [format %.3f [move_median [dict get $entry rows] $base [table_filter $arc $group]]]
+        }
+        lappend cells [format %.3f [move_median [dict get $entry rows] $base]]
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    # largest move of one point
+    lappend lines "" "Largest move of one point against the first experiment of the same cell, in percent." ""
+    lappend lines {*}[Header experiment]
+    dict for {name entry} $results {
+        set first [dict get $bases [dict get $entry cell]]
+        if {$name eq $first} {
+            continue
+        }
+        set base [dict get $results $first rows]
+        set cells [list "$name / $first"]
+        foreach {arc group} [Columns] {
+            lappend cells [format %.1f [largest_move [dict get $entry rows] $base [table_filter $arc $group]]]
+        }
+        lappend cells [format %.1f [largest_move [dict get $entry rows] $base]]
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    # intercept and slope of every experiment
+    foreach part {0 1} title {"the intercept (value at the least load)" "the slope (between the two greatest loads)"} {
+        lappend lines "" "Kit over simulation of $title, median over the slews." ""
+        lappend lines {*}[Header experiment]
+        dict for {name entry} $results {
+            set cells [list $name]
+            foreach {arc group} [Columns] {
+                lappend cells [format %.3f [lindex [Fit [dict get $entry rows] $arc $group] $part]]
+            }
+            lappend cells ""
+            lappend lines "| [join $cells { | }] |"
+        }
+    }
+
+    dict for {cell name} $bases {
+        lappend lines {*}[pattern_text $name [dict get $results $name rows]]
+    }
+    lappend lines {*}[drive_text $results $pairs]
+    return "[join $lines \n]\n"
+}
+
+# Kit over simulation of one experiment by load column and by slew row
+proc study::pattern_text {name rows} {
+    set lines {}
+    foreach axis {column row} title {load slew} {
+        lappend lines "" "$name: median kit over simulation per $title, index position 0 to 6." ""
+        lappend lines "| table | 0 | 1 | 2 | 3 | 4 | 5 | 6 |" "|---|---|---|---|---|---|---|---|"
+        foreach {arc group} [Columns] {
+            set cells [list "$arc $group"]
+            for {set position 0} {$position < 7} {incr position} {
+                set filter [list apply {{axis position want_arc want_group arc group row column} {
+                    expr {$arc eq $want_arc && $group eq $want_group && [set $axis] == $position}
+                }} $axis $position $arc $group]
+                if {[catch {format %.3f [ratio_median $rows $filter]} value]} {
+                    set value "below floor"
+                }
+                lappend cells $value
+            }
+            lappend lines "| [join $cells { | }] |"
+        }
+    }
+    return $lines
+}
+
+# Intercept (value at the least load) and slope (between the two greatest
+# loads) of each table, as kit over simulation, median over the slews
+proc study::Fit {rows arc group} {
+    set intercepts {}
+    set slopes {}
+    set kit_slopes {}
+    set sim_slopes {}
+    for {set row 0} {$row < 7} {incr row} {
+        set points {}
+        foreach entry $rows {
+            lassign $entry entry_arc entry_group entry_row column slew load sim kit
+            if {$entry_arc eq $arc && $entry_group eq $group && $entry_row == $row} {
+                dict set points $column [list $load $sim $kit]
+            }
+        }
+        lassign [dict get $points 0] - sim kit
+        lappend intercepts [expr {$kit / $sim}]
+        lassign [dict get $points 5] load_5 sim_5 kit_5
+        lassign [dict get $points 6] load_6 sim_6 kit_6
+        lappend kit_slopes [expr {($kit_6 - $kit_5) / ($load_6 - $load_5)}]
+        lappend sim_slopes [expr {($sim_6 - $sim_5) / ($load_6 - $load_5)}]
+        lappend slopes [expr {[lindex $kit_slopes end] / [lindex $sim_slopes end]}]
+    }
+    return [list [median $intercepts] [median $slopes] [median $kit_slopes] [median $sim_slopes]]
+}
+
+proc study::drive_text {results pairs} {
+    set lines [list "" "Slope of isobufsrc_1 over that of isobufsrc_8 (the drive ratio), median over the slews, in the kit and in each pair of experiments." ""]
+    set header [list "| table | kit"]
+    set rule "|---|---|"
+    set shown {}
+    foreach {eight one} $pairs {
+        if {[dict exists $results $eight] && [dict exists $results $one]} {
+            lappend shown $eight $one
+            lappend header "$eight / $one"
+            append rule "---|"
+        }
+    }
+    if {$shown eq {}} {
+        return {}
+    }
+    lappend lines "[join $header { | }] |" $rule
+    foreach {arc group} [Columns] {
+        set cells [list "$arc $group"]
+        set kit ""
+        foreach {eight one} $shown {
+            lassign [Fit [dict get $results $eight rows] $arc $group] - - kit_8 sim_8
+            lassign [Fit [dict get $results $one rows] $arc $group] - - kit_1 sim_1
+            if {$kit eq ""} {
+                set kit [format %.2f [expr {$kit_1 / $kit_8}]]
+                lappend cells $kit
+            }
+            lappend cells [format %.2f [expr {$sim_1 / $sim_8}]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    return $lines
+}
