@@ -133,7 +133,7 @@ The kit is consistent with itself in this respect. Across the whole isobufsrc fa
 
 ### 4.1 Finger splitting and junction geometry
 
-Magic writes the 36 devices as single fingers. A diffusion strip shared by two fingers is split half to each (0.135 um of strip, ad=0.08775 on a 0.65 um nfet and 0.135 on a 1.0 um pfet), and the end fingers carry the whole end strip (0.169 to 0.28). Summed per node, X carries 1.40 um2 of n diffusion and 1.08 um2 of p diffusion. The CDL gives no junction geometry: its area=0.063 and perim=1.14 are those of a 0.42 by 0.15 um gate on every device, the converter drops them, and the kit's SPICE gives w and l only, so the plain netlist runs with ad=as=pd=ps=0. Spreading the totals evenly over the fingers (even) changes nothing, as expected for junctions in parallel. Removing them moves the tables by -4 % and doubling them by +4 %, both on the intercepts only. The splitting does not explain the offset.
+Magic writes the 36 devices as single fingers. A diffusion strip shared by two fingers is split half to each (0.135 um of strip, ad=0.08775 on a 0.65 um nfet and 0.135 on a 1.0 um pfet), and the end fingers carry the whole end strip (0.169 to 0.28). Summed per node, X carries 1.40 um2 of n diffusion and 1.08 um2 of p diffusion. The CDL gives no junction geometry. Its area=0.063 and perim=1.14 are those of a 0.42 by 0.15 um gate on every device, the converter drops them, and the kit's SPICE gives w and l only, so the plain netlist runs with ad=as=pd=ps=0. Spreading the totals evenly over the fingers (even) changes nothing, as expected for junctions in parallel. Removing them moves the tables by -4 % and doubling them by +4 %, both on the intercepts only. The splitting does not explain the offset.
 
 ### 4.2 Capacitors
 
@@ -170,6 +170,6 @@ What is left unexplained is part of the kit's drive deficit at the largest loads
 
 ## 6 What was run and what was not
 
-Run: the 17 experiments above at tt_025C_1v80, each over all 49 points of both arcs, through the bench's sizing, step rule, retry rule and cache, and the kit-only family comparison. Magic's netlists with resistance differ in text from run to run, so their four experiments are simulated again by each rerun of the driver.
+The 17 experiments above were run at tt_025C_1v80, each over all 49 points of both arcs, through the bench's sizing, step rule, retry rule and cache, together with the kit-only family comparison. Magic's netlists with resistance differ in text from run to run, so their four experiments are simulated again by each rerun of the driver.
 
-Not run: other corners, the other four cells, the signoff reference check on an edited netlist, Magic's extresist options other than a tolerance of 1, and a split of the extracted resistance by layer.
+Other corners, the other four cells, the signoff reference check on an edited netlist, Magic's extresist options other than a tolerance of 1 and a split of the extracted resistance by layer were not run.
