@@ -6,66 +6,36 @@ namespace eval study {}
 
 # Timing tables of SUBCKT in LIBFILE as {related_pin group} -> {index_1
 # index_2 values}, in seconds and farads, values running over index_2
-# fastest. The statements are parsed by the bench's kit reader, so a
-# garbled table fails rather than being skipped.
+# fastest. The bench's kit reader checks each table's rows against its
+# index, so a garbled table fails rather than being skipped.
 proc study::kit_tables {libfile subckt} {
     set header [bulic::kit::header $libfile]
     set time [bulic::tables::unit_scale [dict get $header time_unit]]
     set load [bulic::tables::unit_scale [dict get $header capacitive_load_unit]]
 
-    set index [bulic::kit::CellIndex $libfile]
-    if {![dict exists $index $subckt]} {
-        bulic::fail "cell $subckt not in $libfile"
-    }
-    set text [bulic::kit::Text $libfile]
-    set start [dict get $index $subckt]
-    set end [bulic::kit::BlockEnd $libfile $text $start]
-    set tokens [bulic::kit::Tokens [string range $text $start $end] $start]
-    lassign [bulic::kit::Body $libfile $text $tokens 0 library] items
-    set items [lindex $items 0 2 1]
-
     set tables {}
-    foreach pin [bulic::kit::Find $items group pin] {
-        foreach timing [bulic::kit::Find [lindex $pin 2 1] group timing] {
-            set children [lindex $timing 2 1]
-            set related [bulic::kit::Attribute $libfile $text $children related_pin "a timing group"]
-            foreach group {cell_rise cell_fall rise_transition fall_transition} {
-                set found [bulic::kit::Find $children group $group]
-                if {[llength $found] != 1} {
-                    bulic::fail "$subckt $related: [llength $found] $group tables, not one"
-                }
-                dict set tables [list $related $group] \
-                    [Table $libfile $text [lindex $found 0 2 1] $time $load]
-            }
+    foreach table [dict get [bulic::kit::cell $libfile $subckt] tables] {
+        set group [dict get $table group]
+        if {[dict get $table kind] ne "timing"
+                || $group ni {cell_rise cell_fall rise_transition fall_transition}} {
+            continue
         }
+        set key [list [dict get $table related_pin] $group]
+        if {[dict exists $tables $key]} {
+            bulic::fail "$subckt [lindex $key 0]: two $group tables, not one"
+        }
+        if {![dict exists $table values] || ![dict exists $table index_2]} {
+            bulic::fail "$subckt [lindex $key 0]: $group has no two-axis values"
+        }
+        dict set tables $key [dict create \
+            index_1 [lmap value [dict get $table index_1] {expr {$value * $time}}] \
+            index_2 [lmap value [dict get $table index_2] {expr {$value * $load}}] \
+            values  [lmap value [concat {*}[dict get $table values]] {expr {$value * $time}}]]
     }
     if {$tables eq {}} {
         bulic::fail "$subckt has no timing table in $libfile"
     }
     return $tables
-}
-
-proc study::Table {libfile text children time load} {
-    set table {}
-    foreach {name scale} [list index_1 $time index_2 $load values $time] {
-        set found [bulic::kit::Find $children complex $name]
-        if {[llength $found] != 1} {
-            bulic::fail "a timing table has [llength $found] $name statements"
-        }
-        set numbers {}
-        foreach row [lindex $found 0 2] {
-            foreach value [split $row ,] {
-                lappend numbers [expr {[bulic::kit::Number $libfile $text \
-                    [lindex $found 0 3] $name [string trim $value]] * $scale}]
-            }
-        }
-        dict set table $name $numbers
-    }
-    set size [expr {[llength [dict get $table index_1]] * [llength [dict get $table index_2]]}]
-    if {[llength [dict get $table values]] != $size} {
-        bulic::fail "a timing table holds [llength [dict get $table values]] values, not $size"
-    }
-    return $table
 }
 
 # Kit value of TABLE at grid position ROW (index_1) and COLUMN (index_2)

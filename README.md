@@ -142,7 +142,7 @@ The repository is laid out as below.
 | signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/ | the Magic extraction script and its datasheet |
-| studies/ | the model-set study (`tclsh studies/models/run.tcl`), with decks and a runner of its own that feed no library or gate |
+| studies/ | the model-set study (`tclsh studies/models/run.tcl`) and the lpflow_isobufsrc_8 study (`tclsh studies/isobufsrc_8/probe.tcl`), each with its own decks or netlist edits, feeding no library or gate |
 | sta/, designs/ | OpenSTA scripts and designs of later steps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
@@ -204,6 +204,6 @@ signoff's reference check gives the median error of the bench's delays and slews
 
 The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. A rebuild of those libraries at commit 2216342, in a scratch copy with nothing left out, gave the same medians in signoff's reference check. reports/histograms.md holds the error histograms per arc class of the run at commit 6822c22, with the three left-out corners included as they were measured.
 
-The kit's ss and ff tables move with the corner as the older micro-binned models (libs.tech/ngspice/sky130.lib.spice) do, and not as the combined ones that the bench and signoff use. Kit tables against the combined and micro-binned models, section 3, gives the shift of each cell's median from tt on both model sets, and its section 4 gives each missing cell's reason by one rule. A cell carries the model set as its reason only when it holds 10 % at tt and its tt ratio, moved by the micro-binned shift of the same cell, stays within 10 %. Every other cell stands in signoff/pending as unexplained, with its error. lpflow_isobufsrc_8 and lpflow_inputiso1n_1 already miss 10 % at tt on extracted netlists, although the tt library as a whole holds.
+The kit's ss and ff tables move with the corner as the older micro-binned models (libs.tech/ngspice/sky130.lib.spice) do, and not as the combined ones that the bench and signoff use. Kit tables against the combined and micro-binned models, section 3, gives the shift of each cell's median from tt on both model sets, and its section 4 gives each missing cell's reason by one rule. A cell carries the model set as its reason only when it holds 10 % at tt and its tt ratio, moved by the micro-binned shift of the same cell, stays within 10 %. Every other cell stands in signoff/pending as unexplained, with its error. lpflow_isobufsrc_8 and lpflow_inputiso1n_1 already miss 10 % at tt on extracted netlists, although the tt library as a whole holds. The offset of lpflow_isobufsrc_8 is the series resistance of its layout, which the extracted netlists leave out (lpflow_isobufsrc_8 against the kit at tt_025C_1v80, section 5).
 
 The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60 (4.9 % in signoff's reference check), so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.

@@ -145,7 +145,7 @@ A fourfold smaller maximum step with both edge windows doubled moves no median b
 
 ### 4.4 Stress terms and the plain netlist
 
-The CDL's stress terms, copied onto the extracted devices, make SLEEP cell_rise 13 % faster at the median (27 % at the worst point, as design review finding F1 measured) and steepen the pullup drive. The overall median stays at 1.151, because the pulldown slows on SLEEP cell_fall. The plain netlist is 16 % faster than the extracted one and lies at 1.396, since it has both the stress terms and no junction or wiring capacitance. Without its stress terms it lies at 1.325. The pattern of the base experiment (error growing with load, slopes off by 17 % to 65 %) is that of a drive difference. Stress at the CDL's values moves drive the wrong way for the pullup, and the layout's own diffusion lengths give only 0.03 of that term on this cell (finding F1), so stress does not explain the offset.
+The CDL's stress terms, copied onto the extracted devices, make SLEEP cell_rise 13 % faster at the median (27 % at the worst point, as Design review of the BULIC architecture, finding F1, measured) and steepen the pullup drive. The overall median stays at 1.151, because the pulldown slows on SLEEP cell_fall. The plain netlist is 16 % faster than the extracted one and lies at 1.396, since it has both the stress terms and no junction or wiring capacitance. Without its stress terms it lies at 1.325. The pattern of the base experiment (error growing with load, slopes off by 17 % to 65 %) is that of a drive difference. Stress at the CDL's values moves drive the wrong way for the pullup, and the layout's own diffusion lengths give only 0.03 of that term on this cell (the same finding), so stress does not explain the offset.
 
 ### 4.5 Model set
 
@@ -162,9 +162,9 @@ Magic's extraction with resistance (extresist, the kit's own Magic technology va
 
 ## 5 Conclusion
 
-The tt offset of lpflow_isobufsrc_8 is explained by series resistance of its layout, which the bench's Magic netlist leaves out because architecture section 1.2 extracts coupling capacitance only. The C-only netlist scales the drive exactly with the finger count (8.0 between x8 and x1), while the kit's tables scale less than linearly across the whole isobufsrc family, as series resistance shared by the fingers would. With the layout's resistance in place of the models' own source and drain resistance, isobufsrc_8 lies at 0.996 and isobufsrc_1 at 0.923, so both hold the 10 % bound. With both resistances, isobufsrc_8 lies at 0.962 and isobufsrc_1 falls to 0.878.
+The tt offset of lpflow_isobufsrc_8 is explained by series resistance of its layout, which the bench's Magic netlist leaves out because BULIC architecture, section 1.2, extracts coupling capacitance only. The C-only netlist scales the drive exactly with the finger count (8.0 between x8 and x1), while the kit's tables scale less than linearly across the whole isobufsrc family, as series resistance shared by the fingers would. With the layout's resistance in place of the models' own source and drain resistance, isobufsrc_8 lies at 0.996 and isobufsrc_1 at 0.923, so both hold the 10 % bound. With both resistances, isobufsrc_8 lies at 0.962 and isobufsrc_1 falls to 0.878.
 
-Junction geometry and its splitting over fingers (-4 % to +4 %), capacitors (up to -8 %), the step rule (under 0.2 %), stress terms and the model set were measured and do not explain the offset. None of them is a bench fault, and the base experiment matches the bench's library to 1 fs, so the decks, the measurement and the netlist handling reproduce as intended. Nothing in bulic/ was changed. Adding resistance to the extracted variant is a change of architecture section 1.2 and needs its own review. It also moves isobufsrc_1 and, untested here, the other four cells.
+Junction geometry and its splitting over fingers (-4 % to +4 %), capacitors (up to -8 %), the step rule (under 0.2 %), stress terms and the model set were measured and do not explain the offset. None of them is a bench fault, and the base experiment matches the bench's library to 1 fs, so the decks, the measurement and the netlist handling reproduce as intended. Nothing in bulic/ was changed. Adding resistance to the extracted variant is a change of BULIC architecture, section 1.2, and needs its own review. It also moves isobufsrc_1 and, untested here, the other four cells.
 
 What is left unexplained is part of the kit's drive deficit at the largest loads. With the layout's resistance, the kit's x8 rise transition still grows 11 % faster with load than the simulated one, while the x1's grows 13 % slower, and the kit's drive ratio (5.1 on the rise) stays below the simulated 6.5. The split of the extracted resistance between contacts, diffusion and wires was not measured.
 
