@@ -134,12 +134,16 @@ proc bulic::measure::settled_levels {cell corner arc} {
 # Library figures of one point from its printed figures, in seconds. A
 # missing figure or an unsettled output is an error, never a default.
 proc bulic::measure::arc_point {cell corner arc figures} {
-    set header [dict get $corner header]
     foreach name [arc_figure_names $cell] {
         if {![dict exists $figures $name]} {
             bulic::fail "figure $name missing"
         }
     }
+    return [edge_figures $cell $corner $arc $figures]
+}
+
+# Delays and slews of an arc point whose output settled at both ends
+proc bulic::measure::edge_figures {cell corner arc figures} {
     lassign [bulic::decks::pin_swing $cell $corner [dict get $arc to]] low high
     set tolerance [settle_tolerance $low $high]
     lassign [settled_levels $cell $corner $arc] first last
@@ -149,7 +153,7 @@ proc bulic::measure::arc_point {cell corner arc figures} {
             bulic::fail "output not settled: $name is $value V, expected $expected V"
         }
     }
-    set derate [dict get $header slew_derate_from_library]
+    set derate [dict get $corner header slew_derate_from_library]
     foreach name {slew_rise slew_fall} {
         if {[dict get $figures $name] <= 0} {
             bulic::fail "figure $name is not positive"

@@ -247,6 +247,10 @@ test study-5.4 {a missing figure fails} -body {
     failure {bulic::study::parse [string map {"slew_rise = 3e-11\n" ""} [log]] lpflow_isobufsrc_1 tt_025C_1v80 $plan}
 } -match glob -result {BULIC {study point 0 *: figure slew_rise missing}}
 
+test study-5.9 {a slew that is not positive fails} -body {
+    failure {bulic::study::parse [log {slew_fall 0}] lpflow_isobufsrc_1 tt_025C_1v80 $plan}
+} -match glob -result {BULIC {study point 0 *: figure slew_fall is not positive}}
+
 test study-5.5 {a missing point fails} -body {
     set text [log]
     set text [string range $text 0 [string first "study point 1" $text]-1]study\ end

@@ -95,16 +95,6 @@ proc bulic::study::run_decks {decks jobs} {
     return [list $logs $cpu]
 }
 
-proc bulic::study::Text {path} {
-    if {![file readable $path]} {
-        bulic::fail "$path was not written"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---------------------------------------------------------------------------
 # Study
 # ---------------------------------------------------------------------------

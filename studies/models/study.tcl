@@ -40,9 +40,12 @@ namespace eval bulic::study {
 
 proc bulic::study::template {name} {
     variable folder
-    set path [file join $folder $name.sp]
+    return [Text [file join $folder $name.sp]]
+}
+
+proc bulic::study::Text {path} {
     if {![file readable $path]} {
-        bulic::fail "study deck template $name.sp not found in $folder"
+        bulic::fail "$path is not readable"
     }
     set channel [open $path r]
     set text [read $channel]
@@ -370,20 +373,7 @@ proc bulic::study::Point {cell corner arc printed} {
             bulic::fail "figure $name missing"
         }
     }
-    lassign [bulic::decks::pin_swing $cell $corner [dict get $arc to]] low high
-    set tolerance [bulic::measure::settle_tolerance $low $high]
-    lassign [bulic::measure::settled_levels $cell $corner $arc] first last
-    foreach name {settle_first settle_last} expected [list $first $last] {
-        if {abs([dict get $printed $name] - $expected) >= $tolerance} {
-            bulic::fail "output not settled: $name is [dict get $printed $name] V, expected $expected V"
-        }
-    }
-    set derate [dict get $corner header slew_derate_from_library]
-    return [dict create \
-        cell_rise       [dict get $printed delay_rise] \
-        cell_fall       [dict get $printed delay_fall] \
-        rise_transition [expr {[dict get $printed slew_rise] / $derate}] \
-        fall_transition [expr {[dict get $printed slew_fall] / $derate}]]
+    return [bulic::measure::edge_figures $cell $corner $arc $printed]
 }
 
 # Lines of the points file for one session, in ps and fF
