@@ -720,4 +720,7 @@ the test or run that covers it, or the key that holds it in
        other cell stands unexplained in signoff/pending with its error.
      - ``tests/study.test`` study-2.1 to 2.9 (each limit just passed on
        both sides), and section 4 of the study, whose reasons signoff/pending
-       gives cell by cell.
+       gives cell by cell. The tt offset of lpflow_isobufsrc_8 is measured
+       in lpflow_isobufsrc_8 against the kit at tt_025C_1v80 (series
+       resistance that the extraction leaves out, held as
+       plan:netlist:extracted_resistance).

@@ -2,7 +2,7 @@
 
 The extracted lpflow_isobufsrc_8 lies 12.3 % from the kit's tables at tt (median kit over simulation 1.140) while lpflow_isobufsrc_1, drawn with the same output devices, holds 10 %. This study measures where that offset comes from. Every experiment runs the kit's full 7 by 7 grid of both arcs (A to X and SLEEP to X, both output edges) through the bench's own sizing session, step rule, session pool and cache, on a netlist edited for the experiment. The kit's tables are read with the bench's kit reader. The driver and its netlist edits are in studies/isobufsrc_8/, a folder that the bench never reads, and the per-point results go to build/studies/isobufsrc_8/.
 
-The figures below were made by `BULIC_JOBS=2 BULIC_CACHE=/work/cache-shared tclsh studies/isobufsrc_8/probe.tcl` at commit 39c1b1a. The cell's Magic netlist is the one that `bin/bulic lib --set default --group kit --corner tt_025C_1v80 --variant extracted --cells lpflow_isobufsrc_8` writes at 2216342, which the driver extracts again. The base experiment reproduces the bench's library at every one of the 392 kit grid points to within 1 fs and gives the overall median (1.140) that signoff's reference check reported.
+The figures below were made by `BULIC_JOBS=2 tclsh studies/isobufsrc_8/probe.tcl` (with a cache shared with other runs) at commit 39c1b1a. The cell's Magic netlist is the one that `bin/bulic lib --set default --group kit --corner tt_025C_1v80 --variant extracted --cells lpflow_isobufsrc_8` writes at 2216342, which the driver extracts again. The base experiment reproduces the bench's library at every one of the 392 kit grid points to within 1 fs and gives the overall median (1.140) that signoff's reference check reported.
 
 ## 1 Method
 
