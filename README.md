@@ -206,4 +206,4 @@ The three extracted corners that miss are left out of the written libraries and 
 
 The kit's ss and ff tables move with the corner as the older micro-binned models (libs.tech/ngspice/sky130.lib.spice) do, and not as the combined ones that the bench and signoff use. Kit tables against the combined and micro-binned models, section 3, gives the shift of each cell's median from tt on both model sets, and its section 4 gives each missing cell's reason by one rule. A cell carries the model set as its reason only when it holds 10 % at tt and its tt ratio, moved by the micro-binned shift of the same cell, stays within 10 %. Every other cell stands in signoff/pending as unexplained, with its error. lpflow_isobufsrc_8 and lpflow_inputiso1n_1 already miss 10 % at tt on extracted netlists, although the tt library as a whole holds. The offset of lpflow_isobufsrc_8 is the series resistance of its layout, which the extracted netlists leave out (lpflow_isobufsrc_8 against the kit at tt_025C_1v80, section 5).
 
-The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60 (4.9 % in signoff's reference check), so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.
+The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60, which lies 5.8 % from the kit's tables in the model-set study and passes signoff's reference check in every CI run, so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.
