@@ -1252,7 +1252,7 @@ proc bulic::checks::deck {plan electrical corner variant} {
         cell        $cell_name \
         corner      [dict get $corner name] \
         variant     $variant \
-        models      [dict get $corner models] \
+        models      [bulic::models::deck_path [dict get $corner models] [dict get $corner process]] \
         process     [dict get $corner process] \
         temperature [dict get $corner temperature] \
         options     $bulic::decks::options \

@@ -314,7 +314,7 @@ proc bulic::decks::session {cell corner variant netlist title groups} {
         cell        [dict get $cell name] \
         corner      [dict get $corner name] \
         variant     $variant \
-        models      [dict get $corner models] \
+        models      [bulic::models::deck_path [dict get $corner models] [dict get $corner process]] \
         process     [dict get $corner process] \
         temperature [dict get $corner temperature] \
         options     $options \

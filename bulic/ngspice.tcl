@@ -146,17 +146,19 @@ proc bulic::ngspice::included_file {line} {
     return ""
 }
 
-# SHA-256 of every file that the deck's .lib and .include lines reach. The
-# result is kept by the set of files the deck itself names, so the model
-# files are read and hashed once per command, since every deck of a run
-# names the same combined library.
+# SHA-256 of every file that the deck's .lib and .include lines reach, in
+# the order they are reached. A deck names its model section relative to
+# the run folder, where ngspice runs, so such a path is resolved from there
+# and the digest holds no path of the checkout. The result is kept by the
+# set of files the deck itself names, so the model files are read and
+# hashed once per command.
 proc bulic::ngspice::model_digest {deck} {
     variable digests
     set queue {}
     foreach line [split $deck \n] {
         set path [included_file $line]
         if {$path ne ""} {
-            lappend queue [file normalize $path]
+            lappend queue [file normalize [file join [run_folder w0] $path]]
         }
     }
     set named [lsort -unique $queue]
@@ -197,7 +199,7 @@ proc bulic::ngspice::model_digest {deck} {
         }
     }
     set digest {}
-    foreach path [lsort $files] {
+    foreach path $files {
         lappend digest [dict get $sums $path]
     }
     set digests($named) [join $digest " "]

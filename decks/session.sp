@@ -6,7 +6,8 @@
 * Every point from 0 must be begun and ended in the log
 * bulic points {{count}}
 
-.lib "{{models}}" {{process}}
+* Section {{process}} of the kit's combined models, in a file of its own
+.include "{{models}}"
 .temp {{temperature}}
 .option {{options}}
 

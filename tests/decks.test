@@ -221,7 +221,7 @@ set header [dict create \
     slew_lower_threshold_pct_fall 30.0 slew_upper_threshold_pct_fall 70.0 \
     slew_derate_from_library 1.0]
 set hand_corner [dict create name hand kit_corner hand process tt temperature 25 \
-    models hand_models.lib header $header rails {VPWR 1.8 VGND 0}]
+    models [makeFile ".lib tt\n.endl tt\n" decks_models.lib] header $header rails {VPWR 1.8 VGND 0}]
 set hand_cell [dict create name hand_buffer ports {A VPWR VGND X} \
     pg_pins {VPWR {pg_type primary_power voltage_name VPWR}
              VGND {pg_type primary_ground voltage_name VGND}} \

@@ -104,7 +104,7 @@ lassign $submitted first retries
 
 test sessions-1 {two arcs and a pin run in one deck, each group with its own points} -body {
     set deck [dict get $first hand_slow.round1]
-    list [dict keys $first] [regexp -all -line {^\.lib } $deck] \
+    list [dict keys $first] [regexp -all -line {^\.include } $deck] \
         [deck_columns $deck point_load] [regexp -all {bulic point 3 begin} $deck]
 } -result {hand_slow.round1 1 {{1e-15 1e-12} 2e-15} 1}
 
