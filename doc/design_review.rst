@@ -43,7 +43,9 @@ measured diffusion distances in the kit's layouts and ran short ngspice
 sessions on lpflow_isobufsrc_8. Their fixes are covered by the model-set
 study (Kit tables against the combined and micro-binned models), which ran
 every cell at the four kit corners on both netlists and both model sets at
-commit cf51fde. The table gives each finding with its fix and
+commit cf51fde. G1 to G3 come from the review of the generated model
+section, which read the cache code and signoff's planting of faults and
+ran short ngspice sessions. The table gives each finding with its fix and
 the test or run that covers it, or the key that holds it in
 ``signoff/pending`` where that is not built yet.
 
@@ -723,3 +725,32 @@ the test or run that covers it, or the key that holds it in
        in lpflow_isobufsrc_8 against the kit at tt_025C_1v80 (series
        resistance that the extraction leaves out, held as
        plan:netlist:extracted_resistance).
+   * - G1 The checkout's path in the cache key
+     - The same deck in two copies of the project gets two keys when it
+       names the generated section file by its absolute path, so each
+       planted fault of signoff, run in a copy, would simulate the whole
+       CI sample again (about 870 CPU-s each).
+     - high
+     - The deck names the file relative to its run folder, and the model
+       digest resolves such a path from the run folder and lists the files
+       in the order they are reached, not by path. The file's name holds a
+       digest of the kit library's path, which every copy shares.
+     - ``tests/models.test`` models-4.1 (one key in two copies; it fails
+       when the deck names the absolute path) and models-3.3 (a changed
+       kit file changes the key).
+   * - G2 A checkout whose path holds a space
+     - ngspice cuts a quoted path at the space, and so does the digest's
+       include reader.
+     - medium
+     - Falls with G1. The deck's path is relative and holds no space, and
+       the section file names only the kit's files.
+     - ``tests/models.test`` models-4.1 runs a session in a copy whose path
+       holds a space.
+   * - G3 Two builds rewrite one section file
+     - The plain and extracted CI builds run side by side in one checkout,
+       and a session that starts during a rewrite reads a short file.
+     - medium
+     - Each process writes to a name of its own and renames the file into
+       place, so a reader sees a whole file.
+     - ``tests/models.test`` models-3.1 (no temporary file is left) and the
+       two CI builds of every run.

@@ -76,14 +76,16 @@ proc run_lib {project {pdk ""}} {
 # A session that fails as a whole
 # ---------------------------------------------------------------------------
 
-test command-1 {an empty model file fails the run, names the session and leaves no library} -setup {
+# The model section is copied before any session starts, so the run fails
+# on the section that the empty file does not hold
+test command-1 {an empty model file fails the run, names the section and leaves no library} -setup {
     set project [project_copy command_models]
     set stale [stale_library $project]
     set kit [broken_kit command_kit]
 } -body {
     lassign [run_lib $project $kit] exit lines
     list [expr {$exit != 0}] \
-        [llength [lsearch -all -glob $lines "bulic: session lpflow_isobufsrc_1, sizing, *failed: *"]] \
+        [llength [lsearch -all -glob $lines "bulic: *sky130.lib.spice has no section tt"]] \
         [file exists $stale] [glob -nocomplain -directory [file dirname $stale] *]
 } -cleanup {
     file delete -force $project $kit

@@ -17,7 +17,7 @@ Two commands set the bench to work.
 
 The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser and the model files. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
 
-A session loads the model library once and runs several groups of points. The sizing points of every arc and the capacitance of every input pin of a cell share one session, each arc's grid runs with its first midpoints, and each later round of refinement runs the midpoints of every arc of a cell together. `bulic lib` prints a line on stderr as each session starts and ends, and a closing line with the sessions run, the sessions served from the cache and the tables left out.
+A session loads the model library once and runs several groups of points. The model library is one process section of the kit's combined library, which the bench copies once per build into build/models/ with every include made absolute to the kit's files, because ngspice reads all nineteen sections of the kit file when a deck asks for one. A deck names that file relative to its run folder, so its cache key holds no path of the checkout, and the key covers the file and every file it includes. tests/models.test runs the same points with the kit file and with the copy at tt, ss and ff, on extracted netlists and at a 1.2 V input rail, and every printed figure is equal. The sizing points of every arc and the capacitance of every input pin of a cell share one session, each arc's grid runs with its first midpoints, and each later round of refinement runs the midpoints of every arc of a cell together. `bulic lib` prints a line on stderr as each session starts and ends, and a closing line with the sessions run, the sessions served from the cache and the tables left out.
 
 `bulic lib` removes each library that it is asked to build before its first session and writes the new one by rename, so a failed build leaves no library. A session that fails as a whole (models that do not load, a crash, an error line outside the points) ends the command with a non-zero exit and names the session. A point that fails is run once more alone with a tenfold smaller step, and a point that fails again leaves its cell out of the library, named on the terminal. A build in which no cell passes writes no library and exits non-zero.
 

@@ -72,3 +72,14 @@ The per-arc budgets of the BULIC architecture, section 8, were met on every arc 
 ## 7 After the repairs of partial sessions, input checks and whole-table direct runs
 
 `.ci/run` on a clean clone of commit bab4513, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, ran under `taskset -c 0,1` (it printed `workers: 2, cores: 2`) and took 1285 s (21.4 minutes) against the budget of 45 minutes. That covers 786 tests, the CI sample with its two variants built side by side, eight signoff runs that all ended in SIGNOFF PASS (the faults check passed 3 of 3 in 259 s), and `bulic check direct` with 869 figures and none failed. The direct check now judges each energy table at four points, where it judged one point of each arc before. On the CI sample with BULIC_JOBS=2 and an empty cache it took 164.0 CPU-s against 121.8 CPU-s before in one pair of runs, and 132.5 CPU-s against 103.3 CPU-s in a second pair, on a shared 8-core machine (`bin/bulic check direct --set ci` at commit 48d3eca, and on the branch of commit 63c4d21 that made the change).
+
+## 8 One model section a deck
+
+Every deck now loads one process section of the kit's combined model library, copied into a file under build/models/, where it read the whole kit file before. `bin/bulic bench` ran twice in one run on the same 8-core machine, each under `taskset -c 4,5` with BULIC_JOBS=2 into an empty cache, first at commit 678f2af (the kit file) and then at commit 2e1813c (the section file), while a CI run held cores 0 and 1.
+
+| Commit | Sessions | Points | CPU s | Transient s | Ratio |
+|---|---|---|---|---|---|
+| 678f2af, the kit file | 6 | 839 | 102.4 | 69.2 | 1.48 |
+| 2e1813c, the section file | 6 | 839 | 92.7 | 86.6 | 1.07 |
+
+The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare. @CI@
