@@ -97,7 +97,7 @@ proc bulic::models::write {library section} {
         file rename -force -- $temporary $target
     } on error message {
         catch {close $channel}
-        file delete -- $temporary
+        catch {file delete -- $temporary}
         bulic::fail "model section $target not written: $message"
     } finally {
         bulic::signals::finished $temporary

@@ -150,8 +150,9 @@ proc bulic::ngspice::included_file {line} {
 # the order they are reached. A deck names its model section relative to
 # the run folder, where ngspice runs, so such a path is resolved from there
 # and the digest holds no path of the checkout. The result is kept by the
-# set of files the deck itself names, so the model files are read and
-# hashed once per command.
+# files the deck itself names, in its order, so the model files are read
+# and hashed once per command. Kept by their set instead, a deck would get
+# the order of another deck that named the same files first.
 proc bulic::ngspice::model_digest {deck} {
     variable digests
     set queue {}
@@ -161,7 +162,7 @@ proc bulic::ngspice::model_digest {deck} {
             lappend queue [file normalize [file join [run_folder w0] $path]]
         }
     }
-    set named [lsort -unique $queue]
+    set named $queue
     if {[info exists digests($named)]} {
         return $digests($named)
     }

@@ -112,6 +112,21 @@ test models-3.3 {a kit file changed in place changes the key of the same deck} -
     expr {$before ne $after}
 } -result 1
 
+test models-3.4 {a models folder that can't be made fails with one bench error} -setup {
+    set saved_root $bulic::root
+    set saved_written $bulic::models::written
+    set bulic::root [file join $root build tests models-blocked]
+    file delete -force $bulic::root
+    bulic::write [file join $bulic::root build models] "* a file where the folder goes\n"
+} -body {
+    set bulic::models::written [dict create]
+    failure {bulic::models::write $library tt}
+} -cleanup {
+    file delete -force $bulic::root
+    set bulic::root $saved_root
+    set bulic::models::written $saved_written
+} -match glob -result {BULIC {model section */models-blocked/build/models/sky130.lib.spice.*.tt.spice not written: *}}
+
 # ---------------------------------------------------------------------------
 # One key in two copies of the checkout
 # ---------------------------------------------------------------------------
@@ -155,6 +170,54 @@ test models-4.1 {the same deck gets one key in two copies, and runs in a path wi
 } -cleanup {
     file delete -force $copies
 } -result {1 pass}
+
+# Checkouts on either side of the library's path, so a digest that lists
+# its files by path would put the section file first in one and last in
+# the other
+test models-4.2 {one key in checkouts whose paths sort on either side of the library} -setup {
+    set saved_root $bulic::root
+    set saved_written $bulic::models::written
+    set order [file join $root build tests models-order]
+    file delete -force $order
+    file mkdir [file join $order m]
+    set inner [file join $order m inner.spice]
+    set outer [file join $order m outer.lib]
+    bulic::write $inner "* inner\n"
+    bulic::write $outer ".lib tt\n.include inner.spice\n.endl tt\n"
+} -body {
+    set keys {}
+    foreach checkout {a z} {
+        set bulic::root [file join $order $checkout]
+        set bulic::models::written [dict create]
+        bulic::ngspice::forget_models
+        lappend keys [bulic::ngspice::key ".include \"[bulic::models::deck_path $outer tt]\"\n"]
+    }
+    expr {[lindex $keys 0] eq [lindex $keys 1]}
+} -cleanup {
+    set bulic::root $saved_root
+    set bulic::models::written $saved_written
+    bulic::ngspice::forget_models
+    file delete -force $order
+} -result 1
+
+# The digest is kept for the files a deck names. Two decks that name the
+# same files in another order must still each get the key they get alone.
+test models-4.3 {a deck's key does not depend on the decks keyed before it} -setup {
+    set one [makeFile "* one\n" models_one.spice]
+    set two [makeFile "* two\n" models_two.spice]
+    bulic::ngspice::forget_models
+} -body {
+    set forward ".include \"$one\"\n.include \"$two\"\n"
+    set backward ".include \"$two\"\n.include \"$one\"\n"
+    set alone [bulic::ngspice::key $backward]
+    bulic::ngspice::forget_models
+    bulic::ngspice::key $forward
+    expr {[bulic::ngspice::key $backward] eq $alone}
+} -cleanup {
+    bulic::ngspice::forget_models
+    removeFile models_one.spice
+    removeFile models_two.spice
+} -result 1
 
 # ---------------------------------------------------------------------------
 # Identity with the kit file
