@@ -754,3 +754,54 @@ the test or run that covers it, or the key that holds it in
        place, so a reader sees a whole file.
      - ``tests/models.test`` models-3.1 (no temporary file is left) and the
        two CI builds of every run.
+   * - H1 A deck's key taken from another deck's file order
+     - The digest is kept by the set of files a deck names but lists them in
+       the order the deck names them. A deck naming two files got one key
+       alone and another after a deck that named the same files the other
+       way round, which a checkout of 678f2af did not do.
+     - low
+     - The digest is kept by the named files in the deck's own order. The
+       bench's decks name one file, so no key of a build had moved.
+     - ``tests/models.test`` models-4.3, which failed on 331fd6d.
+   * - H2 A saved failed deck does not load its models
+     - A deck copied to build/failed names the section file relative to
+       build/runs/PID/wN. Run there, or from the checkout's root, ngspice
+       stops with "Could not find include file
+       ../../../models/sky130.lib.spice.226abd1b.tt.spice".
+     - low
+     - Not fixed. The deck and log of a failed session can be kept at the
+       depth of a run folder (build/failed/PID/NAME/), so the same relative
+       path leads to build/models.
+     - A run of ngspice on a deck saved in build/failed.
+   * - H3 Tests leave section files in the build folder
+     - models-3.2, models-3.3 and the hand corners of decks.test and
+       direct.test write sections of their scratch libraries into
+       build/models and never remove them, each under a name that changes
+       with the checkout's path. models-5.2 leaves broken.sp and broken.log
+       in build/failed, naming a file that its cleanup removes.
+     - low
+     - Not fixed. Each test can remove the file that
+       ``bulic::models::path`` names for its library and the copies of a
+       failed session, or write under a scratch root as models-4.2 does.
+     - A listing of build/models and build/failed after
+       ``tests/models.test`` and ``tests/decks.test``.
+   * - H4 A models folder that can't be made ends in a Tcl stack
+     - With a file at build/models, ``bin/bulic lib`` passed its folder
+       checks, then ended in a stack from removing the temporary file in
+       the folder that was never made ("error deleting ... not a
+       directory").
+     - medium
+     - A failed removal of the temporary file is ignored, so the command
+       ends with one line naming the section file. The folder checks of
+       ``bulic lib`` do not probe build/models yet, so the line comes at
+       the first deck rather than before it.
+     - ``tests/models.test`` models-3.4, which failed on 331fd6d.
+   * - H5 The two-copy key test holds a digest listed by path
+     - models-4.1 puts both copies in one folder, so the section file sorts
+       on the same side of the kit's files in each. With the digest listed
+       by path, as before the change, it still passed.
+     - low
+     - A test places two checkouts on either side of a scratch library's
+       path and expects one key.
+     - ``tests/models.test`` models-4.2, which fails with the digest listed
+       by path.
