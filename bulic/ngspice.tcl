@@ -553,6 +553,24 @@ proc bulic::ngspice::point {result index} {
 # Each process runs its workers in folders of its own, because two commands
 # started in one checkout (a build and the tests, say) would otherwise write
 # each other's decks and logs.
+# A failed deck is kept for a rerun by hand from anywhere, so the model
+# section it names relative to its run folder is named by its full path
+proc bulic::ngspice::saved_deck {source target} {
+    set channel [open $source r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept [lmap line $lines {
+        set path [included_file $line]
+        if {$path ne "" && [file pathtype $path] eq "relative"} {
+            set line ".include \"[file normalize [file join [run_folder w0] $path]]\""
+        }
+        set line
+    }]
+    set channel [open $target w]
+    puts -nonewline $channel [join $kept \n]
+    close $channel
+}
+
 proc bulic::ngspice::run_folder {args} {
     return [build_dir runs [pid] {*}$args]
 }
@@ -671,7 +689,7 @@ proc bulic::ngspice::collect {pipe} {
         say "end    [label $name]: [summary $result], [format %.1f $cpu] CPU s"
     } else {
         file copy -force $path [build_dir failed $name.log]
-        file copy -force [file join $folder deck.sp] [build_dir failed $name.sp]
+        saved_deck [file join $folder deck.sp] [build_dir failed $name.sp]
         say "failed [label $name]: [lindex [dict get $result errors] 0]"
     }
     incr simulated

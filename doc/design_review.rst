@@ -769,10 +769,11 @@ the test or run that covers it, or the key that holds it in
        stops with "Could not find include file
        ../../../models/sky130.lib.spice.226abd1b.tt.spice".
      - low
-     - Not fixed. The deck and log of a failed session can be kept at the
-       depth of a run folder (build/failed/PID/NAME/), so the same relative
-       path leads to build/models.
-     - A run of ngspice on a deck saved in build/failed.
+     - The copy kept in build/failed names the section file by its full
+       path, so it runs from anywhere. The deck that ran, and its cache
+       key, keep the relative path.
+     - ``tests/models.test`` models-6.1 (a failed deck is kept naming its
+       section by the full path of the written file).
    * - H3 Tests leave section files in the build folder
      - models-3.2, models-3.3 and the hand corners of decks.test and
        direct.test write sections of their scratch libraries into
@@ -780,11 +781,11 @@ the test or run that covers it, or the key that holds it in
        with the checkout's path. models-5.2 leaves broken.sp and broken.log
        in build/failed, naming a file that its cleanup removes.
      - low
-     - Not fixed. Each test can remove the file that
-       ``bulic::models::path`` names for its library and the copies of a
-       failed session, or write under a scratch root as models-4.2 does.
-     - A listing of build/models and build/failed after
-       ``tests/models.test`` and ``tests/decks.test``.
+     - Each test file that makes decks on a library of its own removes
+       the section file that ``bulic::models::path`` names for it, and
+       models-5.2 removes the copies of its failed session.
+     - A listing of build/models after ``make test`` holds only the
+       sections of the kit's library.
    * - H4 A models folder that can't be made ends in a Tcl stack
      - With a file at build/models, ``bin/bulic lib`` passed its folder
        checks, then ended in a stack from removing the temporary file in

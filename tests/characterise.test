@@ -775,4 +775,7 @@ hand_shift_good              input_voltage_range 1.2 V to 2.1 V, functional run 
 hand_shift_good              output_voltage_range 1.2 V to 2.1 V, as the kit cell gives it, no functional run due
 wrote *} -result {4 1 0 2}
 
+# the section file that the decks of this file made under build/models
+file delete -- [bulic::models::path $models tt]
+
 cleanupTests

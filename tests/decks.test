@@ -324,4 +324,7 @@ test decks-rails-2 {LOWLVPWR comes from the shifted corner and sets the input's 
     list [dict get $sources LOWLVPWR] [dict get $sources VPWR] $low $high $held
 } -result {1.2 1.8 0.0 1.2 1.2}
 
+# the section file that the decks of this file made under build/models
+file delete -- [bulic::models::path [dict get $hand_corner models] tt]
+
 cleanupTests

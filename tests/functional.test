@@ -668,4 +668,7 @@ test functional-6.2 {the shipped SPICE fails the low end, X stalled above VGND b
 } -result {{fail 1}}
 
 removeDirectory functional_cells
+# the section file that the decks of this file made under build/models
+file delete -- [bulic::models::path $models tt]
+
 cleanupTests

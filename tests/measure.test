@@ -662,4 +662,7 @@ test measure-held-4 {an input that moves the output at its side state is no held
     bulic::measure::held_level $and_cell $corner A {B 1}
 } -returnCodes error -errorCode BULIC -result {hand_and output X follows A at B 1}
 
+# the section file that the decks of this file made under build/models
+file delete -- [bulic::models::path $models tt]
+
 cleanupTests

@@ -99,6 +99,8 @@ test models-3.1 {the deck path leads from the run folder to the written file} -b
 test models-3.2 {two libraries with a section of one name get two files} -body {
     set other [makeFile ".lib tt\n.param x=1\n.endl tt\n" models_other.lib]
     expr {[bulic::models::write $library tt] ne [bulic::models::write $other tt]}
+} -cleanup {
+    file delete -- [bulic::models::path $other tt]
 } -result 1
 
 test models-3.3 {a kit file changed in place changes the key of the same deck} -body {
@@ -110,6 +112,8 @@ test models-3.3 {a kit file changed in place changes the key of the same deck} -
     bulic::ngspice::forget_models
     set after [bulic::ngspice::key $deck]
     expr {$before ne $after}
+} -cleanup {
+    file delete -- [bulic::models::path $outer tt]
 } -result 1
 
 test models-3.4 {a models folder that can't be made fails with one bench error} -setup {
@@ -326,8 +330,26 @@ test models-5.2 {a section file with one include dropped differs from the kit fi
     }
     expr {[llength $found] > 0}
 } -cleanup {
+    file delete -- [bulic::ngspice::build_dir failed broken.sp] [bulic::ngspice::build_dir failed broken.log] \
+        [bulic::ngspice::build_dir failed kit.sp] [bulic::ngspice::build_dir failed kit.log]
     file delete -force $bulic::ngspice::cache_folder
     set bulic::ngspice::cache_folder $saved
 } -result 1
+
+# A failed deck is kept in build/failed, one folder nearer the checkout than
+# a run folder, so its model section must be named by its full path there
+test models-6.1 {a failed deck is kept naming its model section by its full path} -body {
+    set deck ".include \"[bulic::models::deck_path $library tt]\"\n.bogus 1 2\n.control\necho \"bulic point 0 begin\"\nquit\n.endc\n.end\n"
+    set deck "* models.test saved deck\n* bulic points 1\n$deck"
+    set result [dict get [bulic::ngspice::run_all [dict create models_saved $deck]] models_saved]
+    set channel [open [bulic::ngspice::build_dir failed models_saved.sp] r]
+    set saved [read $channel]
+    close $channel
+    regexp -line {^\.include "([^"]+)"$} $saved -> path
+    list [dict get $result status] [file pathtype $path] \
+        [expr {[file normalize $path] eq [bulic::models::write $library tt]}]
+} -cleanup {
+    file delete -- [bulic::ngspice::build_dir failed models_saved.sp] [bulic::ngspice::build_dir failed models_saved.log]
+} -result {error absolute 1}
 
 cleanupTests

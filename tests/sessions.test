@@ -210,4 +210,7 @@ test sessions-op-1 {an operating point that fails is booked to its own point, al
     lappend found [string match "slew 0.01 ns load 1 fF: *" [lindex [dict get $outcomes hand_chatter.round1] 1 0 1]]
 } -result {{pass pass} {fail fail} pass 1}
 
+# the section file that the decks of this file made under build/models
+file delete -- [bulic::models::path $models tt]
+
 cleanupTests

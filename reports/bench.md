@@ -82,4 +82,4 @@ Every deck now loads one process section of the kit's combined model library, co
 | 678f2af, the kit file | 6 | 839 | 102.4 | 69.2 | 1.48 |
 | 2e1813c, the section file | 6 | 839 | 92.7 | 86.6 | 1.07 |
 
-The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare. @CI@
+The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare.
