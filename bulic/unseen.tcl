@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 
 namespace eval bulic::unseen {
-    # The draw restarts from this seed for every cell, so a cell's points
-    # never depend on what was drawn or run before it.
+    # Every arc draws from this seed mixed with its cell and arc names, so
+    # its points never depend on what was drawn or run before it, and arcs
+    # on one grid get points of their own.
     variable seed 69621
 
     # draws of four points each per arc
@@ -150,7 +151,6 @@ proc bulic::unseen::record {path} {
 # four tables and the points drawn from its cell_rise grid. A cell, arc or
 # table that the library or the record lacks fails the check.
 proc bulic::unseen::plan {library record corner variant cell_name} {
-    variable seed
     variable groups
     set place "[dict get $corner name] $variant"
     if {$cell_name ni [dict get $library cells]} {
@@ -160,7 +160,6 @@ proc bulic::unseen::plan {library record corner variant cell_name} {
         bulic::fail "the $place record has no cell $cell_name"
     }
     set cell [bulic::cells::load $cell_name]
-    expr {srand($seed)}
 
     set arcs {}
     foreach timing [dict get $library facts $cell_name arcs] {
@@ -185,6 +184,7 @@ proc bulic::unseen::plan {library record corner variant cell_name} {
             }
         }
         set tables [dict get $timing tables]
+        expr {srand([Seed $cell_name $arc_name])}
         set points [points $tables $where]
         set grid [dict get $tables cell_rise]
         dict set arcs $arc_name [dict create arc $arc tables $tables points $points \
@@ -216,6 +216,16 @@ proc bulic::unseen::points {tables where} {
         }
     }
     return $points
+}
+
+proc bulic::unseen::Seed {cell_name arc_name} {
+    variable seed
+    set value $seed
+    binary scan "$cell_name $arc_name" cu* codes
+    foreach code $codes {
+        set value [expr {($value * 31 + $code) % 2147483647}]
+    }
+    return $value
 }
 
 # A point in seconds and farads, rounded as grid values are, so that the
@@ -491,8 +501,8 @@ proc bulic::unseen::report_text {figures jobs command commit set_name} {
         lappend lines "[file tail [dict get $job path]] holds the arcs below. Each row gives the\
             written grid (slews by loads) and the table and point with the largest error\
             against its bound."
-        lappend lines "" "| Cell | Arc | Grid | Worst table | Point | Library | Simulated | Error | Bound |"
-        lappend lines "|---|---|---|---|---|---|---|---|---|"
+        lappend lines "" "| Cell | Arc | Grid | Worst table | Point | Library | Simulated | Error | Bound | Share |"
+        lappend lines "|---|---|---|---|---|---|---|---|---|---|"
         set arcs {}
         foreach figure $figures {
             if {[dict get $figure corner] eq $corner && [dict get $figure variant] eq $variant} {
@@ -504,7 +514,7 @@ proc bulic::unseen::report_text {figures jobs command commit set_name} {
             lappend lines "| [join $key { | }] | [dict get $figure index] | [dict get $figure table] |\
                 [Point $figure] | [Picoseconds [dict get $figure library]] |\
                 [Picoseconds [dict get $figure simulated]] | [Picoseconds [dict get $figure error]] |\
-                [Picoseconds [dict get $figure bound]] |"
+                [Picoseconds [dict get $figure bound]] | [format %.2f [Share $figure]] |"
         }
     }
     return "[join $lines \n]\n"

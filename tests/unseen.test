@@ -204,7 +204,13 @@ test unseen-points-2 {a second plan draws the same points, whatever was drawn be
     expr {$first eq $second}
 } -result 1
 
-test unseen-points-3 {the deck runs the drawn point, rounded as grid values are} -body {
+test unseen-points-3 {arcs and cells get seeds of their own, each the same on every call} -body {
+    list [expr {[bulic::unseen::Seed lpflow_isobufsrc_1 A_X] == [bulic::unseen::Seed lpflow_isobufsrc_1 A_X]}] \
+        [expr {[bulic::unseen::Seed lpflow_isobufsrc_1 A_X] != [bulic::unseen::Seed lpflow_isobufsrc_1 SLEEP_X]}] \
+        [expr {[bulic::unseen::Seed lpflow_isobufsrc_1 A_X] != [bulic::unseen::Seed lpflow_isobufsrc_8 A_X]}]
+} -result {1 1 1}
+
+test unseen-points-4 {the deck runs the drawn point, rounded as grid values are} -body {
     set entry [dict get [sample_plan] arcs SLEEP_X]
     set rows {}
     foreach point [dict get $entry points] pair [dict get $entry pairs] {
@@ -216,7 +222,7 @@ test unseen-points-3 {the deck runs the drawn point, rounded as grid values are}
     lsort -unique $rows
 } -result 1
 
-test unseen-points-4 {points that miss a table of their arc fail the plan} -body {
+test unseen-points-5 {points that miss a table of their arc fail the plan} -body {
     set changed $library
     dict set changed facts $cell_name arcs [lmap arc [dict get $changed facts $cell_name arcs] {
         if {[dict get $arc related_pin] eq "A"} {
