@@ -500,7 +500,7 @@ proc bulic::unseen::report_text {figures jobs command commit set_name} {
         lappend lines "" "## [incr section] $corner, $variant netlist" ""
         lappend lines "[file tail [dict get $job path]] holds the arcs below. Each row gives the\
             written grid (slews by loads) and the table and point with the largest error\
-            against its bound."
+            against its bound, and that error as a share of the bound."
         lappend lines "" "| Cell | Arc | Grid | Worst table | Point | Library | Simulated | Error | Bound | Share |"
         lappend lines "|---|---|---|---|---|---|---|---|---|---|"
         set arcs {}
