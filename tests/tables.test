@@ -263,6 +263,84 @@ test tables-4.8 {worst ratio when the second midpoint is worse} -body {
 # Splitting
 # ---------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------
+# Refinement rounds on a synthetic arc
+# ---------------------------------------------------------------------------
+
+# The kit grid of SLEEP to X of lpflow_isobufsrc_8 at tt. Its fall delay
+# crosses zero at the longest slews, where it bends with the load as the
+# output starts to fall before the input has crossed its threshold.
+set kit_slews [lmap value {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5} {
+    bulic::tables::index_value [expr {$value * 1e-9}]}]
+set kit_loads [lmap value {0.0005 0.001536 0.00471858 0.0144955 0.04453 0.136796 0.420237} {
+    bulic::tables::index_value [expr {$value * 1e-12}]}]
+
+proc crossingSurface {group slew load} {
+    if {$group ne "cell_fall"} {
+        return [expr {20e-12 + 1.2e3 * $load + 0.3 * $slew}]
+    }
+    return [expr {10e-12 + 1.2e3 * $load + $slew * (0.5 * (1 - exp(-$load / 30e-15)) - 0.15)}]
+}
+
+# A step of 50 ps at 100 fF that no split can bring within the bound
+proc stepSurface {group slew load} {
+    return [expr {[planeSurface $group $slew $load] + ($load > 100e-15 ? 50e-12 : 0.0)}]
+}
+
+# Runs the arc's rounds as characterise does, each asked point taken from
+# SURFACE, and returns the arc's record and the cell's failures
+proc refine {surface slews loads} {
+    set work [dict create cell [dict create arcs [dict create arc [dict create arc {} \
+        slews $slews loads $loads kit_slews $slews store {} round 0 state grid]]]]
+    while {[set points [bulic::tables::next_points work cell arc]] ne {}} {
+        foreach point $points {
+            foreach group $::groups {
+                dict set work cell arcs arc store $point $group [{*}$surface $group {*}$point]
+            }
+        }
+    }
+    set failures [expr {[dict exists $work cell failures] ? [dict get $work cell failures] : {}}]
+    return [list [dict get $work cell arcs arc] $failures]
+}
+
+# Worst error of the refined tables over the bound, at four fractions of
+# every interval on both axes, none of them a midpoint
+proc worstOffGrid {record surface} {
+    set slews [dict get $record slews]
+    set loads [dict get $record loads]
+    set tables [bulic::tables::table_values $slews $loads [dict get $record store]]
+    set worst 0.0
+    foreach group $::groups {
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                foreach fx {0.13 0.37 0.71 0.93} fy {0.11 0.29 0.62 0.88} {
+                    set slew [expr {[lindex $slews $i] + $fx * ([lindex $slews $i+1] - [lindex $slews $i])}]
+                    set load [expr {[lindex $loads $j] + $fy * ([lindex $loads $j+1] - [lindex $loads $j])}]
+                    set value [{*}$surface $group $slew $load]
+                    set estimate [bulic::tables::interpolate $slews $loads [dict get $tables $group] $slew $load]
+                    set worst [expr {max($worst, abs($estimate - $value) / [bulic::tables::bound $value])}]
+                }
+            }
+        }
+    }
+    return $worst
+}
+
+test tables-10.1 {a fall delay that crosses zero at 1.5 ns is refined until it meets the bound} -body {
+    lassign [refine crossingSurface $kit_slews $kit_loads] record failures
+    set slew [lindex $kit_slews end]
+    list [expr {[crossingSurface cell_fall $slew [lindex $kit_loads 0]] < 0}] \
+        [expr {[crossingSurface cell_fall $slew [lindex $kit_loads end]] > 0}] \
+        [dict get $record state] $failures [expr {[llength [dict get $record loads]] > 7}] \
+        [expr {[worstOffGrid $record crossingSurface] <= 1.0}]
+} -result {1 1 done {} 1 1}
+
+test tables-10.2 {a table that still misses after the last round fails its arc with the error} -body {
+    lassign [refine stepSurface $kit_slews $kit_loads] record failures
+    list [dict get $record state] [llength $failures] \
+        [string match "arc: midpoints still miss by * of the bound after 4 rounds" [lindex $failures 0]]
+} -result {failed 1 1}
+
 test tables-5.1 {split inserts midpoints and keeps the index sorted} -body {
     bulic::tables::split_index {1e-11 2.5e-11 1e-10} {1 0}
 } -result {1e-11 1.75e-11 2.5e-11 6.25e-11 1e-10}
