@@ -23,6 +23,7 @@ proc bulic::report::bench {args} {
     file delete -force $folder
 
     puts [table [bulic::ngspice::usage]]
+    puts [arc_table [bulic::ngspice::usage] $bulic::tables::shares [dict get $options corner]]
     set failed 0
     dict for {name result} $results {
         foreach failure [dict get $result failures] {
@@ -114,6 +115,52 @@ proc bulic::report::table {usage} {
     lappend lines [format "%-44s %6d %9.1f %9.1f %6.2f" total $points $cpu $transient $ratio]
     lappend lines [format "ratio of ngspice CPU to transient analysis: %.2f (bound %.1f, %s)" \
         $ratio $ratio_bound [expr {$ratio <= $ratio_bound ? "met" : "missed"}]]
+    return [join $lines \n]
+}
+
+namespace eval bulic::report {
+    # CPU-minutes of one arc, both edges with grid and refinement, by corner
+    variable arc_budgets {tt_025C_1v80 6.0 ss_100C_1v60 12.0}
+}
+
+# CPU of each arc, each session's CPU shared out by its points, against the
+# arc budget of the corner. The sizing, capacitance and leakage points of a
+# cell are shown as its other points.
+proc bulic::report::arc_table {usage shares corner} {
+    variable arc_budgets
+    set arcs {}
+    foreach run $usage {
+        set name [dict get $run name]
+        if {![dict exists $shares $name]} {
+            bulic::fail "session $name has no points by arc"
+        }
+        set counts [dict get $shares $name]
+        set total [tcl::mathop::+ {*}[dict values $counts]]
+        if {$total != [dict get $run points]} {
+            bulic::fail "session $name ran [dict get $run points] points, and its groups hold $total"
+        }
+        dict for {arc count} $counts {
+            dict update arcs $arc entry {
+                dict incr entry points $count
+                dict set entry cpu [expr {([dict exists $entry cpu] ? [dict get $entry cpu] : 0.0)
+                                          + [dict get $run cpu] * $count / double($total)}]
+            }
+        }
+    }
+    set budget [expr {[dict exists $arc_budgets $corner] ? [dict get $arc_budgets $corner] : ""}]
+    set lines [list [format "%-44s %6s %9s %9s  %s" "arc at $corner" points "CPU s" "CPU min" budget]]
+    foreach arc [lsort [dict keys $arcs]] {
+        set minutes [expr {[dict get $arcs $arc cpu] / 60.0}]
+        if {[lindex $arc 1] eq "other"} {
+            set verdict "not an arc"
+        } elseif {$budget eq ""} {
+            set verdict "none at this corner"
+        } else {
+            set verdict [format "%.0f CPU min, %s" $budget [expr {$minutes <= $budget ? "met" : "missed"}]]
+        }
+        lappend lines [format "%-44s %6d %9.1f %9.2f  %s" $arc [dict get $arcs $arc points] \
+            [dict get $arcs $arc cpu] $minutes $verdict]
+    }
     return [join $lines \n]
 }
 

@@ -11,6 +11,9 @@ namespace eval bulic::tables {
     variable bound_time 2e-12
     variable rounds     4
     variable axis_limit 16
+
+    # points of each arc in each session of this process, for make bench
+    variable shares {}
 }
 
 # ---------------------------------------------------------------------------
@@ -344,12 +347,14 @@ proc bulic::tables::run_sessions {work corner variant sessions} {
 # Runs SESSIONS in one pool and returns tag -> parsed result. A session
 # that fails as a whole ends the command, naming the session.
 proc bulic::tables::submit {work corner variant sessions} {
+    variable shares
     set decks {}
     set labels {}
     dict for {tag session} $sessions {
         set name [dict get $session cell]
         set entry [dict get $work $name]
         set groups [dict get $session groups]
+        dict set shares $tag [arc_shares $name $groups]
         dict set decks $tag [bulic::decks::session [dict get $entry cell] $corner $variant \
             [dict get $entry netlist] [dict get $session title] $groups]
         dict set labels $tag [session_label $name [dict get $session title] $groups $corner $variant]
@@ -362,6 +367,17 @@ proc bulic::tables::submit {work corner variant sessions} {
         }
     }
     return $results
+}
+
+# Points of each arc group of a session, by cell and arc, and of every
+# other group under the cell alone
+proc bulic::tables::arc_shares {name groups} {
+    set counts {}
+    foreach group $groups {
+        set key [expr {[dict get $group kind] eq "arc" ? "$name [arc_name [dict get $group arc]]" : "$name other"}]
+        dict incr counts $key [llength [dict get $group points]]
+    }
+    return $counts
 }
 
 proc bulic::tables::session_label {name title groups corner variant} {

@@ -190,4 +190,45 @@ test report-budget-4 {the budget is met at 70.0 CPU-minutes and missed just past
     list [bulic::report::budget_text ci 2 70.0 600 70.0] [bulic::report::budget_text ci 2 70.06 600 70.0]
 } -result {{set ci, 2 workers: 70.0 CPU-minutes (budget 70, met), 10.0 minutes wall} {set ci, 2 workers: 70.1 CPU-minutes (budget 70, missed), 10.0 minutes wall}}
 
+# ---------------------------------------------------------------------------
+# CPU by arc
+# ---------------------------------------------------------------------------
+
+# Two sessions of one cell: sizing with 10 other points, a grid of 100
+# points of A_X and 300 of SLEEP_X
+set arc_usage [list [session one.sizing 12.0 2.0 10] [session one.grid 400.0 300.0 400]]
+set arc_shares [dict create one.sizing {{one other} 10} one.grid {{one A_X} 100 {one SLEEP_X} 300}]
+
+proc arc_rows {usage shares corner} {
+    lrange [split [bulic::report::arc_table $usage $shares $corner] \n] 1 end
+}
+
+test report-arc-1 {each session's CPU is shared out by its points, arc by arc} -body {
+    arc_rows $arc_usage $arc_shares tt_025C_1v80
+} -result [list \
+    [format "%-44s %6d %9.1f %9.2f  %s" "one A_X" 100 100.0 1.67 "6 CPU min, met"] \
+    [format "%-44s %6d %9.1f %9.2f  %s" "one SLEEP_X" 300 300.0 5.00 "6 CPU min, met"] \
+    [format "%-44s %6d %9.1f %9.2f  %s" "one other" 10 12.0 0.20 "not an arc"]]
+
+test report-arc-2 {an arc just past its budget is missed, just inside it is met} -body {
+    set past [list [session one.grid 481.0 300.0 400]]
+    set inside [list [session one.grid 479.0 300.0 400]]
+    set shares [dict create one.grid {{one A_X} 100 {one SLEEP_X} 300}]
+    list [lindex [split [lindex [arc_rows $past $shares tt_025C_1v80] 1] ,] end] \
+        [lindex [split [lindex [arc_rows $inside $shares tt_025C_1v80] 1] ,] end]
+} -result {{ missed} { met}}
+
+test report-arc-3 {the budget at ss is 12 CPU-minutes, and a corner without one says so} -body {
+    list [string match "*12 CPU min, met" [lindex [arc_rows $arc_usage $arc_shares ss_100C_1v60] 1]] \
+        [string match "*none at this corner" [lindex [arc_rows $arc_usage $arc_shares ff_n40C_1v95] 1]]
+} -result {1 1}
+
+test report-arc-4 {a session without points by arc fails} -body {
+    failure {bulic::report::arc_table $arc_usage [dict remove $arc_shares one.grid] tt_025C_1v80}
+} -result {BULIC {session one.grid has no points by arc}}
+
+test report-arc-5 {a session whose groups hold other than its points fails} -body {
+    failure {bulic::report::arc_table $arc_usage [dict set arc_shares one.grid {{one A_X} 100}] tt_025C_1v80}
+} -result {BULIC {session one.grid ran 400 points, and its groups hold 100}}
+
 cleanupTests
