@@ -147,7 +147,12 @@ the test or run that covers it, or the key that holds it in
        items of signoff arcs in CI. At tt_025C_1v80 on plain netlists
        SLEEP to X of lpflow_isobufsrc_8 grew to 13 slews by 15 loads in two
        rounds, worst midpoint 0.50 of the bound (``make lib`` at commit
-       6822c22). The unseen gate is not built yet, ``plan:check:unseen``.
+       6822c22). tables-10.1 refines a fall delay that crosses zero at
+       1.5 ns on the kit grid of that arc until four off-grid points of
+       every interval meet the bound, and tables-10.2 fails the arc of a
+       step no split can fix. ``bulic check unseen`` gates CI on every
+       library of the CI sample (unseen-stub-2 and 3 take a table just
+       past and just inside the bound).
    * - 8 Time step differs between sessions
      - At tt, slew 10 ps, load 0.5 fF, a 10 ps maximum step moves the fall
        transition from 3.70 ps to 4.19 ps, which would count against the
@@ -158,8 +163,11 @@ the test or run that covers it, or the key that holds it in
        arc's grid, not from the previous point of the row, because an unseen
        point is simulated alone and has no previous point.
      - ``tests/decks.test`` (decks-step-1 to 3: a point's step and stop are
-       equal in a 49-point grid deck and alone). Unseen sessions are not
-       built yet, ``plan:check:unseen``.
+       equal in a 49-point grid deck and alone) and ``tests/unseen.test``
+       unseen-deck-1 (the grid deck and the unseen deck give each of 32
+       points the same step and stop from one sizing) and unseen-deck-2
+       (the unseen sizing runs at the grid corners that characterisation
+       sizes at).
    * - 9 No CI run judges a level shifter with unequal rails
      - At tt LOWLVPWR equals VPWR, so timing A on VPWR passes every check.
        With LOWLVPWR at 1.2 V and a 1.5 ns slew (2.5 ns ramp), A crosses
