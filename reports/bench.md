@@ -83,3 +83,18 @@ Every deck now loads one process section of the kit's combined model library, co
 | 2e1813c, the section file | 6 | 839 | 92.7 | 86.6 | 1.07 |
 
 The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare.
+
+## 9 Cost of each arc with refinement
+
+`make bench` now also gives the CPU of each arc, grid and refinement together, with each session's CPU shared out by the points that the arc holds in it, against the arc budgets of the BULIC architecture, section 8. The sizing, capacitance, leakage and held-input points of a cell are shown apart. The figures below come from `bin/bulic bench` and `bin/bulic bench --corner ss_100C_1v60` at commit 1472633, with BULIC_JOBS=2 into an empty cache on the shared 8-core machine.
+
+| Corner | Arc | Points | CPU s | CPU-minutes | Budget |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | lpflow_isobufsrc_1 A to X | 199 | 21.9 | 0.36 | 6, met |
+| tt_025C_1v80 | lpflow_isobufsrc_1 SLEEP to X | 403 | 42.1 | 0.70 | 6, met |
+| tt_025C_1v80 | lpflow_lsbuf_lh_isowell_4 A to X | 173 | 37.2 | 0.62 | 6, met |
+| ss_100C_1v60 | lpflow_isobufsrc_1 A to X | 289 | 41.1 | 0.68 | 12, met |
+| ss_100C_1v60 | lpflow_isobufsrc_1 SLEEP to X | 613 | 74.4 | 1.24 | 12, met |
+| ss_100C_1v60 | lpflow_lsbuf_lh_isowell_4 A to X | 225 | 76.3 | 1.27 | 12, met |
+
+At tt lpflow_isobufsrc_1 took two rounds of refinement and lpflow_lsbuf_lh_isowell_4 none. At ss both took refinement, lpflow_isobufsrc_1 two rounds (556 points) and lpflow_lsbuf_lh_isowell_4 one (52 points). The ratio of ngspice CPU to transient time was 1.06 at tt and 1.01 at ss in these runs. The indexes that refinement reached on every cell of the default set are given per arc in reports/unseen.md.
