@@ -53,7 +53,7 @@ An input pin that switches without moving the output (A of lpflow_isobufsrc_1 wi
 
 On a level shifter one more point of each arc lies at the largest load, where C V squared dominates the supply energy (design review finding 1). At the drawn points the scalar capacitances are printed as notes with their error and are not judged, because one value cannot follow the pin across slews and loads. The command ends with `bulic check direct: N figures, M failed` and exits 1 when a figure fails or cannot be judged.
 
-`bin/bulic check unseen [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every delay and slew table that the set writes, at 16 points per arc drawn with a fixed seed of the cell and arc. The points lie strictly inside the intervals of the written grid and off their midpoints, four of them in the last interval of both axes. Each arc is sized again at the four corners of its grid, and the points run in sessions of their own with the grid's step rule and retry, so a point gets the step and stop that the grid would give it. A table passes when its worst point lies within 5 % or 2 ps, whichever is larger, of the table's bilinear value. The command ends with `bulic check unseen: N tables, M failed` and exits 1 on any miss and on any input that it cannot read. CI runs it on every library of the CI sample, and reports/unseen.md gives its figures on the default set.
+`bin/bulic check unseen [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every delay and slew table that the set writes, at 16 points per arc drawn with a fixed seed of the cell and arc. The points lie strictly inside the intervals of the written grid and off their midpoints, four of them in the last interval of both axes. Each arc is sized again at the four corners of its grid, and the points run in sessions of their own with the grid's step rule and retry, so a point gets the step and stop that the grid would give it. A table passes when its worst point lies within 5 % or 2 ps, whichever is larger, of the table's bilinear value. The command ends with `bulic check unseen: N tables, M failed` and exits 1 on any miss and on any input that it cannot read. CI runs it on every library of the CI sample, and the report Unseen-point check gives its figures on the default set.
 
 ## 4 Required tools
 

@@ -97,4 +97,4 @@ The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing se
 | ss_100C_1v60 | lpflow_isobufsrc_1 SLEEP to X | 613 | 74.4 | 1.24 | 12, met |
 | ss_100C_1v60 | lpflow_lsbuf_lh_isowell_4 A to X | 225 | 76.3 | 1.27 | 12, met |
 
-At tt lpflow_isobufsrc_1 took two rounds of refinement and lpflow_lsbuf_lh_isowell_4 none. At ss both took refinement, lpflow_isobufsrc_1 two rounds (556 points) and lpflow_lsbuf_lh_isowell_4 one (52 points). The ratio of ngspice CPU to transient time was 1.06 at tt and 1.01 at ss in these runs. The indexes that refinement reached on every cell of the default set are given per arc in reports/unseen.md.
+At tt lpflow_isobufsrc_1 took two rounds of refinement and lpflow_lsbuf_lh_isowell_4 none. At ss both took refinement, lpflow_isobufsrc_1 two rounds (556 points) and lpflow_lsbuf_lh_isowell_4 one (52 points). The ratio of ngspice CPU to transient time was 1.06 at tt and 1.01 at ss in these runs. The indexes that refinement reached on every cell of the default set are given per arc in the report Unseen-point check.
