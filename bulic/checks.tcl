@@ -88,25 +88,9 @@ proc bulic::checks::direct {args} {
             }
         }
     }
-    set groups [bulic::cells::set_chosen [dict get $options set] [dict create \
-        group {} corners [dict get $options corner] variants {} cells [dict get $options cells]]]
-
     # every library of every group must be there before any is read
-    set paths {}
-    dict for {group chosen} $groups {
-        foreach corner_name [dict get $chosen corners] {
-            foreach variant [dict get $chosen variants] {
-                if {[bulic::cells::left_out_reason $chosen $variant $corner_name] ne ""} {
-                    continue
-                }
-                set path [bulic::liberty::path $corner_name $variant]
-                if {![file isfile $path]} {
-                    bulic::fail "library $path does not exist, so $corner_name $variant cannot be checked"
-                }
-                lappend paths $corner_name $variant $path [dict get $chosen cells]
-            }
-        }
-    }
+    set paths [concat {*}[bulic::inputs::built_libraries [dict get $options set] \
+        [dict get $options corner] [dict get $options cells]]]
     set jobs {}
     foreach {corner_name variant path cells} $paths {
         set job [dict create corner [bulic::tables::corner $corner_name $cells] variant $variant \

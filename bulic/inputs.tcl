@@ -193,3 +193,31 @@ proc bulic::inputs::budget {set_name jobs cache} {
     workers $jobs "budget --jobs"
     return [libraries $set_name {group {} corners {} variants {} cells {}} $cache]
 }
+
+# Libraries that set SET_NAME builds, narrowed to CORNERS and CELLS, each
+# {corner variant path cells} with the cells of its group. A library left
+# out by the set is passed over, and one that is not there fails, with the
+# files of WHAT beside it (library, record) checked in that order.
+proc bulic::inputs::built_libraries {set_name corners cells {what library}} {
+    set groups [bulic::cells::set_chosen $set_name [dict create \
+        group {} corners $corners variants {} cells $cells]]
+    set found {}
+    dict for {group chosen} $groups {
+        foreach corner_name [dict get $chosen corners] {
+            foreach variant [dict get $chosen variants] {
+                if {[bulic::cells::left_out_reason $chosen $variant $corner_name] ne ""} {
+                    continue
+                }
+                set path [bulic::liberty::path $corner_name $variant]
+                foreach kind $what {
+                    set file [expr {$kind eq "record" ? [bulic::liberty::record_path $path] : $path}]
+                    if {![file isfile $file]} {
+                        bulic::fail "$kind $file does not exist, so $corner_name $variant cannot be checked"
+                    }
+                }
+                lappend found [list $corner_name $variant $path [dict get $chosen cells]]
+            }
+        }
+    }
+    return $found
+}

@@ -380,6 +380,22 @@ proc bulic::tables::arc_shares {name groups} {
     return $counts
 }
 
+# Figures of the points that passed and reasons of those that failed, of a
+# list of outcomes as run_sessions gives them
+proc bulic::tables::split_outcomes {outcomes} {
+    set figures {}
+    set failed {}
+    foreach outcome $outcomes {
+        lassign $outcome verdict value
+        if {$verdict eq "pass"} {
+            lappend figures $value
+        } else {
+            lappend failed $value
+        }
+    }
+    return [list $figures $failed]
+}
+
 proc bulic::tables::session_label {name title groups corner variant} {
     set arcs {}
     set pins {}
@@ -675,16 +691,7 @@ proc bulic::tables::characterise {cells corner variant} {
                 lappend functional $name $group [lindex $list 0]
                 continue
             }
-            set failed {}
-            set figures {}
-            foreach outcome $list {
-                lassign $outcome verdict value
-                if {$verdict eq "pass"} {
-                    lappend figures $value
-                } else {
-                    lappend failed $value
-                }
-            }
+            lassign [split_outcomes $list] figures failed
             if {[dict get $group kind] eq "leakage"} {
                 if {$failed ne {}} {
                     add_failure work $name "leakage failed: [join $failed {, }]"

@@ -74,25 +74,10 @@ proc bulic::unseen::Command {options} {
 # CELLS, with the plan of every cell judged. Every library and record must
 # be there, and every one is read and planned before anything runs.
 proc bulic::unseen::jobs {set_name corners cells} {
-    set groups [bulic::cells::set_chosen $set_name [dict create \
-        group {} corners $corners variants {} cells $cells]]
     set found {}
-    dict for {group chosen} $groups {
-        foreach corner_name [dict get $chosen corners] {
-            foreach variant [dict get $chosen variants] {
-                if {[bulic::cells::left_out_reason $chosen $variant $corner_name] ne ""} {
-                    continue
-                }
-                set path [bulic::liberty::path $corner_name $variant]
-                set record_path [bulic::liberty::record_path $path]
-                foreach what {library record} file [list $path $record_path] {
-                    if {![file isfile $file]} {
-                        bulic::fail "$what $file does not exist, so $corner_name $variant cannot be checked"
-                    }
-                }
-                lappend found $corner_name $variant $path $record_path [dict get $chosen cells]
-            }
-        }
+    foreach entry [bulic::inputs::built_libraries $set_name $corners $cells {library record}] {
+        lassign $entry corner_name variant path group_cells
+        lappend found $corner_name $variant $path [bulic::liberty::record_path $path] $group_cells
     }
 
     set jobs {}
@@ -271,16 +256,7 @@ proc bulic::unseen::sizings {job} {
     set sizings {}
     dict for {name plan} [dict get $job plans] {
         foreach {arc_name entry} [dict get $plan arcs] list [dict get $outcomes $name.sizing] {
-            set figures {}
-            set failed {}
-            foreach outcome $list {
-                lassign $outcome verdict value
-                if {$verdict eq "pass"} {
-                    lappend figures $value
-                } else {
-                    lappend failed $value
-                }
-            }
+            lassign [bulic::tables::split_outcomes $list] figures failed
             if {$failed ne {}} {
                 dict set sizings $name $arc_name failed "sizing points failed twice: [join $failed {, }]"
                 continue
