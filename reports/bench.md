@@ -82,7 +82,7 @@ Every deck now loads one process section of the kit's combined model library, co
 | 678f2af, the kit file | 6 | 839 | 102.4 | 69.2 | 1.48 |
 | 2e1813c, the section file | 6 | 839 | 92.7 | 86.6 | 1.07 |
 
-The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare.
+The ratio of ngspice CPU to transient time fell from 1.48 to 1.07. The sizing sessions, which run few points, fell most, from 5.6 CPU-s to 2.4 and 3.1. The transient seconds of the second run were 25 % more for the same points, which is the spread of this shared machine between runs (section 2), so the ratio within each run is the figure to compare. `.ci/run` on a clean clone of commit 6adcc9e, with CI=true, BULIC_JOBS=2, an empty HOME and a read-only copy of shared/ beside it, under `taskset -c 0,1`, then took 1183 s, against 1454 s for the same run at commit 678f2af, before the change. Its faults check took 190 s against 319 s.
 
 ## 9 Cost of each arc with refinement
 
