@@ -1,0 +1,17 @@
+# ---------------------------------------------------------------------------
+# path_short_wires.tcl : a path description with a wire missing
+# ---------------------------------------------------------------------------
+
+dict create \
+    input_port  IN \
+    output_port OUT \
+    input_slew  100e-12 \
+    output_load 5e-15 \
+    stages {
+        {instance u1 cell lpflow_lsbuf_lh_isowell_4 from A to X sides {}}
+        {instance u2 cell lpflow_isobufsrc_1        from A to X sides {SLEEP 0}}
+    } \
+    wires {
+        in  {resistance 100 capacitance 2e-15}
+        n1  {resistance 500 capacitance 5e-15}
+    }
