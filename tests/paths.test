@@ -9,7 +9,7 @@ package require bulic
 
 set cases [file join [file dirname [file normalize [info script]]] cases]
 set sample [file join [bulic::root] samples plain bulic_tt_025C_1v80.lib]
-set path_facts [bulic::paths::description]
+set path_facts [bulic::paths::facts]
 
 proc failure {script} {
     if {![catch {uplevel 1 $script} message options]} {
@@ -141,26 +141,26 @@ proc run_figures {} {
 }
 
 test paths-run-1 {arrivals are each pin's crossing less the input port's} -body {
-    set result [bulic::paths::arrivals $layout [run_figures]]
+    set result [bulic::paths::spice_arrivals $layout [run_figures]]
     lmap pin {IN u2/A OUT} {format %.1f [expr {[dict get $result arrivals fall $pin] * 1e12}]}
 } -result {0.0 30.0 90.0}
 
 test paths-run-2 {a figure missing from the run fails} -body {
-    failure {bulic::paths::arrivals $layout [dict remove [run_figures] at_fall_u3_x]}
+    failure {bulic::paths::spice_arrivals $layout [dict remove [run_figures] at_fall_u3_x]}
 } -result {BULIC {figure at_fall_u3_x missing}}
 
 test paths-run-3 {a garbled figure of the run fails} -body {
     set figures [run_figures]
     dict set figures slew_rise_u2_a 5.0e-1l
-    failure {bulic::paths::arrivals $layout $figures}
+    failure {bulic::paths::spice_arrivals $layout $figures}
 } -result {BULIC {figure slew_rise_u2_a is not a number: 5.0e-1l}}
 
 test paths-run-4 {OUT 1 % of its swing short of its rail at the end of a window fails, 0.99 % passes} -body {
     set figures [run_figures]
     dict set figures end_rise_out 1.7822
-    set passed [catch {bulic::paths::arrivals $layout $figures}]
+    set passed [catch {bulic::paths::spice_arrivals $layout $figures}]
     dict set figures end_rise_out 1.782
-    list $passed [failure {bulic::paths::arrivals $layout $figures}]
+    list $passed [failure {bulic::paths::spice_arrivals $layout $figures}]
 } -result {0 {BULIC {OUT is at 1.782 V at the end of the input rise, not settled at 1.8 V}}}
 
 # ---------------------------------------------------------------------------
@@ -168,15 +168,15 @@ test paths-run-4 {OUT 1 % of its swing short of its rail at the end of a window 
 # ---------------------------------------------------------------------------
 
 test paths-description-1 {a description with one wire too few fails} -body {
-    failure {bulic::paths::description [file join $cases path_short_wires.tcl]}
+    failure {bulic::paths::facts [file join $cases path_short_wires.tcl]}
 } -result {BULIC {path description path_short_wires.tcl needs one wire more than its 2 stages}}
 
 test paths-description-2 {a wire whose resistance is no number fails} -body {
-    failure {bulic::paths::description [file join $cases path_garbled_wire.tcl]}
+    failure {bulic::paths::facts [file join $cases path_garbled_wire.tcl]}
 } -result {BULIC {path description path_garbled_wire.tcl: wire out has no positive resistance}}
 
 test paths-description-3 {a side input that blocks the data fails} -body {
-    failure {bulic::paths::stages [bulic::paths::description [file join $cases path_blocked.tcl]]}
+    failure {bulic::paths::stages [bulic::paths::facts [file join $cases path_blocked.tcl]]}
 } -result {BULIC {stage u2: X of lpflow_isobufsrc_1 does not follow A at SLEEP 1}}
 
 test paths-libraries-1 {a corner whose group lacks a cell of the path fails} -body {
