@@ -823,7 +823,7 @@ proc bulic::paths::report_text {path_facts figures command commit set_name} {
         [dict get $path_facts input_port] at its delay threshold, on a ramp of\
         [Picoseconds [dict get $path_facts input_slew]] library slew, into\
         [format %g [expr {[dict get $path_facts output_load] * 1e15}]] fF at\
-        [dict get $path_facts output_port]. The path delay must lie within $bound_pct % of the\
+        [dict get $path_facts output_port]. The path delay must lie within [format %g $bound_pct] % of the\
         ngspice run on both edges. Stage delays, from a cell's input pin to its output pin, are\
         reported and not judged."
     set section 0

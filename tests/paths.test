@@ -183,6 +183,23 @@ test paths-libraries-1 {a corner whose group lacks a cell of the path fails} -bo
     failure {bulic::paths::libraries ci ss_100C_1v60 $path_facts}
 } -result {BULIC {set ci holds no built library with every cell of the path at a kit corner}}
 
+test paths-command-1 {bin/bulic check paths at a corner without the path's cells exits 1, naming the cause} -body {
+    set status [catch {exec [info nameofexecutable] [file join [bulic::root] bin bulic] check paths \
+        --corner ss_100C_1v60 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {bulic: set ci holds no built library with every cell of the path at a kit corner}}
+
+test paths-report-1 {the report gives every stage of both edges and the path row of each library} -body {
+    set figure [bulic::paths::compare $path_facts [arrivals 1.02 0.97] [arrivals]]
+    dict set figure corner tt_025C_1v80
+    dict set figure variant plain
+    dict set figure path build/lib/plain/tt_025C_1v80/bulic_tt_025C_1v80.lib
+    set text [bulic::paths::report_text $path_facts [list $figure] "bin/bulic check paths" abc1234 ci]
+    list [llength [regexp -all -line -inline {^\| (?:rise|fall) \| u[1-4] \|} $text]] \
+        [regexp -all -line -inline {^\| (?:rise|fall) \| path \| OUT \| .*$} $text] \
+        [string match "*worst on the input fall, -3.0 % (PASS)*" $text]
+} -result {8 {{| rise | path | OUT | 715.0 ps | 701.0 ps | +2.0 % | | | |} {| fall | path | OUT | 680.0 ps | 701.0 ps | -3.0 % | | | |}} 1}
+
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------

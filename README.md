@@ -55,6 +55,8 @@ On a level shifter one more point of each arc lies at the largest load, where C 
 
 `bin/bulic check unseen [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every delay and slew table that the set writes, at 16 points per arc drawn with a fixed seed of the cell and arc. The points lie strictly inside the intervals of the written grid and off their midpoints, four of them in the last interval of both axes. Each arc is sized again at the four corners of its grid, and the points run in sessions of their own with the grid's step rule and retry, so a point gets the step and stop that the grid would give it. A table passes when its worst point lies within 5 % or 2 ps, whichever is larger, of the table's bilinear value. The command ends with `bulic check unseen: N tables, M failed` and exits 1 on any miss and on any input that it cannot read. CI runs it on every library of the CI sample, and the report Unseen-point check gives its figures on the default set.
 
+`bin/bulic check paths [--set NAME] [--corner CORNERS] [--report FILE]` times the crossing path of designs/crossing.tcl (IN through lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_1, lpflow_clkbufkapwr_2 and lpflow_inputiso1n_1 to OUT) on every library of the set whose group holds all four cells at a kit corner. OpenSTA times the library with the bench's SPEF, and ngspice runs the same path at transistor level (decks/path.sp) with the cells' netlists of the library's variant, every pg_pin on its own source, one pi section per wire and the input ramp of the arc decks. Arrivals are taken at every pin from the input's crossing of its delay threshold, and every pin must settle within 1 % of its swing before the next edge. The path delay must lie within 10 % of ngspice on both input edges, and each stage's delay is reported with its error but not judged. The command ends with `bulic check paths: N paths, M failed` and exits 1 on a miss or on anything it cannot run. CI runs it on the CI sample, and the report Timed crossing path gives its table.
+
 ## 4 Required tools
 
 The table below lists what the bench and its sign-off need on the machine.
