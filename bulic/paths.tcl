@@ -829,7 +829,8 @@ proc bulic::paths::report_text {path_facts figures command commit set_name} {
     set section 0
     foreach figure $figures {
         lappend lines "" "## [incr section] [dict get $figure corner], [dict get $figure variant] netlist" ""
-        lappend lines "The table below gives [file tail [dict get $figure path]] against ngspice. The path\
+        lappend lines "The table below gives [file tail [dict get $figure path]][bulic::unseen::Built [dict get $figure path]]\
+            against ngspice. The path\
             is worst on the input [dict get $figure worst], [Percent [dict get $figure error]]\
             ([dict get $figure verdict])."
         lappend lines "" "| Edge at IN | Stage | Cell | OpenSTA arrival | ngspice arrival | Error | OpenSTA stage delay | ngspice stage delay | Stage error |"

@@ -193,7 +193,7 @@ test paths-report-1 {the report gives every stage of both edges and the path row
     set figure [bulic::paths::compare $path_facts [arrivals 1.02 0.97] [arrivals]]
     dict set figure corner tt_025C_1v80
     dict set figure variant plain
-    dict set figure path build/lib/plain/tt_025C_1v80/bulic_tt_025C_1v80.lib
+    dict set figure path $sample
     set text [bulic::paths::report_text $path_facts [list $figure] "bin/bulic check paths" abc1234 ci]
     list [llength [regexp -all -line -inline {^\| (?:rise|fall) \| u[1-4] \|} $text]] \
         [regexp -all -line -inline {^\| (?:rise|fall) \| path \| OUT \| .*$} $text] \
