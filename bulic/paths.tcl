@@ -74,6 +74,16 @@ proc bulic::paths::cases {description} {
 proc bulic::paths::sta {corner variant} {
     variable design
     set description [description]
+    set folder [file join [bulic::root] build paths]
+    set spef [bulic::spef::write $description $design [file join $folder $design.spef]]
+    return [timing $description [bulic::liberty::path $corner $variant] $spef \
+        [file join $folder $variant $corner]]
+}
+
+# Arrivals of path DESCRIPTION in LIBRARY with the parasitics of SPEF, from
+# an sta run whose wrapper, log and SDF go to folder RUN
+proc bulic::paths::timing {description library spef run} {
+    variable design
     foreach key {input_slew output_load} {
         if {![dict exists $description $key]} {
             bulic::fail "path description has no $key"
@@ -83,14 +93,12 @@ proc bulic::paths::sta {corner variant} {
             bulic::fail "path description: $key '$value' is not a positive number"
         }
     }
-    set folder [file join [bulic::root] build paths]
-    set spef [bulic::spef::write $description $design [file join $folder $design.spef]]
-
-    set library [bulic::liberty::path $corner $variant]
-    if {![file isfile $library]} {
-        bulic::fail "no library $library, which bin/bulic lib writes for $corner $variant"
+    foreach {kind path} [list library $library SPEF $spef] {
+        if {![file isfile $path]} {
+            bulic::fail "no $kind $path"
+        }
     }
-    set run [file join $folder $variant $corner]
+
     set settings [dict create library $library \
         verilog [file join [bulic::root] designs $design.v] design $design \
         spef $spef sdf [file join $run $design.sdf] \
@@ -101,32 +109,34 @@ proc bulic::paths::sta {corner variant} {
         cases [cases $description]]
     set wrapper [file join $run ${design}_sta.tcl]
     bulic::write $wrapper [join [list \
-        "# Written by bulic::paths::sta for $corner $variant. Do not edit." \
+        "# Written by bulic::paths::timing. Do not edit." \
         [list set bulic_path $settings] \
         [list source [file join [bulic::root] sta $design.tcl]]] \n]\n
 
-    set output [Run $wrapper]
-    bulic::write [file join $run sta.log] $output
+    file delete -- [dict get $settings sdf]
+    set output [Run $wrapper [file join $run sta.log]]
     return [arrivals $output [pins $description]]
 }
 
-# Output of sta on SCRIPT. A missing tool, a failed run and a run past
-# the time limit fail.
-proc bulic::paths::Run {script} {
+# Output of sta on SCRIPT, also written to LOG. A missing tool, a failed
+# run and a run past the time limit fail.
+proc bulic::paths::Run {script log} {
     variable sta_limit
     foreach tool {sta timeout} {
         if {[auto_execok $tool] eq ""} {
             bulic::fail "$tool is not on PATH, so the path cannot be timed"
         }
     }
+    file delete -- $log
     set status [catch {exec timeout $sta_limit sta -no_init -exit $script 2>@1} output options]
+    bulic::write $log $output
     if {$status} {
         set code [lindex [dict get $options -errorcode] end]
         if {[lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS" && $code == 124} {
             bulic::fail "sta on $script ran past $sta_limit s"
         }
         set lines [split [string trimright $output] \n]
-        bulic::fail "sta on $script failed: [join [lrange $lines end-4 end] { / }]"
+        bulic::fail "sta on $script failed, see $log: [join [lrange $lines end-2 end] { / }]"
     }
     return $output
 }
@@ -143,7 +153,7 @@ proc bulic::paths::arrivals {output pins} {
     set section ""
     set found {}
     set annotation ""
-    foreach line [split $output \n] {
+    foreach line [split [string trimright $output] \n] {
         if {[regexp -nocase {warning|error} $line]} {
             bulic::fail "sta reported: [string trim $line]"
         }
