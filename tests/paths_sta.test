@@ -40,7 +40,7 @@ proc write_text {path text} {
 # A map that finds nothing to change fails, so no test runs on the
 # unchanged output.
 proc output {{map {}}} {
-    set text [read_text [file join $::cases paths_sta_good.log]]
+    set text [read_text [file join $::cases paths_sta_good.out]]
     set changed [string map $map $text]
     if {$map ne {} && $changed eq $text} {
         error "map $map changes nothing in the output"

@@ -62,7 +62,7 @@ proc totals {text} {
 # expected text computed from the formula: half of 3.3 fF and of 0.7 fF
 # at each end, the resistance between driver and load
 test spef-1.1 {one stage gives the expected SPEF exactly} -body {
-    string equal [bulic::spef::text $single single] [read_text [file join $cases spef_one_stage.spef]]
+    string equal [bulic::spef::text $single single] [read_text [file join $cases spef_one_stage.txt]]
 } -result 1
 
 test spef-1.2 {wire n2 of the crossing path is one pi section} -body {
