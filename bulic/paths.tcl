@@ -518,7 +518,7 @@ proc bulic::paths::PinCapacitance {library entry edge} {
 # ramp, the stage delays and seven time constants of the slowest stage
 # output, times the estimate gain, and the step is a twentieth of the
 # fastest ramp or stage slew
-proc bulic::paths::timing {path_facts corner library} {
+proc bulic::paths::spice_timing {path_facts corner library} {
     set header [dict get $corner header]
     set derate [dict get $header slew_derate_from_library]
     set slew [dict get $path_facts input_slew]
@@ -558,7 +558,7 @@ proc bulic::paths::spice {path_facts corner_name variant library_path} {
     set corner [bulic::tables::corner $corner_name \
         [lmap stage [dict get $path_facts stages] {dict get $stage cell}]]
     set library [bulic::report::library $library_path]
-    set timing [timing $path_facts $corner $library]
+    set timing [spice_timing $path_facts $corner $library]
     set deck [deck $path_facts $corner $variant $timing]
     set name "path $corner_name $variant"
     set result [dict get [bulic::ngspice::run_all [dict create $name $deck]] $name]

@@ -205,7 +205,7 @@ test paths-report-1 {the report gives every stage of both edges and the path row
 # ---------------------------------------------------------------------------
 
 set library [bulic::report::library $sample]
-set timing [bulic::paths::timing $path_facts $corner $library]
+set timing [bulic::paths::spice_timing $path_facts $corner $library]
 set deck [bulic::paths::deck $path_facts $corner plain $timing]
 
 test paths-deck-1 {the deck holds every cell's netlist once and an instance of each} -body {
