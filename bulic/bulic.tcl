@@ -84,7 +84,7 @@ proc bulic::provenance {} {
     return $provenance
 }
 
-foreach part {kit cells netlist extract decks models ngspice signals measure tables liberty checks unseen report histograms inputs} {
+foreach part {kit cells netlist extract decks models ngspice signals measure tables liberty checks unseen map report histograms inputs} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -96,7 +96,10 @@ the test or run that covers it, or the key that holds it in
      - The design instantiates the shifters and lpflow_clkbufkapwr_2 by name.
        ABC maps the isolation logic with the kit's inv_1 as a second Liberty
        that is only read, and only BULIC cells are counted.
-     - Not built yet, ``plan:check:map``.
+     - ``tests/map.test`` map-isolation-2 and 3 (a library missing
+       lpflow_isobufsrc_1 or lpflow_inputiso1n_1 fails) and map-isolation-1
+       (the CI sample's tt library passes with each placed by ABC), and
+       ``bulic check map`` on every library of the CI sample in CI.
    * - 4 An inverted isolation ``when`` cannot fail leakage at tt
      - lpflow_isobufsrc_1 states span 0.55 pW to 3.99 pW in the kit, under
        the 5 pW floor. With the enable inverted, A to X does not switch,

@@ -55,6 +55,8 @@ On a level shifter one more point of each arc lies at the largest load, where C 
 
 `bin/bulic check unseen [--set NAME] [--corner CORNERS] [--cells CELLS] [--report FILE]` judges every delay and slew table that the set writes, at 16 points per arc drawn with a fixed seed of the cell and arc. The points lie strictly inside the intervals of the written grid and off their midpoints, four of them in the last interval of both axes. Each arc is sized again at the four corners of its grid, and the points run in sessions of their own with the grid's step rule and retry, so a point gets the step and stop that the grid would give it. A table passes when its worst point lies within 5 % or 2 ps, whichever is larger, of the table's bilinear value. The command ends with `bulic check unseen: N tables, M failed` and exits 1 on any miss and on any input that it cannot read. CI runs it on every library of the CI sample, and the report Unseen-point check gives its figures on the default set.
 
+`bin/bulic check map [--set NAME] [--corner CORNERS] [--report FILE]` maps the small design designs/map.v with Yosys onto every library that the set writes (design review finding 3). ABC cannot map onto these cells without an inverter, so Yosys reads the kit's inv_1, cut with the kit library's header from the kit file of the same corner into build/check/map/, as a second Liberty. It is never written into a BULIC library. ABC never places a cell whose function is X = A, so the design instances by name the level shifters and lpflow_clkbufkapwr_2 that the library holds, and ABC maps its isolation logic (X = A & !SLEEP and X = A | !SLEEP_B) when the library holds an isolation cell. A library passes when it holds every cell of its group, every instance is in the mapped netlist, ABC places each of lpflow_isobufsrc_1 and lpflow_inputiso1n_1 that the library holds at least once, nothing but the library's cells and inv_1 is left, and Yosys prints nothing under `-q`. inv_1 is counted apart from the BULIC cells. ABC refuses a Liberty file that holds fewer than three functions, so a library of lpflow_isobufsrc_1 alone cannot be mapped and fails. The command ends with `bulic check map: N libraries, M failed` and exits 1 on a failed library and on a missing yosys or library.
+
 ## 4 Required tools
 
 The table below lists what the bench and its sign-off need on the machine.
@@ -69,7 +71,8 @@ The table below lists what the bench and its sign-off need on the machine.
 | magic | re-extraction of the kit layouts for the extracted netlists |
 | $PDK_ROOT/sky130A | kit Liberty headers, SPICE, CDL and the combined model library |
 | signoff | sign-off of the written libraries |
-| sta, yosys | read by signoff's Liberty check |
+| sta, yosys | read by signoff's Liberty check, and Yosys maps designs/map.v in `bulic check map` |
+| timeout | the time limit of each Yosys run of `bulic check map` |
 
 signoff is the project's sign-off command. `signoff run signoff/bulic.toml` reads the libraries, simulates the cells again and compares them with the kit's tables. Only a run whose last line is SIGNOFF PASS is signed off.
 
@@ -138,7 +141,7 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | bin/bulic | command entry point: lib, corners, configurations, bench, budget, compare, point, check, histograms |
-| bulic/ | the Tcl package: kit, cells, netlist, extract, decks, ngspice, measure, tables, liberty, checks, report, histograms |
+| bulic/ | the Tcl package: kit, cells, netlist, extract, decks, ngspice, measure, tables, liberty, checks, unseen, map, report, histograms |
 | cells/ | one description per cell, and sets.tcl with the groups of the default set and the CI sample |
 | decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, and the direct-run deck |
 | signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |

@@ -1,3 +1,7 @@
 # Designs
 
-The small Verilog designs of the timed path and of the Yosys mapping check will be kept here. They are not built yet and stand in signoff/pending as plan:check:paths and plan:check:map.
+The small designs that the bench's own checks read are kept here.
+
+map.v is mapped by Yosys onto every library written in `bulic check map`. It instances the level shifters and lpflow_clkbufkapwr_2 by name, each under a macro named after the cell in capitals (LPFLOW_CLKBUFKAPWR_2), and holds the isolation logic that ABC maps under the macro ISOLATION. The check defines the macro of every instanced cell that the library holds, and ISOLATION when it holds an isolation cell. A port pair whose cell is left out is wired straight through. Every output drives a port, so no instance is removed as unused.
+
+The timed path is not built yet and stands in signoff/pending as plan:check:paths.
