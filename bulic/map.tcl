@@ -408,7 +408,9 @@ proc bulic::map::report_text {results command commit set_name} {
         (X = A & !SLEEP and X = A | !SLEEP_B) when the library holds an isolation cell. A library\
         passes when it holds every cell of its group, every instance is in the netlist, ABC places\
         each of lpflow_isobufsrc_1 and lpflow_inputiso1n_1 that the library holds at least once, and\
-        Yosys prints nothing under -q. The $inverter cells are counted apart and never as BULIC cells."
+        Yosys prints nothing under -q. The $inverter cells are counted apart and never as BULIC cells.\
+        ABC refuses a Liberty file that holds fewer than three functions, so a library of one\
+        isolation cell alone cannot be mapped and fails."
     lappend lines "" "The table below gives each library with what the design does on it, the BULIC cells\
         of the mapped netlist with their counts, and the verdict."
     lappend lines "" "| Library | Design | Cells used | $inverter | Verdict |" "|---|---|---|---|---|"

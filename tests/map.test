@@ -8,6 +8,7 @@ lappend auto_path [file dirname [file dirname [file normalize [info script]]]]
 package require bulic
 
 set samples [file join [bulic::root] samples plain]
+set work [file join [bulic::root] build check map]
 set prefix [bulic::cells::subckt ""]
 
 proc failure {script} {
@@ -110,7 +111,7 @@ test map-isolation-3 {a library missing lpflow_inputiso1n_1 fails, naming it} -b
 test map-isolation-4 {a library holding no isolation cell instances its shifters and gives ABC nothing} -body {
     set result [bulic::map::run [sample_job tt_025C_1v80_lh $lh_cells] [bulic::map::tools]]
     list [bulic::map::Verdict $result] [dict get $result abc] [dict get $result cells] \
-        [regexp -line {^abc } [read_text [file join [bulic::map::Folder] plain tt_025C_1v80_lh map.ys]]]
+        [regexp -line {^abc } [read_text [file join $::work plain tt_025C_1v80_lh map.ys]]]
 } -result {pass 0 {lpflow_lsbuf_lh_hl_isowell_tap_1 1 lpflow_lsbuf_lh_isowell_4 1} 0}
 
 test map-isolation-5 {ABC refuses a library of one isolation cell, and the library fails} -body {
@@ -145,7 +146,7 @@ test map-plan-3 {the script defines a macro for each instanced cell and runs ABC
 } -result [list "read_verilog -DLPFLOW_LSBUF_LH_ISOWELL_4 -DLPFLOW_CLKBUFKAPWR_2 -DISOLATION\
     \"[file join [bulic::root] designs map.v]\""\
     "abc -liberty \"[file join $samples bulic_tt_025C_1v80.lib]\"\
-    -liberty \"[file join [bulic::map::Folder] kit tt_025C_1v80 ${prefix}inv_1.lib]\""]
+    -liberty \"[file join $::work kit tt_025C_1v80 ${prefix}inv_1.lib]\""]
 
 # ---------------------------------------------------------------------------
 # Kit inverter
@@ -172,14 +173,12 @@ test map-inverter-2 {a kit library without inv_1 fails} -body {
 # Counting
 # ---------------------------------------------------------------------------
 
-set tt_job [sample_job tt_025C_1v80 $kit_cells]
-
 proc counted {pairs} {
     set counts {}
     foreach {name count} $pairs {
         dict set counts $::prefix$name $count
     }
-    bulic::map::judge $::tt_job $counts
+    bulic::map::judge [sample_job tt_025C_1v80 $::kit_cells] $counts
 }
 
 set instances {lpflow_lsbuf_lh_isowell_4 1 lpflow_clkbufkapwr_2 1}
@@ -209,7 +208,7 @@ test map-count-5 {a Yosys gate left in the netlist fails} -body {
     foreach name {lpflow_isobufsrc_1 lpflow_inputiso1n_1 lpflow_lsbuf_lh_isowell_4 lpflow_clkbufkapwr_2} {
         dict set counts $prefix$name 1
     }
-    lindex [bulic::map::judge $tt_job $counts] 2
+    lindex [bulic::map::judge [sample_job tt_025C_1v80 $kit_cells] $counts] 2
 } -result {{the netlist holds $_AND_, which is no cell of the library}}
 
 # ---------------------------------------------------------------------------
@@ -295,8 +294,8 @@ test map-yosys-3 {a garbled netlist from a Yosys that exits 0 fails the library}
     set folder [standin {printf '.model map\n%%garbled\n.end\n' > "$netlist"}]
     with_path $folder:$::env(PATH) {check_tt}
 } -result [list 1 [list \
-    [list plain FAIL [list "[file join [bulic::map::Folder] plain tt_025C_1v80 map.blif] line 2 is not read: %garbled"]] \
-    [list extracted FAIL [list "[file join [bulic::map::Folder] extracted tt_025C_1v80 map.blif] line 2 is not read: %garbled"]]]]
+    [list plain FAIL [list "[file join $::work plain tt_025C_1v80 map.blif] line 2 is not read: %garbled"]] \
+    [list extracted FAIL [list "[file join $::work extracted tt_025C_1v80 map.blif] line 2 is not read: %garbled"]]]]
 
 test map-yosys-4 {a warning fails the library though Yosys exits 0 with a good netlist} -body {
     tt_libraries
@@ -314,7 +313,7 @@ test map-yosys-5 {a Yosys error and a Yosys that stops writing fail the library}
     set silent [standin {exit 0}]
     list $first [with_path $silent:$::env(PATH) {lindex [check_tt] 1 0}]
 } -result [list {plain FAIL {{Yosys exited with status 1: ERROR: ABC script did not complete successfully}}} \
-    [list plain FAIL [list "Yosys wrote no netlist [file join [bulic::map::Folder] plain tt_025C_1v80 map.blif]"]]]
+    [list plain FAIL [list "Yosys wrote no netlist [file join $::work plain tt_025C_1v80 map.blif]"]]]
 
 test map-yosys-6 {Yosys keeps its library cache in the run's own folder, and TMPDIR is left as it was} -body {
     tt_libraries
@@ -322,7 +321,7 @@ test map-yosys-6 {Yosys keeps its library cache in the run's own folder, and TMP
     set ::env(TMPDIR) [file join [temporaryDirectory] map_elsewhere]
     try {
         bulic::map::run [sample_job tt_025C_1v80 $kit_cells] [bulic::map::tools]
-        list [expr {[glob -nocomplain -directory [file join [bulic::map::Folder] plain tt_025C_1v80 tmp] \
+        list [expr {[glob -nocomplain -directory [file join $::work plain tt_025C_1v80 tmp] \
             yosys-liberty-scl-cache*] ne {}}] $::env(TMPDIR)
     } finally {
         unset ::env(TMPDIR)
