@@ -57,7 +57,7 @@ On a level shifter one more point of each arc lies at the largest load, where C 
 
 `bin/bulic check paths [--set NAME] [--corner CORNERS] [--report FILE]` times the crossing path of designs/crossing.tcl (IN through lpflow_lsbuf_lh_isowell_4, lpflow_isobufsrc_1, lpflow_clkbufkapwr_2 and lpflow_inputiso1n_1 to OUT) on every library of the set whose group holds all four cells at a kit corner. OpenSTA times the library with the bench's SPEF, and ngspice runs the same path at transistor level (decks/path.sp) with the cells' netlists of the library's variant, every pg_pin on its own source, one pi section per wire and the input ramp of the arc decks. Arrivals are taken at every pin from the input's crossing of its delay threshold, and every pin must settle within 1 % of its swing before the next edge. The path delay must lie within 10 % of ngspice on both input edges, and each stage's delay is reported with its error but not judged. The command ends with `bulic check paths: N paths, M failed` and exits 1 on a miss or on anything it cannot run. CI runs it on the CI sample, and the report Timed crossing path gives its table.
 
-`bin/bulic check map [--set NAME] [--corner CORNERS] [--report FILE]` maps the small design designs/map.v with Yosys onto every library that the set writes (design review finding 3). ABC cannot map onto these cells without an inverter, so Yosys reads the kit's inv_1, cut with the kit library's header from the kit file of the same corner into build/check/map/, as a second Liberty. It is never written into a BULIC library. ABC never places a cell whose function is X = A, so the design instances by name the level shifters and lpflow_clkbufkapwr_2 that the library holds, and ABC maps its isolation logic (X = A & !SLEEP and X = A | !SLEEP_B) when the library holds an isolation cell. A library passes when it holds every cell of its group, every instance is in the mapped netlist, ABC places each of lpflow_isobufsrc_1 and lpflow_inputiso1n_1 that the library holds at least once, nothing but the library's cells and inv_1 is left, and Yosys prints nothing under `-q`. inv_1 is counted apart from the BULIC cells. ABC refuses a Liberty file that holds fewer than three functions, so a library of lpflow_isobufsrc_1 alone cannot be mapped and fails. The command ends with `bulic check map: N libraries, M failed` and exits 1 on a failed library and on a missing yosys or library.
+`bin/bulic check map [--set NAME] [--corner CORNERS] [--report FILE]` maps the small design designs/map.v with Yosys onto every library that the set writes (design review finding 3). ABC cannot map onto these cells without an inverter, so Yosys reads the kit's inv_1, cut with the kit library's header from the kit file of the same corner into build/check/map/, as a second Liberty. It is never written into a BULIC library. ABC never places a cell whose function is X = A, so the design instances by name the level shifters and lpflow_clkbufkapwr_2 that the library holds, and ABC maps its isolation logic (X = A & !SLEEP and X = A | !SLEEP_B) when the library holds an isolation cell. A library passes when it holds every cell of its group, every instance is in the mapped netlist, ABC places each of lpflow_isobufsrc_1 and lpflow_inputiso1n_1 that the library holds at least once, nothing but the library's cells and inv_1 is left, and Yosys prints nothing under `-q`. inv_1 is counted apart from the BULIC cells. ABC refuses a Liberty file that holds fewer than three functions, so a library of lpflow_isobufsrc_1 alone cannot be mapped and fails. CI therefore maps the libraries of the CI sample at tt_025C_1v80, tt_025C_1v80_lh and tt_025C_1v80_hl, and the hot libraries stand in signoff/pending as plan:check:map_hot. The command ends with `bulic check map: N libraries, M failed` and exits 1 on a failed library and on a missing yosys or library.
 
 ## 4 Required tools
 
