@@ -199,11 +199,17 @@ proc bulic::map::run {job tools} {
     # paths and a modification time in whole seconds, so a library rewritten
     # within a second would be mapped from its old text. Every run therefore
     # gets an empty TMPDIR of its own.
-    set saved [array get ::env TMPDIR]
+    # Started from the bench with no TERM in its environment, as under
+    # env -i in CI, yosys-abc waits for ever on its first command, so the
+    # run names a terminal type.
+    set saved [array get ::env]
     set ::env(TMPDIR) $temporary
+    set ::env(TERM) xterm
     set status [catch {exec [dict get $tools timeout] $limit [dict get $tools yosys] -q \
         -l [file join $folder yosys.log] -s $script 2>@1} output options]
-    unset ::env(TMPDIR)
+    foreach name {TMPDIR TERM} {
+        unset -nocomplain ::env($name)
+    }
     array set ::env $saved
 
     set reasons [lmap name [dict get $job lacking] {string cat "the library lacks $name, which its group holds"}]
