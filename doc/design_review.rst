@@ -99,7 +99,11 @@ the test or run that covers it, or the key that holds it in
      - ``tests/map.test`` map-isolation-2 and 3 (a library missing
        lpflow_isobufsrc_1 or lpflow_inputiso1n_1 fails) and map-isolation-1
        (the CI sample's tt library passes with each placed by ABC), and
-       ``bulic check map`` on every library of the CI sample in CI.
+       ``bulic check map`` in CI on the CI sample's libraries at
+       tt_025C_1v80, tt_025C_1v80_lh and tt_025C_1v80_hl. ABC refuses the
+       hot libraries, which hold lpflow_isobufsrc_1 alone, as a Liberty of
+       fewer than three functions, and they stand in signoff/pending as
+       plan:check:map_hot.
    * - 4 An inverted isolation ``when`` cannot fail leakage at tt
      - lpflow_isobufsrc_1 states span 0.55 pW to 3.99 pW in the kit, under
        the 5 pW floor. With the enable inverted, A to X does not switch,
