@@ -143,14 +143,14 @@ The repository is laid out as below.
 | Path | Contents |
 |---|---|
 | bin/bulic | command entry point: lib, corners, configurations, bench, budget, compare, point, check, histograms |
-| bulic/ | the Tcl package: kit, cells, netlist, extract, decks, ngspice, measure, tables, liberty, checks, unseen, map, report, histograms |
+| bulic/ | the Tcl package: kit, cells, netlist, extract, decks, models, ngspice, signals, measure, tables, liberty, report, histograms, inputs, spef, and the checks direct (checks), unseen, paths and map |
 | cells/ | one description per cell, and sets.tcl with the groups of the default set and the CI sample |
-| decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, and the direct-run deck |
+| decks/ | SPICE deck templates: the session frame, its arc, capacitance and leakage groups, the direct-run deck and the crossing path |
 | signoff/ | one configuration per group, a netlist file per variant, the generated set files in sets/, the locked limits and pending |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | extract/ | the Magic extraction script and its datasheet |
 | studies/ | the model-set study (`tclsh studies/models/run.tcl`) and the lpflow_isobufsrc_8 study (`tclsh studies/isobufsrc_8/probe.tcl`), each with its own decks or netlist edits, feeding no library or gate |
-| sta/, designs/ | OpenSTA scripts and designs of later steps |
+| sta/, designs/ | the OpenSTA script of the crossing path, the path's description and Verilog, and the design that Yosys maps |
 | doc/ | design review |
 | reports/, samples/ | short reports and the committed Liberty samples |
 
