@@ -105,16 +105,7 @@ proc bulic::checks::direct {args} {
     lassign [summary $figures] text failed
     puts $text
     if {[dict get $options report] ne ""} {
-        set command "bin/bulic check direct"
-        if {[dict get $options set] ne "ci"} {
-            append command " --set [dict get $options set]"
-        }
-        foreach key {corner cells} {
-            if {[dict get $options $key] ne ""} {
-                append command " --$key [list [dict get $options $key]]"
-            }
-        }
-        append command " --report [dict get $options report]"
+        set command [bulic::inputs::check_command direct $options {corner cells report}]
         bulic::write [dict get $options report] \
             [report_text $figures $jobs $command [bulic::commit] [dict get $options set]]
     }

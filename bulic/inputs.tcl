@@ -221,3 +221,18 @@ proc bulic::inputs::built_libraries {set_name corners cells {what library}} {
     }
     return $found
 }
+
+# The command line of a check as a report names it: --set unless it is
+# the CI sample, then each option of KEYS that was given, in that order
+proc bulic::inputs::check_command {check options keys} {
+    set command "bin/bulic check $check"
+    if {[dict get $options set] ne "ci"} {
+        append command " --set [dict get $options set]"
+    }
+    foreach key $keys {
+        if {[dict get $options $key] ne ""} {
+            append command " --$key [list [dict get $options $key]]"
+        }
+    }
+    return $command
+}

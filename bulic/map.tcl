@@ -55,16 +55,7 @@ proc bulic::map::check {args} {
 }
 
 proc bulic::map::Command {options} {
-    set command "bin/bulic check map"
-    if {[dict get $options set] ne "ci"} {
-        append command " --set [dict get $options set]"
-    }
-    foreach key {corner report} {
-        if {[dict get $options $key] ne ""} {
-            append command " --$key [list [dict get $options $key]]"
-        }
-    }
-    return $command
+    return [bulic::inputs::check_command map $options {corner report}]
 }
 
 # Yosys and timeout, looked up on PATH at every call. auto_execok is not

@@ -634,8 +634,8 @@ proc bulic::measure::functional_lines {group} {
     return [join $lines \n]
 }
 
-# A figure of a functional point as a number, or an error naming it
-proc bulic::measure::FunctionalFigure {figures name} {
+# A printed figure as a number, or an error naming it
+proc bulic::measure::figure {figures name} {
     if {![dict exists $figures $name]} {
         bulic::fail "figure $name missing"
     }
@@ -657,7 +657,7 @@ proc bulic::measure::functional_point {cell corner group figures} {
     set levels [dict get $group levels]
     set tolerance [dict get $levels tolerance]
     foreach name {functional_start_lowest functional_start_highest} {
-        set value [FunctionalFigure $figures $name]
+        set value [figure $figures $name]
         if {abs($value - [dict get $levels start]) >= $tolerance} {
             bulic::fail [format "%s is %.4g V before %s rises, not within %.4g V of %.4g V" \
                 $to $value $from $tolerance [dict get $levels start]]
@@ -665,12 +665,12 @@ proc bulic::measure::functional_point {cell corner group figures} {
     }
     foreach {stage start until -} [functional_stages $group] {
         set level [dict get $levels $stage]
-        set value [FunctionalFigure $figures functional_$stage]
+        set value [figure $figures functional_$stage]
         if {abs($value - $level) >= $tolerance} {
             bulic::fail [format "%s is %.4g V after %s %ss, not within %.4g V of %.4g V" \
                 $to $value $from $stage $tolerance $level]
         }
-        set settle [FunctionalFigure $figures functional_${stage}_settle]
+        set settle [figure $figures functional_${stage}_settle]
         if {$settle < $start || $settle > $until} {
             bulic::fail [format "figure functional_%s_settle is %.4g s, outside the hold from %.4g s to %.4g s" \
                 $stage $settle $start $until]
@@ -706,7 +706,7 @@ proc bulic::measure::functional_settled {cell corner group sizing figures} {
             bulic::fail [format "the %.4g ns window after %s %ss of an arc point at %s outlasts the run's hold of %.4g ns" \
                 [expr {$window * 1e9}] $from $stage $where [expr {($until - $start) * 1e9}]]
         }
-        set after [expr {[FunctionalFigure $figures functional_${stage}_settle] - $start}]
+        set after [expr {[figure $figures functional_${stage}_settle] - $start}]
         if {$after >= $window} {
             bulic::fail [format "%s comes within %.4g V of %.4g V for good %.4g ns after %s %ss, past the %.4g ns window of an arc point at %s" \
                 $to $tolerance $level [expr {$after * 1e9}] $from $stage [expr {$window * 1e9}] $where]

@@ -582,34 +582,23 @@ proc bulic::paths::spice_arrivals {pins figures} {
     set result [dict create arrivals {} slews {}]
     foreach edge $edges {
         set port [dict get [lindex $pins 0] node]
-        set start [Figure $figures at_${edge}_$port]
+        set start [bulic::measure::figure $figures at_${edge}_$port]
         foreach pin $pins {
             set node [dict get $pin node]
             set low [dict get $pin low]
             set high [dict get $pin high]
             set settled [expr {[pin_edge $pin $edge] eq "rise" ? $high : $low}]
-            set level [Figure $figures end_${edge}_$node]
+            set level [bulic::measure::figure $figures end_${edge}_$node]
             if {abs($level - $settled) >= [bulic::measure::settle_tolerance $low $high]} {
                 bulic::fail "[dict get $pin pin] is at $level V at the end of the input $edge,\
                     not settled at $settled V"
             }
             dict set result arrivals $edge [dict get $pin pin] \
-                [expr {[Figure $figures at_${edge}_$node] - $start}]
-            dict set result slews $edge [dict get $pin pin] [Figure $figures slew_${edge}_$node]
+                [expr {[bulic::measure::figure $figures at_${edge}_$node] - $start}]
+            dict set result slews $edge [dict get $pin pin] [bulic::measure::figure $figures slew_${edge}_$node]
         }
     }
     return $result
-}
-
-proc bulic::paths::Figure {figures name} {
-    if {![dict exists $figures $name]} {
-        bulic::fail "figure $name missing"
-    }
-    set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
-        bulic::fail "figure $name is not a number: $value"
-    }
-    return $value
 }
 
 # ---------------------------------------------------------------------------
@@ -725,13 +714,7 @@ proc bulic::paths::check {args} {
 }
 
 proc bulic::paths::Command {options} {
-    set command "bin/bulic check paths"
-    foreach key {set corner report} {
-        if {[dict get $options $key] ne "" && !($key eq "set" && [dict get $options set] eq "ci")} {
-            append command " --$key [list [dict get $options $key]]"
-        }
-    }
-    return $command
+    return [bulic::inputs::check_command paths $options {corner report}]
 }
 
 # Built libraries of set SET_NAME, narrowed to CORNERS, whose group holds

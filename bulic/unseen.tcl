@@ -54,16 +54,7 @@ proc bulic::unseen::check {args} {
 }
 
 proc bulic::unseen::Command {options} {
-    set command "bin/bulic check unseen"
-    if {[dict get $options set] ne "ci"} {
-        append command " --set [dict get $options set]"
-    }
-    foreach key {corner cells report} {
-        if {[dict get $options $key] ne ""} {
-            append command " --$key [list [dict get $options $key]]"
-        }
-    }
-    return $command
+    return [bulic::inputs::check_command unseen $options {corner cells report}]
 }
 
 # ---------------------------------------------------------------------------
