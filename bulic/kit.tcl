@@ -13,6 +13,7 @@ namespace eval bulic::kit {
             cdl      libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
             mag      libs.ref/sky130_fd_sc_hd/mag
             models   libs.tech/combined/sky130.lib.spice
+            startup  libs.tech/ngspice/spinit
         }
     }
 
@@ -73,7 +74,7 @@ proc bulic::kit::Root {kit} {
 
 proc bulic::kit::path {kit what} {
     set facts [Facts $kit]
-    set kinds {models spice cdl mag}
+    set kinds {models spice cdl mag startup}
     if {$what ni $kinds} {
         bulic::fail "unknown kit file $what (expected one of:\
             [join $kinds {, }])"

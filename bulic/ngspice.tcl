@@ -40,6 +40,9 @@ namespace eval bulic::ngspice {
     # error inside its point. The shell then reports its child's CPU seconds.
     # The line decides how the log reads, so it is part of the cache key.
     variable script {cd "$1" || exit 125; stdbuf -oL ngspice -b deck.sp > ngspice.log 2>&1; code=$?; times > cpu.txt; exit $code}
+
+    # Kit whose ngspice start-up file every run folder holds as .spiceinit
+    variable kit sky130_fd_sc_hd
 }
 
 # ---------------------------------------------------------------------------
@@ -131,7 +134,38 @@ proc bulic::ngspice::key {deck} {
     variable script
     set parser [list [info body [namespace current]::parse] [info body [namespace current]::point_count] \
         $error_pattern $number_pattern $transient_pattern $count_pattern $script]
-    return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]"]
+    return [sha256 "$deck\n[version]\n$parser\n[model_digest $deck]\n[startup]"]
+}
+
+# Text of the kit's ngspice start-up file. It sets the compatibility mode
+# (ngbehavior) that the kit's models are written for, and the mode decides
+# which model bin a device whose width lies on a bin edge takes. ngspice
+# reads .spiceinit from the folder it starts in, and one in HOME only when
+# there is none, so every run folder holds a copy of this text and a user's
+# own start-up file is never read. It is read once per command, as the
+# model files are.
+proc bulic::ngspice::startup {} {
+    variable kit
+    variable startup_text
+    if {![info exists startup_text]} {
+        set path [bulic::kit::path $kit startup]
+        if {[catch {
+            set channel [open $path r]
+            set text [read $channel]
+            close $channel
+        } message]} {
+            bulic::fail "ngspice start-up file $path of kit $kit not read: $message"
+        }
+        set startup_text $text
+    }
+    return $startup_text
+}
+
+# Writes the start-up file into FOLDER, where ngspice will start
+proc bulic::ngspice::write_startup {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel [startup]
+    close $channel
 }
 
 # File named by an .include line or a two-word .lib line. A one-word .lib
@@ -207,10 +241,13 @@ proc bulic::ngspice::model_digest {deck} {
     return $digests($named)
 }
 
-# Drops the model digests, so files changed since are hashed again
+# Drops the model digests and the start-up text, so files changed since
+# are read again
 proc bulic::ngspice::forget_models {} {
     variable digests
+    variable startup_text
     array unset digests
+    unset -nocomplain startup_text
 }
 
 # SHA-256 of a text, from coreutils, which is many times faster than Tcl
@@ -553,8 +590,10 @@ proc bulic::ngspice::point {result index} {
 # Each process runs its workers in folders of its own, because two commands
 # started in one checkout (a build and the tests, say) would otherwise write
 # each other's decks and logs.
-# A failed deck is kept for a rerun by hand from anywhere, so the model
-# section it names relative to its run folder is named by its full path
+# A failed deck is kept for a rerun by hand, so the model section it names
+# relative to its run folder is named by its full path. The folder of failed
+# decks holds the kit's start-up file, so a rerun started there runs in the
+# kit's compatibility mode, as the session did.
 proc bulic::ngspice::saved_deck {source target} {
     set channel [open $source r]
     set lines [split [read $channel] \n]
@@ -615,6 +654,7 @@ proc bulic::ngspice::start {worker} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [dict get $decks $name]
     close $channel
+    write_startup $folder
 
     set ::env(OMP_NUM_THREADS) 1
     variable script
@@ -690,6 +730,7 @@ proc bulic::ngspice::collect {pipe} {
     } else {
         file copy -force $path [build_dir failed $name.log]
         saved_deck [file join $folder deck.sp] [build_dir failed $name.sp]
+        write_startup [build_dir failed]
         say "failed [label $name]: [lindex [dict get $result errors] 0]"
     }
     incr simulated

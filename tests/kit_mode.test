@@ -37,17 +37,12 @@ proc written_leakage {path cell when rail} {
     return [lindex $found 0]
 }
 
-# Power drawn from RAIL and its bias pin BIAS at VOLTS, in W, at the
-# operating point of the plain netlist of CELL with its inputs at LEVELS
-# (pin -> volts), in a folder that holds the kit's start-up file
-proc kit_mode_leakage {cell section temperature rails levels rail bias} {
-    set folder [file join [temporaryDirectory] kit_mode]
-    file delete -force $folder
-    file mkdir $folder
-    file copy -- [kit_startup] [file join $folder .spiceinit]
-    set subckt [bulic::cells::subckt $cell]
-    set ports [bulic::cells::kit_ports $cell]
-    set lines [list "* kit_mode.test: leakage of $cell" \
+# Deck of one operating point of the plain netlist of CELL with its inputs
+# at LEVELS (pin -> volts), which prints as figure power the power drawn
+# from RAIL and its bias pin BIAS, in W. It is written as the bench's pool
+# takes a deck, and ngspice run by hand reads it the same way.
+proc leakage_deck {cell section temperature rails levels rail bias} {
+    set lines [list "* kit_mode.test: leakage of $cell" "* bulic points 1" \
         ".lib \"[bulic::kit::path $::kit models]\" $section" \
         ".temp $temperature" \
         ".option gmin=1e-15" \
@@ -55,16 +50,26 @@ proc kit_mode_leakage {cell section temperature rails levels rail bias} {
     dict for {pin volts} [dict merge $rails $levels] {
         lappend lines "v$pin $pin 0 $volts"
     }
-    lappend lines "xdut $ports $subckt" ".control" "op" \
-        "print -(i(v$rail)+i(v$bias))*[dict get $rails $rail]" ".endc" ".end"
+    lappend lines "xdut [bulic::cells::kit_ports $cell] [bulic::cells::subckt $cell]" \
+        ".control" "op" "echo \"bulic point 0 begin\"" \
+        "let power = -(i(v$rail)+i(v$bias))*[dict get $rails $rail]" "print power" \
+        "echo \"bulic point 0 pass\"" "echo \"bulic point 0 end\"" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Figure power of DECK from ngspice started by hand in a folder that holds
+# the kit's start-up file
+proc kit_mode_power {deck} {
+    set folder [file join [temporaryDirectory] kit_mode]
+    file delete -force $folder
+    file mkdir $folder
+    file copy -- [kit_startup] [file join $folder .spiceinit]
     set channel [open [file join $folder deck.sp] w]
-    puts $channel [join $lines \n]
+    puts -nonewline $channel $deck
     close $channel
     set log [exec /bin/sh -c {cd "$1" && ngspice -b deck.sp 2>&1 </dev/null} sh $folder]
-    set name [string tolower "-(i(v$rail)+i(v$bias))*[dict get $rails $rail]"]
-    if {![regexp -line "^\\s*[regsub -all {[][()*+.\\$^|?{}]} $name {\\&}]\\s*=\\s*(\\S+)\\s*$" $log -> value]
-            || ![string is double -strict $value]} {
-        return -code error "no power of $rail in the ngspice log:\n$log"
+    if {![regexp -line {^power\s*=\s*(\S+)\s*$} $log -> value] || ![string is double -strict $value]} {
+        return -code error "no figure power in the ngspice log:\n$log"
     }
     return $value
 }
@@ -77,14 +82,29 @@ proc leakage_error {library direct} {
 }
 
 # ff_100C_1v95: VPWR and VPB at 1.95 V, VGND and VNB at 0 V, A and SLEEP low
+set ff_deck [leakage_deck lpflow_isobufsrc_1 ff 100 {VPWR 1.95 VPB 1.95 VGND 0 VNB 0} \
+    {A 0 SLEEP 0} VPWR VPB]
+
 test kit-mode-1 {the written leakage of lpflow_isobufsrc_1 at ff_100C_1v95, !A&!SLEEP on VPWR, holds 15 % or 5 pW against ngspice in the kit's mode} -body {
     set library [written_leakage [file join $root samples plain bulic_ff_100C_1v95.lib] \
         lpflow_isobufsrc_1 "!A&!SLEEP" VPWR]
-    set direct [kit_mode_leakage lpflow_isobufsrc_1 ff 100 \
-        {VPWR 1.95 VPB 1.95 VGND 0 VNB 0} {A 0 SLEEP 0} VPWR VPB]
+    set direct [kit_mode_power $::ff_deck]
     leakage_error $library $direct
 } -cleanup {
     file delete -force [file join [temporaryDirectory] kit_mode]
 } -match glob -result {pass *}
+
+# The bench's pool on the same deck, with its cache entry removed, against
+# the run by hand: the two differ by 28 % when the pool runs ngspice in
+# another mode
+test kit-mode-2 {the bench's pool gives the figure of ngspice in the kit's mode} -body {
+    file delete [bulic::ngspice::cache_path [bulic::ngspice::key $ff_deck]]
+    set result [dict get [bulic::ngspice::run_all [dict create kit_mode $ff_deck]] kit_mode]
+    set pool [dict get [lindex [bulic::ngspice::point $result 0] 1] power]
+    set direct [kit_mode_power $ff_deck]
+    expr {abs($pool - $direct) <= 1e-6 * abs($direct)}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] kit_mode]
+} -result 1
 
 cleanupTests

@@ -546,6 +546,99 @@ proc outside_error_run {name deck} {
         [expr {[bulic::ngspice::cache_read [bulic::ngspice::key $deck] 1] eq {}}]]
 }
 
+# ---------------------------------------------------------------------------
+# The kit's start-up file
+# ---------------------------------------------------------------------------
+
+# Compatibility mode that the kit's start-up file sets, read from it here
+proc kit_behavior {} {
+    set path [bulic::kit::path sky130_fd_sc_hd startup]
+    if {![regexp -line {^\s*set\s+ngbehavior\s*=\s*(\S+)\s*$} [read_text $path] -> mode]} {
+        return -code error "$path sets no ngbehavior"
+    }
+    return $mode
+}
+
+# Deck of one point whose figure same is 1 when the session runs in MODE
+proc behavior_deck {title mode} {
+    return [log_text \
+        "* $title" \
+        "* bulic points 1" \
+        "r1 a 0 1k" \
+        "v1 a 0 1" \
+        ".control" \
+        "op" \
+        "echo \"bulic point 0 begin\"" \
+        "strcmp differs \"\$ngbehavior\" $mode" \
+        "let same = 0" \
+        "if \$differs = 0" \
+        "let same = 1" \
+        "end" \
+        "print same" \
+        "echo \"bulic point 0 pass\"" \
+        "echo \"bulic point 0 end\"" \
+        "quit" \
+        ".endc" \
+        ".end" ""]
+}
+
+proc behavior_run {title mode} {
+    set deck [behavior_deck $title $mode]
+    file delete [bulic::ngspice::cache_path [bulic::ngspice::key $deck]]
+    set result [dict get [bulic::ngspice::run_all [dict create behavior $deck]] behavior]
+    return [dict get [point_of $result 0] figures]
+}
+
+# A start-up file in HOME that sets another mode must not be read, and the
+# same deck asking for that other mode must give 0, so the figure is not 1
+# whatever the mode
+test ngspice-startup-1 {every session runs in the compatibility mode of the kit's start-up file, whatever HOME holds} -setup {
+    set saved_home $::env(HOME)
+    set ::env(HOME) [makeDirectory ngspice_home]
+    makeFile "set ngbehavior=ps\n" .spiceinit $::env(HOME)
+} -body {
+    list [kit_behavior] [behavior_run "ngspice.test kit mode" [kit_behavior]] \
+        [behavior_run "ngspice.test home mode" ps]
+} -cleanup {
+    set ::env(HOME) $saved_home
+    removeDirectory ngspice_home
+} -result {hsa {same 1.000000e+00} {same 0.000000e+00}}
+
+test ngspice-startup-2 {the key changes when the kit's start-up file changes} -setup {
+    bulic::ngspice::forget_models
+    set deck [probe_deck "ngspice.test start-up key"]
+    set before [bulic::ngspice::key $deck]
+} -body {
+    set bulic::ngspice::startup_text "[bulic::ngspice::startup]* nokit\n"
+    list [expr {[bulic::ngspice::key $deck] ne $before}] \
+        [expr {[string first $bulic::ngspice::startup_text [read_text [bulic::kit::path sky130_fd_sc_hd startup]]] < 0}]
+} -cleanup {
+    bulic::ngspice::forget_models
+} -result {1 1}
+
+test ngspice-startup-3 {a kit without its start-up file fails the key, naming the file} -setup {
+    bulic::ngspice::forget_models
+    set saved_root $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory ngspice_nokit]
+} -body {
+    failure {bulic::ngspice::key [probe_deck "ngspice.test no start-up file"]}
+} -cleanup {
+    set ::env(PDK_ROOT) $saved_root
+    removeDirectory ngspice_nokit
+    bulic::ngspice::forget_models
+} -match glob -result {BULIC {kit sky130_fd_sc_hd has no startup at */ngspice_nokit/sky130A/libs.tech/ngspice/spinit}}
+
+test ngspice-startup-4 {the folder of failed decks holds the kit's start-up file} -setup {
+    file delete [bulic::ngspice::build_dir failed .spiceinit]
+} -body {
+    set deck [string map {".control" ".bogus 1 2\n.control"} [probe_deck "ngspice.test failed start-up"]]
+    lindex [outside_error_run ngspice_test_failed_startup $deck] 0
+    expr {[read_text [bulic::ngspice::build_dir failed .spiceinit]]
+          eq [read_text [bulic::kit::path sky130_fd_sc_hd startup]]}
+} -cleanup {
+    file delete {*}[failed_copies ngspice_test_failed_startup]
+} -result 1
+
 test ngspice-outside-1 {an unknown dot command gives an error run and a saved copy} -body {
     set deck [string map {".control" ".bogus 1 2\n.control"} [probe_deck "ngspice.test unknown dot command"]]
     outside_error_run ngspice_test_dot_command $deck

@@ -273,14 +273,16 @@ test study-5.8 {a point printed twice fails} -body {
 # Second simulation
 # ---------------------------------------------------------------------------
 
-# The study's deck at the first kit point of A to X against the committed
+# The study's deck at the first kit point of A to X, run in the kit's
+# compatibility mode as the study's runner runs it, against the committed
 # plain sample at tt, which the bench's own sessions made with another step
 # rule. Rise and fall differ by 40 %, so a swapped edge fails as well.
 test study-6.1 {study figures at one point equal the bench's library} -body {
     lassign [bulic::study::session lpflow_isobufsrc_1 tt_025C_1v80 plain combined {{0 0}}] deck plan
     set folder [file join $root build tests study]
     bulic::write [file join $folder deck.sp] $deck
-    catch {exec ngspice -b [file join $folder deck.sp] << {} 2>@1} text
+    bulic::ngspice::write_startup $folder
+    catch {exec /bin/sh -c {cd "$1" && ngspice -b deck.sp 2>&1 </dev/null} sh $folder} text
     set figures [lindex [bulic::study::parse $text lpflow_isobufsrc_1 tt_025C_1v80 $plan] 0]
     set library [bulic::report::library [file join $root samples plain bulic_tt_025C_1v80.lib]]
     set result {}

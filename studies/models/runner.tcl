@@ -74,6 +74,7 @@ proc bulic::study::run_decks {decks jobs} {
             set queue [lassign $queue name]
             set folder [file join $work runs $name]
             bulic::write [file join $folder deck.sp] [dict get $decks $name]
+            bulic::ngspice::write_startup $folder
             Start $name [file normalize $folder]
         }
         if {![dict size $running]} {
