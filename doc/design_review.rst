@@ -821,3 +821,9 @@ the test or run that covers it, or the key that holds it in
        path and expects one key.
      - ``tests/models.test`` models-4.2, which fails with the digest listed
        by path.
+   * - J1 ngspice ran outside the kit's compatibility mode
+     - At ff_100C_1v95 a 1.0 um PMOS took another model bin, and written
+       leakage was 27.7 % high.
+     - high
+     - Every run folder holds the kit's start-up file.
+     - ``tests/kit_mode.test``, ``tests/ngspice.test`` ngspice-startup-1.

@@ -15,7 +15,7 @@ Two commands set the bench to work.
 
 `bin/bulic compare OLD.lib NEW.lib [--cell CELL]` compares two libraries that the bench wrote, table by table, over the grid points that both tables hold. It prints the median relative change and the change of largest magnitude (in ps, fF, fJ or pW, with its slew and load, or with its slew alone for a table of one index such as an input pin's internal_power), and a table that only one library holds is printed as a row marked only in OLD or only in NEW instead of failing the command.
 
-The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, and results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser and the model files. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
+The number of ngspice workers is `nproc`, or BULIC_JOBS (decimal digits) when it is set. Each worker runs one single-threaded ngspice in its own folder under build/runs/, which holds a copy of the kit's ngspice start-up file (libs.tech/ngspice/spinit) as .spiceinit, so that every run of the characterisation and of the checks is in the kit's compatibility mode (ngbehavior=hsa), which picks the model bin of a device whose width lies on a bin edge, and no start-up file in HOME is read. Results are cached under build/cache/ by the SHA-256 of the deck text, the ngspice version line, the parser, the model files and the start-up file. A cache entry holds its key and the SHA-256 of its result, and an entry that does not match is removed, named and simulated again.
 
 A session loads the model library once and runs several groups of points. The model library is one process section of the kit's combined library, which the bench copies once per build into build/models/ with every include made absolute to the kit's files, because ngspice reads all nineteen sections of the kit file when a deck asks for one. A deck names that file relative to its run folder, so its cache key holds no path of the checkout, and the key covers the file and every file it includes. tests/models.test runs the same points with the kit file and with the copy at tt, ss and ff, on extracted netlists and at a 1.2 V input rail, and every printed figure is equal. The sizing points of every arc and the capacitance of every input pin of a cell share one session, each arc's grid runs with its first midpoints, and each later round of refinement runs the midpoints of every arc of a cell together. `bulic lib` prints a line on stderr as each session starts and ends, and a closing line with the sessions run, the sessions served from the cache and the tables left out.
 

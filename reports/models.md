@@ -6,7 +6,7 @@ The kit's corner tables of the six cells are compared here with ngspice on two m
 
 ## 1 Run
 
-The figures below come from `tclsh studies/models/run.tcl` at commit cf51fde, with ngspice-45. It ran 101 sessions with 6 at a time, each ngspice on one thread, and gave 29792 table points in 3112 ngspice CPU-seconds and 628 s of wall time. Every session runs one cell on one netlist and one model set at one corner, and holds every arc of the cell at every point of the kit's grid of that corner, so every timing table of the kit (cell_rise, cell_fall, rise_transition and fall_transition of each arc) is compared at all of its points.
+The figures below come from `tclsh studies/models/run.tcl` at commit a0ce832, with ngspice-45. It ran 101 sessions with 3 at a time, each ngspice on one thread, and gave 29792 table points in 2868 ngspice CPU-seconds and 987 s of wall time. Every session runs one cell on one netlist and one model set at one corner, and holds every arc of the cell at every point of the kit's grid of that corner, so every timing table of the kit (cell_rise, cell_fall, rise_transition and fall_transition of each arc) is compared at all of its points.
 
 Each point drives the input through one rise and one fall, a ramp whose slew between the kit's slew thresholds is the kit's index value, with the other inputs at the arc's side state and the output loaded by the kit's index load. The window of each output edge is sized from the kit's own delay and slew at the point, and an output that has not settled to within 1 % of its rail before the next edge or the stop fails the run. Delay and slew are measured at the kit header's thresholds, the input on its own rail and the output on its related power rail, and the slew is divided by the header's derate. The netlists are the bench's own: the kit CDL converted for ngspice (plain), and Magic's extraction with coupling capacitance (extracted), extracted afresh by the run.
 
@@ -18,34 +18,34 @@ The table below gives, for the plain netlists, the median ratio of each cell at 
 
 | Cell | Models | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | combined | 1.088 (9.4 %) | 1.252 (20.1 %) | 1.000 (10.9 %) | 0.984 (10.8 %) |
+| lpflow_isobufsrc_1 | combined | 1.088 (9.4 %) | 1.251 (20.0 %) | 1.001 (10.5 %) | 0.986 (10.8 %) |
 | lpflow_isobufsrc_1 | micro-binned | 1.187 (15.7 %) | 1.156 (13.5 %) | 1.186 (16.0 %) | 1.176 (15.3 %) |
-| lpflow_isobufsrc_8 | combined | 1.396 (29.3 %) | 1.510 (33.8 %) | 1.299 (24.8 %) | 1.250 (21.1 %) |
+| lpflow_isobufsrc_8 | combined | 1.396 (29.3 %) | 1.510 (33.8 %) | 1.313 (25.8 %) | 1.261 (21.6 %) |
 | lpflow_isobufsrc_8 | micro-binned | 1.501 (33.4 %) | 1.400 (28.9 %) | 1.538 (35.8 %) | 1.550 (35.5 %) |
-| lpflow_inputiso1n_1 | combined | 1.141 (12.4 %) | 1.317 (24.1 %) | 1.033 (10.5 %) | 1.011 (10.4 %) |
+| lpflow_inputiso1n_1 | combined | 1.141 (12.4 %) | 1.316 (24.0 %) | 1.037 (10.7 %) | 1.012 (10.1 %) |
 | lpflow_inputiso1n_1 | micro-binned | 1.243 (19.6 %) | 1.209 (17.3 %) | 1.243 (19.5 %) | 1.229 (18.8 %) |
-| lpflow_lsbuf_lh_isowell_4 | combined | 1.244 (19.6 %) | 1.459 (31.5 %) | 1.095 (8.7 %) | 1.042 (7.7 %) |
+| lpflow_lsbuf_lh_isowell_4 | combined | 1.244 (19.6 %) | 1.458 (31.4 %) | 1.100 (9.1 %) | 1.055 (6.6 %) |
 | lpflow_lsbuf_lh_isowell_4 | micro-binned | 1.381 (27.6 %) | 1.299 (23.0 %) | 1.408 (29.0 %) | 1.409 (29.0 %) |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | combined | 1.051 (11.3 %) | 1.240 (19.4 %) | 1.000 (9.4 %) | 0.987 (11.7 %) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | combined | 1.051 (11.3 %) | 1.240 (19.4 %) | 1.000 (9.4 %) | 0.988 (11.9 %) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | micro-binned | 1.178 (15.1 %) | 1.135 (12.2 %) | 1.177 (15.1 %) | 1.188 (17.4 %) |
-| lpflow_clkbufkapwr_2 | combined | 1.199 (16.6 %) | 1.328 (24.7 %) | 1.074 (8.0 %) | 1.047 (7.7 %) |
+| lpflow_clkbufkapwr_2 | combined | 1.199 (16.6 %) | 1.325 (24.5 %) | 1.081 (8.8 %) | 1.049 (6.4 %) |
 | lpflow_clkbufkapwr_2 | micro-binned | 1.266 (21.0 %) | 1.227 (18.5 %) | 1.300 (23.1 %) | 1.286 (22.2 %) |
 
 The table below gives the same for the extracted netlists, whose bound in signoff's reference check is 10.0 % at the median.
 
 | Cell | Models | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | combined | 0.931 (7.7 %) | 1.058 (5.8 %) | 0.840 (19.4 %) | 0.848 (18.5 %) |
+| lpflow_isobufsrc_1 | combined | 0.931 (7.7 %) | 1.057 (5.7 %) | 0.842 (19.1 %) | 0.848 (18.3 %) |
 | lpflow_isobufsrc_1 | micro-binned | 0.990 (6.4 %) | 0.977 (8.6 %) | 0.999 (4.7 %) | 1.023 (4.4 %) |
-| lpflow_isobufsrc_8 | combined | 1.140 (12.5 %) | 1.313 (24.0 %) | 1.105 (12.5 %) | 1.094 (12.2 %) |
+| lpflow_isobufsrc_8 | combined | 1.140 (12.5 %) | 1.313 (24.0 %) | 1.109 (13.2 %) | 1.102 (12.9 %) |
 | lpflow_isobufsrc_8 | micro-binned | 1.227 (18.5 %) | 1.153 (15.2 %) | 1.312 (24.2 %) | 1.340 (25.5 %) |
-| lpflow_inputiso1n_1 | combined | 0.893 (12.0 %) | 1.086 (8.9 %) | 0.804 (24.4 %) | 0.814 (22.9 %) |
+| lpflow_inputiso1n_1 | combined | 0.893 (12.0 %) | 1.086 (9.0 %) | 0.804 (24.3 %) | 0.815 (22.6 %) |
 | lpflow_inputiso1n_1 | micro-binned | 0.973 (5.7 %) | 0.957 (10.7 %) | 0.988 (3.2 %) | 1.021 (2.6 %) |
-| lpflow_lsbuf_lh_isowell_4 | combined | 1.022 (4.5 %) | 1.193 (16.3 %) | 0.890 (13.1 %) | 0.861 (16.4 %) |
+| lpflow_lsbuf_lh_isowell_4 | combined | 1.022 (4.5 %) | 1.190 (16.0 %) | 0.908 (12.1 %) | 0.871 (15.8 %) |
 | lpflow_lsbuf_lh_isowell_4 | micro-binned | 1.115 (11.2 %) | 1.072 (8.1 %) | 1.155 (13.7 %) | 1.164 (14.4 %) |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | combined | 0.933 (7.7 %) | 1.107 (10.9 %) | 0.843 (18.7 %) | 0.830 (21.6 %) |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | combined | 0.933 (7.7 %) | 1.106 (10.9 %) | 0.843 (18.6 %) | 0.832 (21.5 %) |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | micro-binned | 1.019 (3.5 %) | 0.968 (7.8 %) | 1.050 (5.6 %) | 1.073 (7.7 %) |
-| lpflow_clkbufkapwr_2 | combined | 1.003 (2.8 %) | 1.128 (11.4 %) | 0.895 (11.7 %) | 0.887 (13.0 %) |
+| lpflow_clkbufkapwr_2 | combined | 1.003 (2.8 %) | 1.126 (11.3 %) | 0.899 (11.2 %) | 0.902 (11.4 %) |
 | lpflow_clkbufkapwr_2 | micro-binned | 1.079 (7.5 %) | 1.045 (5.0 %) | 1.102 (9.5 %) | 1.109 (10.4 %) |
 
 ## 3 Shift of each corner from tt
@@ -54,29 +54,29 @@ The shift of a corner is the cell's median ratio there over its median ratio at 
 
 | Cell | Netlist | Models | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|
-| lpflow_isobufsrc_1 | plain | combined | 1.151 | 0.920 | 0.905 |
+| lpflow_isobufsrc_1 | plain | combined | 1.150 | 0.920 | 0.906 |
 | lpflow_isobufsrc_1 | plain | micro-binned | 0.974 | 0.999 | 0.991 |
-| lpflow_isobufsrc_1 | extracted | combined | 1.137 | 0.903 | 0.911 |
+| lpflow_isobufsrc_1 | extracted | combined | 1.136 | 0.904 | 0.911 |
 | lpflow_isobufsrc_1 | extracted | micro-binned | 0.986 | 1.009 | 1.032 |
-| lpflow_isobufsrc_8 | plain | combined | 1.082 | 0.931 | 0.895 |
+| lpflow_isobufsrc_8 | plain | combined | 1.081 | 0.940 | 0.903 |
 | lpflow_isobufsrc_8 | plain | micro-binned | 0.933 | 1.025 | 1.033 |
-| lpflow_isobufsrc_8 | extracted | combined | 1.152 | 0.970 | 0.960 |
+| lpflow_isobufsrc_8 | extracted | combined | 1.152 | 0.973 | 0.967 |
 | lpflow_isobufsrc_8 | extracted | micro-binned | 0.939 | 1.069 | 1.092 |
-| lpflow_inputiso1n_1 | plain | combined | 1.154 | 0.905 | 0.886 |
+| lpflow_inputiso1n_1 | plain | combined | 1.154 | 0.909 | 0.887 |
 | lpflow_inputiso1n_1 | plain | micro-binned | 0.972 | 1.000 | 0.989 |
-| lpflow_inputiso1n_1 | extracted | combined | 1.216 | 0.900 | 0.911 |
+| lpflow_inputiso1n_1 | extracted | combined | 1.216 | 0.900 | 0.913 |
 | lpflow_inputiso1n_1 | extracted | micro-binned | 0.983 | 1.015 | 1.049 |
-| lpflow_lsbuf_lh_isowell_4 | plain | combined | 1.173 | 0.880 | 0.838 |
+| lpflow_lsbuf_lh_isowell_4 | plain | combined | 1.172 | 0.884 | 0.848 |
 | lpflow_lsbuf_lh_isowell_4 | plain | micro-binned | 0.941 | 1.019 | 1.020 |
-| lpflow_lsbuf_lh_isowell_4 | extracted | combined | 1.166 | 0.871 | 0.842 |
+| lpflow_lsbuf_lh_isowell_4 | extracted | combined | 1.163 | 0.888 | 0.852 |
 | lpflow_lsbuf_lh_isowell_4 | extracted | micro-binned | 0.962 | 1.036 | 1.044 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | plain | combined | 1.181 | 0.952 | 0.940 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | plain | combined | 1.180 | 0.952 | 0.941 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | plain | micro-binned | 0.964 | 1.000 | 1.009 |
-| lpflow_lsbuf_lh_hl_isowell_tap_1 | extracted | combined | 1.186 | 0.903 | 0.889 |
+| lpflow_lsbuf_lh_hl_isowell_tap_1 | extracted | combined | 1.185 | 0.903 | 0.892 |
 | lpflow_lsbuf_lh_hl_isowell_tap_1 | extracted | micro-binned | 0.950 | 1.030 | 1.054 |
-| lpflow_clkbufkapwr_2 | plain | combined | 1.107 | 0.895 | 0.873 |
+| lpflow_clkbufkapwr_2 | plain | combined | 1.105 | 0.901 | 0.875 |
 | lpflow_clkbufkapwr_2 | plain | micro-binned | 0.970 | 1.027 | 1.016 |
-| lpflow_clkbufkapwr_2 | extracted | combined | 1.124 | 0.892 | 0.884 |
+| lpflow_clkbufkapwr_2 | extracted | combined | 1.122 | 0.896 | 0.899 |
 | lpflow_clkbufkapwr_2 | extracted | micro-binned | 0.969 | 1.021 | 1.028 |
 
 ## 4 Reasons for the extracted libraries that are left out
@@ -85,24 +85,24 @@ The table below applies one rule to each cell of each extracted library that the
 
 | Corner | Cell | Error | Error at tt | Shift, combined | Shift, micro-binned | tt ratio moved | Reason |
 |---|---|---|---|---|---|---|---|
-| ss_100C_1v60 | lpflow_isobufsrc_1 | 5.8 % | 7.7 % | 1.137 | 0.986 | 0.918 | holds |
+| ss_100C_1v60 | lpflow_isobufsrc_1 | 5.7 % | 7.7 % | 1.136 | 0.986 | 0.918 | holds |
 | ss_100C_1v60 | lpflow_isobufsrc_8 | 24.0 % | 12.5 % | 1.152 | 0.939 | 1.070 | unexplained, misses at tt |
-| ss_100C_1v60 | lpflow_inputiso1n_1 | 8.9 % | 12.0 % | 1.216 | 0.983 | 0.878 | holds |
-| ss_100C_1v60 | lpflow_lsbuf_lh_isowell_4 | 16.3 % | 4.5 % | 1.166 | 0.962 | 0.983 | model set |
-| ss_100C_1v60 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 10.9 % | 7.7 % | 1.186 | 0.950 | 0.887 | unexplained, outside the micro-binned band |
-| ss_100C_1v60 | lpflow_clkbufkapwr_2 | 11.4 % | 2.8 % | 1.124 | 0.969 | 0.972 | model set |
-| ff_n40C_1v95 | lpflow_isobufsrc_1 | 19.4 % | 7.7 % | 0.903 | 1.009 | 0.939 | model set |
-| ff_n40C_1v95 | lpflow_isobufsrc_8 | 12.5 % | 12.5 % | 0.970 | 1.069 | 1.219 | unexplained, misses at tt |
-| ff_n40C_1v95 | lpflow_inputiso1n_1 | 24.4 % | 12.0 % | 0.900 | 1.015 | 0.906 | unexplained, misses at tt |
-| ff_n40C_1v95 | lpflow_lsbuf_lh_isowell_4 | 13.1 % | 4.5 % | 0.871 | 1.036 | 1.059 | model set |
-| ff_n40C_1v95 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 18.7 % | 7.7 % | 0.903 | 1.030 | 0.962 | model set |
-| ff_n40C_1v95 | lpflow_clkbufkapwr_2 | 11.7 % | 2.8 % | 0.892 | 1.021 | 1.025 | model set |
-| ff_100C_1v95 | lpflow_isobufsrc_1 | 18.5 % | 7.7 % | 0.911 | 1.032 | 0.961 | model set |
-| ff_100C_1v95 | lpflow_isobufsrc_8 | 12.2 % | 12.5 % | 0.960 | 1.092 | 1.244 | unexplained, misses at tt |
-| ff_100C_1v95 | lpflow_inputiso1n_1 | 22.9 % | 12.0 % | 0.911 | 1.049 | 0.937 | unexplained, misses at tt |
-| ff_100C_1v95 | lpflow_lsbuf_lh_isowell_4 | 16.4 % | 4.5 % | 0.842 | 1.044 | 1.067 | model set |
-| ff_100C_1v95 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 21.6 % | 7.7 % | 0.889 | 1.054 | 0.983 | model set |
-| ff_100C_1v95 | lpflow_clkbufkapwr_2 | 13.0 % | 2.8 % | 0.884 | 1.028 | 1.032 | model set |
+| ss_100C_1v60 | lpflow_inputiso1n_1 | 9.0 % | 12.0 % | 1.216 | 0.983 | 0.878 | holds |
+| ss_100C_1v60 | lpflow_lsbuf_lh_isowell_4 | 16.0 % | 4.5 % | 1.163 | 0.962 | 0.983 | model set |
+| ss_100C_1v60 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 10.9 % | 7.7 % | 1.185 | 0.950 | 0.887 | unexplained, outside the micro-binned band |
+| ss_100C_1v60 | lpflow_clkbufkapwr_2 | 11.3 % | 2.8 % | 1.122 | 0.969 | 0.972 | model set |
+| ff_n40C_1v95 | lpflow_isobufsrc_1 | 19.1 % | 7.7 % | 0.904 | 1.009 | 0.939 | model set |
+| ff_n40C_1v95 | lpflow_isobufsrc_8 | 13.2 % | 12.5 % | 0.973 | 1.069 | 1.219 | unexplained, misses at tt |
+| ff_n40C_1v95 | lpflow_inputiso1n_1 | 24.3 % | 12.0 % | 0.900 | 1.015 | 0.906 | unexplained, misses at tt |
+| ff_n40C_1v95 | lpflow_lsbuf_lh_isowell_4 | 12.1 % | 4.5 % | 0.888 | 1.036 | 1.059 | model set |
+| ff_n40C_1v95 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 18.6 % | 7.7 % | 0.903 | 1.030 | 0.962 | model set |
+| ff_n40C_1v95 | lpflow_clkbufkapwr_2 | 11.2 % | 2.8 % | 0.896 | 1.021 | 1.025 | model set |
+| ff_100C_1v95 | lpflow_isobufsrc_1 | 18.3 % | 7.7 % | 0.911 | 1.032 | 0.961 | model set |
+| ff_100C_1v95 | lpflow_isobufsrc_8 | 12.9 % | 12.5 % | 0.967 | 1.092 | 1.244 | unexplained, misses at tt |
+| ff_100C_1v95 | lpflow_inputiso1n_1 | 22.6 % | 12.0 % | 0.913 | 1.049 | 0.937 | unexplained, misses at tt |
+| ff_100C_1v95 | lpflow_lsbuf_lh_isowell_4 | 15.8 % | 4.5 % | 0.852 | 1.044 | 1.067 | model set |
+| ff_100C_1v95 | lpflow_lsbuf_lh_hl_isowell_tap_1 | 21.5 % | 7.7 % | 0.892 | 1.054 | 0.983 | model set |
+| ff_100C_1v95 | lpflow_clkbufkapwr_2 | 11.4 % | 2.8 % | 0.899 | 1.028 | 1.032 | model set |
 
 ## 5 Stress terms of the plain netlists
 
