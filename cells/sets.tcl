@@ -10,8 +10,8 @@
 # that every landing characterises afresh and hands to signoff, one line a
 # group. left_out names a library that is not built, because its model
 # misses an accuracy bound, with the measured figure from signoff's
-# reference check on the libraries of make lib at commit 6822c22, which a
-# rebuild at commit 2216342 gave again. signoff/pending gives each cell.
+# reference check on the libraries of make lib at commit a0ce832, built in
+# a scratch copy with nothing left out. signoff/pending gives each cell.
 dict create \
     default {
         kit {
@@ -21,8 +21,8 @@ dict create \
                       lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1
                       lpflow_clkbufkapwr_2}
             left_out {
-                {extracted ss_100C_1v60 "its delays and slews lie 12.93 % from the kit's tables at the median, over the 10 % bound"}
-                {extracted ff_n40C_1v95 "its delays and slews lie 14.29 % from the kit's tables at the median, over the 10 % bound"}
+                {extracted ss_100C_1v60 "its delays and slews lie 12.90 % from the kit's tables at the median, over the 10 % bound"}
+                {extracted ff_n40C_1v95 "its delays and slews lie 14.99 % from the kit's tables at the median, over the 10 % bound"}
                 {extracted ff_100C_1v95 "its delays and slews lie 15.87 % from the kit's tables at the median, over the 10 % bound"}
             }
         }
@@ -40,7 +40,7 @@ dict create \
     ci {
         kit {corners tt_025C_1v80                    variants {plain extracted} cells {lpflow_isobufsrc_1 lpflow_lsbuf_lh_isowell_4 lpflow_inputiso1n_1 lpflow_clkbufkapwr_2}}
         hot {corners {ss_100C_1v60 ff_100C_1v95}     variants {plain extracted} cells {lpflow_isobufsrc_1}
-             left_out {{extracted ff_100C_1v95 "lpflow_isobufsrc_1 lies 19.5 % from the kit's tables at the median, over the 10 % bound"}}}
+             left_out {{extracted ff_100C_1v95 "lpflow_isobufsrc_1 lies 19.1 % from the kit's tables at the median, over the 10 % bound"}}}
         lh  {corners tt_025C_1v80_lh                 variants {plain extracted} cells {lpflow_lsbuf_lh_isowell_4 lpflow_lsbuf_lh_hl_isowell_tap_1}}
         hl  {corners tt_025C_1v80_hl                 variants {plain extracted} cells {lpflow_lsbuf_lh_hl_isowell_tap_1}}
     }

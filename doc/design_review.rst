@@ -721,7 +721,7 @@ the test or run that covers it, or the key that holds it in
        at a hot corner.
      - medium
      - Falls with F1. The CI sample keeps extracted lpflow_isobufsrc_1 at
-       ss_100C_1v60 in its hot group. The study gives it 5.8 % there.
+       ss_100C_1v60 in its hot group. The study gives it 5.7 % there.
      - The extracted run of signoff/bulic-hot.toml and ``bulic check
        direct`` on the hot group in CI.
    * - F3 The model-set reason taken from two cells for all

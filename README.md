@@ -200,17 +200,17 @@ The budgets are those of the BULIC architecture, section 8, and `make bench` mea
 
 ## 10 Comparison with the kit
 
-signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `make lib` at commit 6822c22, every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner (451 arc items in each variant of the kit group), except the two capacitance items of the shifted LH corner. signoff takes pin capacitance as the charge of the full swing over the swing, which parts from the report's threshold window by a factor of 1.36 to 1.39 with A on a 1.2 V rail (`make signoff SET=ci` at commit 94a2b13), so signoff/bulic-lh.toml now sets signoff's `differs` for capacitance with that reason, and `bulic check direct` judges the written ranges at that corner.
+signoff's reference check gives the median error of the bench's delays and slews against the kit's tables at each kit corner. The table below comes from `bin/bulic lib --set default` at commit a0ce832, in a scratch copy with nothing left out, so every cell of the default set at every kit corner in both variants, judged by `signoff run` with `--only liberty,logic,arcs,reference` on each configuration. Liberty, logic and arcs passed for every cell and corner in both variants (451 arc items of the kit group, 24 of the LH group and 13 of the HL group). signoff takes pin capacitance as the charge of the full swing over the swing, which parts from the report's threshold window by a factor of 1.36 to 1.39 with A on a 1.2 V rail (`make signoff SET=ci` at commit 94a2b13), so signoff/bulic-lh.toml now sets signoff's `differs` for capacitance with that reason, and `bulic check direct` judges the written ranges at that corner.
 
 | Corner | Plain (bound 25 %) | Extracted (bound 10 %) |
 |---|---|---|
 | tt_025C_1v80 | 15.72 % | 8.39 % |
-| ss_100C_1v60 | 23.63 % | 12.93 %, left out |
-| ff_n40C_1v95 | 12.35 % | 14.29 %, left out |
-| ff_100C_1v95 | 12.89 % | 15.87 %, left out |
+| ss_100C_1v60 | 23.57 % | 12.90 %, left out |
+| ff_n40C_1v95 | 12.36 % | 14.99 %, left out |
+| ff_100C_1v95 | 12.76 % | 15.87 %, left out |
 
-The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. A rebuild of those libraries at commit 2216342, in a scratch copy with nothing left out, gave the same medians in signoff's reference check. reports/histograms.md holds the error histograms per arc class of the run at commit 6822c22, with the three left-out corners included as they were measured.
+The three extracted corners that miss are left out of the written libraries and stand in signoff/pending with their figures per cell. reports/histograms.md holds the error histograms per arc class of the same run, with the three left-out corners included as they were measured.
 
 The kit's ss and ff tables move with the corner as the older micro-binned models (libs.tech/ngspice/sky130.lib.spice) do, and not as the combined ones that the bench and signoff use. Kit tables against the combined and micro-binned models, section 3, gives the shift of each cell's median from tt on both model sets, and its section 4 gives each missing cell's reason by one rule. A cell carries the model set as its reason only when it holds 10 % at tt and its tt ratio, moved by the micro-binned shift of the same cell, stays within 10 %. Every other cell stands in signoff/pending as unexplained, with its error. lpflow_isobufsrc_8 and lpflow_inputiso1n_1 already miss 10 % at tt on extracted netlists, although the tt library as a whole holds. The offset of lpflow_isobufsrc_8 is the series resistance of its layout, which the extracted netlists leave out (lpflow_isobufsrc_8 against the kit at tt_025C_1v80, section 5).
 
-The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60, which lies 5.8 % from the kit's tables in the model-set study and passes signoff's reference check in every CI run, so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.
+The CI sample keeps the extracted lpflow_isobufsrc_1 at ss_100C_1v60, which lies 5.7 % from the kit's tables in the model-set study and passes signoff's reference check in every CI run, so the direct-run and leakage gates judge an extracted library at a hot corner. At ff_100C_1v95, whose extracted library is left out, they judge the plain netlist only.
