@@ -191,7 +191,8 @@ the test or run that covers it, or the key that holds it in
        ``tests/shifted.test`` (lpflow_lsbuf_lh_isowell_4 at LOWLVPWR 1.2 V),
        ``tests/corners.test``, and both shifted corners in both variants in
        the CI sample, each judged by its own signoff configuration. The
-       timed path is not built yet, ``plan:check:unequal_rails``.
+       timed path with unequal rails is not built yet,
+       ``plan:check:unequal_rails``.
    * - 10 Cell centres split both axes and drop enable arcs at the cap
      - A centre that misses, with neither axis missing alone, split both
        axes. lpflow_isobufsrc_8 SLEEP to X at tt grew from 7 by 7 to 11 by

@@ -29,7 +29,7 @@ Leakage is the operating-point current of each supply source times its voltage, 
 
 An input that switches while the output holds its level (A of lpflow_isobufsrc_1 with SLEEP high, SLEEP with A low) still draws energy from the supplies. Every such input and state of the other inputs, found from the output's function, is run at each kit slew of the input's arc with the smallest load, through the same rising and falling windows and step rule as the arc, and the output must stay within 10 % of its swing of its level throughout (an input's edge couples a glitch of up to 63 mV into X of lpflow_isobufsrc_1 at tt, in the grid session at commit c6479c9) and within 1 % at the end of each window. Internal energy is the total less leakage, since no load is charged. Liberty gets one internal_power group under the input pin per state and power pin, with `when` and related_pg_pin, and rise_power and fall_power over input_transition_time alone.
 
-Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt, in a sweep of the capacitance deck at commit ad28089), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
+Input capacitance is measured as in section 2.6 of the report, the charge into the pin between the slew thresholds over the voltage between them. The scalar rise_capacitance and fall_capacitance are taken at the middle slew of the kit grid with the smallest load, and capacitance is their mean. The pin's charge moves with slew and, through the output, with load (A of lpflow_isobufsrc_1 gives 0.95 fF at 10 ps and 1.23 fF at 1.5 ns at tt on the plain netlist, in a sweep of the capacitance deck at commit ad28089), so every kit slew is also run at the smallest and largest load, and the least and greatest values are written as rise_capacitance_range and fall_capacitance_range.
 
 `bin/bulic lib` writes beside each library a record (bulic_CORNER.record) with every grid point's delay, slew and energy parts and the leakage and capacitances of each cell. `bin/bulic point [--corner C] [--variant V] [--out FILE]` prints from it the tables of section 5.1 of the report (delay, output slope, input capacitance, internal energy per supply and leakage per state and supply) for each cell at the middle point of its kit grid.
 
@@ -91,7 +91,7 @@ The six cells below are characterised at the kit corners tt_025C_1v80, ss_100C_1
 | lpflow_inputiso1n_1 | X = A \| !SLEEP_B | isolation, clamp 1, enable SLEEP_B | VPWR, VGND, VPB, VNB |
 | lpflow_clkbufkapwr_2 | X = A | always on, backup_power KAPWR | KAPWR, VPWR, VGND, VPB, VNB |
 
-In lpflow_clkbufkapwr_2 every PMOS source is KAPWR and VPWR reaches no device, so A and X name KAPWR as related_power_pin and the switching energy of an output rise is booked on KAPWR. The cell carries `always_on : true` and KAPWR is written as a backup_power pg_pin.
+In lpflow_clkbufkapwr_2 every PMOS source is KAPWR and VPWR reaches no device, so A and X name KAPWR as related_power_pin and the switching energy of an output rise is booked on KAPWR. The cell carries `always_on : true` and KAPWR is written as a backup_power pg_pin. VPB, the n-well of its PMOS, must stay at KAPWR's level while VPWR is off. With VPB taken down with VPWR, X fails, so power_down_function and always_on hold only under that condition.
 
 A set in cells/sets.tcl is a dict of groups, and each group is judged by one signoff configuration, because signoff takes every cell of a configuration at every corner of it. The table below gives the groups.
 
@@ -102,7 +102,7 @@ A set in cells/sets.tcl is a dict of groups, and each group is judged by one sig
 | lh | signoff/bulic-lh.toml | tt_025C_1v80_lh | lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1 |
 | hl | signoff/bulic-hl.toml | tt_025C_1v80_hl | lpflow_lsbuf_lh_hl_isowell_tap_1 |
 
-A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_1v80_lh the input rail of each shifter (LOWLVPWR or VPWRIN) sits at the lower end of its kit cell's input_voltage_range. At tt_025C_1v80_hl VPWR and its bias pin VPB sit at the lower end of output_voltage_range, and VPWRIN keeps the header's value. A rail that two cells of one corner would set to different values fails the corner. The library of a shifted corner takes its voltage_map from these rails and has operating_conditions of its own, named as the corner, at VPWR's voltage. No kit table has split rails, so these corners carry `unlike_kit` in signoff.
+A shifted corner is tt_025C_1v80 with the rails that its cells move. At tt_025C_1v80_lh the input rail of each shifter (LOWLVPWR or VPWRIN) sits at the lower end of its kit cell's input_voltage_range. At tt_025C_1v80_hl VPWR and its bias pin VPB sit at the lower end of output_voltage_range, and VPWRIN keeps the header's value. A rail that two cells of one corner would set to different values fails the corner. The library of a shifted corner takes its voltage_map from these rails and has operating_conditions of its own, named as the corner, at VPWR's voltage. No kit table has split rails, so these corners carry `unlike_kit` in signoff. A shifted corner's library holds the same cell names as tt_025C_1v80, and OpenSTA takes a cell from the last library read that holds it, so a design whose shifters sit at a shifted corner's rails reads that library last.
 
 `bin/bulic corners --set NAME` writes signoff/sets/NAME-GROUP-VARIANT.toml for every group and variant of the set, with its [[corner]] entries read from the kit headers and its [library] cells, and for the ci set the [[rebuilt]] entries of the committed samples. Each configuration includes the locked limits, signoff/netlist-VARIANT.toml and the set file that `-D set=NAME` and `-D variant=VARIANT` choose (ci and plain by default).
 
