@@ -38,6 +38,19 @@ proc bulic::write {path text} {
     bulic::signals::finished $path.tmp
 }
 
+# Text of the file at PATH, or a bench error naming it as WHAT
+proc bulic::read {path what} {
+    if {[catch {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+    } message]} {
+        catch {close $channel}
+        bulic::fail "$what $path not read: $message"
+    }
+    return $text
+}
+
 # Short hash of the work tree's HEAD, which generated reports name
 proc bulic::commit {} {
     if {[catch {exec git -C [bulic::root] rev-parse --short HEAD} hash]} {

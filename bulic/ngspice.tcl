@@ -149,14 +149,7 @@ proc bulic::ngspice::startup {} {
     variable startup_text
     if {![info exists startup_text]} {
         set path [bulic::kit::path $kit startup]
-        if {[catch {
-            set channel [open $path r]
-            set text [read $channel]
-            close $channel
-        } message]} {
-            bulic::fail "ngspice start-up file $path of kit $kit not read: $message"
-        }
-        set startup_text $text
+        set startup_text [bulic::read $path "ngspice start-up file"]
     }
     return $startup_text
 }
@@ -271,13 +264,7 @@ proc bulic::ngspice::cache_read {key count} {
     if {![file exists $path]} {
         return {}
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        bulic::fail "cache entry $path can't be read: $message"
-    }
+    set text [bulic::read $path "cache entry"]
     set reason [cache_damage $key $text $count]
     if {$reason eq ""} {
         return [dict get $text result]

@@ -26,13 +26,7 @@ proc bulic::paths::description {{path ""}} {
     if {$path eq ""} {
         set path [file join [bulic::root] designs $design.tcl]
     }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        bulic::fail "path description $path not read: $message"
-    }
+    set text [bulic::read $path "path description"]
     set child [interp create -safe]
     set status [catch {interp eval $child $text} description]
     interp delete $child

@@ -167,6 +167,15 @@ test report-write-2 {a file that cannot be written fails and leaves nothing} -se
     removeFile report_plain_file
 } -match glob -result {{BULIC {*out.md not written: *}} 0}
 
+test report-read-1 {a file is read whole, and one that is missing fails naming what it is} -setup {
+    set present [makeFile "line one\nline two" report_read_present]
+} -body {
+    list [bulic::read $present "test file"] \
+        [failure {bulic::read [file join [temporaryDirectory] report_read_missing] "test file"}]
+} -cleanup {
+    removeFile report_read_present
+} -match glob -result [list "line one\nline two\n" {BULIC {test file */report_read_missing not read: *}}]
+
 # ---------------------------------------------------------------------------
 # CI sample budget
 # ---------------------------------------------------------------------------
