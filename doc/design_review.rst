@@ -824,7 +824,7 @@ the test or run that covers it, or the key that holds it in
        by path.
    * - J1 ngspice ran outside the kit's compatibility mode
      - At ff_100C_1v95 a 1.0 um PMOS took another model bin, and written
-       leakage was 27.7 % high.
+       leakage was 27.7 % high (kit-mode-1 on c150cc7).
      - high
      - Every run folder holds the kit's start-up file.
      - ``tests/kit_mode.test``, ``tests/ngspice.test`` ngspice-startup-1.
